@@ -1,0 +1,60 @@
+# dogtrot: build and sign-off.
+#   make typ     the whole regulator on transistors at typical, load stepped
+#                from 0.2 to 2 mA (bench reg), printing its figures
+#   make rtl     the interleaver synthesised onto sky130_fd_sc_hd and written
+#                as a SPICE netlist (build/rtl/interleaver.sp)
+#   make test    everything built from source, then `signoff run` whole on
+#                each configuration in signoff/, then the open items
+#   make bench B=eff C=ss_cold   one bench at one corner while designing
+SHELL := /bin/bash
+.DEFAULT_GOAL := typ
+export TMPDIR := /tmp
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+B ?= reg
+C ?= tt
+
+RTL_NETLIST := build/rtl/interleaver.sp
+
+.PHONY: typ rtl test bench tools pending clean
+
+# A missing tool or kit stops here with a plain message.
+tools:
+	@for t in ngspice yosys iverilog signoff python3; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Tools)"; exit 1; }; done
+	@test -f "$(KIT_LIB)" || { echo "missing kit file: $(KIT_LIB) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
+	@test -f "$(KIT_SPICE)" || { echo "missing kit file: $(KIT_SPICE) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
+
+rtl: $(RTL_NETLIST)
+
+$(RTL_NETLIST): rtl/interleaver.sv scripts/synth_interleaver.tcl scripts/netlist_to_spice.py | tools
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -c scripts/synth_interleaver.tcl
+	python3 scripts/netlist_to_spice.py build/rtl/interleaver.json $@
+
+typ: rtl
+	signoff sim signoff/dogtrot.toml reg --corner tt
+
+bench: rtl
+	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+test: rtl
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rc=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c =="; \
+	  signoff run $$c || rc=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* dogtrot bench load array: switched res_generic_po segments (DR-7).
+* Segment "b" is always on; segment "s" turns on at {tstep} with a 100 ps
+* edge. Each is a kit poly resistor in series with its nfet switch. Lengths
+* lb, ls start from the nominal sheet resistance and are re-sized in the
+* bench's first step from a replica of each segment held at exactly 0.80 V
+* at the corner's sheet resistance and temperature (switch included), so the
+* named current flows at 0.80 V. The bench sets ibase, istep, tstep before
+* including this file; a bench with no step sets istep = 0, which makes the
+* switched segment some 16 mm of poly whose switch never turns on.
+.param lb = {0.8/max(ibase,1e-6)*1.9/48.2}
+.param ls = {0.8/max(istep,1e-6)*1.9/48.2}
+
+* always-on segment: 0 V source reads its current
+Vilb  vout lb_t 0
+XRb   lb_t lb_m sky130_fd_pr__res_generic_po w=2 l={lb}
+XMb   lb_m gon 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=25.8 ps=32.25
+* switched segment
+Vils  vout ls_t 0
+XRs   ls_t ls_m sky130_fd_pr__res_generic_po w=2 l={ls}
+XMs   ls_m gstep 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=25.8 ps=32.25
+Vgon  gon 0 {vdd}
+Vgst  gstep_s 0 pulse(0 {vdd} {tstep} 100p 100p 1 2)
+Rgst  gstep_s gstep 50
+
+* replicas at exactly 0.80 V, for sizing and for the printed load current
+Vrb   rb_t 0 0.8
+XRrb  rb_t rb_m sky130_fd_pr__res_generic_po w=2 l={lb}
+XMrb  rb_m gon 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=25.8 ps=32.25
+Vrs   rs_t 0 0.8
+XRrs  rs_t rs_m sky130_fd_pr__res_generic_po w=2 l={ls}
+XMrs  rs_m gon 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=25.8 ps=32.25

@@ -1,0 +1,133 @@
+dogtrot reg: load step 0.2 -> 2 mA, then 2 mA steady state (whole regulator)
+* Figures (rows ripple, undershoot, first_fire, regulation):
+*   ripple_mvpp    VOUT peak to peak over 100 ns of 2 mA steady state
+*   undershoot_mv  worst over the steps: mean VOUT over the light-load firing
+*                  period before the step, less the lowest VOUT in the 40 ns
+*                  after it
+*   first_fire_ns  worst over the steps: step (50% of its 100 ps edge) to the
+*                  first unit firing, a firing being the end of a unit's dead
+*                  time (S1 or S4 turning on)
+*   vout_mean_mv   mean VOUT over the same 100 ns of 2 mA steady state
+*   iload_ma       load current at 0.80 V after sizing (replicas), and
+*   load_error_pct its error against 2 mA; iload_run_ma is the mean load
+*                  current in the steady state, at the VOUT that the
+*                  regulator holds
+* Step placement (DR-6): a first run at 0.2 mA finds its last firing; each of
+* eight runs then repeats it with the step at that firing plus 0.05 ns plus
+* k x 0.25 ns, k = 0..7, which sweeps one CK period. Each step's latency and
+* undershoot are printed beside the worst. The runs start with every unit
+* in phase B at v0 and EN rising at 0.5 ns; once RUN releases four units to
+* phase A each flying cap sits at its phase's voltage, so the light-load
+* firings that follow are the settled ones.
+.param ten = 0.5n
+.param ibase = 0.2m
+.param istep = 1.8m
+.param tstep = 1
+* VOUT and every flying cap start at v0 in phase B; the release of four units
+* to phase A then lifts VOUT to about 0.79 V (4 Cu / 424 pF = 0.26 of the
+* lift VIN - 2 VOUT goes to VOUT)
+.param v0 = {(0.79 - 0.264*vdd)/(1 - 0.528)}
+.include benches/rig.sp
+.include benches/load.sp
+.include benches/ic.sp
+* parameters read back as node voltages in .control
+Vp_ib  p_ib 0 {ibase}
+Vp_is  p_is 0 {istep}
+Vp_lb  p_lb 0 {lb}
+Vp_ls  p_ls 0 {ls}
+
+.control
+set num_threads=1
+* 1. size the load segments at this corner from their replicas (DR-7)
+op
+let lb_new = v(p_lb) * (0.8 / v(p_ib) - v(rb_m) / (-i(vrb))) / ((0.8 - v(rb_m)) / (-i(vrb)))
+let ls_new = v(p_ls) * (0.8 / v(p_is) - v(rs_m) / (-i(vrs))) / ((0.8 - v(rs_m)) / (-i(vrs)))
+alterparam lb = $&lb_new
+alterparam ls = $&ls_new
+reset
+op
+let iload = (-i(vrb) - i(vrs))
+let iload_ma = iload * 1e3
+let load_error_pct = abs(iload / (v(p_ib) + v(p_is)) - 1) * 100
+echo "iload_ma = $&iload_ma"
+echo "load_error_pct = $&load_error_pct"
+
+save v(vout) v(vin) i(vilb) i(vils)
+save v(xdut.xu0.g1) v(xdut.xu1.g1) v(xdut.xu2.g1) v(xdut.xu3.g1) v(xdut.xu4.g1) v(xdut.xu5.g1) v(xdut.xu6.g1) v(xdut.xu7.g1)
+save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) v(xdut.xu5.g4) v(xdut.xu6.g4) v(xdut.xu7.g4)
+
+* 2. light load: its last two firings
+let tlight = 120n
+tran 20p $&tlight 0 200p
+let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
+let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
+* eight units, each counting 1 in phase A or B and 0 in its dead time; a
+* firing is f rising through 7.5
+let f = 8 - sg1 / v(vin) + sg4 / v(vin)
+let fd = f gt 7.5
+let nfd = length(fd)
+let fires = fd[1,nfd-1] - fd[0,nfd-2]
+let nfire = mean(fires gt 0.5) * (nfd - 1)
+let nprev = nfire - 1
+meas tran tlast when f=7.5 rise=LAST
+meas tran tprev when f=7.5 rise=$&nprev
+meas tran vlight avg v(vout) from=$&tprev to=$&tlast
+let vout_light_mv = vlight * 1e3
+let light_period_ns = (tlast - tprev) * 1e9
+echo "light_firings = $&nfire"
+echo "light_period_ns = $&light_period_ns"
+echo "vout_light_mv = $&vout_light_mv"
+
+* 3. eight steps over one CK period after that firing; the last run goes on
+*    into the 2 mA steady state
+let ff_worst = 0
+let us_worst = 0
+let k = 0
+while k < 8
+  let ts = tlast + 0.05n + k * 0.25n
+  let tpost = ts + 40n
+  let tend = tpost
+  if k eq 7
+    let tend = ts + 150n
+  end
+  alterparam tstep = $&ts
+  reset
+  tran 20p $&tend 0 200p
+  let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
+  let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
+  let f = 8 - sg1 / v(vin) + sg4 / v(vin)
+  meas tran tfire when f=7.5 rise=1 td=$&ts
+  meas tran vpre avg v(vout) from=$&tprev to=$&tlast
+  meas tran vlow min v(vout) from=$&ts to=$&tpost
+  let ffk = (tfire - ts - 50p) * 1e9
+  let usk = (vpre - vlow) * 1e3
+  let dk = (ts - tlast) * 1e9
+  echo "step$&k delay_ns = $&dk"
+  echo "step$&k first_fire_ns = $&ffk"
+  echo "step$&k undershoot_mv = $&usk"
+  if ffk > ff_worst
+    let ff_worst = ffk
+  end
+  if usk > us_worst
+    let us_worst = usk
+  end
+  let k = k + 1
+end
+echo "first_fire_ns = $&ff_worst"
+echo "undershoot_mv = $&us_worst"
+
+* 4. 2 mA steady state: the last 100 ns of the last run
+let tw0 = tend - 100n
+meas tran vmax max v(vout) from=$&tw0 to=$&tend
+meas tran vmin min v(vout) from=$&tw0 to=$&tend
+meas tran vmean avg v(vout) from=$&tw0 to=$&tend
+meas tran irun avg i(vils) from=$&tw0 to=$&tend
+meas tran irunb avg i(vilb) from=$&tw0 to=$&tend
+let ripple_mvpp = (vmax - vmin) * 1e3
+let vout_mean_mv = vmean * 1e3
+let iload_run_ma = (irun + irunb) * 1e3
+echo "ripple_mvpp = $&ripple_mvpp"
+echo "vout_mean_mv = $&vout_mean_mv"
+echo "iload_run_ma = $&iload_run_ma"
+.endc
+.end

@@ -1,0 +1,133 @@
+* gdrv: non-overlap, level-shifting gate driver of one dogtrot unit
+*
+* PH = 1 and RUN = 1: phase A: G1 low (S1 on), G2 high (S2 on),
+*                     G3 = VOUT (S3 off), G4 low (S4 off).
+* PH = 0 or RUN = 0:  phase B: G1 high, G2 low, G3 = VIN, G4 high.
+* G1, G2, G4 swing VSS..VIN. G3 swings VOUT..VIN: its last inverter runs
+* between VIN and VOUT, so the charge that it takes from VIN returns to VOUT.
+*
+* Break before make, sensed on the switch gates themselves:
+*   NP  = NAND(PH, RUN)                      1 = phase B wanted
+*   BRN = NAND3(NP, G1 delayed, not G2)      0 = B may turn on (S1, S2 off)
+*   G3, G4 = not BRN                         one stage each
+*   G3S = not NP and (G3 low)                S3 sensed off by a PMOS from VIN
+*   G4S = not G4 (low threshold)             S4 sensed off
+*   ARN = NAND(G3S, G4S)                     0 = A may turn on
+*   G2 = not ARN; G1 = not NOR(NP, ARN)      one and two stages
+* so B turns on only after G1 and G2 have crossed S1's and S2's thresholds,
+* and A only after G3 and G4 have crossed S3's and S4's. The dead time is the
+* delay of the sensing gate, the request gate and the final stage.
+* PH to the first switch of the new phase: 6 to 7 stages. Measured in
+* benches/unit.sp: dead time 145 to 370 ps and PH to first gate edge at most
+* 0.39 ns at ff_hot (0.74 ns at ss_cold).
+*
+* Every gate, drain and source stays within VSS..VIN. Bodies: NMOS on VSS,
+* PMOS on VIN, except XG3N in S3's deep-n-well p-well on VOUT.
+
+.subckt gdrv VIN VOUT VSS PH RUN G1 G2 G3 G4
+
+* ---- NP = NAND(PH, RUN): RUN low forces phase B. PH sees ~21 fF, a light
+* ---- load for the sky130_fd_sc_hd flip-flop. NP drives ~28 um of gates.
+* 6 um PMOS, 8 um series NMOS: NP heads both the turn-off and the turn-on
+* paths, so its edge is kept near 50 ps at tt
+XNPP1 NP PH VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XNPP2 NP RUN VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XNPN1 NP PH NPX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XNPN2 NPX RUN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+
+* ---- BRN = NAND3(NP, G1D, G2S): B request, low active.
+* PMOS(NP) 6 um: ends phase B fast (BRN drives both B finals, ~45 fF)
+XBRP1 BRN NP VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+* PMOS(G1D) 4 um: G1D is G1 through two inverters (below)
+XBRP2 BRN G1D VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS(G2S) 1 um: small, G2S is not the input that ends B
+XBRP3 BRN G2S VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pull-down, 6 um each (~2 um effective) to turn B on; G1D's at the output
+XBRN1 BRN G1D BRX1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XBRN2 BRX1 G2S BRX2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* ---- G4 = not BRN: S4 (24 um, ~45 fF with its strap)
+* 5 um PMOS turns S4 on; 3 um NMOS turns it off
+XG4P G4 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+XG4N G4 BRN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---- G3 = not BRN, on VIN..VOUT: S3 (60 um lvt, ~105 fF)
+* PMOS from VIN: 10 um lifts S3's gate past VOUT + Vt
+XG3P G3 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* NMOS to VOUT: only VIN - VOUT (0.91 V at ss_cold) of drive, so low-Vt in
+* S3's deep-n-well p-well (body VOUT, no body effect), 16 um to take G3
+* below VOUT + Vt quickly. BRN at VSS leaves Vgs = -VOUT: off. G3's charge
+* returns to VOUT through it.
+XG3N G3 BRN VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+
+* ---- G4S = not G4, skewed low (1 um PMOS, 2 um NMOS, threshold ~0.7 V,
+* ---- close to S4's own Vt of 0.56 to 0.69 V: same kind, source VSS); the
+* ---- ARN and G2 stages after it make the rest of the dead time
+XG4SP G4S G4 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4SN G4S G4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- G3S: high when NP is low and S3 is off. Series PMOS(NP), PMOS(G3): the
+* ---- latter from VIN conducts once G3 < VIN - |Vtp|. No pull-down on G3 (an
+* ---- NMOS on a VOUT-low input would leak VOUT to VSS): G3S just holds low
+* ---- for the dead time while NP is low and G3 still high.
+* The G3 sensor is low-Vt (L = 0.35 um, the kit's minimum for it): a regular
+* pfet (|Vtp| 0.78 V at ss_cold) has only ~0.13 V of overdrive with G3 at
+* VOUT and made the B-to-A dead time 660 to 940 ps at ss_cold. The low-Vt one
+* conducts below 1.26 V at ss_cold (S3 is off below 1.44 V) but already
+* below 1.5 V at tt and 1.8 V at ff_hot, before S3 is off: there the G4S and
+* ARN stages after it hold the dead time (>= 164 ps measured at ff_hot).
+* 12 um each: G3S rises in ~60 ps at tt once G3 is low, into ~20 fF
+XG3SP1 G3SX NP VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XG3SP2 G3S G3 G3SX VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+* NMOS(NP) 4 um ends phase A at once (it starts S2's turn-off)
+XG3SN G3S NP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- ARN = NAND(G3S, G4S): A request, low active; drives G2's final and A1
+* ---- (~45 fF)
+XARP1 ARN G3S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+XARP2 ARN G4S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+XARN1 ARN G3S ARX VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XARN2 ARX G4S VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* ---- G2 = not ARN: S2 (96 um lvt, ~170 fF with its strap)
+* 16 um PMOS lifts S2's gate past VOUT + Vt; 10 um NMOS turns S2 off fast,
+* as S2's turn-off heads the A-to-B path
+XG2P G2 ARN VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XG2N G2 ARN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* ---- A1 = NOR(NP, ARN), G1 = not A1: S1 (96 um pfet, ~170 fF with its strap).
+* ---- NP enters here directly so that S1, whose turn-off needs G1 to swing
+* ---- past VIN - |Vtp|, starts to turn off two stages earlier.
+* series PMOS 4 um each, NMOS 2 um: A1 drives the 26 um final
+XA1P1 A1X NP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA1P2 A1 ARN A1X VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA1N1 A1 NP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA1N2 A1 ARN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um NMOS pulls S1's gate down (S1 on); 20 um PMOS turns S1 off
+XG1P G1 A1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+XG1N G1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* ---- G1D = G1 through two small inverters (threshold near mid-rail, about
+* ---- where S1 turns off: VIN - |Vtp| = 0.93 to 1.47 V over the corners);
+* ---- the pair adds two stages to the A-to-B dead time so that it holds
+* ---- 100 ps at ff_hot (145 ps measured).
+XG1SP G1S G1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1SN G1S G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1DP G1D G1S VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1DN G1D G1S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- G2S = not G2 for the B request. 2 um / 0.5 um puts its threshold near
+* ---- 1.0 V, below S2's VOUT + Vt (1.3 to 1.5 V over the corners), so S2 is
+* ---- off before B may start, with no more delay than needed.
+XG2SP G2S G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG2SN G2S G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- Wire loads, estimates until extraction: gate straps along the switch
+* ---- fingers (met1/met2, ~100 um each for S1, S2; less for S3, S4).
+Cw_g1 G1 VSS 10f
+Cw_g2 G2 VSS 10f
+Cw_g3 G3 VSS 8f
+Cw_g4 G4 VSS 5f
+
+.ends gdrv

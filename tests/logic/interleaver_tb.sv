@@ -1,0 +1,178 @@
+// Self-checking Icarus bench of the interleaver (rtl/interleaver.sv), and of its
+// Yosys gate netlist on the kit's cell models when compiled with -DGATES.
+//
+//   RTL:   iverilog -g2012 -o build/logic/tb_rtl tests/logic/interleaver_tb.sv rtl/interleaver.sv
+//   gates: iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/tb_gates \
+//            tests/logic/interleaver_tb.sv build/rtl/interleaver.v \
+//            $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+//            $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+//   vvp -n build/logic/tb_rtl
+//
+// Tests:
+//   1. reset: run x at power-up, low from 1 ns with trig toggling; then run high: no
+//      output is ever x or z, ph holds 8'hAA through reset and for the two
+//      synchroniser edges after run rises;
+//   2. sequence: a reference model of the 16-state legal ring, checked trigger
+//      by trigger for 48 triggers (three turns), exactly one output toggling
+//      each time;
+//   3. self-correction: from each of the 256 states forced into the eight stage
+//      flops, the register is in the legal ring within 8 triggers and then
+//      follows it for a whole turn;
+//   4. run low in mid-sequence resets ph at once (asynchronously).
+// Prints "failures = N" and "unknown_outputs = N".
+`timescale 1ns / 1ps
+module interleaver_tb;
+    localparam real T = 20.0;  // trig period, ns: the unit-delay gate models need room
+    logic       trig = 1'b0;
+    logic       run;               // x at power-up, low from 1 ns
+    wire  [7:0] ph;
+    int         failures = 0;
+    int         unknown_outputs = 0;
+    int         worst_steps = 0;
+
+    interleaver dut (.trig(trig), .run(run), .ph(ph));
+
+    // Reference model: the legal Johnson ring (shift up, ~q[7] into stage 0).
+    function automatic logic [7:0] ring_next(input logic [7:0] s);
+        return {s[6:0], ~s[7]};
+    endfunction
+    function automatic bit is_legal(input logic [7:0] s);
+        logic [7:0] r = 8'h00;
+        for (int i = 0; i < 16; i++) begin
+            if (s === r) return 1;
+            r = ring_next(r);
+        end
+        return 0;
+    endfunction
+    function automatic int toggled(input logic [7:0] a, input logic [7:0] b);
+        int c = 0;
+        for (int i = 0; i < 8; i++) if (a[i] !== b[i]) c++;
+        return c;
+    endfunction
+    function automatic logic [7:0] state_of(input logic [7:0] p);
+        return p ^ 8'b1010_1010;
+    endfunction
+
+    // Any x or z on ph is counted, checked on every change of ph or trig.
+    always @(ph or trig) begin
+        #0.001;
+        if (run !== 1'bx && ^ph === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs < 5) $display("%t unknown ph = %b", $time, ph);
+        end
+    end
+
+    task automatic edge_();
+        #(T / 2) trig = 1'b1;
+        #(T / 2) trig = 1'b0;
+    endtask
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures < 20) $display("%t FAIL %s (ph = %b)", $time, what, ph);
+    endtask
+
+    // Put state s into the eight stage flops. RTL: force and release the
+    // register (it keeps the value). Gates: force the flops' output nets, so
+    // that the netlist's own logic computes the next state, clock it, release;
+    // that edge is the first trigger from s, and the task returns 1.
+    logic [7:0] ld;  // the state being loaded (static: force needs it)
+    task load_state(input logic [7:0] s, output int used);
+        ld = s;
+`ifdef GATES
+        force dut.ph[0] = ld[0];
+        force dut.q[1]  = ld[1];
+        force dut.ph[2] = ld[2];
+        force dut.q[3]  = ld[3];
+        force dut.ph[4] = ld[4];
+        force dut.q[5]  = ld[5];
+        force dut.ph[6] = ld[6];
+        force dut.q[7]  = ld[7];
+        edge_();
+        release dut.ph[0]; release dut.q[1]; release dut.ph[2]; release dut.q[3];
+        release dut.ph[4]; release dut.q[5]; release dut.ph[6]; release dut.q[7];
+        #1;
+        used = 1;
+`else
+        force dut.q = ld;
+        #1;
+        release dut.q;
+        #1;
+        used = 0;
+`endif
+    endtask
+
+    logic [7:0] m, prev, s;
+    int used, n;
+
+    initial begin
+        // 1. reset: run low from 1 ns, trig toggling while held in reset.
+        #1 run = 1'b0;
+        #4;
+        if (ph !== 8'b1010_1010) fail("ph not at reset value while run is low");
+        repeat (3) begin
+            edge_();
+            if (ph !== 8'b1010_1010) fail("ph moved while run is low");
+        end
+        #3 run = 1'b1;
+        #3;
+        // Two edges to release the synchroniser: ph must not move.
+        repeat (2) begin
+            edge_();
+            if (ph !== 8'b1010_1010) fail("ph moved during the reset release");
+        end
+
+        // 2. sequence against the reference model.
+        m = 8'h00;
+        for (int t = 1; t <= 48; t++) begin
+            prev = ph;
+            edge_();
+            m = ring_next(m);
+            if (ph !== (m ^ 8'b1010_1010)) fail($sformatf("trigger %0d: expected ph %b", t, m ^ 8'b1010_1010));
+            if (toggled(ph, prev) != 1) fail($sformatf("trigger %0d: %0d outputs toggled from %b", t, toggled(ph, prev), prev));
+        end
+
+        // 3. self-correction from all 256 start states.
+        for (int k = 0; k < 256; k++) begin
+            s = k[7:0];
+            load_state(s, used);
+            n = used;
+            while (!is_legal(state_of(ph)) && n < 8) begin
+                edge_();
+                n++;
+            end
+            if (!is_legal(state_of(ph))) fail($sformatf("start %b: not legal after 8 triggers", s));
+            else begin
+                if (n > worst_steps) worst_steps = n;
+                m = state_of(ph);
+                for (int t = 0; t < 16; t++) begin
+                    prev = ph;
+                    edge_();
+                    m = ring_next(m);
+                    if (ph !== (m ^ 8'b1010_1010) || toggled(ph, prev) != 1) begin
+                        fail($sformatf("start %b: left the legal ring", s));
+                        break;
+                    end
+                end
+            end
+        end
+
+        // 4. run low in mid-sequence: asynchronous reset, then a clean restart.
+        repeat (5) edge_();
+        #2 run = 1'b0;
+        #3;  // within 3 ns (two unit delays in the gate models)
+        if (ph !== 8'b1010_1010) fail("run low did not reset ph at once");
+        #2 run = 1'b1;
+        repeat (2) begin
+            edge_();
+            if (ph !== 8'b1010_1010) fail("ph moved during the second reset release");
+        end
+        edge_();
+        if (ph !== 8'b1010_1011) fail("first trigger after restart did not toggle ph[0]");
+
+        $display("worst_correction_triggers = %0d", worst_steps);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+endmodule
