@@ -79,50 +79,59 @@ echo "light_period_ns = $&light_period_ns"
 echo "vout_light_mv = $&vout_light_mv"
 
 * 3. eight steps over one CK period after that firing; the last run goes on
-*    into the 2 mA steady state
-let ff_worst = 0
-let us_worst = 0
-let k = 0
-while k < 8
-  let ts = tlast + 0.05n + k * 0.25n
+*    into the 2 mA steady state. Each tran makes a new plot, so what must
+*    outlive a run is kept in control variables (set), not vectors (let).
+set tlast_s = "$&tlast"
+set tprev_s = "$&tprev"
+set ffw_s = "0"
+set usw_s = "0"
+set k_s = "0"
+repeat 8
+  let ts = $tlast_s + 0.05n + $k_s * 0.25n
   let tpost = ts + 40n
   let tend = tpost
-  if k eq 7
+  if $k_s eq 7
     let tend = ts + 150n
   end
-  alterparam tstep = $&ts
+  set tend_s = "$&tend"
+  set ts_s = "$&ts"
+  set tpost_s = "$&tpost"
+  alterparam tstep = $ts_s
   reset
-  tran 20p $&tend 0 200p
+  tran 20p $tend_s 0 200p
   let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
   let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
   let f = 8 - sg1 / v(vin) + sg4 / v(vin)
-  meas tran tfire when f=7.5 rise=1 td=$&ts
-  meas tran vpre avg v(vout) from=$&tprev to=$&tlast
-  meas tran vlow min v(vout) from=$&ts to=$&tpost
-  let ffk = (tfire - ts - 50p) * 1e9
+  meas tran tfire when f=7.5 rise=1 td=$ts_s
+  meas tran vpre avg v(vout) from=$tprev_s to=$tlast_s
+  meas tran vlow min v(vout) from=$ts_s to=$tpost_s
+  let ffk = (tfire - $ts_s - 50p) * 1e9
   let usk = (vpre - vlow) * 1e3
-  let dk = (ts - tlast) * 1e9
-  echo "step$&k delay_ns = $&dk"
-  echo "step$&k first_fire_ns = $&ffk"
-  echo "step$&k undershoot_mv = $&usk"
-  if ffk > ff_worst
-    let ff_worst = ffk
+  let dk = ($ts_s - $tlast_s) * 1e9
+  echo "step$k_s delay_ns = $&dk"
+  echo "step$k_s first_fire_ns = $&ffk"
+  echo "step$k_s undershoot_mv = $&usk"
+  let ffw = $ffw_s
+  let usw = $usw_s
+  if ffk > ffw
+    set ffw_s = "$&ffk"
   end
-  if usk > us_worst
-    let us_worst = usk
+  if usk > usw
+    set usw_s = "$&usk"
   end
-  let k = k + 1
+  let kn = $k_s + 1
+  set k_s = "$&kn"
 end
-echo "first_fire_ns = $&ff_worst"
-echo "undershoot_mv = $&us_worst"
+echo "first_fire_ns = $ffw_s"
+echo "undershoot_mv = $usw_s"
 
 * 4. 2 mA steady state: the last 100 ns of the last run
-let tw0 = tend - 100n
-meas tran vmax max v(vout) from=$&tw0 to=$&tend
-meas tran vmin min v(vout) from=$&tw0 to=$&tend
-meas tran vmean avg v(vout) from=$&tw0 to=$&tend
-meas tran irun avg i(vils) from=$&tw0 to=$&tend
-meas tran irunb avg i(vilb) from=$&tw0 to=$&tend
+let tw0 = $tend_s - 100n
+meas tran vmax max v(vout) from=$&tw0 to=$tend_s
+meas tran vmin min v(vout) from=$&tw0 to=$tend_s
+meas tran vmean avg v(vout) from=$&tw0 to=$tend_s
+meas tran irun avg i(vils) from=$&tw0 to=$tend_s
+meas tran irunb avg i(vilb) from=$&tw0 to=$tend_s
 let ripple_mvpp = (vmax - vmin) * 1e3
 let vout_mean_mv = vmean * 1e3
 let iload_run_ma = (irun + irunb) * 1e3

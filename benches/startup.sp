@@ -33,13 +33,14 @@ let iload = -i(vrb)
 let iload_ma = iload * 1e3
 let load_error_pct = abs(iload / v(p_ib) - 1) * 100
 let t_en = v(p_ten) + 50p
+set ten_s = "$&t_en"
 echo "iload_ma = $&iload_ma"
 echo "load_error_pct = $&load_error_pct"
 
 save v(vout) v(vin) v(xdut.run)
 save v(xdut.xu0.xcell.cb) v(xdut.xu1.xcell.cb) v(xdut.xu2.xcell.cb) v(xdut.xu3.xcell.cb) v(xdut.xu4.xcell.cb) v(xdut.xu5.xcell.cb) v(xdut.xu6.xcell.cb) v(xdut.xu7.xcell.cb)
 * 2. start-up
-tran 20p 700n 0 200p
+tran 20p 400n 0 200p
 meas tran t78 when v(vout)=0.78 rise=1
 let half = v(vin) / 2
 let runv = v(xdut.run) - half
@@ -63,7 +64,7 @@ let cbs[4] = cb4
 let cbs[5] = cb5
 let cbs[6] = cb6
 let cbs[7] = cb7
-let startup_ns = (t78 - t_en) * 1e9
+let startup_ns = (t78 - $ten_s) * 1e9
 let vout_release_mv = vrel * 1e3
 let vout_peak_mv = vpk * 1e3
 let cb_min_mv = vecmin(cbs) * 1e3

@@ -1,0 +1,74 @@
+# dogtrot
+
+dogtrot is an 8-phase interleaved 2:1 switched-capacitor regulator IP on
+SKY130. From a 1.8 V rail it holds the 0.80 V domain of a CDR's digital loop
+within 60 mVpp of ripple at 2 mA, with no decoupling capacitor beyond the
+domain's own 200 pF.
+
+Its technique is comparator-triggered interleaving. A clocked StrongARM
+comparator compares VOUT with VREF every 2 ns (500 MHz). Each comparison that
+finds VOUT low sends one TRIG pulse to a self-correcting 8-stage Johnson
+shift register, which toggles exactly one of its outputs: the next of eight
+unit converters fires, with every second output inverted so that half the
+units sit in each phase. A unit's toggle moves one packet,
+q = Cu (VIN - 2 VOUT), into VOUT; a unit switches at most at
+ftrig / (2 N) = 31.25 MHz.
+
+```
+            VDDC                                         VIN
+             |                                            |
+ CLK --[clktree]--CK--> [cmp] --TRIG--> [interleaver] --PH[7:0]--> 8 x [unit] --> VOUT
+ EN  ----'  (EN gates CK)  ^  INP=VREF   (self-correcting Johnson,  (gdrv + sc_cell)    |
+                           |  INN=VOUT    odd outputs inverted)      ^ RUN              |
+ VREF ---------------------'                ^ run                    |                  |
+ EN  ---> [startup] --RUN-------------------'------------------------'  PMOS precharge VIN->VOUT
+```
+
+| block | file | what it is |
+|---|---|---|
+| clktree | spice/clktree.sp | buffers CLK to CK; EN gates it with no runt |
+| cmp | spice/cmp.sp | StrongARM, SR latch (BELOW), full-width TRIG |
+| interleaver | rtl/interleaver.sv | self-correcting Johnson ring, synthesised onto sky130_fd_sc_hd by `make rtl` |
+| gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
+| sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 28 pF of cap_mim_m3_1 |
+| unit | spice/unit.sp | gdrv and sc_cell: the core that will be drawn |
+| startup | spice/startup.sp | PMOS precharge, inverter-threshold latch, RUN |
+| dogtrot | spice/dogtrot.sp | the top |
+
+The plan is in `../shared/architecture.md` (blocks, ports, budgets) with its
+review in `docs/review.md`; design failures met on the way, with cause and
+fix, are in `docs/design-notes.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+    make typ     # the whole regulator on transistors at typical, load stepped 0.2 -> 2 mA
+    make test    # builds everything from source, runs `signoff run` on each
+                 # configuration in signoff/, then prints signoff/pending
+
+`make test` is the project's test command; `.ci/run` calls it. While
+designing, `make bench B=eff C=ss_cold` runs one bench at one corner.
+
+## Tools
+
+The project needs, on the machine: `signoff` (the project's sign-off tool),
+ngspice, Yosys (with its Liberty reader), Icarus Verilog, python3 and the
+SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models and
+sky130_fd_sc_hd). `signoff run`'s last line is its verdict, and only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+- `spice/` one block a file; `rtl/` the interleaver; `scripts/` its synthesis
+  and the generator of its SPICE netlist (build/rtl/, not committed).
+- `benches/` plain ngspice decks: reg, eff, startup, idle (the whole
+  regulator; `rig.sp`, `load.sp` and `ic.sp` are their shared set-up),
+  cmp_offset and the block benches unit, startup_block and cmp_block.
+- `signoff/` the sign-off configuration, the locked limits (an unchanged copy
+  of the specification's lock) and `pending`, the open items.
+- `tests/logic/` the interleaver's Icarus bench; `tests/cases/` test inputs
+  the project writes; `tests/faults/` planted faults (none yet).

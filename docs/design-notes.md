@@ -1,0 +1,80 @@
+# Design notes: failures met, with cause and fix
+
+Each entry is a design failure met while building dogtrot, what caused it and
+how it was fixed. Figures name the bench and corner that showed them; all are
+schematic simulations unless said otherwise.
+
+## Interleaver (rtl/interleaver.sv)
+
+1. **Self-correction did not converge.** The classic one-stage fix of a
+   Johnson counter (`d0 = q0 & (q1 | ~q7)` and its kin) never reaches the
+   legal ring from some of the 256 states; every single-stage fix with two
+   inputs failed, the best with three took 13 triggers, and a majority filter
+   cannot remove runs of two. Fix: stage 0 holds its value unless the whole
+   register is uniform (`fb = q0 ? ~&q[7:1] : ~|q[7:1]`), which equals `~q7`
+   on every legal state. Exhaustive simulation from all 256 states
+   (tests/logic/interleaver_tb.sv, RTL and gate netlist) gives at most 6
+   triggers.
+2. **Yosys `check -assert` reported "ph used but has no driver".** The kit's
+   cells were unknown to Yosys, so it could not tell their pin directions.
+   Fix: `read_liberty -lib` before synthesis.
+3. **Bench faults in the logic bench.** Icarus's `$countones` of a toggled
+   vector gave 8 and 11 for one toggle (replaced by an own popcount); the RTL
+   reset did not fire with run low from time zero, having no negedge (run now
+   starts unknown and falls at 1 ns); `force` inside an automatic task is
+   refused (static task).
+4. **TRIG to PH is 0.29 ns mean, 0.32 ns worst at ff_hot**, against the
+   architecture's 0.25 ns (ngspice on the netlist, 20 fF on each PH). The odd
+   outputs pass a clkinv_1 after the flop. Not fixed yet: it eats into the
+   first-firing margin at ff_hot; Q_N flops (dfrbp) or larger cells are the
+   candidates.
+
+## Start-up (spice/startup.sp)
+
+5. **The latch set at power-up with EN tied to VIN**: RUN rose with VOUT near
+   0 V about 111 ns into a 200 ns VIN ramp, at all three corners. The weak
+   4 um pull-up could not lift DETB as VIN rose, so DET set a symmetric latch.
+   Skewing the latch alone, or 35 fF on DETB alone, did not fix it at every
+   corner. Fix: the latch skewed to come up reset, with MIM caps Q-VSS and
+   VIN-QB (about 33 fF each) and VIN-DETB (about 13 fF).
+6. **The release voltage rose after that fix**, to 581 mV (tt) and 588 mV
+   (ss_cold) in a precharge run of 430 pF and 1 mA, near the 0.6 V bound:
+   the DETB cap slowed the trip. Fix: the sensing pair made three times
+   stronger (pull-up 1.26/4, pull-down 9/1 low-Vt); release back to 539, 548
+   and 509 mV (tt, ss_cold, ff_hot). VOUT still rises 50 to 80 mV past the
+   static trip when it climbs at about 10 mV/ns.
+7. **ngspice deck faults**: a subcircuit parameter named `ln` clashes with
+   the function ln(); `.param vdd` is not visible in `.control` (read it
+   through `.csparam` or a source whose voltage is the parameter).
+
+## Gate driver and unit (spice/gdrv.sp, spice/sc_cell.sp)
+
+8. **The first driver took 1.06 ns from PH to the new phase's first switch,
+   with 572 ps of B-to-A dead time at tt** (bench unit): 8 to 9 stages, weak
+   stacked pull-ups (a three-PMOS series request gate, a 1 um PMOS) and
+   three-stage chains for G1 and G3. Fix: G3 and G4 one stage from the B
+   request, the G3 and G4 senses into a NAND2 A request, G2 one stage from it
+   and G1 two.
+9. **G3 sensed by a regular PMOS from VIN gave 660 to 940 ps of B-to-A dead
+   time at ss_cold**: |Vtp| is 0.78 V there against 0.91 V of VIN - VOUT, so
+   the sensor barely turned on (DR-1's fault again, in the sensor). Fix: a
+   12 um pfet_01v8_lvt sensor (L 0.35) and a 16 um G3 pull-down: 368 ps.
+10. **At ff_hot an intermediate driver had 78 ps of A-to-B dead time and
+    0.43 to 0.50 ns from PH to gate**: the sensing path for A to B was too
+    short at ff and the path turning S1 and S2 off too long. Fix: G1 sensed
+    through two inverters, NP straight into A1 = NOR(NP, ARN), a 6/8 um
+    NAND2, a 10 um G2 pull-down and G2's sense inverter skewed to about
+    1.0 V: 145 ps and 0.391 ns.
+11. **The unit bench read S3 and S4 about 30% low** (20.6 and 23.2 ohm at tt):
+    it divided by the phase-A current window. Fix: the phase-B window; the
+    figures then agree with the device-current probes and with the settling
+    time constant.
+
+## Benches
+
+12. **The first whole-regulator run was about three times slower than
+    needed**: 300 ns of the idle bench took 8 minutes at tt. ngspice caps its
+    step at TSTEP when no TMAX is given, so `tran 20p` forced 18 ps steps.
+    Fix: `tran 20p TSTOP 0 200p` (a third of the points) and KLU (about a
+    fifth faster), tried on 40 ns of the same deck: 67 s down to 28 s, the
+    VDDC power within 2%.
