@@ -21,7 +21,7 @@ C ?= tt
 
 RTL_NETLIST := build/rtl/interleaver.sp
 
-.PHONY: typ rtl test bench tools pending clean
+.PHONY: typ rtl logic test bench tools pending clean
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -36,6 +36,18 @@ $(RTL_NETLIST): rtl/interleaver.sv scripts/synth_interleaver.tcl scripts/netlist
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c scripts/synth_interleaver.tcl
 	python3 scripts/netlist_to_spice.py build/rtl/interleaver.json $@
+
+# The interleaver's self-checking Icarus bench with its reset test, on the RTL
+# and on the synthesised gates (the kit's cell models); each prints
+# failures = N and unknown_outputs = N, which signoff's logic bench reads.
+KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+logic: rtl
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_rtl tests/logic/interleaver_tb.sv rtl/interleaver.sv
+	vvp -n build/logic/tb_rtl
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/tb_gates \
+	  tests/logic/interleaver_tb.sv build/rtl/interleaver.v $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v
+	vvp -n build/logic/tb_gates
 
 typ: rtl
 	signoff sim signoff/dogtrot.toml reg --corner tt
