@@ -34,8 +34,8 @@ Xu7 VIN VOUT VSS PH7 RUN unit
 Xsu VIN VSS VOUT EN RUN startup
 * estimated wire loads until the top is drawn (0.1 fF/um of met2, lengths
 * from the 0.11 mm2 unit array: TRIG about 300 um, each PH about 150 um,
-* RUN about 600 um)
-Cw_trig TRIG VSS 30f
+* RUN about 600 um); spice/cmp.sp carries 10 fF of TRIG's 30 fF itself
+Cw_trig TRIG VSS 20f
 Cw_run RUN VSS 60f
 Cw_ph0 PH0 VSS 15f
 Cw_ph1 PH1 VSS 15f

@@ -1,0 +1,80 @@
+* clktree: clock buffer with glitch-free enable.
+*
+* Ports: VDDC VSS CLK EN CK
+*   CLK: outside 500 MHz clock, 0 to VDDC, 100 ps edges, from 50 ohm
+*   EN : asynchronous, may be slow; gates CK
+*   CK : to the comparator (tail, four precharge gates, RST gate and delay
+*        line: about 15 fF plus the route)
+*
+* Structure: CLK -> INV (CLKB) -> INV (CLKI).  EN -> Schmitt inverter ->
+* INV (ENS) -> negative-edge flip-flop (master transparent while CLK high,
+* slave transparent while CLK low) -> ENL -> NAND2(CLKI, ENL) -> INV -> CK.
+* ENL changes only just after CLK falls, while the NAND is already held by
+* CLKI low, so CK has no edge and no runt while EN is low or changing.  A
+* master that samples EN exactly as CLK falls has the whole 1 ns low phase
+* to resolve (tens of regeneration time constants of a minimum latch;
+* estimated, not simulated) before the slave closes at CLK rising.  The Schmitt input turns a slow EN into one
+* clean edge (no cycle-by-cycle chatter while EN crosses the threshold).
+* CK is low while EN is low.
+*
+* Diffusion geometry: nf=1, ad=as=0.29 W, pd=ps=2 (W+0.29) (.options scale=1u).
+
+.subckt clktree VDDC VSS CLK EN CK
+
+* ---- clock input -------------------------------------------------------------
+* Small first stage: light load on the 50 ohm source; CLKB drives CLKI's
+* inverter and four latch clock gates.
+XMI1P CLKB CLK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input inverter, about 3 fF input
+XMI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ input inverter
+XMI2P CLKI CLKB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CLKI: NAND input and four latch clock gates
+XMI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ CLKI pull-down
+
+* ---- EN Schmitt trigger (inverting) -------------------------------------------
+* Minimum devices: EN is static; hysteresis set by the feedback pair.
+XMS1P ESP EN VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ Schmitt PMOS stack
+XMS2P ENSB EN ESP VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ Schmitt PMOS stack
+XMS2N ENSB EN ESN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ Schmitt NMOS stack
+XMS1N ESN EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ Schmitt NMOS stack
+XMS3P ESP ENSB VSS VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ feedback: holds ESP low while ENSB is low, so EN must fall further (hysteresis)
+XMS3N ESN ENSB VDDC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ feedback: holds ESN high while ENSB is high, so EN must rise further (hysteresis)
+XMS4P ENS ENSB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ restore polarity, minimum
+XMS4N ENS ENSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ restore polarity, minimum
+
+* ---- master latch, transparent while CLK high: M follows ENS ------------------
+* Minimum transmission gate and keeper: only EN's rare edges pass.
+XMMTN ENS CLKI M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ TG on while CLK high
+XMMTP ENS CLKB M VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ TG on while CLK high
+XMMIP MB M VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ master inverter
+XMMIN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ master inverter
+* keeper: clocked inverter MB -> M, on while CLK low
+XMMK1 MK1 MB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, minimum
+XMMK2 M CLKI MK1 VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper enable (CLK low)
+XMMK3 M CLKB MK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper enable (CLK low)
+XMMK4 MK2 MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, minimum
+
+* ---- slave latch, transparent while CLK low: S follows MB, ENL = NOT S ---------
+XMLTN MB CLKB S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ TG on while CLK low
+XMLTP MB CLKI S VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ TG on while CLK low
+XMLIP ENL S VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ slave inverter, drives one NAND input
+XMLIN ENL S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ slave inverter
+* keeper: clocked inverter ENL -> S, on while CLK high
+XMLK1 LK1 ENL VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, minimum
+XMLK2 S CLKB LK1 VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper enable (CLK high)
+XMLK3 S CLKI LK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper enable (CLK high)
+XMLK4 LK2 ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, minimum
+
+* ---- gate and output buffer: CKB = NAND(CLKI, ENL), CK = NOT CKB ---------------
+XMG1P CKB CLKI VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NAND PMOS, drives the CK inverter
+XMG2P CKB ENL VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NAND PMOS
+XMG1N CKB CLKI GN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NAND series NMOS: CKB falls fast (CK rise times the comparator)
+XMG2N GN ENL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NAND series NMOS
+* CK driver: about 20 fF (comparator plus route); 4 um PMOS gives a CK edge
+* of about 50 ps at tt, so the StrongARM tail turns on sharply (a 2 um
+* driver's 110 ps edge cost about 25 ps of comparator delay at ff_hot).
+XMOP CK CKB VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ CK rise: sets comparator start
+XMON CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ CK fall: precharge start
+
+* ---- estimated wire loads (estimates, not extracted) ---------------------------
+Cw_clki CLKI VSS 1f   $ estimate: local clock wiring to latches and NAND
+Cw_ck CK VSS 5f       $ estimate: route from clktree to the comparator
+.ends clktree

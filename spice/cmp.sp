@@ -1,0 +1,130 @@
+* cmp: StrongARM comparator, settled-decision set signals, NOR2 SR latch
+* (BELOW) and a full-width TRIG pulse.
+*
+* Ports: VDDC VSS INP INN CK TRIG BELOW
+*   INP  = VREF (0.80 V behind 500 ohm onto 2 pF: kickback lands here)
+*   INN  = VOUT (about 0.80 V, on 424 pF)
+*   CK   = from clktree: precharge while low, evaluate while high
+*   BELOW: 1 = INN below INP, held by a cross-coupled NOR2 SR latch
+*   TRIG : one pulse for each comparison that finds INN below INP.  It rises
+*          at the settled decision and is cleared through RST: TRIG falls
+*          about 0.6 ns (tt) after CK falls, so the pulse is CK's high time
+*          (1.06 ns) + 0.6 ns - the decision time wide (1.34 ns at tt), and
+*          still about 0.6 ns for a decision that comes just before CK falls.
+*          A TRIG pulse is full width or absent, never a runt.
+*
+* Settled decision.  Near a tie both StrongARM outputs OA, OB sag together
+* towards mid-rail before they split.  A set signal needs one output low AND
+* the other back above a high threshold (HA, HB: inverters with a 2:1 PMOS
+* and a weak L = 0.25 NMOS, threshold about 1.0 V, above the NOR's input
+* threshold of about 0.6 V), so no set signal rises while both sag:
+*   SBL = NOR(OA, HB) : settled "below" (OA low, OB high)
+*   SAB = NOR(OB, HA) : settled "above" (OB low, OA high)
+* OA and OB carry identical loads (one NOR input and one HI inverter each).
+*
+* RST = NOR(CK, CKD), CKD = CK through two minimum inverters: RST falls as
+* soon as CK rises (never fights an early decision) and rises 0.12 ns (tt)
+* after CK falls; TQ, TQB and the TRIG driver add 0.48 ns.
+*
+* Diffusion geometry, sky130 convention (0.29 um diffusion beside the gate):
+* nf=1 ad=as=0.29 W, pd=ps=2 (W+0.29); nf=2 (W total) ad=0.145 W,
+* as=0.29 W, pd=2 (W/2+0.29), ps=4 (W/2+0.29).  (.options scale=1u: um, um2)
+*
+* Offset (Pelgrom): nfet_01v8_lvt vth0 mismatch is 5.46 mV um / sqrt(W L);
+* the input pair at W L = 4.9 um2 gives sigma(dVt) = 1.41 x 5.46 / 2.21 =
+* 3.5 mV against a 5 mV design (measured: 3.43 mV, 30 samples at tt).
+* LVT input pair: at 0.80 V common mode a standard nfet_01v8 sits at its
+* threshold (Vth about 0.64 V at L = 0.5, 0.72 V at ss 0 C); LVT keeps the
+* pair in moderate inversion at ss_cold.
+
+.subckt cmp VDDC VSS INP INN CK TRIG BELOW
+
+* ---- StrongARM core -------------------------------------------------------
+* Input pair: separate instances (independent mismatch draws); W L = 4.9 um2
+* for offset (see header); L = 0.35 for gm per area (speed); two fingers
+* halve the drain area on X/Y (speed, kickback).
+XM1 X INP T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INP side; offset-sized
+XM2 Y INN T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INN side; matched to XM1
+* Tail: minimum length for a fast start; 4 um pulls T to ground within the
+* CK edge (with the 4 um CK driver and TRIG driver it took the ff_hot delay
+* at 1 mV from 0.30 to 0.28 ns).
+XMT T CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail switch; peak current for 1 mV at 0.3 ns (ff)
+* Cross-coupled latch: minimum length for regeneration speed.  LVT NMOS
+* start regenerating as soon as X/Y fall; 1.5 um PMOS restore the winning
+* output fast, which the HI qualifier waits for.
+XM3 OA OB X VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch NMOS, A side; speed
+XM4 OB OA Y VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch NMOS, B side; matched to XM3
+XM5 OA OB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch PMOS, A side; restores the winner
+XM6 OB OA VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch PMOS, B side; matched to XM5
+* Precharge: all four nodes to VDDC in the 1 ns low phase; 0.6 um and
+* 0.42 um reset them in well under 0.3 ns and keep the CK load small.
+XMPA OA CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ precharge OA
+XMPB OB CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ precharge OB
+XMPX X CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ precharge X (no memory of the last decision)
+XMPY Y CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ precharge Y
+
+* ---- high-threshold inverters (decision qualifiers) -----------------------
+* 0.84 um PMOS against a 0.42 x 0.25 NMOS: the output falls only when the
+* input is back above about 1.0 V, i.e. the output that won has recovered.
+XMHAP HA OA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ strong pull-up: high threshold
+XMHAN HA OA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak long pull-down: high threshold
+XMHBP HB OB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ mirror of XMHAP (equal load on OB)
+XMHBN HB OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ mirror of XMHAN
+
+* ---- set signals: SBL = NOR(OA, HB), SAB = NOR(OB, HA) ----------------------
+* Series PMOS 1.5 um each: SBL rises in about 40 ps (ff) into two NOR
+* inputs; the StrongARM output (late input) is nearest the output node.
+XMSB1 SBLm HB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NOR top PMOS (qualifier HB)
+XMSB2 SBL OA SBLm VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NOR PMOS next to output (late input OA)
+XMSB3 SBL OA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR pull-down, minimum
+XMSB4 SBL HB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR pull-down, minimum
+XMSA1 SABm HA VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ mirror of XMSB1
+XMSA2 SAB OB SABm VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ mirror of XMSB2
+XMSA3 SAB OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ mirror of XMSB3
+XMSA4 SAB HA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ mirror of XMSB4
+
+* ---- SR latch holding the decision: BELOW = NOR(SAB, BELB), BELB = NOR(SBL, BELOW)
+* Minimum NOR2s: BELOW drives one inv_1 and changes at most once a cycle.
+XMLB1 BELm1 BELB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS (2x NMOS for series pair)
+XMLB2 BELOW SAB BELm1 VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMLB3 BELOW SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ reset by settled "above"
+XMLB4 BELOW BELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupling, minimum
+XMLC1 BELm2 BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMLC2 BELB SBL BELm2 VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMLC3 BELB SBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ set by settled "below"
+XMLC4 BELB BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupling, minimum
+
+* ---- TRIG reset: RST = NOR(CK, CKD), CKD = CK through two inverters -------
+* RST rises after CK falls and falls at once when CK rises, so it never
+* fights an early decision.  Minimum inverters: least switched charge and
+* least spread over corners (four L = 0.5 inverters took about 1 ns at
+* ss_cold and closed RST's window: TRIG stuck high).
+XMD1P CKD1 CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ delay stage, minimum
+XMD1N CKD1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ delay stage, minimum
+XMD2P CKD CKD1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ delay stage, minimum
+XMD2N CKD CKD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ delay stage, minimum
+XMR1 RSTm CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMR2 RST CKD RSTm VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMR3 RST CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ CK rising drops RST at once
+XMR4 RST CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR2 pull-down, minimum
+
+* ---- TRIG latch: TQB = NOR(SBL, TQ), TQ = NOR(RST, TQB); TRIG = INV(TQB) --
+* SBL sets it (TQB falls fast through a 2 um NMOS); RST clears it.
+XMTA1 TQBm TQ VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMTA2 TQB SBL TQBm VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMTA3 TQB SBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ set path: fast fall of TQB (delay)
+XMTA4 TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ hold, minimum
+XMTB1 TQm RST VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMTB2 TQ TQB TQm VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMTB3 TQ RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clear by RST
+XMTB4 TQ TQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupling
+* TRIG driver: ten dfrtp_1 CLK pins (about 2 fF each) plus the route, about
+* 30 fF; 4 um PMOS (two fingers) rises in about 40 ps at tt.
+XMTP TRIG TQB VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ drives 30 fF rising (delay)
+XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ falling edge is not timed
+
+* ---- estimated wire loads (estimates, not extracted) -----------------------
+Cw_oa OA VSS 0.5f     $ estimate: latch-to-gate wiring, A side
+Cw_ob OB VSS 0.5f     $ estimate: latch-to-gate wiring, B side (equal to A)
+Cw_trig TRIG VSS 10f  $ estimate: route to ten interleaver flops
+.ends cmp
