@@ -70,11 +70,49 @@ schematic simulations unless said otherwise.
     figures then agree with the device-current probes and with the settling
     time constant.
 
+## Comparator and clock tree (spice/cmp.sp, spice/clktree.sp)
+
+12. **The first comparator decided about 0.75 ns after CK** (TRIG 0.8 ns at
+    tt, bench cmp_block): a standard nfet input pair (8/0.5) sits at
+    threshold at 0.80 V of common mode (Vth 0.64 V at L 0.5, 0.72 V at ss,
+    0 C). Fix: an LVT pair 14/0.35 (W L 4.9 um2 keeps the Pelgrom sigma with
+    the LVT's larger Avt), LVT latch NMOS, a 4 um tail: 0.44 ns at tt.
+13. **0.353 ns at ff_hot against 0.3**: the "other output recovered"
+    inverters tripped at 1.2 to 1.4 V, so the set signal waited for the
+    winner's full recovery; slow NOR, latch PMOS, CK edge and TRIG driver
+    added to it. Fix: those inverters' NMOS at L 0.25 (about 1.0 V), 1.5 um
+    latch and NOR PMOS, 4 um CK and TRIG drivers: 0.269 ns.
+14. **TRIG stuck high at ss_cold**: the reset delay line (four inverters at
+    L 0.5) took about 1 ns, so the window between CK falling and rising that
+    clears the TRIG latch vanished. Fix: two minimum inverters (about 0.6 ns
+    at tt).
+15. **Kickback**: the input pair's channel charge, about 14 fC, lands on
+    VREF's 2 pF: 8.7 mVpp on the INP pin at tt, with a residue that depends
+    on the last decision (a tie ramp flipped 40 uV apart with "above" and
+    "below" history). Not removed from the circuit (a smaller pair costs
+    offset, a preamplifier costs power); the offset bench refers the offset
+    to the VREF source, the offset the regulator's output sees, and the tie
+    run starts from two "below" decisions.
+16. **Controller power above its aim**: 0.172 mW idle at tt (bench
+    cmp_block), against an aim of 0.15 mW (limit 0.6 mW for the comparator,
+    clock tree and interleaver together): the CK net and the X, Y nodes of
+    the large LVT pair discharge every cycle. Not fixed; a smaller pair, a
+    3 um tail or a smaller CK driver each eat into the 0.3 ns at ff_hot.
+17. **Bench faults**: a loop that ended on a failed measure voided the run
+    (loops are now bounded by vector-counted crossings); a pulse already high
+    at a window's start counted as a rising edge (masked).
+
 ## Benches
 
-12. **The first whole-regulator run was about three times slower than
+18. **The first whole-regulator run was about three times slower than
     needed**: 300 ns of the idle bench took 8 minutes at tt. ngspice caps its
     step at TSTEP when no TMAX is given, so `tran 20p` forced 18 ps steps.
     Fix: `tran 20p TSTOP 0 200p` (a third of the points) and KLU (about a
     fifth faster), tried on 40 ns of the same deck: 67 s down to 28 s, the
     VDDC power within 2%.
+19. **The reg bench lost its step times after the first step run**: each
+    `tran` makes a new plot, and vectors made with `let` stay in the old
+    one, so the step time, the light-load firing times and the loop counter
+    were gone (errors, no figure). Fix: what must outlive a run is kept in
+    control variables (`set`), and vectors are rebuilt from them in each new
+    plot.
