@@ -41,7 +41,36 @@ fix, are in `docs/design-notes.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run: `make test` (that is, `signoff run
+signoff/dogtrot.toml`) on a clean clone of commit 0048f05, 2026-12-19, 17
+minutes on 8 cores. Every figure is a **schematic** simulation (the blocks'
+SPICE with junction areas and estimated wire loads; no layout is drawn yet);
+the logic rows come from Icarus. Corners: tt (1.80 V, 27 C), ss_cold (ss,
+1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res and cap high)
+and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap high). The verdict
+of that run was SIGNOFF OPEN: every failure is listed in `signoff/pending`.
+
+| row | limit | tt | worst (corner) | state |
+|---|---|---|---|---|
+| ripple at 2 mA | at most 60 mVpp | 19.8 | 26.6 (ss_1v89) | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.9 | 25.9 (ss_cold) | met |
+| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 4.76 | 6.30 (ss_1v89) | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 62.0 | 55.8 (ss_cold) | met |
+| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 55.3 | 81.2 (ss_cold) | met |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | (tt only) | met |
+| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.171 | (tt only) | met |
+| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 796.2 | (tt only) | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 796.2 | 776.5 (ss_cold) | met |
+| efficiency, stretch | at least 66% | 62.0 | (tt only) | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 4.76 | (tt only) | missed (stretch, gates nothing) |
+| interleaver bench failures (RTL and gates) | 0 | 0 | | met (Icarus) |
+| interleaver reset test, unknown outputs | 0 | 0 | | met (Icarus) |
+| model against transistors, ripple at 2 mA | at most 20% | | | pending: the model is not built yet |
+| routed interleaver: violations, setup and hold slack | 0; at least 0 ns | | | pending: the flow is not built yet |
+
+The project's own rows (load sizing, switch on-resistance, dead times, the
+start-up detector, the comparator's delay and runts) are in
+`signoff/dogtrot.toml`; all were met in the same run.
 
 ## Commands
 
