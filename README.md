@@ -100,4 +100,6 @@ failed is listed in `signoff/pending`, which `make test` prints.
 - `signoff/` the sign-off configuration, the locked limits (an unchanged copy
   of the specification's lock) and `pending`, the open items.
 - `tests/logic/` the interleaver's Icarus bench; `tests/cases/` test inputs
-  the project writes; `tests/faults/` planted faults (none yet).
+  the project writes; `tests/faults/` planted faults (the logic fault, a
+  plain Johnson feedback with no self-correction, which the logic bench must
+  catch).
