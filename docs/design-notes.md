@@ -109,7 +109,7 @@ schematic simulations unless said otherwise.
     step at TSTEP when no TMAX is given, so `tran 20p` forced 18 ps steps.
     Fix: `tran 20p TSTOP 0 200p` (a third of the points) and KLU (about a
     fifth faster), tried on 40 ns of the same deck: 67 s down to 28 s, the
-    VDDC power within 2%.
+    VDDC power within 3%.
 19. **The reg bench lost its step times after the first step run**: each
     `tran` makes a new plot, and vectors made with `let` stay in the old
     one, so the step time, the light-load firing times and the loop counter
