@@ -44,7 +44,7 @@ Rref refs inp 500
 Cref inp 0 2p
 Vinn inns 0 PWL(0 {0.8+vst} {tr0} {0.8+vst} {tr0+tramp} {0.8+ven})
 Rinn inns inn 1
-Cinn inn 0 424p
+Cinn inn 0 456p
 
 * ---- the block
 Xct vddc 0 clk en ck clktree

@@ -10,10 +10,10 @@ dogtrot eff: efficiency at 1.5 mA and VOUT 0.80 V (whole regulator)
 .param ibase = 1.5m
 .param istep = 0
 .param tstep = 1
-.param v0 = {(0.79 - 0.264*vdd)/(1 - 0.528)}
+.param vrel = 0.79
 * run length: 130 firings of the largest packet, Cu (VIN - 1.6 V) with Cu
-* 15% over 28 pF, at 1.5 mA, after 100 ns of settling
-.param teff = {100n + 130*32p*max(vdd - 1.6, 0.1)/1.5m}
+* at 36 pF (cap high is 35.8 pF), at 1.5 mA, after 100 ns of settling
+.param teff = {100n + 130*36p*max(vdd - 1.6, 0.1)/1.5m}
 .include benches/rig.sp
 .include benches/load.sp
 .include benches/ic.sp

@@ -1,8 +1,9 @@
-* Initial conditions for the whole-regulator benches that start near the
-* operating point: VOUT and every flying cap at {v0}, every unit in phase B
-* (CT at VOUT, CB at VSS), as start-up leaves them just before RUN rises.
-* EN is low at the operating point, so the start-up latch, the interleaver
-* and the clock gate are all in their reset states; the bench sets v0.
+* initial state near the operating point: VOUT and every flying cap at v0,
+* every unit in phase B (CT at VOUT, CB at VSS), EN low. The bench sets
+* vrel, the VOUT wanted once RUN releases four units to phase A, which lifts
+* VOUT by 4 Cu (VIN - 2 v0) / (200 pF + 8 Cu): 4 x 32 / 456 = 0.281 of it.
+.param klift = 0.2807
+.param v0 = {(vrel - klift*vdd)/(1 - 2*klift)}
 .ic v(vout)={v0}
 + v(xdut.xu0.xcell.ct)={v0} v(xdut.xu0.xcell.cb)=0
 + v(xdut.xu1.xcell.ct)={v0} v(xdut.xu1.xcell.cb)=0

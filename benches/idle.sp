@@ -6,7 +6,7 @@ dogtrot idle: controller power with no load (whole regulator)
 .param ten = 0.5n
 * VOUT and the flying caps start so that the release of four units lifts
 * VOUT to about 0.80 V (see reg); with no load it then stays near there
-.param v0 = {(0.80 - 0.264*vdd)/(1 - 0.528)}
+.param vrel = 0.80
 .include benches/rig.sp
 .include benches/ic.sp
 

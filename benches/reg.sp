@@ -23,10 +23,8 @@ dogtrot reg: load step 0.2 -> 2 mA, then 2 mA steady state (whole regulator)
 .param ibase = 0.2m
 .param istep = 1.8m
 .param tstep = 1
-* VOUT and every flying cap start at v0 in phase B; the release of four units
-* to phase A then lifts VOUT to about 0.79 V (4 Cu / 424 pF = 0.26 of the
-* lift VIN - 2 VOUT goes to VOUT)
-.param v0 = {(0.79 - 0.264*vdd)/(1 - 0.528)}
+* VOUT once RUN releases four units to phase A (benches/ic.sp)
+.param vrel = 0.79
 .include benches/rig.sp
 .include benches/load.sp
 .include benches/ic.sp
