@@ -1,11 +1,4 @@
-dogtrot eff: efficiency at 1.5 mA and VOUT 0.80 V (whole regulator)
-* Figures (row efficiency and its stretch):
-*   efficiency_pct  load power over all power drawn at the VIN and VDDC pins,
-*                   each the mean over 100 firings (from the 20th to the
-*                   120th), so the window starts and ends at one phase of the
-*                   ripple
-*   p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us
-*   iload_ma, load_error_pct  the load at 0.80 V after sizing (DR-7)
+dogtrot eff: efficiency at 1.5 mA and 0.80 V
 .param ten = 0.5n
 .param ibase = 1.5m
 .param istep = 0

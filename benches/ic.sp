@@ -1,7 +1,6 @@
-* initial state near the operating point: VOUT and every flying cap at v0,
-* every unit in phase B (CT at VOUT, CB at VSS), EN low. The bench sets
-* vrel, the VOUT wanted once RUN releases four units to phase A, which lifts
-* VOUT by 4 Cu (VIN - 2 v0) / (200 pF + 8 Cu): 4 x 32 / 456 = 0.281 of it.
+* dogtrot bench initial state: every unit in phase B at v0
+* vrel: VOUT once RUN releases four units to phase A, a lift of
+* 4 Cu (VIN - 2 v0) / (200 pF + 8 Cu), klift = 4 x 32 / 456
 .param klift = 0.2807
 .param v0 = {(vrel - klift*vdd)/(1 - 2*klift)}
 .ic v(vout)={v0}

@@ -1,11 +1,5 @@
-dogtrot idle: controller power with no load (whole regulator)
-* Figure (row ctrl_power): ctrl_power_mw, the mean power at the VDDC pin,
-* which feeds exactly the comparator, the clock tree and the interleaver,
-* over 100 CK cycles (200 ns) after 100 ns of settling. Taken from a
-* transient, not an operating point.
+dogtrot idle: controller power, no load
 .param ten = 0.5n
-* VOUT and the flying caps start so that the release of four units lifts
-* VOUT to about 0.80 V (see reg); with no load it then stays near there
 .param vrel = 0.80
 .include benches/rig.sp
 .include benches/ic.sp

@@ -1,12 +1,6 @@
-* dogtrot bench load array: switched res_generic_po segments (DR-7).
-* Segment "b" is always on; segment "s" turns on at {tstep} with a 100 ps
-* edge. Each is a kit poly resistor in series with its nfet switch. Lengths
-* lb, ls start from the nominal sheet resistance and are re-sized in the
-* bench's first step from a replica of each segment held at exactly 0.80 V
-* at the corner's sheet resistance and temperature (switch included), so the
-* named current flows at 0.80 V. The bench sets ibase, istep, tstep before
-* including this file; a bench with no step sets istep = 0, which makes the
-* switched segment some 16 mm of poly whose switch never turns on.
+* dogtrot bench load: switched res_generic_po segments
+* lengths from the nominal sheet resistance; the bench re-sizes them at the
+* corner from the replicas below
 .param lb = {0.8/max(ibase,1e-6)*1.9/48.2}
 .param ls = {0.8/max(istep,1e-6)*1.9/48.2}
 

@@ -1,17 +1,4 @@
-* dogtrot: 8-phase interleaved 2:1 switched-capacitor regulator, top level.
-*
-* CLK (500 MHz) -> clktree -> CK -> cmp (VREF against VOUT, every 2 ns)
-* -> TRIG -> interleaver (self-correcting Johnson ring, odd outputs inverted)
-* -> PH0..PH7 -> eight units (gate driver and series-parallel 2:1 cell) -> VOUT.
-* startup precharges VOUT from VIN until its detector latches, then raises RUN.
-*
-* VDDC feeds exactly the comparator, the clock tree and the interleaver, so
-* their power is the current of that one pin; everything else draws from VIN.
-* The interleaver is the kit's standard cells, synthesised from
-* rtl/interleaver.sv by `make rtl` (build/rtl/interleaver.sp, not committed).
-*
-* This file is a level above the leaf blocks: benches .include it with the
-* leaf cells and the unit level (spice/unit.sp).
+* dogtrot: top level
 
 .subckt dogtrot VIN VDDC VSS VOUT VREF CLK EN
 * clock: EN gates CK glitch-free

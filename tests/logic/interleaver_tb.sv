@@ -1,25 +1,4 @@
-// Self-checking Icarus bench of the interleaver (rtl/interleaver.sv), and of its
-// Yosys gate netlist on the kit's cell models when compiled with -DGATES.
-//
-//   RTL:   iverilog -g2012 -o build/logic/tb_rtl tests/logic/interleaver_tb.sv rtl/interleaver.sv
-//   gates: iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/tb_gates \
-//            tests/logic/interleaver_tb.sv build/rtl/interleaver.v \
-//            $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
-//            $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
-//   vvp -n build/logic/tb_rtl
-//
-// Tests:
-//   1. reset: run x at power-up, low from 1 ns with trig toggling; then run high: no
-//      output is ever x or z, ph holds 8'hAA through reset and for the two
-//      synchroniser edges after run rises;
-//   2. sequence: a reference model of the 16-state legal ring, checked trigger
-//      by trigger for 48 triggers (three turns), exactly one output toggling
-//      each time;
-//   3. self-correction: from each of the 256 states forced into the eight stage
-//      flops, the register is in the legal ring within 8 triggers and then
-//      follows it for a whole turn;
-//   4. run low in mid-sequence resets ph at once (asynchronously).
-// Prints "failures = N" and "unknown_outputs = N".
+// interleaver bench: sequence, self-correction and reset, RTL or gates
 `timescale 1ns / 1ps
 module interleaver_tb;
     localparam real T = 20.0;  // trig period, ns: the unit-delay gate models need room
