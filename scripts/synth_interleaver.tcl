@@ -19,6 +19,10 @@ foreach p $dont_use { lappend du -dont_use $p }
 dfflibmap -liberty $lib {*}$du
 opt
 abc -liberty $lib {*}$du
+# stages and odd-output inverters one size up: TRIG to PH into the units'
+# drivers, 0.414 -> 0.315 ns at ff_hot (bench il_block)
+chtype -map sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkinv_2
+chtype -map sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtp_2
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 check -assert
