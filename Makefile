@@ -6,6 +6,11 @@
 #   make test    everything built from source, then `signoff run` whole on
 #                each configuration in signoff/, then the open items
 #   make bench B=eff C=ss_cold   one bench at one corner while designing
+#   make corners  bench reg at the specification's 16 corners (ss ff sf fs,
+#                1.71 and 1.89 V, 0 and 100 C), JOBS=8 at a time, into
+#                docs/corners.md; outside CI (about 20 minutes a point)
+#   make crossings  each block bench at the range's crossings beyond the CI
+#                corners and the grid, into docs/corners.md
 SHELL := /bin/bash
 .DEFAULT_GOAL := typ
 export TMPDIR := /tmp
@@ -21,7 +26,7 @@ C ?= tt
 
 RTL_NETLIST := build/rtl/interleaver.sp
 
-.PHONY: typ rtl logic test bench tools pending clean
+.PHONY: typ rtl logic test bench tools pending clean corners crossings
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -54,6 +59,14 @@ typ: rtl
 
 bench: rtl
 	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
+
+corners: JOBS ?= 8
+corners: rtl
+	python3 scripts/corners.py grid --jobs $(JOBS)
+
+crossings: JOBS ?= 8
+crossings: rtl
+	python3 scripts/corners.py crossings --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

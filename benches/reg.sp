@@ -1,24 +1,4 @@
 dogtrot reg: load step 0.2 -> 2 mA, then 2 mA steady state (whole regulator)
-* Figures (rows ripple, undershoot, first_fire, regulation):
-*   ripple_mvpp    VOUT peak to peak over 100 ns of 2 mA steady state
-*   undershoot_mv  worst over the steps: mean VOUT over the light-load firing
-*                  period before the step, less the lowest VOUT in the 40 ns
-*                  after it
-*   first_fire_ns  worst over the steps: step (50% of its 100 ps edge) to the
-*                  first unit firing, a firing being the end of a unit's dead
-*                  time (S1 or S4 turning on)
-*   vout_mean_mv   mean VOUT over the same 100 ns of 2 mA steady state
-*   iload_ma       load current at 0.80 V after sizing (replicas), and
-*   load_error_pct its error against 2 mA; iload_run_ma is the mean load
-*                  current in the steady state, at the VOUT that the
-*                  regulator holds
-* Step placement (DR-6): a first run at 0.2 mA finds its last firing; each of
-* eight runs then repeats it with the step at that firing plus 0.05 ns plus
-* k x 0.25 ns, k = 0..7, which sweeps one CK period. Each step's latency and
-* undershoot are printed beside the worst. The runs start with every unit
-* in phase B at v0 and EN rising at 0.5 ns; once RUN releases four units to
-* phase A each flying cap sits at its phase's voltage, so the light-load
-* firings that follow are the settled ones.
 .param ten = 0.5n
 .param ibase = 0.2m
 .param istep = 1.8m
@@ -136,5 +116,21 @@ let iload_run_ma = (irun + irunb) * 1e3
 echo "ripple_mvpp = $&ripple_mvpp"
 echo "vout_mean_mv = $&vout_mean_mv"
 echo "iload_run_ma = $&iload_run_ma"
+* firings in the same window: per CK cycle (2 ns) and in MHz; each rise of
+* f through 7.5 timed between its two points, so that a point before tw0
+* counts no firing
+let fd = f gt 7.5
+let nfd = length(fd)
+let fa = f[0,nfd-2]
+let fb = f[1,nfd-1]
+let ta = time[0,nfd-2]
+let tb = time[1,nfd-1]
+let fup = (fd[1,nfd-1] - fd[0,nfd-2]) gt 0.5
+let tx = ta + (7.5 - fa) * (tb - ta) * fup / ((fb - fa) * fup + 1 - fup)
+let nfire_ss = nint(mean(fup * (tx gt tw0)) * (nfd - 1))
+let fire_rate_per_ck = nfire_ss * 2n / ($tend_s - tw0)
+let fire_rate_mhz = nfire_ss / ($tend_s - tw0) / 1e6
+echo "fire_rate_per_ck = $&fire_rate_per_ck"
+echo "fire_rate_mhz = $&fire_rate_mhz"
 .endc
 .end

@@ -1,11 +1,4 @@
-dogtrot startup: from 0 V to 0.78 V at 1 mA (whole regulator)
-* EN rises with VOUT and every flying cap at 0 V; 1 mA load (at 0.80 V).
-* Figures (row startup; DR-4, DR-5):
-*   startup_ns       EN (50%) to VOUT first reaching 0.78 V
-*   vout_release_mv  VOUT when RUN rises (50% of VIN)
-*   vout_peak_mv     highest VOUT over the run (at most 880 mV)
-*   cb_min_mv        lowest bottom plate (CB) of any unit over the run
-*   iload_ma, load_error_pct  the load at 0.80 V after sizing (DR-7)
+dogtrot start-up from 0 V at 1 mA (whole regulator)
 .param ten = 1n
 .param ibase = 1m
 .param istep = 0

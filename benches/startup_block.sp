@@ -1,25 +1,14 @@
-startup block bench: slow VOUT sweep 0 -> 0.8 (hold) -> 0.9 -> 0.3 V with EN high, then EN low
-* VOUT is forced by an ideal source (bench only), so the figures are the
-* block's own: threshold, precharge current, static current, latch hold, clear.
-* Prints (mV, mA, uA, flags):
-*   vtrip_mv         VOUT where RUN rises (50%)
-*   iprech_ma        precharge current into VOUT at VOUT = 0.2 V (rising)
-*   iprech_after_ua  current into VOUT after the trip (VOUT held at 0.8 V)
-*   istatic_ua       VIN current with VOUT at 0.8 V and RUN high
-*   run_holds        1 if RUN stays high while VOUT falls back to 0.3 V
-*   en_clears        1 if EN low clears RUN
+startup block: trip, currents, latch hold, clear
 .include spice/startup.sp
 
-* VIN from {vdd} behind 1 ohm onto 1 nF (the rail's own capacitance)
+* VIN from {vdd} behind 1 ohm onto 1 nF
 Vsup vsup 0 {vdd}
 Rsup vsup vin 1
 Csup vin 0 1n
-* EN: low until 20 ns (clears the latch from power-up), then high until 5.6 us;
-* 100 ps edges behind 100 ohm (an outside driver on the same rail)
+* EN: low to 20 ns, high to 5.6 us; 100 ps edges behind 100 ohm
 Ven  ens 0 PWL(0 0 20n 0 20.1n {vdd} 5.6u {vdd} 5.6001u 0)
 Ren  ens en 100
-* VOUT: 0 V to 200 ns, ramp to 0.8 V at 1.8 us (0.5 mV/ns), hold to 2.4 us,
-* to 0.9 V at 2.6 us, hold to 3 us, down to 0.3 V at 5 us, hold
+* VOUT: 0 V, to 0.8 V at 0.5 mV/ns, hold, 0.9 V, down to 0.3 V (bench source)
 Vout vout 0 PWL(0 0 200n 0 1.8u 0.8 2.4u 0.8 2.6u 0.9 3u 0.9 5u 0.3)
 Xdut vin 0 vout en run startup
 * RUN's load: eight gate drivers' RUN inputs, the interleaver's run, wire

@@ -1,101 +1,127 @@
-* startup: PMOS precharge of VOUT with an inverter-threshold release and a latch.
-*
-* While EN is high and RUN is low, MPpre charges VOUT (200 pF, the eight flying
-* caps held across VOUT in phase B, and the load) from VIN. A ratioed inverter
-* on VIN senses VOUT (weak long PMOS, strong LVT NMOS) and trips at about
-* 0.46 V; its output sets a NOR latch, and RUN = EN and the latch. RUN turns
-* MPpre off and starts the converter. The latch holds whatever VOUT does
-* afterwards (ripple, a droop, a fall to 0.3 V); only EN low clears it (reset
-* dominant), and RUN falls with EN at once.
-*
-* Static current: once RUN is high, MPh (gate RUN) cuts the sensing inverter's
-* supply and MNr holds DETB low, so no gate sits at mid-rail; what remains is
-* leakage (istatic_ua in benches/startup_block.sp).
-*
-* Nets: DETB  sensing output, high while VOUT is below the threshold
-*       DET   its inverse, the latch's set
-*       ENB   EN inverted, the latch's reset
-*       Q, QB the latch
-*       RUNB  NAND(EN, Q); RUN its inverse
-*       PG    MPpre's gate = NAND(EN, RUNB): low only while EN and not RUN
-*
-* Geometry: single finger ad = as = W x 0.29, pd = ps = 2 (W + 0.29);
-* nf fingers: drain int((nf+1)/2), source int((nf+2)/2) diffusions of W/nf x 0.29.
+* startup: precharge, trip detector, supply-good and latch
 .subckt startup VIN VSS VOUT EN RUN
 
-* --- precharge ----------------------------------------------------------------
-* 4 mA at ss_cold (1.71 V, 0 C) with VOUT up to the trip: 430 pF to 0.6 V in
+* --- precharge: on while ENQ and not RUN (PG low) ------------------------------
+* 4 mA at ss_cold (1.71 V, 0 C) with VOUT up to the trip: 456 pF to 0.6 V in
 * <= 150 ns with 1 mA of load needs >= 2.7 mA; 8 fingers of 4 um
 XMPpre VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* --- VOUT sensing: ratioed NOR(VOUT, RUN) on VIN --------------------------------
-* header: cuts the sensing current once RUN is high; 3 um, wide against the
-* 4 um long pull-up so that it does not move the threshold
-XMPh  nh RUN VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* weak pull-up, L = 4 um: with the LVT pull-down below, sets the trip at
-* 0.46 V tt (0.43 ff_hot, 0.48 ss_cold: the LVT device sits near its zero-TC
-* bias); 1.26 um (3 x minimum) for some 10 uA, so DETB falls within a few ns
-* of the trip while VOUT rises 10 mV/ns
-XMPs  DETB VOUT nh VIN sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* strong pull-down on VOUT, LVT, L = 1 um (long for matching and a steady
-* threshold; sigma 1.7 mV at tt); W = 9 um, 7 x the pull-up, sets the ratio
-XMNs  DETB VOUT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=1 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16
-* holds DETB low while RUN is high (header off); minimum size
-XMNr  DETB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* --- trip detector: DET0 high once Id(VOUT) > Ir(VOUT) ----------------------------
+* MNd and MNr1..4 are one LVT device, MNr four of it over RR: the currents
+* cross where Ir RR = n Vt ln 4, about 5 uA each (tt), so the trip is MNd's
+* Vgs at that current, not a share of VIN; W/L = 10 puts it in moderate
+* inversion, where its Vgs drifts less with temperature than in weak.
+* Separate instances, L = 1, two fingers each
+* mirror, Id into DET0: LVT for headroom (works from about 0.9 V of VIN);
+* starved below that, it leaves DET0 low (not tripped)
+XMPm1 nd nd VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPm2 DET0 nd VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNd  nd VOUT nfd VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMNr1 DET0 VOUT ns VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMNr2 DET0 VOUT ns VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMNr3 DET0 VOUT ns VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMNr4 DET0 VOUT ns VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* RR about 9.5 kOhm of high-resistance poly (325 ohm/sq, 28 x 1 um and a head)
+XRR   ns nfr VSS sky130_fd_pr__res_high_po w=1 l=28
+* footers: off once RUN is high. On while RUN is low, so DET is valid before
+* EN rises (no extra latency), and with VOUT at 0 V the pair draws nothing.
+* In the sources, not a header, so that nd rests high and the mirror cannot
+* kick DET0 up at turn-on; 8 um, about 1 mV at 5 uA
+XMNf1 nfd RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMNf2 nfr RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* sink of about 65 nA (tt), a copy of the g bias below: holds DET0 low with
+* VOUT near 0 V, where the pair carries only leakage and MPm2's would win;
+* 1.3% of a branch's current at the trip (under 1 mV)
+XMNl  DET0 g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold DET0 low while the detector is off (RUN high) and while the supply is
+* not good (PB high), so that DET is low when PGOOD rises; minimum size
+XMNz  DET0 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNy  DET0 PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* DET = DET0 through two minimum inverters (restore the slow edge)
+XMPd1 DETB DET0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNd1 DETB DET0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPd2 DET DETB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNd2 DET DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Power-up: the 4 um pull-up is too weak to lift DETB when VIN ramps with EN
-* tied high, and DETB low would set the latch; Cdetb (about 13 fF, 6 um2 of
-* MIM, against the node's own 5 to 8 fF) carries DETB up with VIN. No larger:
-* it slows DETB's fall at the trip (VOUT at release rises with it).
-XCdetb VIN DETB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* DET = not DETB: restores the slow sensing edge; minimum inverter
-XMPd  DET DETB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNd  DET DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* --- supply good: PG0 rises once VIN > Vgs(MNk) + Vsg(MPs) -------------------------
+* 1.37 V tt, 1.51 V ss_cold, 0.99 V ff_hot; always on, 1.2 uA at 1.8 V (tt).
+* Below that the sense PMOS (|Vt| about 0.8 V) loses to the pull-down, whose
+* gate is the whole of VIN: PG0 stays low down to 0.1 V of VIN
+* g: LVT diode on four 0.42/8 PMOS in series, gate VSS (0.34 uA at 1.8 V, tt)
+XMPk1 nk1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPk2 nk2 VSS nk1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPk3 nk3 VSS nk2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPk4 g   VSS nk3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNk  g g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sense: Vsg = VIN - g; 16 um so that it takes the pull-down's current
+* within some 100 mV of its threshold
+XMPs  PG0 g VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+* hysteresis: 4 um more sense once good (PB low); falls 20 to 35 mV lower
+XMPh1 nh1 PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPh2 PG0 g nh1 VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-down: eight 0.42/8 in series, gate VIN (0.9 uA at 1.89 V)
+XMNw1 PG0 VIN nw1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw2 nw1 VIN nw2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw3 nw2 VIN nw3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw4 nw3 VIN nw4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw5 nw4 VIN nw5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw6 nw5 VIN nw6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw7 nw6 VIN nw7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNw8 nw7 VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* holds PG0 low against its junctions' coupling to VIN while VIN ramps
+* and the pull-down is still weak (below 0.6 V); about 130 fF, 64 um2 of MIM
+XCpg0 PG0 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* PB = not PG0, PGOOD = not PB; minimum inverters
+XMPp1 PB PG0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNp1 PB PG0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPp2 PGOOD PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNp2 PGOOD PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ENB = not EN: the latch's reset; minimum inverter
-XMPe  ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNe  ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* --- ENQB = NAND(EN, PGOOD): the latch's reset; ENQ its inverse; minimum ----------
+XMPe1 ENQB EN    VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPe2 ENQB PGOOD VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNe1 ENQB EN    ne1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNe2 ne1  PGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPe3 ENQ ENQB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNe3 ENQ ENQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* --- NOR latch: Q = NOR(ENB, QB), QB = NOR(DET, Q); reset dominant ------------------
-* Power-up: when VIN ramps with EN already high, ENB is low and the latch is a
-* bare cross-coupled pair. Cq holds Q at VSS and Cqb carries QB up with VIN, so
-* it comes up reset and RUN waits for the sensing (rail ramps up to a few
-* 100 ns; EN low clears it in any case). The pair is also skewed the same way:
-* QB's pull-up 2 x Q's, Q's pull-down by QB 2 x minimum.
-* about 33 fF each (16 um2 of MIM), several times the nodes' own
+* --- NOR latch: Q = NOR(ENQB, QB), QB = NOR(DET, Q); reset dominant ---------------
+* Cq holds Q at VSS and Cqb carries QB up with VIN below about 0.35 V, where
+* no gate works yet; about 33 fF each (16 um2 of MIM)
 XCq  Q   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCqb VIN QB  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMPq1 nq1 ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPq2 Q   QB  nq1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNq1 Q   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNq2 Q   QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPq1 nq1 ENQB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPq2 Q   QB   nq1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNq1 Q   ENQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNq2 Q   QB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPb1 nb1 DET VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMPb2 QB  Q   nb1 VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPb2 QB   Q   nb1 VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMNb1 QB  DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNb2 QB  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * --- RUNB = NAND(EN, Q) ------------------------------------------------------------
-* series NMOS at 2 x minimum; drives the RUN inverter and the PG NAND
-XMPr1 RUNB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPr2 RUNB Q  VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNr1 RUNB EN nr1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNr2 nr1  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* series NMOS at 2 x minimum; drives the RUN inverter, the PG NAND, the footers
+XMPn1 RUNB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPn2 RUNB Q  VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNn1 RUNB EN nr1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNn2 nr1  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * --- RUN = not RUNB: drives eight gate drivers' RUN and the interleaver's run ------
 * (about 50 fF with the wire): 3 um / 1.5 um gives edges of about 100 ps at tt
 XMPo  RUN RUNB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNo  RUN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* --- PG = NAND(EN, RUNB): drives MPpre's gate (about 60 fF) --------------------------
+* --- PG = NAND(ENQ, RUNB): MPpre's gate (about 60 fF) ------------------------------
 * 2 um PMOS pull PG up (turn-off) fast; 2 um series NMOS for a turn-on of a few 100 ps
-XMPg1 PG EN   VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPg1 PG ENQ  VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPg2 PG RUNB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNg1 PG EN   ng1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNg1 PG ENQ  ng1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNg2 ng1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- estimated wire loads (estimates, until the block is drawn) -----------------
-Cw_pg   PG   VSS 5f
-Cw_detb DETB VSS 1f
+Cw_pg   PG   VSS 6f
+Cw_det0 DET0 VSS 2f
+Cw_pg0  PG0  VSS 1f
 Cw_q    Q    VSS 1f
 Cw_qb   QB   VSS 1f
 Cw_runb RUNB VSS 2f

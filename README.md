@@ -30,14 +30,16 @@ ftrig / (2 N) = 31.25 MHz.
 | cmp | spice/cmp.sp | StrongARM, SR latch (BELOW), full-width TRIG |
 | interleaver | rtl/interleaver.sv | self-correcting Johnson ring, synthesised onto sky130_fd_sc_hd by `make rtl` |
 | gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
-| sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 28 pF of cap_mim_m3_1 |
+| sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 32 pF of cap_mim_m3_1 |
 | unit | spice/unit.sp | gdrv and sc_cell: the core that will be drawn |
 | startup | spice/startup.sp | PMOS precharge, inverter-threshold latch, RUN |
 | dogtrot | spice/dogtrot.sp | the top |
 
-The plan is in `../shared/architecture.md` (blocks, ports, budgets) with its
-review in `docs/review.md`; design failures met on the way, with cause and
-fix, are in `docs/design-notes.md`.
+The design is in `docs/design.md` (conditions, blocks, ports, operation,
+budgets, bench conventions); the findings of its reviews, each with the test
+or run that shows it, are in `docs/review.md`; the corners grid and the
+crossed corners are in `docs/corners.md`; design failures met on the way,
+with cause and fix, are in `docs/design-notes.md`.
 
 ## Results
 

@@ -116,3 +116,76 @@ schematic simulations unless said otherwise.
     were gone (errors, no figure). Fix: what must outlive a run is kept in
     control variables (`set`), and vectors are rebuilt from them in each new
     plot.
+
+## Corners and capacity
+
+20. **At 1.71 V and 2 mA the loop had no control left.** With Cu = 28 pF a
+    unit fired on every comparison at every process at 1.71 V, and the mean
+    VOUT sat where the packet rate allows: 776.5 mV at ss_cold (CI run of
+    0048f05, bench reg), 16.5 mV inside the 760 mV edge. Cause: capacity
+    Cu (VIN - 2 VOUT) fCK is 1.37 mA at 1.71 V, cap low. Fix: Cu = 32 pF
+    (20 MIM units of 28.12 um): 785.1 mV at ss_cold; first firing at
+    ss_1v89 went from 6.30 to 6.91 ns and ripple there from 26.6 to
+    29.2 mVpp (`signoff sim signoff/dogtrot.toml reg --corner
+    ss_cold,ss_1v89`, commit a9cfbb2, 2026-12-20).
+
+## Interleaver delay
+
+21. **TRIG to PH was 0.414 ns worst, 0.355 ns mean at ff_hot** with each PH
+    loaded by its unit's driver and 15 fF of wire (bench il_block, schematic),
+    against a budget of 0.25 ns: the kit's dfrtp_1 and the clkinv_1 after
+    each odd stage drive about 36 fF. A first try held the stages as ph
+    itself (odd stages inverted in the shift, reset to 8'hAA through
+    dfstp flops), so that no inverter follows a flop: worse, 0.476 ns,
+    since each PH then also drives the shift and feedback gates and the
+    set flops are slower. Fix: the synthesis maps the stages to dfrtp_2 and
+    the output inverters to clkinv_2 (same CLK pin capacitance, 1.8 fF, so
+    TRIG's load is unchanged): 0.315 ns worst, 0.300 mean at ff_hot, 0.479 ns
+    at ss_1v89. dfrtp_4 was slower (0.331 ns). The 0.25 ns budget is not
+    met; first firing, which contains it, is measured whole in bench reg.
+
+## Start-up under slow supply ramps (spice/startup.sp)
+
+22. **RUN rose with VOUT far below the trip when VIN ramped slowly with EN
+    tied to VIN**: at VOUT 339 mV on a 10 us ramp and 1.5 mV on a 100 us
+    ramp at tt, 326 mV on a 1 us ramp at ff_hot (456 pF and 1 mA on VOUT).
+    Causes: the ratioed inverter tripped at about 0.25 VIN, and below about
+    0.55 V of VIN its low-Vt pull-down's leakage beat the 4 um pull-up, so
+    DETB read tripped with VOUT at 0 V. Fix: a trip set by one low-Vt
+    device's Vgs at a current fixed by a 4:1 pair over a poly resistor,
+    and a supply-good stage that holds the latch reset and the precharge
+    off until VIN is high enough: the trip moves 21 mV from VIN 1.0 to
+    1.89 V (tt), and RUN rises with VOUT at 477 mV or more on every ramp.
+23. **The first supply-good stage read "good" below 0.65 to 0.8 V of VIN**:
+    a VIN/3 tap of PMOS diodes passed only picoamps (|Vtp| about 0.8 V).
+    Fix: a PMOS sensing against an NMOS pull-down gated by VIN.
+24. **A second try sat at mid-rail**: a sensing gate at VIN over an NMOS
+    diode could not pull its output below the diode's 0.7 V, so the next
+    inverter drew 3.7 uA at tt. Fix: the level shift on the gate, not the
+    source.
+25. **A third try read "good" at ff_hot at low VIN**: the gate one PMOS
+    diode below VIN dropped nothing there, and RUN rose at VIN 0.47 to
+    0.54 V with VOUT at 0 on the 10 and 100 us ramps. Fix: the stage of
+    entry 23.
+26. **Junction coupling on a ramp**: the final stage's output was pulled up
+    through its junctions at VIN 0.3 to 0.55 V on the 10 us ramp at ff_hot,
+    and RUN rose at VIN 0.5 V. Fix: 130 fF of MIM from that node to VSS
+    (it delays release on the 1 us ramp, the safe side).
+27. **Mirror kick**: RUN rose at VOUT 245 mV as the supply-good stage
+    released at VIN 1.2 V (ff_hot, 10 us ramp): the header-switched
+    mirror's gate rested at 0 V and kicked the detector's output up. Fix:
+    the switches in the NMOS sources. With VOUT near 0 the pair's leakage
+    also read "tripped": fixed by a 65 nA sink copied from the supply-good
+    bias.
+28. **Latency**: enabling the detector only with the precharge made EN to
+    RUN 4.2 to 6.0 ns (1.65 ns before) and raised VOUT at release by about
+    25 mV in the benches that start near the operating point. Fix: the
+    detector is on whenever RUN is low (it draws nothing with VOUT at 0)
+    and its output is held low only while the supply is not good: 1.86 ns
+    at tt.
+29. **A figure clamped to zero**: the first supply-ramp bench printed the
+    time from VIN at 1.71 V to VOUT at 0.78 V as zero when VOUT got there
+    first, which would have hidden its sign from the row. Fix: the row
+    holds the time from the ramp's start (t78_ns) to 1400 ns, tighter than
+    "500 ns after VIN reaches 1.71 V" at every corner (VIN reaches 1.71 V
+    at 905 ns or later), and the signed figure is printed beside it.

@@ -1,11 +1,11 @@
 # dogtrot: the review table
 
-Each finding of the plan's reviews, with the test or run that shows it and its
-state: shown (with the figure and the run that made it) or pending (with the
-part of the work that brings it). The first review is
-`../shared/design-review.md` (DR-1 to DR-9); the second review's cases (R2-1
-to R2-3) were filed as an issue, found by reading the plan and the
-specification, with nothing simulated. Figures are schematic simulations.
+Each finding of dogtrot's design reviews, with the test or run that shows it
+and its state: shown (with the figure and the run that made it) or pending
+(with the part of the work that brings it). DR-1 to DR-9 came from reading
+the plan before any circuit existed, checked against the kit's models; R2-1
+to R2-3 from reading the plan and the specification, with nothing simulated;
+R3-1 to R3-6 from the first whole circuit and its runs. Figures are schematic simulations.
 "CI run" means `signoff run signoff/dogtrot.toml`, as `make test` runs it.
 
 ## First review of the plan
