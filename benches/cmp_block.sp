@@ -1,36 +1,4 @@
-cmp_block: comparator and clock tree: delay, TRIG width, tie, power, EN gating
-* The comparator with its real clock driver (clktree from a 500 MHz, 0..vdd
-* pulse with 100 ps edges behind 50 ohm) and its real loads (TRIG into ten
-* sky130_fd_sc_hd__dfrtp_1 CLK pins, BELOW into one inv_1).  INP = VREF,
-* 0.80 V behind 500 ohm onto 2 pF.  INN = VOUT: a PWL source behind 1 ohm
-* onto 424 pF.  VDDC (comparator and clock tree only) from vdd behind 1 ohm
-* onto 1 nF; the flops and the inverter have their own rail.
-*
-* Runs (one circuit; alterparam and reset between them):
-*  1 trip:  INN ramped past INP, coarse (1.25 mV a comparison) then fine
-*           (0.031 mV a comparison): trip_mv, INN - VREF at the flip
-*           (VREF = the 0.80 V source, the INP pin's mean).
-*  2 below: INN = trip - 1 mV for 110 comparisons: trig_delay_ns (CK 50% to
-*           TRIG 50%, worst of 100), trig_width_below_ns (narrowest TRIG),
-*           trig_missing (comparisons without TRIG), kick_mvpp (ripple of the
-*           INP pin: kickback), ctrl_power_fire_mw (VDDC power with TRIG
-*           every cycle, mean over 100 cycles).
-*  3 above: INN = trip - 1 mV for four comparisons, then trip + 1 mV:
-*           above_delay_ns (CK 50% to BELOW falling 50%), above_trig_count
-*           (TRIG pulses after the step: 0), ctrl_power_mw (VDDC power with
-*           no TRIG, the idle case, mean over 100 cycles).
-*  4 tie:   INN held 1 mV below the trip for two comparisons (the decision
-*           history of a rising ramp: the trip moves by tens of uV with the
-*           previous decision), then ramped from trip - 40 uV to trip + 40 uV
-*           at 1 uV a comparison, so about 20 comparisons fall within 10 uV
-*           of the trip: tie_trig_count, tie_width_min_ns, runt_count (TRIG pulses
-*           narrower than 0.4 ns at 50%, plus pulses that pass 10% of VDDC
-*           but not 90%).
-*  5 enable: EN toggled at eight phases against CLK, with 0.1 ns, 3 ns and
-*           20 ns edges: ck_pulses, ck_runts (CK pulses narrower than
-*           0.4 ns at 50% or passing 10% but not 90%), ck_off_max_v (highest
-*           CK while EN has been low for more than two clock periods).
-* trig_width_ns is the narrowest TRIG pulse over runs 2 and 4.
+cmp_block: comparator and clock tree
 
 .include spice/clktree.sp
 .include spice/cmp.sp

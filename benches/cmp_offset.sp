@@ -1,28 +1,11 @@
-cmp_offset: comparator input offset, INN ramped slowly past INP
-* The comparator with its real clock driver (clktree from a 500 MHz, 0..vdd
-* pulse with 100 ps edges behind 50 ohm; EN high) and its real loads (TRIG
-* into ten sky130_fd_sc_hd__dfrtp_1 CLK pins, BELOW into one inv_1).
-* INP = VREF: 0.80 V behind 500 ohm onto 2 pF.  INN = VOUT: a ramp source
-* behind 1 ohm onto 424 pF (the domain's 200 pF plus eight 28 pF flying caps).
-*
-* Two ramps, rising (INN from below INP to above it), so the decision flips
-* from BELOW = 1 to BELOW = 0:
-*   coarse: INN - 0.8 V from -40 mV to +40 mV at 1.25 mV a comparison;
-*   fine:   -1.5..+0.5 mV around the coarse flip at 0.031 mV a comparison.
-* offset_mv = V(INN) - VREF at the CK rising edge (50%) of the first
-* comparison of the fine ramp that finds INN above INP, in mV, where VREF is
-* the 0.80 V behind the 500 ohm: the mean of the INP pin.  The pin itself
-* carries the comparator's kickback ripple (a few mV, a fixed pattern each
-* cycle, printed by cmp_block), which shifts the trip point systematically;
-* referring INN to VREF gives the offset that the regulator's output sees.
-* Prints exactly one line: offset_mv = X.  signoff turns it into sigma over
-* seeded mismatch samples (--samples 30).
+cmp_offset: comparator input offset
 
 .include spice/clktree.sp
 .include spice/cmp.sp
 
-* ramp: INN - 0.8 V goes from vst to ven between tr0 and tr0 + tramp
-.param vst=-40m ven=40m tr0=9n tramp=128n
+* INN - 0.8 V: vpre to tpre, vst by tpre + 1 ns, then vst to ven between tr0
+* and tr0 + tramp
+.param vpre=-40m tpre=1n vst=-40m ven=40m tr0=9n tramp=128n
 
 * ---- supplies: VDDC from vdd behind 1 ohm onto 1 nF; the interleaver's flops
 * ---- and the inverter are on their own rail (not part of this block)
@@ -42,7 +25,8 @@ Ven en 0 {vdd}
 Vref refs 0 0.8
 Rref refs inp 500
 Cref inp 0 2p
-Vinn inns 0 PWL(0 {0.8+vst} {tr0} {0.8+vst} {tr0+tramp} {0.8+ven})
+Vinn inns 0 PWL(0 {0.8+vpre} {tpre} {0.8+vpre} {tpre+1n} {0.8+vst} {tr0} {0.8+vst}
++ {tr0+tramp} {0.8+ven})
 Rinn inns inn 1
 Cinn inn 0 456p
 
@@ -70,7 +54,8 @@ set num_threads=1
 save v(ck) v(below) v(inn)
 let tper = 2n
 
-* ---- coarse ramp: 64 comparisons over -40..+40 mV
+* ---- coarse ramp: 64 comparisons over -40..+40 mV; offset_mv is INN - VREF
+* (the 0.80 V source) at the CK edge of the fine ramp's first "above"
 tran 50p 140n
 let tfl = -1
 meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
@@ -86,10 +71,16 @@ let dd = v(inn) - 0.8
 meas tran dvc find dd at=$&tckf > /dev/null
 let vc = dvc
 
-* ---- fine ramp: 64 comparisons over -1.5..+0.5 mV around the coarse flip
-* (the trip lies within the 1.25 mV coarse step below vc)
-let vs = vc - 1.5m
+* ---- fine ramp: 64 comparisons over -4..+0.5 mV around the coarse flip, at
+* 70 uV a comparison, after three comparisons 8 mV below it. Near its trip
+* the comparator's decisions alternate over up to 1.5 mV (kickback on VREF's
+* pin differs with the last decision), so the ramp starts below that zone
+* from a settled "below"
+let vs = vc - 4m
 let ve = vc + 0.5m
+let vp = vc - 8m
+alterparam vpre = $&vp
+alterparam tpre = 5n
 alterparam vst = $&vs
 alterparam ven = $&ve
 reset

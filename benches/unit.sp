@@ -1,42 +1,4 @@
-dogtrot unit bench: one unit (gdrv + sc_cell) toggling at 31.25 MHz
-* One unit, VIN from {vdd} behind 1 ohm onto 1 nF, VOUT on 200 pF held at
-* 0.80 V by a source behind 0.2 ohm (stiff, so the packet's settling is the
-* unit's own), PH from a 0..{vdd} pulse through sky130_fd_sc_hd__buf_1 on
-* VDDC, RUN from 0..{vdd} behind 1 kohm (the start-up block's latch output).
-*
-* 0 to 98 ns: RUN low while PH toggles: the unit must hold phase B
-*             (run_low_ok); the flying cap charges to VOUT meanwhile.
-* 98 ns:      RUN rises; PH rises at 104, 136, 168, 200 ns and falls 16 ns
-*             later. Measures use the cycle from 200 ns (B->A) and 216 ns
-*             (A->B), after three settled cycles.
-*
-* Prints:
-*   ron_s1_ohm .. ron_s4_ohm  switch on-resistance at its real terminal
-*       voltages while on: integral of Vds over integral of the packet
-*       current in a window 2 to 5 ns into the phase (the tail of the
-*       packet, Vds tens of mV or less)
-*   egate_pj   energy per toggle drawn by the driver from VIN: VIN x (VIN
-*       current - S1 current) over one cycle, halved (S1's current from its
-*       device probe; the schematic netlist's name)
-*   q_pc       charge per toggle into VOUT (all of it: packet and G3's
-*       returned gate charge), mean of the two phases
-*   dead_ab_ps, dead_ba_ps  last off-going gate crossing its switch's
-*       threshold to first on-going gate crossing its switch's threshold
-*   tdrv_ns    PH 50% to the first on-going gate crossing its threshold,
-*       worse of the two edges (dead time included)
-*   rout_ohm   the unit's output resistance for the model: tau / Cu, tau
-*       from the exponential decay of the packet current between 2 and 5 ns
-*       into each phase, Cu from the packet charge over the flying cap's
-*       voltage step in the same run; mean of the two phases
-*   ct_max_v, cb_min_v  the flying cap's plates over the cycle (how far the
-*       floating island moves outside VSS..VIN in the dead times)
-*   run_low_ok 1 if, with RUN low and PH toggling, G3 and G4 stay within
-*       50 mV of VIN and G1 within 50 mV of VIN, G2 within 50 mV of VSS
-*
-* Switch thresholds are taken at the corner from replica devices in the
-* bench (diode-connected, 1/0.15 um, at 0.1 uA x W/L), each at its switch's
-* source and body: VT1 = VIN - |Vtp|, VT2 = VOUT + Vtn(lvt, body VSS),
-* VT3 = VOUT + Vtn(lvt, body VOUT), VT4 = Vtn.
+dogtrot unit: one unit toggling at 31.25 MHz
 
 .include spice/gdrv.sp
 .include spice/sc_cell.sp
@@ -63,17 +25,20 @@ CVO vout 0 200p
 Vmo voutu vout 0
 
 * PH: pulse with 100 ps edges through the kit's buf_1 (the flip-flop's
-* output stage stands in)
+* output stage stands in); rises at 8 + 32k ns, falls 16 ns later
 VPHS phs 0 PULSE(0 {vdd} 8n 100p 100p 15.9n 32n)
 XPHB phs 0 0 vddc vddc ph sky130_fd_sc_hd__buf_1
 
-* RUN: low until 98 ns, then high
+* RUN: low until 98 ns (phase B held while PH toggles), then high; the
+* measured cycle is the fourth after it (B to A at 200 ns, A to B at 216 ns)
 VRUN runsrc 0 PWL(0 0 98n 0 98.2n {vdd})
 RRUN runsrc run 1k
 
 XU vinu voutu 0 ph run unit
 
-* threshold replicas (bench only)
+* threshold replicas (bench only): diode-connected 1/0.15 um at 0.1 uA x W/L,
+* each at its switch's source and body: VT1 = VIN - |Vtp|, VT2 = VOUT + Vtn
+* (lvt, body VSS), VT3 = VOUT + Vtn (lvt, body VOUT), VT4 = Vtn
 IR1 vt1 0 0.667u
 XR1 vt1 vt1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 IR2 vin vt2 0.667u
@@ -90,6 +55,7 @@ set num_threads=1
 save v(ph) v(run) v(vinu) v(voutu) v(xu.g1) v(xu.g2) v(xu.g3) v(xu.g4)
 + v(xu.xcell.ct) v(xu.xcell.cb) i(vmo) i(vmi) v(vt1) v(vt2) v(vt3) v(vt4)
 + @m.xu.xcell.xs1.msky130_fd_pr__pfet_01v8[id]
++ @m.xu.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xu.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
 tran 5p 233n 0 10p
 
 * ---- measurement cycle
@@ -200,6 +166,13 @@ let rout_b_ohm = tau_b/(cu_pf*1e-12)
 let rout_ohm = (rout_a_ohm + rout_b_ohm)/2
 meas tran ct_max_v max v(xu.xcell.ct) from=200n to=232n
 meas tran cb_min_v min v(xu.xcell.cb) from=200n to=232n
+* ---- S2's and S4's drain junctions on CB, forward part, over the cycle
+let ijct = @m.xu.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xu.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
+let ijf = ijct * (ijct gt 0)
+meas tran ijpk max ijf from=200n to=232n
+meas tran ijq integ ijf from=200n to=232n
+let cb_jct_peak_na = ijpk*1e9
+let cb_jct_q_fc = ijq*1e15
 meas tran vinavg avg v(vinu) from=200n to=232n
 meas tran voutavg avg v(voutu) from=200n to=232n
 meas tran vt1v avg v(vt1) from=200n to=232n
@@ -225,6 +198,8 @@ echo "cu_pf = $&cu_pf"
 echo "run_low_ok = $&run_low_ok"
 echo "ct_max_v = $&ct_max_v"
 echo "cb_min_v = $&cb_min_v"
+echo "cb_jct_peak_na = $&cb_jct_peak_na"
+echo "cb_jct_q_fc = $&cb_jct_q_fc"
 echo "info: vin $&vinavg vout $&voutavg vt1 $&vt1v vt2 $&vt2v vt3 $&vt3v vt4 $&vt4v qs1 $&is1chk qa $&qa qb $&qb"
 echo "info: t3off $&t3off t4off $&t4off t1on $&t1on t2on $&t2on tph_ba $&tph_ba"
 echo "info: t1off $&t1off t2off $&t2off t3on $&t3on t4on $&t4on tph_ab $&tph_ab"

@@ -1,23 +1,4 @@
-* clktree: clock buffer with glitch-free enable.
-*
-* Ports: VDDC VSS CLK EN CK
-*   CLK: outside 500 MHz clock, 0 to VDDC, 100 ps edges, from 50 ohm
-*   EN : asynchronous, may be slow; gates CK
-*   CK : to the comparator (tail, four precharge gates, RST gate and delay
-*        line: about 15 fF plus the route)
-*
-* Structure: CLK -> INV (CLKB) -> INV (CLKI).  EN -> Schmitt inverter ->
-* INV (ENS) -> negative-edge flip-flop (master transparent while CLK high,
-* slave transparent while CLK low) -> ENL -> NAND2(CLKI, ENL) -> INV -> CK.
-* ENL changes only just after CLK falls, while the NAND is already held by
-* CLKI low, so CK has no edge and no runt while EN is low or changing.  A
-* master that samples EN exactly as CLK falls has the whole 1 ns low phase
-* to resolve (tens of regeneration time constants of a minimum latch;
-* estimated, not simulated) before the slave closes at CLK rising.  The Schmitt input turns a slow EN into one
-* clean edge (no cycle-by-cycle chatter while EN crosses the threshold).
-* CK is low while EN is low.
-*
-* Diffusion geometry: nf=1, ad=as=0.29 W, pd=ps=2 (W+0.29) (.options scale=1u).
+* clktree: clock buffer with glitch-free enable
 
 .subckt clktree VDDC VSS CLK EN CK
 

@@ -1,48 +1,11 @@
-* cmp: StrongARM comparator, settled-decision set signals, NOR2 SR latch
-* (BELOW) and a full-width TRIG pulse.
-*
-* Ports: VDDC VSS INP INN CK TRIG BELOW
-*   INP  = VREF (0.80 V behind 500 ohm onto 2 pF: kickback lands here)
-*   INN  = VOUT (about 0.80 V, on 424 pF)
-*   CK   = from clktree: precharge while low, evaluate while high
-*   BELOW: 1 = INN below INP, held by a cross-coupled NOR2 SR latch
-*   TRIG : one pulse for each comparison that finds INN below INP.  It rises
-*          at the settled decision and is cleared through RST: TRIG falls
-*          about 0.6 ns (tt) after CK falls, so the pulse is CK's high time
-*          (1.06 ns) + 0.6 ns - the decision time wide (1.34 ns at tt), and
-*          still about 0.6 ns for a decision that comes just before CK falls.
-*          A TRIG pulse is full width or absent, never a runt.
-*
-* Settled decision.  Near a tie both StrongARM outputs OA, OB sag together
-* towards mid-rail before they split.  A set signal needs one output low AND
-* the other back above a high threshold (HA, HB: inverters with a 2:1 PMOS
-* and a weak L = 0.25 NMOS, threshold about 1.0 V, above the NOR's input
-* threshold of about 0.6 V), so no set signal rises while both sag:
-*   SBL = NOR(OA, HB) : settled "below" (OA low, OB high)
-*   SAB = NOR(OB, HA) : settled "above" (OB low, OA high)
-* OA and OB carry identical loads (one NOR input and one HI inverter each).
-*
-* RST = NOR(CK, CKD), CKD = CK through two minimum inverters: RST falls as
-* soon as CK rises (never fights an early decision) and rises 0.12 ns (tt)
-* after CK falls; TQ, TQB and the TRIG driver add 0.48 ns.
-*
-* Diffusion geometry, sky130 convention (0.29 um diffusion beside the gate):
-* nf=1 ad=as=0.29 W, pd=ps=2 (W+0.29); nf=2 (W total) ad=0.145 W,
-* as=0.29 W, pd=2 (W/2+0.29), ps=4 (W/2+0.29).  (.options scale=1u: um, um2)
-*
-* Offset (Pelgrom): nfet_01v8_lvt vth0 mismatch is 5.46 mV um / sqrt(W L);
-* the input pair at W L = 4.9 um2 gives sigma(dVt) = 1.41 x 5.46 / 2.21 =
-* 3.5 mV against a 5 mV design (measured: 3.43 mV, 30 samples at tt).
-* LVT input pair: at 0.80 V common mode a standard nfet_01v8 sits at its
-* threshold (Vth about 0.64 V at L = 0.5, 0.72 V at ss 0 C); LVT keeps the
-* pair in moderate inversion at ss_cold.
+* cmp: StrongARM comparator with one TRIG pulse a decision
 
 .subckt cmp VDDC VSS INP INN CK TRIG BELOW
 
 * ---- StrongARM core -------------------------------------------------------
-* Input pair: separate instances (independent mismatch draws); W L = 4.9 um2
-* for offset (see header); L = 0.35 for gm per area (speed); two fingers
-* halve the drain area on X/Y (speed, kickback).
+* Input pair: separate instances (independent mismatch draws); LVT, W L =
+* 4.9 um2 for offset (Pelgrom, docs/design.md); L = 0.35 for gm per area
+* (speed); two fingers halve the drain area on X/Y (speed, kickback).
 XM1 X INP T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INP side; offset-sized
 XM2 Y INN T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INN side; matched to XM1
 * Tail: minimum length for a fast start; 4 um pulls T to ground within the

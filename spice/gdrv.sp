@@ -1,28 +1,4 @@
-* gdrv: non-overlap, level-shifting gate driver of one dogtrot unit
-*
-* PH = 1 and RUN = 1: phase A: G1 low (S1 on), G2 high (S2 on),
-*                     G3 = VOUT (S3 off), G4 low (S4 off).
-* PH = 0 or RUN = 0:  phase B: G1 high, G2 low, G3 = VIN, G4 high.
-* G1, G2, G4 swing VSS..VIN. G3 swings VOUT..VIN: its last inverter runs
-* between VIN and VOUT, so the charge that it takes from VIN returns to VOUT.
-*
-* Break before make, sensed on the switch gates themselves:
-*   NP  = NAND(PH, RUN)                      1 = phase B wanted
-*   BRN = NAND3(NP, G1 delayed, not G2)      0 = B may turn on (S1, S2 off)
-*   G3, G4 = not BRN                         one stage each
-*   G3S = not NP and (G3 low)                S3 sensed off by a PMOS from VIN
-*   G4S = not G4 (low threshold)             S4 sensed off
-*   ARN = NAND(G3S, G4S)                     0 = A may turn on
-*   G2 = not ARN; G1 = not NOR(NP, ARN)      one and two stages
-* so B turns on only after G1 and G2 have crossed S1's and S2's thresholds,
-* and A only after G3 and G4 have crossed S3's and S4's. The dead time is the
-* delay of the sensing gate, the request gate and the final stage.
-* PH to the first switch of the new phase: 6 to 7 stages. Measured in
-* benches/unit.sp: dead time 145 to 370 ps and PH to first gate edge at most
-* 0.39 ns at ff_hot (0.74 ns at ss_cold).
-*
-* Every gate, drain and source stays within VSS..VIN. Bodies: NMOS on VSS,
-* PMOS on VIN, except XG3N in S3's deep-n-well p-well on VOUT.
+* gdrv: break-before-make gate driver of one unit
 
 .subckt gdrv VIN VOUT VSS PH RUN G1 G2 G3 G4
 
