@@ -293,11 +293,16 @@ def grid(n):
         failed += bool(r["failure"])
     data = {"commit": commit, "date": date,
             "points": [res[c[0]] for c in points]}
-    with open(os.path.join(OUT, "grid.json"), "w") as f:
+    return finish("grid", data, grid_section, len(points), failed)
+
+
+def finish(section, data, text, total, failed):
+    """Keep a target's results, write its section, say how many ran."""
+    with open(os.path.join(OUT, section + ".json"), "w") as f:
         json.dump(data, f, indent=1)
-    write_doc("grid", grid_section(data), commit, date)
-    print("grid: %d of %d points ran; %s written" % (
-        len(points) - failed, len(points), DOC))
+    write_doc(section, text(data), data["commit"], data["date"])
+    print("%s: %d of %d runs ran; %s written" % (
+        section, total - failed, total, DOC))
     return 1 if failed else 0
 
 
@@ -389,13 +394,8 @@ def crossings(n):
     data = {"commit": commit, "date": date,
             "startup_sp": startup[:7] + (" (uncommitted)" if changed else ""),
             "results": results}
-    with open(os.path.join(OUT, "crossings.json"), "w") as f:
-        json.dump(data, f, indent=1)
-    write_doc("crossings", cross_section(data), commit, date)
-    failed = [r for r in results if r["failure"]]
-    print("crossings: %d of %d runs ran; %s written" % (
-        len(results) - len(failed), len(results), DOC))
-    return 1 if failed else 0
+    failed = sum(bool(r["failure"]) for r in results)
+    return finish("crossings", data, cross_section, len(results), failed)
 
 
 def cross_section(d):

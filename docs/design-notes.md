@@ -189,3 +189,43 @@ schematic simulations unless said otherwise.
     holds the time from the ramp's start (t78_ns) to 1400 ns, tighter than
     "500 ns after VIN reaches 1.71 V" at every corner (VIN reaches 1.71 V
     at 905 ns or later), and the signed figure is printed beside it.
+
+## Mismatch, tie and event benches
+
+30. **cmp_offset's fine ramp flipped at its start at ff_hot (one sample).**
+    Near its trip the comparator's decisions alternate over about 1.5 mV,
+    since the kickback on VREF's 500 ohm / 2 pF pin depends on the last
+    decision; a fine ramp that started 1.5 mV below the coarse flip already
+    saw "above". Fix: the fine ramp starts 4 mV below the coarse flip at
+    70 uV a comparison, after three comparisons 8 mV below; the sample reads
+    -1.62 mV, and the tt sigma is unchanged at 3.43 mV. cmp_block's fine
+    ramp starts the same way; it runs at nominal only and passes, and was
+    left as it is.
+31. **The first CLK-stop run printed CB's lowest as 1000 mV and no junction
+    current**: ngspice read `$k.xcell` as a variable named `k.xcell`, and
+    signoff voided the run. Fix: `xu{$k}.xcell`.
+
+## Corners grid and crossings
+
+32. **S3's on-resistance misses its budget hot**: 53.2 ohm at ss, 1.71 V,
+    100 C (make crossings, bench unit) against 50 ohm, where ss_cold gives
+    42.2 ohm: mobility falls with heat, so the cold CI corner is not S3's
+    worst. Not mended yet (signoff/pending, ron-s3-hot).
+33. **Light-load firings come in pairs at ss and sf, 1.71 V**, about 1.7 ns
+    apart: one packet does not lift VOUT above VREF by the next comparison.
+    Bench reg's pre-step mean then covers 1.7 ns, not a light-load period,
+    and the undershoot there reads a few mV low. Not mended yet
+    (signoff/pending, reg-light-doublets).
+34. **The grid's firing count read 1.02 a CK** at sf, 1.71 V, 100 C, with a
+    firing at every comparison: the delay from CK to a firing differs by
+    about 0.2 ns between units and the window is not aligned with CK.
+    Timing each crossing between its two points removed the time-step
+    error; one firing (about 0.02 a CK) remains as the resolution.
+35. **The crossings script first wrote every unit crossing as failed**:
+    `signoff sim` shortens a long figure line to "... and N more", which
+    the script did not read. Fixed: the script reads the run's values file
+    and its log.
+36. **The tree moved under the grid**: the first grid run was stopped after
+    eight points when the interleaver was synthesised again, and was run
+    again whole; the script now records a digest of each netlist and deck
+    as a run starts and lists every file that changed while it ran.

@@ -1,0 +1,473 @@
+# dogtrot design
+
+The design document of dogtrot: its conditions, blocks and ports, how it
+works, the budgets that the specification's rows leave to each block, and how
+its benches are built. Limits are the specification's (locked in
+`signoff/dogtrot.limits.toml` and `signoff/unit.limits.toml`); every other
+number here is a design budget, with its reason. Figures name the run that
+made them; all are schematic simulations (no layout is drawn yet).
+
+## Conditions
+
+| name | value |
+|---|---|
+| VIN, VDDC | 1.71 / 1.80 / 1.89 V, one 1.8 V rail brought in on two pins |
+| VREF | 0.80 V (0.70 to 0.85 V in the model) |
+| CLK | 500 MHz from outside, 100 ps edges |
+| load | 0 to 2 mA at VOUT, on 200 pF that is the domain's own |
+| temperature | 0 to 100 C |
+| CI corners | tt 1.80 V 27 C; ss_cold ss 1.71 V 0 C, res and cap low; ff_hot ff 1.89 V 100 C, res and cap high; ss_1v89 ss 1.89 V 100 C, res and cap high (the project's own) |
+
+Each corner pairs its transistors with the MIM and resistor corner that hurts
+it: the least flying capacitance where capacity is short (1.71 V), the most
+where the packet sets ripple and first firing (1.89 V). ss_1v89 is the
+project's fourth corner: the packet is as large as at ff_hot while the
+comparator, interleaver and driver are slow, so first firing is tightest
+there. It is hot because at 1.89 V the kit's slow gates are slower hot than
+cold (two kit inverters in series at ss, 1.89 V: 69.5 ps at 0 C, 71.1 ps at
+100 C). `make corners` runs the whole grid of the range (ss ff sf fs, 1.71
+and 1.89 V, 0 and 100 C) and `make crossings` the block benches at the
+crossings; their results are in `docs/corners.md`.
+
+## Block diagram
+
+```
+            VDDC                                         VIN
+             |                                            |
+ CLK --[clktree]--CK--> [cmp] --TRIG--> [interleaver] --PH[7:0]--> 8 x [unit] --> VOUT
+ EN  ----'  (EN gates CK)  ^  INP=VREF   (self-correcting Johnson,  (gdrv + sc_cell)    |
+                           |  INN=VOUT    odd outputs inverted)      ^ RUN              |
+ VREF ---------------------'                ^ run                    |                  |
+ EN  ---> [startup] --RUN-------------------'------------------------'  PMOS precharge VIN->VOUT
+```
+
+## Blocks and ports
+
+| block | file | ports | job |
+|---|---|---|---|
+| clktree | spice/clktree.sp | VDDC VSS CLK EN CK | buffers the outside clock to the comparator; no CK edge and no runt while EN is low or changing |
+| cmp | spice/cmp.sp | VDDC VSS INP INN CK TRIG BELOW | StrongARM sampling on CK rising; an SR latch holds the decision as BELOW; TRIG rises once for each comparison that finds INN (VOUT) below INP (VREF), full width or absent, never a runt |
+| interleaver | rtl/interleaver.sv | trig run ph[7:0] | 8-stage Johnson register clocked by trig: each trigger toggles exactly one output; odd outputs inverted; any illegal state returns to the ring within 8 triggers; reset while run is low, released in step with trig |
+| gdrv | spice/gdrv.sp | VIN VOUT VSS PH RUN G1 G2 G3 G4 | non-overlap driver on VIN; G1, G2, G4 swing VSS to VIN, G3 VOUT to VIN; while RUN is low it holds phase B whatever PH says |
+| sc_cell | spice/sc_cell.sp | VIN VOUT VSS G1 G2 G3 G4 | series-parallel 2:1 cell: S1 (PMOS, VIN-CT) and S2 (NMOS, CB-VOUT) on in phase A; S3 (NMOS, CT-VOUT) and S4 (NMOS, CB-VSS) on in phase B; flying cap Cu of cap_mim_m3_1, bottom plate (met3) on CB |
+| unit | spice/unit.sp | VIN VOUT VSS PH RUN | gdrv and sc_cell: the core that is drawn |
+| startup | spice/startup.sp | VIN VSS VOUT EN RUN | PMOS precharge of VOUT from VIN while EN is high, the supply is good and RUN is low; a detector trips at 0.44 to 0.57 V once VIN is good (about 1.4 V) and sets a latch; RUN = EN and the latch; EN low clears it |
+| dogtrot | spice/dogtrot.sp | VIN VDDC VSS VOUT VREF CLK EN | the top: clktree, cmp, interleaver, 8 units, startup |
+
+VDDC feeds exactly the comparator, the clock tree and the interleaver, so
+their power is the current of one pin; everything else draws from VIN.
+Efficiency counts both pins. The interleaver's gate netlist is made from the
+RTL by Yosys on sky130_fd_sc_hd (`make rtl`) and simulated with the kit's
+cells.
+
+Switch terminals. S3's body is a deep-n-well p-well tied to VOUT, which is
+never above CT; S2's body is on VSS, never above either of its terminals (a
+body on CB would be driven above VOUT at start-up and forward-bias). S1's
+n-well is on VIN. Every gate, drain and source stays within VSS and VIN in
+normal operation; the bottom plate's dip below VSS as phase B starts is
+quantified under "Bottom plate below VSS".
+
+## Operation
+
+Phase A (PH = 1): CT at VIN, CB at VOUT, the cap in series between them.
+Phase B (PH = 0): CT at VOUT, CB at VSS, the cap across the output. Each
+toggle of a settled unit moves a packet q = Cu (VIN - 2 VOUT) into VOUT, so
+the converter's capacity is q x 500 MHz and, after a load step, the output
+falls back to VREF in about q / Iload. Every unit's flying cap stays on VOUT
+through two switches, so the array adds about 8 Cu to the domain's 200 pF:
+VOUT's capacitance is 456 pF.
+
+Control. The comparator decides on every CK rising edge (every 2 ns). A
+decision "below" sends one TRIG pulse; the interleaver toggles the next unit;
+unit k fires at triggers k+1, k+9, ... A unit therefore switches at most at
+500 MHz / 16 = 31.25 MHz and sits at least 16 ns in each phase. With every
+second output inverted, after reset four units sit in phase A and four in
+phase B.
+
+Start-up. EN rises with VOUT and the flying caps at 0 V. While RUN is low
+every unit sits in phase B, so the precharge lifts VOUT and all eight flying
+caps together, with no charge dumped from VIN. The detector trips, the latch
+sets RUN, the interleaver leaves reset on the next triggers and four units
+step to phase A, each adding about (VIN - 2 VOUT) Cu / 456 pF to VOUT.
+
+## The packet: the central trade
+
+The packet's spread over the range is
+(1.89 - 1.60) x 1.115 / ((1.71 - 1.60) x 0.89) = 3.3 (supply and MIM
+corner). First firing at 1.89 V and cap high caps Cu; capacity at 1.71 V and
+cap low wants more. With VOUT's mean at VIN / 2 less the drop of a converter
+that fires on every comparison, the mean at 2 mA and 1.71 V is about
+
+    VOUT = VIN / 2 - Iload / (2 Cu fCK)
+
+The first circuit had Cu = 28 pF (24.9 pF at cap low): 855 - 80 = 775 mV in
+that estimate, and 776.5 mV measured at ss_cold (CI run of 0048f05, bench
+reg): at 2 mA and 1.71 V a unit fired on every CK at every process, the loop
+had no control left, and the regulation row (760 to 840 mV) held by 16.5 mV.
+The design aims for at least 20 mV to the window's edge at every 1.71 V
+point, so Cu went up, not a packet selected by VIN (a second cell in each
+unit switched in by a supply detector would add a comparator, a mode change
+and its own start-up case to each unit):
+
+| Cu (tt) | cap low | capacity at 1.71 V, VOUT 0.80 V | estimated VOUT at 2 mA, 1.71 V | packet at 1.89 V, cap high | q / 2 mA |
+|---|---|---|---|---|---|
+| 28 pF | 24.9 pF | 1.37 mA | 775 mV | 9.1 pC | 4.5 ns |
+| 32 pF | 28.5 pF | 1.57 mA | 785 mV | 10.4 pC | 5.2 ns |
+
+Cu = 32 pF: 20 cap_mim_m3_1 of 28.12 x 28.12 um, 1.600 pF each from the
+kit's model (2.00 fF/um2 and 0.19 fF/um). The cost is 0.7 ns more of the
+fall from the packet's peak at 1.89 V, which the first-firing budget carries
+(below), and 14% more bottom-plate charge. The switches were not scaled:
+2 Ron Cu = 2 x 42 ohm x 32 pF = 2.7 ns at ss_cold, five time constants in a
+16 ns half period.
+
+Measured on the schematic (`make corners`, docs/corners.md, 2026-12-20): at
+every 1.71 V point of the range a unit fires at every comparison and the mean
+VOUT at 2 mA is 785.2 to 785.6 mV, 25 mV inside the window (the 20 mV aim is
+kept by 5 mV); at 1.89 V first firing is 6.54 to 7.01 ns (worst sf, 1.89 V,
+0 C) and ripple 19.8 to 32.2 mVpp (worst fs, 1.89 V, 0 C). Before the change,
+Cu = 28 pF gave 776.5 mV at ss_cold and 6.30 ns at ss_1v89; with 32 pF,
+785.1 mV and 6.91 ns (`signoff sim signoff/dogtrot.toml reg --corner
+ss_cold,ss_1v89` on commit a9cfbb2).
+
+## Budgets
+
+| first firing, 1.89 V, cap high, worst step phase | ns |
+|---|---|
+| output falls from the last packet's peak to VREF (at most q / 2 mA) | 5.2 |
+| wait for the next CK rising edge | 2.0 |
+| StrongARM and SR latch to TRIG | 0.3 |
+| interleaver clock to PH, into the units' drivers (bench il_block, ff_hot) | 0.32 |
+| gate driver with dead time, PH to first gate edge | 0.4 |
+| total (limit 8) | 8.2 |
+
+At the slow corner at 1.89 V the logic is slower (TRIG to PH 0.48 ns at
+ss_1v89, bench il_block) while the packet is as large; the grid's worst first
+firing is 7.01 ns, at sf, 1.89 V, 0 C.
+
+The first term is a bound: the packet's peak sits about half a packet
+(q / 456 pF / 2) above VREF, not a whole packet, so the measured first
+firing is well inside it (below). The stretch of 4 ns at typical is out of
+reach at the worst step phase: the CK wait and the fall alone take 2.0 +
+3.1 ns there.
+
+| power at 1.5 mA, VOUT 0.80 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ideal 2:1 input, VIN x Iout / 2 (mW) | 1.35 | 1.28 | 1.42 |
+| toggles a second (Iout / q, at most 500 M) | 234 M | 500 M (full rate) | 145 M |
+| comparator, clock tree, interleaver (VDDC, mW) | 0.17 | 0.16 | 0.22 |
+| gate drivers, about 1.0 pJ a toggle at tt (mW) | 0.24 | 0.44 | 0.19 |
+| bottom plate and switch junctions (mW) | 0.03 | 0.04 | 0.03 |
+
+| other budgets | value |
+|---|---|
+| switch on-resistance, each of S1-S4, at ss_cold | at most 50 ohm |
+| gate drive of S2 and S3 | VIN - VOUT = 0.91 V at ss_cold, near threshold: low-Vt devices, sized there |
+| dead time between opposing switches | at least 100 ps at ff_hot (every mismatch sample), at most 400 ps at ss_cold |
+| comparator offset sigma (limit 8 mV) | design 5 mV |
+| comparator delay to TRIG at 1 mV overdrive | at most 0.3 ns at ff_hot, 0.6 ns at ss_cold |
+| ripple at 2 mA (limit 60 mVpp) | q / 456 pF = 23 mV at 1.89 V, cap high, plus the loop's droop |
+| start-up at 1 mA (limit 500 ns) | precharge of 456 pF to the trip, then the converter |
+| VOUT during start-up | never above 0.88 V |
+| start-up detector static current | at most 5 uA |
+
+## Capacity at 1.71 V
+
+At 1.71 V the converter runs at full rate at every process and temperature,
+so the mean VOUT at 2 mA is set by capacity, not by the comparator:
+
+    Iload = Cu (VIN - 2 VOUT) fCK - losses
+
+With Cu = 28.5 pF (cap low), VIN = 1.71 V and fCK = 500 MHz, the ideal
+capacity is 28.5 pF x (1.71 - 1.60) x 500 MHz = 1.57 mA at VOUT 0.80 V, and
+it equals the load at VOUT = 0.785 V: 28.5 pF x 0.14 V x 500 MHz = 2.0 mA.
+The grid measures 785.2 to 785.6 mV at all eight 1.71 V points, each 25.2 to
+25.6 mV above 760 mV (docs/corners.md). The load is resistive, sized for
+2 mA at 0.80 V, so it draws 1.964 mA at 785 mV; a load that drew a full 2 mA
+there would sit about 1.3 mV lower (the drop below VIN / 2 scales with the
+load: 70 mV x 0.036 / 1.964). No loop control is left at these points: a
+load above about 2 mA, or any loss of packet charge (switch resistance,
+bottom-plate charge), lowers VOUT directly. At 1.80 V (tt) the loop fires at
+0.60 of the comparisons and at 1.89 V at 0.36 to 0.38.
+
+## Regulation window with a 3-sigma offset
+
+The comparator's offset moves the level that the loop regulates to one for
+one: a comparator that reads VOUT high by its offset holds VOUT low by it.
+Offset sigma over 30 fixed-seed mismatch samples (bench cmp_offset,
+schematic, 2026-12-20): 3.43 mV at tt, 3.41 mV at ss_cold, 3.52 mV at
+ff_hot. At 2 mA the loop still regulates (fires at fewer than every
+comparison) at 1.80 and 1.89 V; the lowest mean VOUT among those points is
+797.7 mV at tt (bench reg, 0.60 firings a comparison; `signoff sim
+signoff/dogtrot.toml reg --corner tt`, 2026-12-20). With 3 sigma of offset
+against it, 797.7 - 3 x 3.43 = 787.4 mV, 27.4 mV inside 760 mV. At the top,
+the highest regulated mean is 803.6 mV (ss, 1.89 V, 0 C, make corners) and
+803.6 + 3 x 3.52 = 814.2 mV, 25.8 mV inside 840 mV. At 1.71 V the loop is
+saturated at about 785 mV, 15 mV below VREF: an offset that lowers the
+comparator's threshold by less than that leaves VOUT where capacity puts
+it, and a larger one makes the loop regulate at the threshold, which is
+still above 785 mV. Mismatch of the flying caps and switches is not in
+these figures.
+
+## Clock tree (spice/clktree.sp)
+
+CLK -> inverter (CLKB) -> inverter (CLKI). EN -> Schmitt inverter ->
+inverter (ENS) -> negative-edge flip-flop (master transparent while CLK is
+high, slave while CLK is low) -> ENL -> NAND2(CLKI, ENL) -> inverter -> CK.
+ENL changes only just after CLK falls, while the NAND is already held by CLKI
+low, so CK has no edge and no runt while EN is low or changing. A master that
+samples EN exactly as CLK falls has the whole 1 ns low phase to resolve
+before the slave closes (estimated from the latch's regeneration time
+constant, not simulated). The Schmitt input turns a slow EN into one clean
+edge. CK is low while EN is low. CK drives about 20 fF (comparator and
+route).
+
+## Comparator (spice/cmp.sp)
+
+A StrongARM with an LVT input pair (14 / 0.35 um, two fingers: at 0.80 V of
+common mode a standard nfet sits at its threshold), precharged while CK is
+low and evaluating while it is high. INP = VREF (0.80 V behind 500 ohm onto
+2 pF: the pair's kickback lands there), INN = VOUT (on 456 pF).
+
+Settled decision. Near a tie both StrongARM outputs OA, OB sag together
+towards mid-rail before they split. A set signal needs one output low and
+the other back above a high threshold (HA, HB: inverters with a 2:1 PMOS and
+a weak L = 0.25 NMOS, about 1.0 V, above the NOR's input threshold of about
+0.6 V), so no set signal rises while both sag:
+SBL = NOR(OA, HB) is a settled "below", SAB = NOR(OB, HA) a settled "above".
+OA and OB carry identical loads. A NOR2 SR latch holds the decision as BELOW.
+
+TRIG: one pulse for each comparison that finds INN below INP. It rises at
+the settled decision and is cleared through RST = NOR(CK, CKD), CKD being CK
+through two minimum inverters: RST falls as soon as CK rises (it never fights
+an early decision) and rises about 0.12 ns (tt) after CK falls; the TRIG
+latch and driver add 0.48 ns. The pulse is CK's high time plus about 0.6 ns
+less the decision time (1.34 ns at tt), and still about 0.6 ns for a
+decision that comes just before CK falls: full width or absent.
+
+Offset (Pelgrom): nfet_01v8_lvt's Vth mismatch is 5.46 mV um / sqrt(W L);
+the pair at W L = 4.9 um2 gives 1.41 x 5.46 / 2.21 = 3.5 mV against a design
+of 5 mV. The input pair is two separate instances, so each mismatch sample
+draws both.
+
+Offset sigma over 30 fixed-seed samples (bench cmp_offset, schematic,
+2026-12-20): 3.43 mV at tt, 3.41 mV at ss_cold, 3.52 mV at ff_hot. Near the
+trip the decisions alternate over up to about 1.5 mV (ff_hot, one sample),
+since the kickback on VREF's pin depends on the last decision; the
+regulator sees a soft trip, small beside its ripple. Transistor sizes: the
+diffusions follow the kit's convention (nf = 1: ad = as = 0.29 W, pd = ps =
+2 (W + 0.29); nf = 2: ad = 0.145 W, as = 0.29 W).
+
+The comparator's input noise, an estimate from .noise, is not run yet
+(signoff/pending, cmp-noise).
+
+## Interleaver (rtl/interleaver.sv)
+
+An 8-stage Johnson register clocked by trig's rising edge. From reset (all
+stages zero) each trigger toggles exactly one stage: stage k toggles at
+triggers k+1, k+9, ... of a 16-state ring. Unit k follows
+ph[k] = q[k] ^ (k odd), so after reset ph = 8'b1010_1010.
+
+Self-correction. In the legal ring stage 0 changes only when all eight
+stages are equal (all zero: it sets; all one: it clears) and otherwise keeps
+its value, which is what the plain feedback ~q[7] gives on every legal state.
+Written that way, stage 0 holds its value in an illegal state while the shift
+copies it upwards, so the register becomes uniform (legal) within 7 triggers;
+the logic bench finds at most 6 from all 256 states.
+
+Reset. While run is low the two-flop synchroniser and the stages are cleared
+asynchronously. After run rises, the synchroniser releases the stages on the
+second trig edge, so the first toggle comes on the third, a whole trig period
+after the release (no recovery race).
+
+The logic bench (tests/logic/interleaver_tb.sv, on the RTL and on the gate
+netlist with the kit's cell models) checks: reset (run unknown at power-up,
+low from 1 ns with trig toggling, then high: no output ever x or z, ph holds
+8'hAA through reset and the two synchroniser edges); the sequence against a
+reference model of the ring for 48 triggers, one output toggling each time;
+self-correction from each of the 256 states forced into the stages, legal
+within 8 triggers and then a whole turn; run low in mid-sequence resets ph at
+once. It prints failures and unknown_outputs.
+
+## Gate driver (spice/gdrv.sp)
+
+PH = 1 and RUN = 1 give phase A: G1 low (S1 on), G2 high (S2 on), G3 = VOUT
+(S3 off), G4 low (S4 off). PH = 0 or RUN = 0 give phase B: G1 high, G2 low,
+G3 = VIN, G4 high. G1, G2, G4 swing VSS to VIN. G3 swings VOUT to VIN: its
+last inverter runs between VIN and VOUT, so the charge that it takes from VIN
+returns to VOUT.
+
+Break before make, sensed on the switch gates themselves:
+
+    NP  = NAND(PH, RUN)                      1 = phase B wanted
+    BRN = NAND3(NP, G1 delayed, not G2)      0 = B may turn on (S1, S2 off)
+    G3, G4 = not BRN                         one stage each
+    G3S = not NP and (G3 low)                S3 sensed off by a PMOS from VIN
+    G4S = not G4 (low threshold)             S4 sensed off
+    ARN = NAND(G3S, G4S)                     0 = A may turn on
+    G2 = not ARN; G1 = not NOR(NP, ARN)      one and two stages
+
+so B turns on only after G1 and G2 have crossed S1's and S2's thresholds, and
+A only after G3 and G4 have crossed S3's and S4's. The dead time is the
+delay of the sensing gate, the request gate and the final stage; PH to the
+first switch of the new phase is 6 to 7 stages. Bodies: NMOS on VSS, PMOS on
+VIN, except G3's pull-down in S3's deep-n-well p-well on VOUT.
+
+Measured with bench unit (schematic, 2026-12-20): dead times 145 ps (A to B)
+and 173 ps (B to A) at ff_hot, 246 and 369 ps at ss_cold; PH to the first
+gate edge at most 0.39 ns at ff_hot and 0.74 ns at ss_cold. Over 30
+mismatch samples at ff_hot the dead times span 142.5 to 147.5 ps and 169.7
+to 175.5 ps. Every gdrv device is its own instance, so each sample draws
+every device.
+
+## 2:1 cell (spice/sc_cell.sp)
+
+Switch sizes are set at ss_cold (ss, 1.71 V, 0 C, VOUT 0.78 to 0.80 V) for at
+most 50 ohm each. On-resistance per um at ss_cold from a 10 mV Vds point at
+the switches' terminal voltages:
+
+| device, terminals | ohm um | switch |
+|---|---|---|
+| pfet_01v8, Vsg 1.71 V | 4050 | S1, 96 um |
+| nfet_01v8_lvt, source VOUT, body VSS, Vgs 0.91 V | 3950 | S2, 96 um |
+| nfet_01v8, same | 11200 | (hence low-Vt for S2) |
+| nfet_01v8_lvt, source VOUT, body VOUT | 2550 | S3, 60 um |
+| nfet_01v8, source VSS, Vgs 1.71 V | 830 | S4, 24 um |
+
+Drains (the shared inner strips, nf even) face CT and CB to keep the junction
+charge that swings with the flying cap small. The flying cap's wire loads
+are estimates until the unit is extracted: the met3 bottom-plate sheet over
+substrate (Magic's sky130A typical extraction style: 12.37 aF/um2, 41 aF/um
+of edge) is 0.24 pF, 0.75% of Cu; the kit's MIM model has no bottom-plate
+parasitic of its own.
+
+## Start-up (spice/startup.sp)
+
+While EN is high, the supply is good and RUN is low, MPpre charges VOUT
+(456 pF and the load) from VIN. A detector sets a NOR latch once VOUT passes
+its trip; RUN = EN and the latch. RUN turns off the precharge and the
+detector and starts the converter. The latch holds whatever VOUT does
+afterwards; EN low, or the supply falling below its good level, clears it
+(reset dominant).
+
+Trip. MNd and four copies of it (MNr1..4) over the poly resistor RR carry
+VOUT on their gates, and a mirror compares MNd's current with the four's.
+The currents cross where Ir RR = n Vt ln 4, about 5 uA, so the trip is MNd's
+Vgs there: a device threshold, not a share of VIN (the first circuit's
+ratioed inverter tripped at about 0.25 VIN and, below about 0.55 V of VIN,
+read "tripped" with VOUT at 0 V). Below about 0.9 V of VIN the mirror is
+starved and reads "not tripped"; a 65 nA sink holds the output low with VOUT
+near 0. The detector is on while RUN is low and draws nothing with VOUT at 0.
+
+Supply good. A 16 um PMOS whose gate sits one low-Vt Vgs above VSS works
+against eight long NMOS gated by VIN. It reads good from 1.37 / 1.51 / 0.99 /
+1.08 V of VIN (tt / ss_cold / ff_hot / ss_1v89, DC sweep of the block, rising)
+with 20 to 35 mV of hysteresis; below that it reads "not good" from 0.35 V of
+VIN up on 1 to 100 us ramps. 130 fF of MIM holds its output low against
+junction coupling while VIN ramps. It stays on (1.2 uA at tt) so that
+nothing the latch does can switch it off. Cq and Cqb keep the latch reset
+below 0.35 V of VIN. With EN tied to VIN nothing moves until the supply is
+good; then the precharge runs with the detector already valid.
+
+Figures, schematic, from `signoff sim` runs of 2026-12-20 on the final block:
+
+| figure | tt | ss_cold | ff_hot | ss_1v89 |
+|---|---|---|---|---|
+| trip (startup_block), mV | 512.6 | 564.9 | 438.5 | 493.1 |
+| trip, 30 mismatch samples, mV | 495.6 to 526.0 | 547.9 to 578.4 | 421.5 to 452.1 | not run |
+| trip against VIN (DC), tt | 523 mV at 1.0 V, 512 at 1.4 V, 502 at 1.89 V | | | |
+| static VIN current, RUN high, uA | 1.23 | 0.97 | 2.16 | 1.07 |
+| VOUT at RUN, VIN ramped 1 / 10 / 100 us, EN on VIN (startup_ramp), mV | 587 / 570 / 563 | 629 / 618 / 612 | 517 / 490 / 477 | not run on the final block |
+| start-up at 1 mA (startup), ns | 61.7 | 91.1 | 45.1 | 57.1 |
+| peak VOUT at 1 mA, mV | 811.8 | 805.6 | 812.5 | 821.2 |
+| VOUT at release at 1 mA, mV | 597 | 629 | 543 | 589 |
+| VOUT at 0.78 V, 1 us ramp of VIN and VDDC, EN on VIN (startup_vin), ns from the ramp's start (VIN at 1.71 V) | 936.7 (950) | 1051.5 (1000) | 860.5 (905) | not run |
+| start-up at 0 / 2 mA, 50 ns EN edge (startup_load), ns | 54.4 / 68.2 | 78.4 / 118.4 | 39.7 / 48.0 | not run |
+| peak VOUT at 0 / 2 mA, mV | 823.6 / 806.2 | 811.7 / 787.1 | 814.5 / 814.0 | not run |
+
+The precharge carries VOUT 50 to 85 mV past the static trip before RUN
+rises, so VOUT at release is above 0.6 V at ss_cold; the peak keeps 59 mV to
+its 880 mV bound. The supply-good level at ff_hot (0.99 V) is below the
+1.3 to 1.5 V first aimed at; the detector is already valid there (trip about
+450 mV at VIN 1.0 V), and every ramp releases with VOUT above 0.4 V.
+
+## Bottom plate below VSS
+
+As phase B starts, the packet current through S4 takes CB below VSS: -160 mV
+at ff_hot in bench unit, -203 mV at ff_hot in the start-up. S2's and S4's
+drain junctions then carry 2.5 nA at the peak and 0.0025 fC a toggle at
+ff_hot (bench unit, the kit's junction current outputs), against a 10.5 pC
+packet; at -203 mV the diode law (n kT/q = 34.6 mV at 100 C) gives about
+3.5 times that, an estimate, not simulated. No concern.
+
+## Events outside normal operation
+
+Schematic runs of 2026-12-20 (`signoff sim signoff/dogtrot.toml clkstop`
+and `enfall`, at tt and ff_hot).
+
+- CLK held low for 200 ns at 2 mA (bench clkstop). VOUT falls to 272 mV
+  (tt) and 288 mV (ff_hot); the four phase-A caps charge to about
+  VIN - VOUT, and their first phase B after the clock returns pulls CB to
+  -597 mV and -692 mV. S2's and S4's drain junctions then conduct 1.7 uA
+  (tt, 0.46 fC) and 542 uA for 2.8 ns, 0.2 pC in one unit (ff_hot). VOUT is
+  back at 0.78 V 25.9 ns and 18.5 ns after CLK's first edge and peaks at 806
+  and 818 mV. Half a milliamp for under 3 ns, once for each loss of the
+  clock and only hot, is far below a latch-up trigger current, provided
+  that the unit's layout puts S2 and S4 in a p+ tap ring to VSS with an
+  n-well guard ring to VIN between them and the unit's n-well devices
+  (S1, the driver's PMOS, S3's deep n-well). No circuit change was made.
+- EN falling at 2 mA (bench enfall, EN falling at four points across one
+  firing period). RUN falls and the four phase-A units go to phase B at
+  once: VOUT peaks at 830 mV (tt) and 878 mV (ff_hot), kicks of 33 and
+  77 mV, 3.2 and 4.0 ns after EN falls; CB's lowest is -97 and -169 mV. The
+  domain sees up to 878 mV for a few nanoseconds as the regulator is
+  switched off under load; 2 mV below the 880 mV that start-up keeps to.
+
+## Bench conventions
+
+Plain ngspice decks in `benches/`, one for each family of figures; signoff
+supplies the models, corner, temperature, seed and cells.
+
+- VIN and VDDC come from {vdd} behind 1 ohm onto 1 nF, the 1.8 V rail's own
+  capacitance; a 0 V source at each pin reads the IP's own current.
+- CLK from a 0 to {vdd} pulse with 100 ps edges behind 50 ohm; EN likewise.
+- VREF 0.80 V behind 500 ohm onto 2 pF; 200 pF on VOUT.
+- The load (benches/load.sp) is switched res_generic_po segments, each in
+  series with an nfet switch, re-sized in the bench's first step from a
+  replica held at exactly 0.80 V at the corner's sheet resistance and
+  temperature, so that the named current flows at 0.80 V (res_generic_po's
+  temperature coefficient would otherwise make "2 mA" 1.87 mA at 100 C). The
+  bench prints the load current and its error; a run more than 1% off fails
+  its row.
+- The whole-regulator benches start near their operating point (benches/ic.sp):
+  VOUT and every flying cap at v0 in phase B, EN rising at 0.5 ns, chosen so
+  that the release of four units to phase A lifts VOUT to the wanted level.
+- Measures cover a count of comparator cycles or firings; a firing is the end
+  of a unit's dead time (S1 or S4 turning on), counted on the sum of the
+  eight units' G1 and G4.
+- Only the nodes that a measure needs are saved; `tran TSTEP TSTOP 0 TMAX`
+  with TMAX 200 ps, since ngspice otherwise caps its step at TSTEP.
+
+| bench | what it runs and prints |
+|---|---|
+| reg | 0.2 mA settled; eight steps to 2 mA, each at the last light-load firing plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run; then 2 mA steady. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over the light-load firing period before the step less the lowest VOUT in the 40 ns after it; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
+| eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
+| startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv, cb_min_mv, the load current |
+| idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
+| unit_eff | one unit alone: VIN from {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V behind 1 ohm onto 200 pF, PH a 31.25 MHz square wave with 100 ps edges through a kit inverter, RUN high: efficiency_pct, power into VOUT over power from VIN (gate drive included), over four PH periods after six |
+
+| reg, more | fire_rate_per_ck and fire_rate_mhz count the firings in the 2 mA window (each rise of the firing indicator timed between its two points); 1.0 a CK means a unit fires at every comparison; good to one firing (about 0.02), since the window is not aligned with CK |
+| startup_ramp | the start-up block alone, EN on VIN, VIN ramped from 0 in 1, 10 and 100 us, 456 pF and 1 mA on VOUT: run_vout_mv_* (VOUT when RUN rises), run_vin_v_*, run_rose |
+| startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv |
+| startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_*, vout_release_mv_* |
+| startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
+| unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, cb_jct_peak_na, cb_jct_q_fc, run_low_ok. The device probes (S1's current, S2's and S4's junction currents) hold only on the schematic |
+| cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 1.25 mV a comparison, then fine at 70 uV a comparison from 4 mV below the coarse flip after three comparisons 8 mV below: offset_mv, INN - VREF at the CK edge of the first "above" (VREF the 0.80 V source, the mean of the INP pin) |
+| cmp_block | the same circuit: trip point; 110 comparisons 1 mV below (trig_delay_ns worst of 100, trig_missing, TRIG width, kick_mvpp, ctrl_power_fire_mw); 1 mV above (above_trig_count, ctrl_power_mw); a tie ramp at 1 uV a comparison (runt_count); EN toggled at eight phases of CLK with 0.1, 3 and 20 ns edges (ck_runts, ck_off_max_v) |
+| tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
+| il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
+| clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
+| enfall | the reg rig at 2 mA; EN falls at one of four points across a firing period: vout_peak_mv (worst), kick_mv, cb_min_mv |
+
+The benches il_block, clkstop and enfall carry no row, so `signoff run`
+leaves them out; `make bench B=clkstop C=ff_hot` runs one.
