@@ -1,7 +1,4 @@
-dogtrot unit_eff: one unit alone at 31.25 MHz, VOUT held at 0.80 V
-* Figures: efficiency_pct = power into VOUT / power from VIN (gate drive
-* included), each the mean over four PH periods (128 ns) after six settled
-* ones; p_in_uw, p_out_uw, iout_ua; ph_freq_mhz.
+dogtrot unit_eff: one unit alone, VOUT held at 0.80 V
 
 .param vo = 0.80
 

@@ -1,7 +1,7 @@
 * sc_cell: series-parallel 2:1 cell
-* Phase A: S1 VIN-CT, S2 CB-VOUT (series). Phase B: S3 CT-VOUT, S4 CB-VSS.
-* Switch sizes: at most 50 ohm each at ss_cold, VOUT 0.78 to 0.80 V
-* (docs/design.md, "Switches"). Drains (inner strips, nf even) on CT and CB.
+
+* switches: at most 50 ohm each at ss_cold (docs/design.md, "2:1 cell");
+* drains (inner strips, nf even) on CT and CB
 
 .subckt sc_cell VIN VOUT VSS G1 G2 G3 G4
 

@@ -24,10 +24,9 @@ schematic simulations unless said otherwise.
    starts unknown and falls at 1 ns); `force` inside an automatic task is
    refused (static task).
 4. **TRIG to PH is 0.29 ns mean, 0.32 ns worst at ff_hot**, against the
-   architecture's 0.25 ns (ngspice on the netlist, 20 fF on each PH). The odd
-   outputs pass a clkinv_1 after the flop. Not fixed yet: it eats into the
-   first-firing margin at ff_hot; Q_N flops (dfrbp) or larger cells are the
-   candidates.
+   design's 0.25 ns budget (ngspice on the netlist, 20 fF on each PH). The odd
+   outputs pass a clkinv_1 after the flop. With each PH loaded by its
+   driver it read 0.414 ns; mended in part by larger cells (entry 21).
 
 ## Start-up (spice/startup.sp)
 
