@@ -153,11 +153,18 @@ reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 
 | power at 1.5 mA, VOUT 0.80 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ideal 2:1 input, VIN x Iout / 2 (mW) | 1.35 | 1.28 | 1.42 |
-| toggles a second (Iout / q, at most 500 M) | 234 M | 500 M (full rate) | 145 M |
-| comparator, clock tree, interleaver (VDDC, mW) | 0.17 | 0.16 | 0.22 |
-| gate drivers, about 1.0 pJ a toggle at tt (mW) | 0.24 | 0.44 | 0.19 |
-| bottom plate and switch junctions (mW) | 0.03 | 0.04 | 0.03 |
+| ideal 2:1 input, VIN x Iout / 2 (mW, estimate) | 1.35 | 1.28 | 1.42 |
+| toggles a second, estimate Iout / q (at most 500 M) | 234 M | 500 M (full rate) | 145 M |
+| toggles a second, measured (bench eff, firings_per_us) | 230 M | 459 M | 143 M |
+| gate energy a toggle (bench unit, egate_pj) | 1.04 pJ | 0.88 pJ | 1.33 pJ |
+| VIN power, measured (bench eff, p_vin_mw) | 1.62 mW | 1.74 mW | 1.66 mW |
+| VDDC power, measured (bench eff, p_vddc_mw): comparator, clock tree, interleaver | 0.29 mW | 0.34 mW | 0.30 mW |
+| efficiency, measured (bench eff; limit 52%, stretch 66% at tt) | 63.0% | 57.3% | 61.5% |
+
+Measured figures: `make test` on a clean clone of commit 3028d2a,
+2026-12-20, schematic. The VDDC power under load is above its no-load
+0.171 mW (bench idle, tt): the comparator's decision and TRIG cost charge on
+every "below", and the interleaver switches with each firing.
 
 | other budgets | value |
 |---|---|
