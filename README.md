@@ -43,40 +43,47 @@ with cause and fix, are in `docs/design-notes.md`.
 
 ## Results
 
-All figures below are from one run: `make test` (that is, `signoff run
-signoff/dogtrot.toml`) on a clean clone of commit 0048f05, 2026-12-19, 17
-minutes on 8 cores. Every figure is a **schematic** simulation (the blocks'
-SPICE with junction areas and estimated wire loads; no layout is drawn yet);
-the logic rows come from Icarus. Corners: tt (1.80 V, 27 C), ss_cold (ss,
-1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res and cap high)
-and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap high). The verdict
-of that run was SIGNOFF OPEN: every failure is listed in `signoff/pending`.
+All figures below are from one run: `make test` (`signoff run` on
+signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
+3028d2a, 2026-12-20, 68 minutes on 8 cores. Every figure is a
+**schematic** simulation (the blocks' SPICE with junction areas and
+estimated wire loads; no layout is drawn yet); the logic rows come from
+Icarus. Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap
+low), ff_hot (ff, 1.89 V, 100 C, res and cap high) and the project's ss_1v89
+(ss, 1.89 V, 100 C, res and cap high). The verdict of that run was
+SIGNOFF OPEN on both configurations (exit 0): every failure is listed in `signoff/pending`. The whole range
+(16 points) and the crossed corners are in `docs/corners.md`.
 
 | row | limit | tt | worst (corner) | state |
 |---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 19.8 | 26.6 (ss_1v89) | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.9 | 25.9 (ss_cold) | met |
-| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 4.76 | 6.30 (ss_1v89) | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 62.0 | 55.8 (ss_cold) | met |
-| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 55.3 | 81.2 (ss_cold) | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | (tt only) | met |
+| ripple at 2 mA | at most 60 mVpp | 19.5 | 29.0 (ss_1v89) | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.2 | 28.6 (ss_1v89) | met |
+| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 4.98 | 6.78 (ff_hot) | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 63.0 | 57.3 (ss_cold) | met |
+| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.7 | 91.1 (ss_cold) | met |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | 3.52 (ff_hot, project row) | met |
 | comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.171 | (tt only) | met |
-| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 796.2 | (tt only) | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 796.2 | 776.5 (ss_cold) | met |
-| efficiency, stretch | at least 66% | 62.0 | (tt only) | missed (stretch, gates nothing) |
-| first firing, stretch | at most 4 ns | 4.76 | (tt only) | missed (stretch, gates nothing) |
+| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 797.7 | (tt only) | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 797.7 | 785.2 (ss_cold) | met |
+| efficiency, stretch | at least 66% | 63.0 | (tt only) | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 4.98 | (tt only) | missed (stretch, gates nothing) |
 | interleaver bench failures (RTL and gates) | 0 | 0 | | met (Icarus) |
 | interleaver reset test, unknown outputs | 0 | 0 | | met (Icarus) |
+| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 68.1 to 74.3 | 68.1 (ss_cold) | met on the schematic; pending until the unit is drawn and extracted |
 | model against transistors, ripple at 2 mA | at most 20% | | | pending: the model is not built yet |
 | routed interleaver: violations, setup and hold slack | 0; at least 0 ns | | | pending: the flow is not built yet |
 
-The project's own rows (load sizing, switch on-resistance, dead times, the
-start-up detector, the comparator's delay and runts) are in
-`signoff/dogtrot.toml`; all were met in the same run.
+The project's own rows (load sizing, switch on-resistance, dead times and
+their mismatch, the start-up detector and its mismatch, start-up under
+supply ramps and at 0 and 2 mA, the comparator's delay and runts, offset
+sigma at ss_cold and ff_hot, the tie run) are in `signoff/dogtrot.toml`; all
+were met in the same run.
 
 ## Commands
 
     make typ     # the whole regulator on transistors at typical, load stepped 0.2 -> 2 mA
+    make corners # the same at ss ff sf fs, 1.71 and 1.89 V, 0 and 100 C (docs/corners.md)
+    make crossings  # each block bench at the range's crossings (docs/corners.md)
     make test    # builds everything from source, runs `signoff run` on each
                  # configuration in signoff/, then prints signoff/pending
 
@@ -94,13 +101,20 @@ failed is listed in `signoff/pending`, which `make test` prints.
 
 ## Layout of the repository
 
-- `spice/` one block a file; `rtl/` the interleaver; `scripts/` its synthesis
-  and the generator of its SPICE netlist (build/rtl/, not committed).
-- `benches/` plain ngspice decks: reg, eff, startup, idle (the whole
-  regulator; `rig.sp`, `load.sp` and `ic.sp` are their shared set-up),
-  cmp_offset and the block benches unit, startup_block and cmp_block.
-- `signoff/` the sign-off configuration, the locked limits (an unchanged copy
-  of the specification's lock) and `pending`, the open items.
+- `spice/` one block a file; `rtl/` the interleaver; `scripts/` its synthesis,
+  the generator of its SPICE netlist (build/rtl/, not committed) and
+  `corners.py`, which runs `make corners` and `make crossings` and writes
+  `docs/corners.md`.
+- `benches/` plain ngspice decks: reg, eff, startup, startup_vin,
+  startup_load, idle, clkstop, enfall (the whole regulator; `rig.sp`,
+  `load.sp` and `ic.sp` are their shared set-up), cmp_offset, tie and the
+  block benches unit, unit_eff, startup_block, startup_ramp, cmp_block and
+  il_block (docs/design.md, "Bench conventions").
+- `signoff/` the sign-off configurations (dogtrot.toml for the regulator,
+  unit.toml for the unit alone), the locked limits (unchanged copies of the
+  specification's lock) and `pending`, the open items.
+- `docs/` the design document, the review table, the corners and the design
+  notes.
 - `tests/logic/` the interleaver's Icarus bench; `tests/cases/` test inputs
   the project writes; `tests/faults/` planted faults (the logic fault, a
   plain Johnson feedback with no self-correction, which the logic bench must
