@@ -364,11 +364,15 @@ def grid_section(d):
             cell("vout_mean_mv", 1, "regulation"),
             fmt(g["fire_rate_per_ck"], 2), fmt(g["fire_rate_mhz"], 0),
             cell("iload_run_ma", 3), fmt(vm - 760, 1), aim, m))
-    moved = drift(d["points"])
-    if moved:
-        notes += ["- changed while the grid ran: " + m for m in moved]
+    return close_section(L, notes, d["points"], "the grid")
+
+
+def close_section(L, notes, runs, what):
+    """A section's notes, with each file that changed while its runs ran."""
+    notes = notes + ["- changed while %s ran: %s" % (what, m)
+                     for m in drift(runs)]
     if notes:
-        L += [""] + notes
+        L = L + [""] + notes
     return "\n".join(L) + "\n"
 
 
@@ -463,12 +467,7 @@ def cross_section(d):
                 cells.append("%.4g (no row)" % v if isinstance(v, float)
                              else "not printed")
             L.append("| %s | " % c[0] + " | ".join(cells) + " |")
-    moved = drift(d["results"])
-    if moved:
-        notes += ["- changed while the crossings ran: " + m for m in moved]
-    if notes:
-        L += [""] + notes
-    return "\n".join(L) + "\n"
+    return close_section(L, notes, d["results"], "the crossings")
 
 
 # ---- the document: one section regenerated, the other kept
