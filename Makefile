@@ -11,6 +11,11 @@
 #                docs/corners.md; outside CI (about 20 minutes a point)
 #   make crossings  each block bench at the range's crossings beyond the CI
 #                corners and the grid, into docs/corners.md
+#   make unit-gds  the unit (driver and 2:1 cell) drawn by layout/unit.py into
+#                build/gds/unit.gds
+#   make unit-pex  the unit extracted (signoff extract), then bench reg at tt
+#                with the extracted unit in every unit's place
+#   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
 SHELL := /bin/bash
 .DEFAULT_GOAL := typ
 export TMPDIR := /tmp
@@ -25,13 +30,17 @@ B ?= reg
 C ?= tt
 
 RTL_NETLIST := build/rtl/interleaver.sp
+UNIT_GDS    := build/gds/unit.gds
+# the Python that has the klayout module
+PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: typ rtl logic test bench tools pending clean corners crossings
+.PHONY: typ rtl logic test bench tools pending clean corners crossings unit-gds unit-pex unit-png
 
 # A missing tool or kit stops here with a plain message.
 tools:
 	@for t in ngspice yosys iverilog signoff python3; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Tools)"; exit 1; }; done
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing: the klayout module in $(PYTHON_EXE) (see README, Tools)"; exit 1; }
 	@test -f "$(KIT_LIB)" || { echo "missing kit file: $(KIT_LIB) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
 	@test -f "$(KIT_SPICE)" || { echo "missing kit file: $(KIT_SPICE) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
 
@@ -54,25 +63,38 @@ logic: rtl
 	  tests/logic/interleaver_tb.sv build/rtl/interleaver.v $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v
 	vvp -n build/logic/tb_gates
 
-typ: rtl
+unit-gds: $(UNIT_GDS)
+
+$(UNIT_GDS): layout/unit.py layout/sc_cell.py layout/gdrv.py layout/sky130.py | tools
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/unit.py $@
+
+unit-pex: unit-gds rtl
+	signoff extract signoff/unit.toml unit
 	signoff sim signoff/dogtrot.toml reg --corner tt
 
-bench: rtl
+unit-png: unit-gds
+	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
+
+typ: rtl unit-gds
+	signoff sim signoff/dogtrot.toml reg --corner tt
+
+bench: rtl unit-gds
 	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
 
 corners: JOBS ?= 8
-corners: rtl
+corners: rtl unit-gds
 	python3 scripts/corners.py grid --jobs $(JOBS)
 
 crossings: JOBS ?= 8
-crossings: rtl
+crossings: rtl unit-gds
 	python3 scripts/corners.py crossings --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl
+test: rtl unit-gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \

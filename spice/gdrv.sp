@@ -99,11 +99,7 @@ XG1DN G1D G1S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XG2SP G2S G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG2SN G2S G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- Wire loads, estimates until extraction: gate straps along the switch
-* ---- fingers (met1/met2, ~100 um each for S1, S2; less for S3, S4).
-Cw_g1 G1 VSS 10f
-Cw_g2 G2 VSS 10f
-Cw_g3 G3 VSS 8f
-Cw_g4 G4 VSS 5f
+* ---- Wire loads: none here. The unit is drawn (layout/unit.py); its
+* ---- extracted netlist carries the gate nets' wiring (docs/design.md, "Layout").
 
 .ends gdrv

@@ -3,7 +3,7 @@
 * switches: at most 50 ohm each at ss_cold (docs/design.md, "2:1 cell");
 * drains (inner strips, nf even) on CT and CB
 
-.subckt sc_cell VIN VOUT VSS G1 G2 G3 G4
+.subckt sc_cell VIN VOUT VSS G1 G2 G3 G4 CT CB
 
 * S1: pfet, n-well on VIN; 4050 ohm um at ss_cold -> 96 um, 6 um fingers
 XS1 CT G1 VIN VIN sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
@@ -44,11 +44,8 @@ XC18 CT CB sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
 XC19 CT CB sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
 XC20 CT CB sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
 
-* wire loads, estimates until extraction:
-* met3 bottom-plate sheet 145.7 x 116.4 um over substrate, 12.37 aF/um2 and
-* 41 aF/um edge (Magic's sky130A typical) = 231 fF, +10 fF of met1/met2
-Cw_bp CB VSS 0.24p
-* met4 straps from the top plates to S1 and S3
-Cw_ct CT VSS 0.02p
+* wire loads: none here. The unit is drawn (layout/unit.py); its extracted
+* netlist carries the bottom plate's and the straps' wiring (docs/design.md,
+* "Layout").
 
 .ends sc_cell

@@ -3,6 +3,6 @@
 .subckt unit VIN VOUT VSS PH RUN
 * driver on VIN, level-shifted G3 on VOUT..VIN
 XDRV VIN VOUT VSS PH RUN G1 G2 G3 G4 gdrv
-* four switches and the 32 pF flying cap
-XCELL VIN VOUT VSS G1 G2 G3 G4 sc_cell
+* four switches and the 32 pF flying cap, top plate CT, bottom plate CB
+XCELL VIN VOUT VSS G1 G2 G3 G4 CT CB sc_cell
 .ends unit
