@@ -13,8 +13,12 @@
 #                corners and the grid, into docs/corners.md
 #   make unit-gds  the unit (driver and 2:1 cell) drawn by layout/unit.py into
 #                build/gds/unit.gds
-#   make unit-pex  the unit extracted (signoff extract), then bench reg at tt
-#                with the extracted unit in every unit's place
+#   make unit-net  the unit extracted by signoff (Magic, capacitance only),
+#                its fingers merged into devices (scripts/merge_fingers.py):
+#                build/extracted/unit_merged.spice, the netlist every bench
+#                simulates for the unit
+#   make unit-pex  unit-net, then bench reg at tt with the extracted unit in
+#                every unit's place
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
 SHELL := /bin/bash
 .DEFAULT_GOAL := typ
@@ -31,10 +35,11 @@ C ?= tt
 
 RTL_NETLIST := build/rtl/interleaver.sp
 UNIT_GDS    := build/gds/unit.gds
+UNIT_NET    := build/extracted/unit_merged.spice
 # the Python that has the klayout module
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: typ rtl logic test bench tools pending clean corners crossings unit-gds unit-pex unit-png
+.PHONY: typ rtl logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -69,32 +74,37 @@ $(UNIT_GDS): layout/unit.py layout/sc_cell.py layout/gdrv.py layout/sky130.py | 
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/unit.py $@
 
-unit-pex: unit-gds rtl
-	signoff extract signoff/unit.toml unit
+unit-net: $(UNIT_NET)
+
+$(UNIT_NET): $(UNIT_GDS) spice/unit.sp spice/gdrv.sp spice/sc_cell.sp scripts/merge_fingers.py
+	signoff extract signoff/unit.toml -D unit_net= unit
+	python3 scripts/merge_fingers.py build/extracted/unit.spice $@
+
+unit-pex: unit-net rtl
 	signoff sim signoff/dogtrot.toml reg --corner tt
 
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
 
-typ: rtl unit-gds
+typ: rtl unit-net
 	signoff sim signoff/dogtrot.toml reg --corner tt
 
-bench: rtl unit-gds
+bench: rtl unit-net
 	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
 
 corners: JOBS ?= 8
-corners: rtl unit-gds
+corners: rtl unit-net
 	python3 scripts/corners.py grid --jobs $(JOBS)
 
 crossings: JOBS ?= 8
-crossings: rtl unit-gds
+crossings: rtl unit-net
 	python3 scripts/corners.py crossings --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl unit-gds
+test: rtl unit-net
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \

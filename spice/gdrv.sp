@@ -6,42 +6,46 @@
 * ---- load for the sky130_fd_sc_hd flip-flop. NP drives ~28 um of gates.
 * 6 um PMOS, 8 um series NMOS: NP heads both the turn-off and the turn-on
 * paths, so its edge is kept near 50 ps at tt
-XNPP1 NP PH VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XNPP2 NP RUN VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XNPN1 NP PH NPX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XNPN2 NPX RUN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XNPP1 NP PH VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNPP2 NP RUN VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNPN1 NP PH NPX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XNPN2 NPX RUN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- BRN = NAND3(NP, G1D, G2S): B request, low active.
-* PMOS(NP) 6 um: ends phase B fast (BRN drives both B finals, ~45 fF)
-XBRP1 BRN NP VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+* PMOS(NP) 8 um: ends phase B fast (BRN drives both B finals, ~65 fF with
+* the drawn G3 pull-down and 17 fF of its own wiring)
+XBRP1 BRN NP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * PMOS(G1D) 4 um: G1D is G1 through two inverters (below)
 XBRP2 BRN G1D VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS(G2S) 1 um: small, G2S is not the input that ends B
 XBRP3 BRN G2S VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pull-down, 6 um each (~2 um effective) to turn B on; G1D's at the output
-XBRN1 BRN G1D BRX1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XBRN2 BRX1 G2S BRX2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+* series pull-down, 8 um each (~2.7 um effective) to turn B on; G1D's at the
+* output. 8 um, not 6: the drawn BRN carries 17 fF of wiring
+XBRN1 BRN G1D BRX1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XBRN2 BRX1 G2S BRX2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- G4 = not BRN: S4 (24 um, ~45 fF with its strap)
 * 5 um PMOS turns S4 on; 3 um NMOS turns it off
-XG4P G4 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+XG4P G4 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XG4N G4 BRN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- G3 = not BRN, on VIN..VOUT: S3 (60 um lvt, ~105 fF)
 * PMOS from VIN: 10 um lifts S3's gate past VOUT + Vt
-XG3P G3 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XG3P G3 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * NMOS to VOUT: only VIN - VOUT (0.91 V at ss_cold) of drive, so low-Vt in
 * S3's deep-n-well p-well (body VOUT, no body effect), 16 um to take G3
 * below VOUT + Vt quickly. BRN at VSS leaves Vgs = -VOUT: off. G3's charge
 * returns to VOUT through it.
-XG3N G3 BRN VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+* 32 um, not 16: the drawn G3 carries 27 fF of wiring, and G3 must fall past
+* the G3S sensor's 1.26 V (ss_cold) quickly to hold the B-to-A dead time
+XG3N G3 BRN VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* ---- G4S = not G4, skewed low (1 um PMOS, 2 um NMOS, threshold ~0.7 V,
+* ---- G4S = not G4, skewed low (2 um PMOS, 4 um NMOS, threshold ~0.7 V,
 * ---- close to S4's own Vt of 0.56 to 0.69 V: same kind, source VSS); the
 * ---- ARN and G2 stages after it make the rest of the dead time
-XG4SP G4S G4 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4SN G4S G4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG4SP G4S G4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG4SN G4S G4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- G3S: high when NP is low and S3 is off. Series PMOS(NP), PMOS(G3): the
 * ---- latter from VIN conducts once G3 < VIN - |Vtp|. No pull-down on G3 (an
@@ -53,24 +57,26 @@ XG4SN G4S G4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * conducts below 1.26 V at ss_cold (S3 is off below 1.44 V) but already
 * below 1.5 V at tt and 1.8 V at ff_hot, before S3 is off: there the G4S and
 * ARN stages after it hold the dead time (>= 164 ps measured at ff_hot).
-* 12 um each: G3S rises in ~60 ps at tt once G3 is low, into ~20 fF
-XG3SP1 G3SX NP VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-XG3SP2 G3S G3 G3SX VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+* 24 um each: G3S rises in ~60 ps at tt once G3 is low, into ~30 fF (11 fF
+* of it wiring); 12 um left the B-to-A dead time at 420 ps at ss_cold drawn
+XG3SP1 G3SX NP VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XG3SP2 G3S G3 G3SX VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * NMOS(NP) 4 um ends phase A at once (it starts S2's turn-off)
 XG3SN G3S NP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- ARN = NAND(G3S, G4S): A request, low active; drives G2's final and A1
-* ---- (~45 fF)
-XARP1 ARN G3S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
-XARP2 ARN G4S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
-XARN1 ARN G3S ARX VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XARN2 ARX G4S VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+* ---- (~70 fF with 14 fF of wiring); 10 um series pull-down
+XARP1 ARN G3S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XARP2 ARN G4S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XARN1 ARN G3S ARX VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XARN2 ARX G4S VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ---- G2 = not ARN: S2 (96 um lvt, ~170 fF with its strap)
-* 16 um PMOS lifts S2's gate past VOUT + Vt; 10 um NMOS turns S2 off fast,
+* 28 um PMOS lifts S2's gate past VOUT + Vt (1.52 V of 1.71 at ss_cold, into
+* 32 fF of wiring beside the gate: 16 um took 134 ps); 10 um NMOS turns S2 off fast,
 * as S2's turn-off heads the A-to-B path
-XG2P G2 ARN VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XG2N G2 ARN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XG2P G2 ARN VIN VIN sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XG2N G2 ARN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ---- A1 = NOR(NP, ARN), G1 = not A1: S1 (96 um pfet, ~170 fF with its strap).
 * ---- NP enters here directly so that S1, whose turn-off needs G1 to swing
@@ -81,23 +87,24 @@ XA1P2 A1 ARN A1X VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 XA1N1 A1 NP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA1N2 A1 ARN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 6 um NMOS pulls S1's gate down (S1 on); 20 um PMOS turns S1 off
-XG1P G1 A1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-XG1N G1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XG1P G1 A1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XG1N G1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* ---- G1D = G1 through two small inverters (threshold near mid-rail, about
+* ---- G1D = G1 through two inverters, 4/2 um (threshold near mid-rail, about
 * ---- where S1 turns off: VIN - |Vtp| = 0.93 to 1.47 V over the corners);
 * ---- the pair adds two stages to the A-to-B dead time so that it holds
-* ---- 100 ps at ff_hot (145 ps measured).
-XG1SP G1S G1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG1SN G1S G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1DP G1D G1S VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG1DN G1D G1S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- 100 ps at ff_hot; 4/2 um, not 2/1, to drive G1D's 14 fF of wiring.
+XG1SP G1S G1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1SN G1S G1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1DP G1D G1S VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1DN G1D G1S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- G2S = not G2 for the B request. 2 um / 0.5 um puts its threshold near
+* ---- G2S = not G2 for the B request. 4 um / 1 um puts its threshold near
 * ---- 1.0 V, below S2's VOUT + Vt (1.3 to 1.5 V over the corners), so S2 is
-* ---- off before B may start, with no more delay than needed.
-XG2SP G2S G2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG2SN G2S G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- off before B may start, with no more delay than needed; twice the
+* ---- first sizes, for G2S's 15 fF of wiring.
+XG2SP G2S G2 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG2SN G2S G2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- Wire loads: none here. The unit is drawn (layout/unit.py); its
 * ---- extracted netlist carries the gate nets' wiring (docs/design.md, "Layout").
