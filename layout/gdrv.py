@@ -1,29 +1,35 @@
 # gdrv: layout of the break-before-make gate driver (spice/gdrv.sp)
 #
-# A row of PMOS in one n-well (sources up to the VIN rail, which is also the
-# row's n+ tap) over a row of NMOS drawn mirrored (sources down to the VSS
-# ring's bottom bar), both in signal order, with a channel of met1 tracks
-# between them: each terminal rises or drops to its net's track on a met2
-# riser. The finals' drains run on up as the G1..G4 stubs on the top edge.
-# S3's pull-down XG3N sits at the left end in its own deep n-well, its p-well
-# tapped to VOUT and the n-well ring to VIN. A p+ ring on VSS closes the block.
+# A row of PMOS in one n-well over a row of NMOS drawn mirrored, with a
+# channel of met1 tracks between them. Both rows face the channel with their
+# gate bars (PMOS diffusions aligned at the bottom, NMOS at the top), so that
+# every gate and drain reaches its track on a short met2 riser; sources run
+# away from the channel, PMOS up to the VIN rail (the n-well's n+ tap), NMOS
+# down to the VSS ring's bottom bar. The devices are placed stage by stage in
+# the order of the signal, each stage's PMOS over its NMOS (an inverter's
+# gates and drains share one riser column), so that most tracks span a few
+# um. A series node (a source off the rail) never enters the channel: it
+# joins its neighbour's drain on a short met2 link beside the source bus. The
+# finals' drains run on up as the G1..G4 stubs on the top edge. S3's
+# pull-down XG3N sits at the left end in its own deep n-well, its p-well
+# tapped to VOUT; its n-well ring merges with the PMOS n-well, and G3's
+# PMOS sits right over it. A p+ ring on VSS closes the block.
 
 import klayout.db as db
-from sky130 import Drawer, mos, tap, ring, snap, SDW, BAR_GAP, BAR_H, IMP
+from sky130 import Drawer, mos, tap, ring, snap, SDW, IMP
 
-# (name, kind, w, l, nf, drain, gate, source), signal order; sizes and their
-# reasons are in spice/gdrv.sp. A source off the rail is drawn shifted away
-# from it so that its own bus clears the rail.
+# (name, kind, w, l, nf, drain, gate, source); sizes and their reasons are
+# in spice/gdrv.sp
 PROW = [
-    ("NPP2", "pfet", 6, 0.15, 2, "NP", "RUN", "VIN"),
     ("NPP1", "pfet", 6, 0.15, 2, "NP", "PH", "VIN"),
-    ("BRP1", "pfet", 8, 0.15, 2, "BRN", "NP", "VIN"),
+    ("NPP2", "pfet", 6, 0.15, 2, "NP", "RUN", "VIN"),
+    ("BRP1", "pfet", 6, 0.15, 2, "BRN", "NP", "VIN"),
     ("BRP2", "pfet", 4, 0.15, 1, "BRN", "G1D", "VIN"),
     ("BRP3", "pfet", 1, 0.15, 1, "BRN", "G2S", "VIN"),
     ("G4P", "pfet", 5, 0.15, 2, "G4", "BRN", "VIN"),
     ("G3P", "pfet", 10, 0.15, 2, "G3", "BRN", "VIN"),
     ("G4SP", "pfet", 2, 0.15, 1, "G4S", "G4", "VIN"),
-    ("G3SP1", "pfet", 24, 0.15, 2, "G3SX", "NP", "VIN"),
+    ("G3SP1", "pfet", 12, 0.15, 2, "G3SX", "NP", "VIN"),
     ("G3SP2", "pfet_lvt", 24, 0.35, 4, "G3S", "G3", "G3SX"),
     ("ARP1", "pfet", 5, 0.15, 2, "ARN", "G3S", "VIN"),
     ("ARP2", "pfet", 5, 0.15, 2, "ARN", "G4S", "VIN"),
@@ -35,42 +41,74 @@ PROW = [
     ("G1DP", "pfet", 4, 0.15, 1, "G1D", "G1S", "VIN"),
     ("G2SP", "pfet", 4, 0.15, 1, "G2S", "G2", "VIN"),
 ]
-# NMOS: the last field names the PMOS it sits under when the row has room
 NROW = [
-    ("NPN2", "nfet", 8, 0.15, 2, "NPX", "RUN", "VSS", "NPP2"),
-    ("NPN1", "nfet", 8, 0.15, 2, "NP", "PH", "NPX", "NPP1"),
-    ("BRN3", "nfet", 8, 0.15, 2, "BRX2", "NP", "VSS", "BRP1"),
-    ("BRN2", "nfet", 8, 0.15, 2, "BRX1", "G2S", "BRX2", "BRP2"),
-    ("BRN1", "nfet", 8, 0.15, 2, "BRN", "G1D", "BRX1", "BRP3"),
-    ("G4N", "nfet", 3, 0.15, 1, "G4", "BRN", "VSS", "G4P"),
-    ("G4SN", "nfet", 4, 0.15, 1, "G4S", "G4", "VSS", "G4SP"),
-    ("G3SN", "nfet", 4, 0.15, 1, "G3S", "NP", "VSS", "G3SP1"),
-    ("ARN2", "nfet", 10, 0.15, 2, "ARX", "G4S", "VSS", "ARP1"),
-    ("ARN1", "nfet", 10, 0.15, 2, "ARN", "G3S", "ARX", "ARP2"),
-    ("G2N", "nfet", 10, 0.15, 2, "G2", "ARN", "VSS", "G2P"),
-    ("A1N1", "nfet", 2, 0.15, 1, "A1", "NP", "VSS", "A1P1"),
-    ("A1N2", "nfet", 2, 0.15, 1, "A1", "ARN", "VSS", "A1P2"),
-    ("G1N", "nfet", 6, 0.15, 2, "G1", "A1", "VSS", "G1P"),
-    ("G1SN", "nfet", 2, 0.15, 1, "G1S", "G1", "VSS", "G1SP"),
-    ("G1DN", "nfet", 2, 0.15, 1, "G1D", "G1S", "VSS", "G1DP"),
-    ("G2SN", "nfet", 1, 0.15, 1, "G2S", "G2", "VSS", "G2SP"),
+    ("NPN1", "nfet", 8, 0.15, 2, "NP", "PH", "NPX"),
+    ("NPN2", "nfet", 8, 0.15, 2, "NPX", "RUN", "VSS"),
+    ("BRN1", "nfet", 6, 0.15, 2, "BRN", "G1D", "BRX1"),
+    ("BRN2", "nfet", 6, 0.15, 2, "BRX1", "G2S", "BRX2"),
+    ("BRN3", "nfet", 6, 0.15, 2, "BRX2", "NP", "VSS"),
+    ("G4N", "nfet", 3, 0.15, 1, "G4", "BRN", "VSS"),
+    ("G4SN", "nfet", 4, 0.15, 1, "G4S", "G4", "VSS"),
+    ("G3SN", "nfet", 4, 0.15, 1, "G3S", "NP", "VSS"),
+    ("ARN1", "nfet", 10, 0.15, 2, "ARN", "G3S", "ARX"),
+    ("ARN2", "nfet", 10, 0.15, 2, "ARX", "G4S", "VSS"),
+    ("G2N", "nfet", 10, 0.15, 2, "G2", "ARN", "VSS"),
+    ("A1N1", "nfet", 2, 0.15, 1, "A1", "NP", "VSS"),
+    ("A1N2", "nfet", 2, 0.15, 1, "A1", "ARN", "VSS"),
+    ("G1N", "nfet", 6, 0.15, 2, "G1", "A1", "VSS"),
+    ("G1SN", "nfet", 2, 0.15, 1, "G1S", "G1", "VSS"),
+    ("G1DN", "nfet", 2, 0.15, 1, "G1D", "G1S", "VSS"),
+    ("G2SN", "nfet", 1, 0.15, 1, "G2S", "G2", "VSS"),
 ]
 # S3's pull-down: body and source VOUT, in the deep n-well at the left end
-G3N = ("G3N", "nfet_lvt", 32, 0.15, 8, "G3", "BRN", "VOUT")
+G3N = ("G3N", "nfet_lvt", 24, 0.15, 6, "G3", "BRN", "VOUT")
 FINALS = {"G1P": "G1", "G2P": "G2", "G3P": "G3", "G4P": "G4"}
 
+# Placement, left to right: each slot a PMOS over an NMOS (None: the row has
+# nothing there). The stage order keeps every net's devices within a few
+# stages (a linear order that minimises the summed spans of the nets; the
+# loop BRN, G4, G4S, ARN, G2, G2S back to BRN is folded so that no feedback
+# net runs the whole length). A device whose source is off the rail stands
+# just left of the device whose drain that node is.
+SLOTS = [
+    ("G3P", "G3N"),                                   # G3 = not BRN
+    ("G3SP2", "G3SN"), ("G3SP1", None),               # G3S
+    ("G4P", "G4N"),                                   # G4 = not BRN
+    ("G4SP", "G4SN"),                                 # G4S = not G4
+    ("ARP1", "ARN1"), ("ARP2", "ARN2"),               # ARN = NAND(G3S, G4S)
+    ("BRP2", "BRN1"), ("BRP3", "BRN2"), ("BRP1", "BRN3"),   # BRN = NAND3
+    ("G2SP", "G2SN"),                                 # G2S = not G2
+    ("G2P", "G2N"),                                   # G2 = not ARN
+    ("G1DP", "G1DN"), ("G1SP", "G1SN"),               # G1D, G1S
+    ("G1P", "G1N"),                                   # G1 = not A1
+    ("A1P2", "A1N2"), ("A1P1", "A1N1"),               # A1 = NOR(NP, ARN)
+    ("NPP1", "NPN1"), ("NPP2", "NPN2"),               # NP = NAND(PH, RUN)
+]
+RAILS = ("VIN", "VSS", "VOUT")
+
 RING = 0.6     # VSS ring bar = the NMOS source bus (mos src_bus 0.6)
-GAP = 1.35     # diffusion to diffusion in a row: a source pad, a gate pad, met2 space 0.2
-PAD = 0.32     # riser and track width: via1 0.15 + 2 x 0.085 (via.4a/.5a)
-PITCH = 0.52   # track pitch: PAD + 0.2 (met1.2 0.14)
+GAP = 0.9      # diffusion to diffusion in a row: the next gate pad (0.62) and met2 space 0.28
+PAD = 0.32     # riser, via pad and track width: via1 0.15 + 2 x 0.085 (via.4a/.5a)
+TSP = 0.3      # track to track: 0.3, not met1.2's 0.14, halves the side coupling
+PITCH = PAD + TSP
 SPACE = 0.2    # met2 space kept between risers of different nets (met2.2 0.14)
-SHIFT = 1.1    # off-rail source: its bus (0.4 + 0.6 past the diffusion) clears the rail by 0.5
+BAR = 0.7      # gate bar and its npc past the diffusion (BAR_GAP 0.3 + BAR_H 0.35 + 0.05)
+SRC = 1.0      # source bus past the diffusion (SRC_GAP 0.4 + bus 0.6)
+LIFT = 0.2     # an off-rail NMOS source bus above the ring bar (met1.2 0.14)
 CLEAR = 0.3    # metal clearance of the channel to the rows
 NW_TAP = 0.3   # p+ tap to n-well (difftap.11 0.13) and n-well past p-diff (0.18), with margin
 DNW_OUT, DNW_IN = 0.4, 1.03   # n-well ring over the deep n-well edge (nwell.5a, nwell.6)
-DNW_NW = 4.55  # deep n-well to the PMOS n-well (nwell.7 4.5)
 STUB_W = 2.0   # VIN, VOUT, VSS stubs: rails carry the switches' packet current
+GSTUB = 0.5    # G1..G4 stubs: room for the unit's via2 (0.2 + 2 x 0.085)
 STUB_SEP = 1.6  # stubs on one edge at least 1.5 apart (contract)
+STRAP = 0.6    # a final's VIN strap, beside its stub rather than under it
+
+
+def _dev(name):
+    for dev in PROW + NROW + [G3N]:
+        if dev[0] == name:
+            return dev
+    raise KeyError(name)
 
 
 def _geom(l, nf, x):
@@ -83,14 +121,18 @@ def _geom(l, nf, x):
     return dx2, s1, bx1
 
 
+# series nodes: a source off the rail, joined beside the rows, not in the channel
+LOCAL = {dev[7] for dev in PROW + NROW if dev[7] not in RAILS}
+
+
 def _risers(dev, x):
-    """Met2 riser columns (net, x1, x2) of a device placed at x: gate pad on
-    the left, first drain strip, source pad on the right when off the rail."""
+    """Channel riser columns (net, x1, x2) of a device placed at x: the gate
+    pad on the left and the first drain strip (unless a series node)."""
     _, kind, w, l, nf, dn, gn, sn = dev[:8]
-    dx2, s1, _ = _geom(l, nf, x)
-    r = [(gn, x - 0.62, x - 0.30), (dn, s1 - 0.005, s1 + SDW + 0.005)]
-    if sn not in ("VIN", "VSS", "VOUT"):
-        r.append((sn, dx2 + 0.2, dx2 + 0.52))
+    _, s1, _ = _geom(l, nf, x)
+    r = [(gn, x - 0.62, x - 0.30)]
+    if dn not in LOCAL:
+        r.append((dn, s1 - 0.005, s1 + SDW + 0.005))
     return [(n, snap(a), snap(b)) for n, a, b in r]
 
 
@@ -142,12 +184,12 @@ def _mirror_mos(d, kind, w, l, nf, x, y):
 
 
 def _pins(d, t, dev, x, up):
-    """Pin ends of a placed device: (net, x1, x2, y) with y the far end of
-    the riser at the device; draws the pads' met1 and via1. up: the channel
-    is above the device (NMOS)."""
+    """Channel pin ends of a placed device: (net, x1, x2, y) with y the end
+    of the riser at the device; draws the gate pad's met1 and via1. up: the
+    channel is above the device (NMOS)."""
     _, kind, w, l, nf, dn, gn, sn = dev[:8]
-    dx2, s1, bx1 = _geom(l, nf, x)
     r = _risers(dev, x)
+    _, _, bx1 = _geom(l, nf, x)
     b = t["bar"]
     # gate: the bar's met1 runs left to a via1 pad beside the diffusion
     d.box("met1", x - 0.62, b[1], bx1 + 0.1, b[3])
@@ -159,16 +201,29 @@ def _pins(d, t, dev, x, up):
     dy = t["diff"]
     for sx, _ in t["strips"]:
         d.box("li", sx + 0.07, dy[1] - 0.03, sx + SDW - 0.07, dy[3] + 0.03)
-    # drain: the riser leaves the met2 sheet over the first drain strip
-    pins.append((dn, r[1][1], r[1][2], dy[1] + 0.2 if up else dy[3] - 0.2))
-    if len(r) == 3:
-        # source off the rail: its bus runs right to a via1 pad
-        s = t["src"]
-        d.box("met1", dx2 - 0.1, s[1], dx2 + 0.52, s[3])
-        sy1 = snap((s[1] + s[3] - PAD) / 2)
-        d.via("met1", "met2", r[2][1], sy1, r[2][2], sy1 + PAD)
-        pins.append((sn, r[2][1], r[2][2], sy1 if up else sy1 + PAD))
+    # drain: the riser overlaps the met2 sheet over the first drain strip by 0.2
+    if len(r) == 2:
+        pins.append((dn, r[1][1], r[1][2], dy[3] - 0.2 if up else dy[1] + 0.2))
     return pins
+
+
+def _link(d, t, dev, tq, devq, xq, up):
+    """A series node: the source bus of dev runs right to a via1 pad, and a
+    met2 link at the bus's height reaches the drain strip of its right
+    neighbour (devq at xq, drawn as tq), overlapping its met2 sheet."""
+    dx2 = t["diff"][2]
+    s = t["src"]
+    d.box("met1", dx2 - 0.1, s[1], dx2 + 0.52, s[3])
+    sy1 = snap((s[1] + s[3] - PAD) / 2)
+    d.via("met1", "met2", dx2 + 0.2, sy1, dx2 + 0.52, sy1 + PAD)
+    _, s1, _ = _geom(devq[3], devq[4], xq)
+    a, b = snap(s1 - 0.005), snap(s1 + SDW + 0.005)
+    d.box("met2", dx2 + 0.2, sy1, b, sy1 + PAD)
+    q = tq["diff"]
+    if up:      # NMOS: the bus lies below the diffusion
+        d.box("met2", a, sy1, b, max(sy1 + PAD, q[1] + 0.3))
+    else:       # PMOS: above it
+        d.box("met2", a, min(sy1, q[3] - 0.3), b, sy1 + PAD)
 
 
 def _tracks(risers, pairs):
@@ -186,7 +241,7 @@ def _tracks(risers, pairs):
         assert ready, "channel constraints form a cycle"
         end = None
         for n in ready:
-            if end is None or end + 0.4 <= span[n][0]:
+            if end is None or end + 0.5 <= span[n][0]:
                 track[n], end = t, span[n][1]
                 left.discard(n)
         t += 1
@@ -201,6 +256,11 @@ def gdrv(d, x0, y0):
     bx0, by0 = x0, y0
     x0, y0 = x0 + IMP, y0 + IMP
     X = lambda v: snap(x0 + v)
+    Y = lambda v: snap(y0 + v)
+    pdev = {s[0]: _dev(s[0]) for s in SLOTS if s[0]}
+    ndev = {s[1]: _dev(s[1]) for s in SLOTS if s[1] and s[1] != "G3N"}
+    assert sorted(pdev) == sorted(r[0] for r in PROW), "SLOTS must place every PMOS once"
+    assert sorted(ndev) == sorted(r[0] for r in NROW), "SLOTS must place every NMOS once"
 
     # ---- x placement (relative to x0) --------------------------------
     # deep n-well of XG3N at the left end: n-well ring, hole (p-well on VOUT)
@@ -208,90 +268,131 @@ def gdrv(d, x0, y0):
     nwr_x1 = RING + NW_TAP
     hole_x1 = nwr_x1 + DNW_OUT + DNW_IN
     col = (hole_x1 + 0.3, hole_x1 + 0.3 + STUB_W)          # VOUT column
-    g3x = snap(col[1] + 0.28 + 0.62)                      # its gate pad 0.28 off the column
+    g3x = snap(col[1] + 1.15)                             # G3P's stub over it 1.5 off the column
     g3dx2 = _geom(G3N[3], G3N[4], g3x)[0]
     hole_x2 = g3dx2 + 0.4                                 # n-diff to n-well (difftap.9 0.34)
     dnw_x2 = hole_x2 + DNW_IN
     nwr_x2 = dnw_x2 + DNW_OUT
-    # PH and RUN rise from the bottom edge beside the deep n-well
-    ph = (nwr_x2 + 0.6, nwr_x2 + 1.0)
-    run = (ph[1] + STUB_SEP, ph[1] + STUB_SEP + 0.4)
-    # PMOS row in its n-well, 4.5 um clear of the deep n-well
-    nw_x1 = dnw_x2 + DNW_NW
-    px, cur, top = {}, nw_x1 + 0.4, []
-    for dev in PROW:
-        px[dev[0]] = snap(cur)
-        top += _risers(dev, px[dev[0]])
-        cur = _geom(dev[3], dev[4], px[dev[0]])[0] + GAP
-    nw_x2 = cur - GAP + 0.4
-    # NMOS row: each under its PMOS, moved right only as far as the channel
-    # needs to order the tracks of the columns it shares
-    bot = [("PH", ph[0], ph[1]), ("RUN", run[0], run[1])] + _risers(G3N, g3x)
-    pairs = _order(bot, top)
-    nx, cur = {}, run[1] + 0.2 + 0.62
-    for dev in NROW:
-        x = snap(max(cur, px[dev[8]]))
-        while True:
-            new = _order(_risers(dev, x), top)
-            if new is not None and _acyclic(pairs | new):
+    px, nx = {}, {}
+    top, bot = [], _risers(G3N, g3x)
+    pairs = set()
+    curp, curn = g3x, nwr_x2 + 0.4                        # n-diff 0.4 off the ring's n-well
+    for p, n in SLOTS:
+        if n == "G3N":
+            px[p] = g3x
+            top += _risers(pdev[p], g3x)
+            curp = _geom(pdev[p][3], pdev[p][4], g3x)[0] + GAP
+            continue
+        # an inverter's PMOS right over its NMOS: gates and drains share columns
+        off = 0.0
+        if p and n:
+            dp, dn_ = pdev[p], ndev[n]
+            if dp[6] != dn_[6] and dp[5] == dn_[5]:
+                off = _geom(dp[3], dp[4], 0)[1] - _geom(dn_[3], dn_[4], 0)[1]
+        for _ in range(100):                              # 5 um of shift at most
+            if p and n:
+                xp = snap(max(curp, curn - off))
+                xn = snap(xp + off)
+            else:
+                xp, xn = (snap(curp), None) if p else (None, snap(curn))
+            rt = _risers(pdev[p], xp) if p else []
+            rb = _risers(ndev[n], xn) if n else []
+            new = _order(bot + rb, top + rt)
+            if new is not None and _acyclic(new):
                 break
-            x = snap(x + 0.05)
-        nx[dev[0]], pairs = x, pairs | new
-        bot += _risers(dev, x)
-        cur = _geom(dev[3], dev[4], x)[0] + GAP
-    right = max(nw_x2 + NW_TAP, cur - GAP + 0.5)
+            assert p and n, f"slot {p or n}: its risers clash with the row's"
+            off = snap(off + 0.05)
+        else:
+            raise AssertionError(f"slot {p}/{n}: no NMOS shift orders the channel")
+        pairs = new
+        if p:
+            px[p], top = xp, top + rt
+            curp = _geom(pdev[p][3], pdev[p][4], xp)[0] + GAP
+        if n:
+            nx[n], bot = xn, bot + rb
+            curn = _geom(ndev[n][3], ndev[n][4], xn)[0] + GAP
+    # PH rises from the bottom edge straight up NPN1's gate column (drawn
+    # below); RUN from its own column right of NPN2
+    run = (curn - GAP + 0.5, curn - GAP + 0.82)
+    bot.append(("RUN", snap(run[0]), snap(run[1])))
+    pairs = _order(bot, top)
+    assert pairs is not None and _acyclic(pairs)
+    right = max(curp - GAP + 0.4 + NW_TAP, run[1] + 0.5)
     W = snap(right + RING)
 
     # ---- y placement ---------------------------------------------------
-    ny = RING + 0.4                                       # NMOS source bus = ring bar
+    # NMOS gate bars end on one line (ynt): the channel's bottom
     nwr_y1 = RING + NW_TAP
     hole_y1 = nwr_y1 + DNW_OUT + DNW_IN
-    g3y = hole_y1 + 0.4                                   # n-diff to n-well
-    bar = BAR_GAP + BAR_H + 0.05                          # gate bar and its npc past the diffusion
     g3fw = G3N[2] / G3N[4]
-    hole_y2 = g3y + g3fw + bar + 0.2
-    nwr_y2 = hole_y2 + DNW_IN + DNW_OUT
-    ntop = max([ny + (SHIFT if dv[7] != "VSS" else 0) + dv[2] / dv[4] + bar for dv in NROW]
-               + [g3y + g3fw + bar])
-    yc0 = ntop + CLEAR                                    # channel bottom
+    # an on-rail source bus is the ring's bottom bar; one off the rail clears it
+    ynt = max([(SRC if dv[7] == "VSS" else RING + LIFT + SRC) + dv[2] / dv[4] + BAR
+               for dv in NROW] + [hole_y1 + 0.4 + g3fw + BAR])
+    hole_y2 = ynt + 0.2
 
     # ---- draw the NMOS row and XG3N ------------------------------------
-    pins = [("PH", X(ph[0]), X(ph[1]), by0), ("RUN", X(run[0]), X(run[1]), by0)]
-    for dev in NROW:
-        x = X(nx[dev[0]])
-        y = y0 + ny + (SHIFT if dev[7] != "VSS" else 0)
+    pins = []
+    tn = {}
+    for n in nx:
+        dev = ndev[n]
+        x, fw = X(nx[n]), snap(dev[2] / dev[4])
+        y = Y(ynt - BAR - fw)
         t = _mirror_mos(d, dev[1], dev[2], dev[3], dev[4], x, y)
+        tn[n] = t
         pins += _pins(d, t, dev, x, True)
+        if dev[7] == "VSS":
+            # source bus down to the ring's bottom bar
+            d.box("met1", t["src"][0], y0 + RING - 0.1, t["src"][2], t["src"][3])
     x = X(g3x)
-    t3 = _mirror_mos(d, G3N[1], G3N[2], G3N[3], G3N[4], x, y0 + g3y)
+    t3 = _mirror_mos(d, G3N[1], G3N[2], G3N[3], G3N[4], x, Y(ynt - BAR - g3fw))
     pins += _pins(d, t3, G3N, x, True)
+    order_n = [n for _, n in SLOTS if n and n != "G3N"]
+    for a, b in zip(order_n, order_n[1:]):
+        if ndev[a][7] in LOCAL:
+            assert ndev[b][5] == ndev[a][7], f"{a}'s source node must be {b}'s drain"
+            _link(d, tn[a], ndev[a], tn[b], ndev[b], X(nx[b]), True)
+    pins.append(("RUN", X(run[0]), X(run[1]), by0))
+    # PH: NPN1's gate riser runs on down to the bottom edge
+    gp = [p for p in pins if p[0] == "PH"][0]
+    d.box("met2", gp[1], by0, gp[2], gp[3] + PAD)
 
     # ---- channel ---------------------------------------------------------
-    # every riser column is known from the x placement
     span, track, ntr = _tracks([(n, X(a), X(b)) for n, a, b in top + bot], pairs)
-    yc1 = yc0 + CLEAR + ntr * PITCH - (PITCH - PAD) + CLEAR
-    ty = {n: snap(y0 + yc0 + CLEAR + track[n] * PITCH) for n in track}
+    ypb = ynt + CLEAR + ntr * PITCH - TSP + CLEAR          # PMOS gate bars start here
+    ty = {n: Y(ynt + CLEAR + track[n] * PITCH) for n in track}
 
-    # ---- PMOS row, tops of the diffusions aligned ------------------------
-    pdepth = max((SHIFT if dv[7] != "VIN" else 0) + dv[2] / dv[4] + bar for dv in PROW)
-    ypt = snap(yc1 + CLEAR + pdepth)                      # top of the PMOS diffusions
-    pmin = ypt - pdepth + bar
-    stubs = {}
-    for dev in PROW:
-        x = X(px[dev[0]])
-        fw = snap(dev[2] / dev[4])
-        y = y0 + ypt - fw - (SHIFT if dev[7] != "VIN" else 0)
-        t = mos(d, dev[1], dev[2], dev[3], dev[4], x, y)
+    # ---- PMOS row: diffusions aligned at the bottom -----------------------
+    yp = ypb + BAR                                         # bottom of the PMOS diffusions
+    ptop = max(dv[2] / dv[4] for dv in PROW if dv[7] == "VIN")
+    yv1, yv2 = yp + ptop + SRC - 0.6, yp + ptop + SRC      # the VIN rail: n+ tap in met1
+    stubs, tp = {}, {}
+    for p in px:
+        dev = pdev[p]
+        x, fw = X(px[p]), snap(dev[2] / dev[4])
+        t = mos(d, dev[1], dev[2], dev[3], dev[4], x, Y(yp))
+        tp[p] = t
         pins += _pins(d, t, dev, x, False)
-        if dev[0] in FINALS:
-            s = t["drn"]
-            sx1, sx2 = min(s[0], (s[0] + s[2]) / 2 - 0.25), max(s[2], (s[0] + s[2]) / 2 + 0.25)
-            stubs[FINALS[dev[0]]] = (snap(sx1), s[1], snap(sx2), None)
-    # the n-well, and its n+ tap under the PMOS source buses: the VIN rail
-    H = snap(ypt + 1.0 + NW_TAP + NW_TAP + RING)
-    d.box("nwell", X(nw_x1), y0 + pmin - 0.4, X(nw_x2), y0 + ypt + 1.0 + NW_TAP)
-    tap(d, "n", X(nw_x1 + 0.3), y0 + ypt + 0.4, X(nw_x2 - 0.3), y0 + ypt + 1.0)
-    d.box("met1", X(nwr_x1 + 0.4), y0 + ypt + 0.4, X(nw_x2 - 0.3), y0 + ypt + 1.0)
+        s = t["src"]
+        if p in FINALS:
+            # drain on up to the top edge; the VIN strap on the far right
+            _, s1, _ = _geom(dev[3], dev[4], x)
+            c = s1 + SDW / 2
+            stubs[FINALS[p]] = (snap(c - GSTUB / 2), s[1] - 0.4 - 0.3, snap(c + GSTUB / 2), None)
+            if s[3] < Y(yv1):
+                d.box("met1", s[2] - 0.1, s[1], s[2] - 0.1 + STRAP, Y(yv1))
+        elif dev[7] == "VIN" and s[3] < Y(yv1):
+            d.box("met1", s[0], s[1], s[2], Y(yv1))
+    order_p = [p for p, _ in SLOTS if p]
+    for a, b in zip(order_p, order_p[1:]):
+        if pdev[a][7] in LOCAL:
+            assert pdev[b][5] == pdev[a][7], f"{a}'s source node must be {b}'s drain"
+            _link(d, tp[a], pdev[a], tp[b], pdev[b], X(px[b]), False)
+    # the n-well (merged with XG3N's ring) and its n+ tap: the VIN rail
+    nw_x2 = curp - GAP + 0.4
+    nw_top = yv2 + NW_TAP
+    H = snap(nw_top + NW_TAP + RING)
+    d.box("nwell", X(nwr_x1), Y(yp - 0.4), X(nw_x2), Y(nw_top))
+    tap(d, "n", X(nwr_x1 + 0.3), Y(yv1), X(nw_x2 - 0.3), Y(yv2))
 
     # ---- channel tracks and risers ---------------------------------------
     # risers of one net that overlap share one via
@@ -306,24 +407,25 @@ def gdrv(d, x0, y0):
             d.via("met1", "met2", a, t1, b, t2)
 
     # ---- deep n-well of XG3N -------------------------------------------
-    dnw = (X(nwr_x1 + DNW_OUT), y0 + nwr_y1 + DNW_OUT, X(nwr_x2 - DNW_OUT), y0 + nwr_y2 - DNW_OUT)
+    dnw = (X(nwr_x1 + DNW_OUT), Y(nwr_y1 + DNW_OUT), X(nwr_x2 - DNW_OUT), Y(hole_y2 + DNW_IN))
     d.box("dnwell", *dnw)
-    hx1, hy1, hx2, hy2 = X(hole_x1), y0 + hole_y1, X(hole_x2), y0 + hole_y2
-    ox1, oy1, ox2, oy2 = X(nwr_x1), y0 + nwr_y1, X(nwr_x2), y0 + nwr_y2
-    for b in ((ox1, oy1, ox2, hy1), (ox1, hy2, ox2, oy2), (ox1, hy1, hx1, hy2), (hx2, hy1, ox2, hy2)):
+    hx1, hy1, hx2, hy2 = X(hole_x1), Y(hole_y1), X(hole_x2), Y(hole_y2)
+    ox1, oy1, ox2 = X(nwr_x1), Y(nwr_y1), X(nwr_x2)
+    # ring: bottom and sides; above the hole the n-well runs on up into the
+    # PMOS n-well (one well, no 4.5 um deep-n-well to n-well space)
+    for b in ((ox1, oy1, ox2, hy1), (ox1, hy1, hx1, hy2), (hx2, hy1, ox2, hy2),
+              (ox1, hy2, ox2, Y(yp - 0.4))):
         d.box("nwell", *b)
-    # n+ ring on VIN over the deep n-well's edge, in li but for its left bar,
-    # so that the channel and XG3N's VOUT bus pass over it in met1
-    a1, b1, a2, b2, w = dnw + (0.5,)
+    # n+ taps in li over the deep n-well's bottom and side edges (none on the
+    # top edge, which lies under the channel's tracks)
+    a1, b1, a2, b2, w = dnw[0], dnw[1], dnw[2], hy2, 0.5
     tap(d, "n", a1, b1, a2, b1 + w, metal=False)
-    tap(d, "n", a1, b2 - w, a2, b2, metal=False)
-    tap(d, "n", a1, b1 + w, a1 + w, b2 - w, inset=0.14)
-    tap(d, "n", a2 - w, b1 + w, a2, b2 - w, metal=False, inset=0.14)
-    # the ring's left bar rises in met1 to the VIN rail
-    d.box("met1", a1, b2 - w - 0.5, a1 + w, y0 + ypt + 1.0)
+    tap(d, "n", a1, b1 + w, a1 + w, b2, metal=False, inset=0.14)
+    tap(d, "n", a2 - w, b1 + w, a2, b2, metal=False, inset=0.14)
     # p-well tap on VOUT under the VOUT column; XG3N's source bus runs left
     # to the column
-    tap(d, "p", X(col[0]), hy1 + 0.3, X(col[1]), hy2 - 0.3)
+    # (cuts inset 0.07: licon.7 wants the tap 0.12 past them one way)
+    tap(d, "p", X(col[0]), hy1 + 0.3, X(col[1]), hy2 - 0.3, inset=0.07)
     s = t3["src"]
     d.box("met1", X(col[0]), s[1], s[2], s[3])
     d.via("met1", "met2", X(col[0]), s[1], X(col[1]), s[3])
@@ -332,18 +434,25 @@ def gdrv(d, x0, y0):
     d.box("met2", X(col[0]), s[1], X(col[1]), E)
     stubs["VOUT"] = (X(col[0]), E - 1.0, X(col[1]), E)
 
-    # ---- VSS ring, VIN and VSS stubs -------------------------------------
+    # ---- VSS ring, G1..G4, VIN and VSS stubs -----------------------------
     ring(d, "p", x0, y0, x0 + W, y0 + H, RING)
-    vss = X(col[1] + STUB_SEP)
-    d.via("met1", "met2", vss, y0 + H - RING, vss + STUB_W, y0 + H)
-    stubs["VSS"] = d.box("met2", vss, y0 + H - RING, vss + STUB_W, E)
-    vin = snap(vss + STUB_W + STUB_SEP)
-    d.via("met1", "met2", vin, y0 + ypt + 0.4, vin + STUB_W, y0 + ypt + 1.0)
-    stubs["VIN"] = d.box("met2", vin, y0 + ypt + 0.4, vin + STUB_W, E)
     for g in ("G1", "G2", "G3", "G4"):
         a, y, b, _ = stubs[g]
         stubs[g] = d.box("met2", a, y, b, E)
-    stubs["PH"] = (X(ph[0]), by0, X(ph[1]), y0 + RING)
+    # VSS and VIN stubs in the first free places from the left
+    taken = [(stubs[k][0], stubs[k][2]) for k in ("G1", "G2", "G3", "G4", "VOUT")]
+    for net in ("VSS", "VIN"):
+        a = X(col[1] + STUB_SEP)
+        while any(a < e + STUB_SEP and c < a + STUB_W + STUB_SEP for c, e in taken):
+            a = snap(a + 0.1)
+        taken.append((a, a + STUB_W))
+        if net == "VSS":
+            d.via("met1", "met2", a, y0 + H - RING, a + STUB_W, y0 + H)
+            stubs["VSS"] = d.box("met2", a, y0 + H - RING, a + STUB_W, E)
+        else:
+            d.via("met1", "met2", a, Y(yv1), a + STUB_W, Y(yv2))
+            stubs["VIN"] = d.box("met2", a, Y(yv1), a + STUB_W, E)
+    stubs["PH"] = (gp[1], by0, gp[2], y0 + RING)
     stubs["RUN"] = (X(run[0]), by0, X(run[1]), y0 + RING)
     edge = sorted(stubs[k] for k in ("G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"))
     for p, q in zip(edge, edge[1:]):

@@ -12,18 +12,19 @@ XNPN1 NP PH NPX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8
 XNPN2 NPX RUN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- BRN = NAND3(NP, G1D, G2S): B request, low active.
-* PMOS(NP) 8 um: ends phase B fast (BRN drives both B finals, ~65 fF with
-* the drawn G3 pull-down and 17 fF of its own wiring)
-XBRP1 BRN NP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* PMOS(NP) 6 um: ends phase B fast (BRN drives both B finals, ~55 fF with
+* the G3 pull-down and 18 fF of its own drawn wiring)
+XBRP1 BRN NP VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * PMOS(G1D) 4 um: G1D is G1 through two inverters (below)
 XBRP2 BRN G1D VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS(G2S) 1 um: small, G2S is not the input that ends B
 XBRP3 BRN G2S VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series pull-down, 8 um each (~2.7 um effective) to turn B on; G1D's at the
-* output. 8 um, not 6: the drawn BRN carries 17 fF of wiring
-XBRN1 BRN G1D BRX1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XBRN2 BRX1 G2S BRX2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* series pull-down, 6 um each (~2 um effective) to turn B on; G1D's at the
+* output. 8 um each gained 13 ps of A-to-B dead time at ss_cold for 0.03 pJ
+* a toggle: not worth it
+XBRN1 BRN G1D BRX1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XBRN2 BRX1 G2S BRX2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * ---- G4 = not BRN: S4 (24 um, ~45 fF with its strap)
 * 5 um PMOS turns S4 on; 3 um NMOS turns it off
@@ -37,9 +38,9 @@ XG3P G3 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 * S3's deep-n-well p-well (body VOUT, no body effect), 16 um to take G3
 * below VOUT + Vt quickly. BRN at VSS leaves Vgs = -VOUT: off. G3's charge
 * returns to VOUT through it.
-* 32 um, not 16: the drawn G3 carries 27 fF of wiring, and G3 must fall past
+* 24 um, not 16: the drawn G3 carries 31 fF of wiring, and G3 must fall past
 * the G3S sensor's 1.26 V (ss_cold) quickly to hold the B-to-A dead time
-XG3N G3 BRN VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XG3N G3 BRN VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * ---- G4S = not G4, skewed low (2 um PMOS, 4 um NMOS, threshold ~0.7 V,
 * ---- close to S4's own Vt of 0.56 to 0.69 V: same kind, source VSS); the
@@ -57,9 +58,10 @@ XG4SN G4S G4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 * conducts below 1.26 V at ss_cold (S3 is off below 1.44 V) but already
 * below 1.5 V at tt and 1.8 V at ff_hot, before S3 is off: there the G4S and
 * ARN stages after it hold the dead time (>= 164 ps measured at ff_hot).
-* 24 um each: G3S rises in ~60 ps at tt once G3 is low, into ~30 fF (11 fF
-* of it wiring); 12 um left the B-to-A dead time at 420 ps at ss_cold drawn
-XG3SP1 G3SX NP VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* G3SP2 24 um: it sets how fast G3S rises once G3 is low, with only VIN - G3
+* of drive (~30 fF on G3S, 11 fF of it wiring); at 12 um the B-to-A dead
+* time was 428 ps at ss_cold drawn. G3SP1, on NP with full drive, 12 um.
+XG3SP1 G3SX NP VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XG3SP2 G3S G3 G3SX VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * NMOS(NP) 4 um ends phase A at once (it starts S2's turn-off)
 XG3SN G3S NP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
