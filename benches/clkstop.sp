@@ -1,4 +1,7 @@
 dogtrot clkstop: CLK held low for 200 ns at 2 mA
+* Runs on the schematic only: it reads S2's and S4's drain-junction currents
+* inside each unit (device probes, which the extracted unit renumbers). Run it
+* by hand as: signoff sim signoff/dogtrot.toml clkstop --corner ff_hot --schematic
 .param ten = 0.5n
 .param ibase = 2m
 .param istep = 0
@@ -7,8 +10,6 @@ dogtrot clkstop: CLK held low for 200 ns at 2 mA
 .include benches/rig.sp
 .include benches/load.sp
 .include benches/ic.sp
-Vp_ib  p_ib 0 {ibase}
-Vp_lb  p_lb 0 {lb}
 
 * the clock stopper: CLK to VSS through 1 ohm (against the rig's 50 ohm)
 * from 101.6 to 301.6 ns, both inside CLK's low half (no cut edge); CLK's
@@ -21,7 +22,7 @@ Sstop  clk 0 stopc 0 swstop
 set num_threads=1
 * 1. size the load segment at this corner from its replica (DR-7)
 op
-let lb_new = v(p_lb) * (0.8 / v(p_ib) - v(rb_m) / (-i(vrb))) / ((0.8 - v(rb_m)) / (-i(vrb)))
+let lb_new = lsized(v(p_lb), v(p_ib), v(rb_m), -i(vrb))
 alterparam lb = $&lb_new
 reset
 op
@@ -32,7 +33,7 @@ echo "iload_ma = $&iload_ma"
 echo "load_error_pct = $&load_error_pct"
 
 save v(vout) v(clk)
-save v(xdut.xu0.xcell.cb) v(xdut.xu1.xcell.cb) v(xdut.xu2.xcell.cb) v(xdut.xu3.xcell.cb) v(xdut.xu4.xcell.cb) v(xdut.xu5.xcell.cb) v(xdut.xu6.xcell.cb) v(xdut.xu7.xcell.cb)
+save v(xdut.xu0.cb) v(xdut.xu1.cb) v(xdut.xu2.cb) v(xdut.xu3.cb) v(xdut.xu4.cb) v(xdut.xu5.cb) v(xdut.xu6.cb) v(xdut.xu7.cb)
 save @m.xdut.xu0.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xu0.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xdut.xu1.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xu1.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xdut.xu2.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xdut.xu2.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
@@ -64,7 +65,7 @@ let jq = 0
 let jqall = 0
 let jon = 0 * time
 foreach k 0 1 2 3 4 5 6 7
-  let cb = v(xdut.xu{$k}.xcell.cb)
+  let cb = v(xdut.xu{$k}.cb)
   let ij = @m.xdut.xu{$k}.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xdut.xu{$k}.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
   let ijf = ij * (ij gt 0)
   meas tran cbk min cb from=$&ts to=500n

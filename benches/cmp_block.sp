@@ -68,9 +68,22 @@ let tper = 2e-9
 let wfull = 0.4e-9
 
 * ================= run 1: trip point (coarse, then fine) ===================
+* the coarse ramp stops at its first "above" after 10 ns (BELOW falling with
+* INN past its 10 ns value: a condition on nodes, so that no time breakpoint
+* enters the run), the only edge it measures; should BELOW be low already at
+* 10 ns, it runs whole. The fine ramp starts at the trip with no settled
+* "below" (BELOW may be low at 10 ns), and runs whole
+let vin10 = 0.8 - 40m + 80m/128
+stop when v(inn) > $&vin10 when v(below) < $&vh
 tran 50p 140n
+delete all
 let tfl = -1
 meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
+let nt = length(time)
+if (tfl < 0) & (time[nt-1] < 140n - 1p)
+  tran 50p 140n
+  meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
+end
 if tfl < 0
   echo "cmp_block: no flip in the coarse ramp"
   quit 1

@@ -7,15 +7,13 @@ dogtrot enfall: EN falls at 2 mA
 .include benches/rig.sp
 .include benches/load.sp
 .include benches/ic.sp
-Vp_ib  p_ib 0 {ibase}
-Vp_lb  p_lb 0 {lb}
 .csparam vsup={vdd}
 
 .control
 set num_threads=1
 * 1. size the load segment at this corner from its replica (DR-7)
 op
-let lb_new = v(p_lb) * (0.8 / v(p_ib) - v(rb_m) / (-i(vrb))) / ((0.8 - v(rb_m)) / (-i(vrb)))
+let lb_new = lsized(v(p_lb), v(p_ib), v(rb_m), -i(vrb))
 alterparam lb = $&lb_new
 reset
 op
@@ -30,7 +28,7 @@ echo "load_error_pct = $&load_error_pct"
 *    RUN falls and the four phase-A units go to phase B at once. Worst run:
 *    its peak, its mean VOUT over the 20 ns before, its EN (50%) to peak
 save v(vout) v(en)
-save v(xdut.xu0.xcell.cb) v(xdut.xu1.xcell.cb) v(xdut.xu2.xcell.cb) v(xdut.xu3.xcell.cb) v(xdut.xu4.xcell.cb) v(xdut.xu5.xcell.cb) v(xdut.xu6.xcell.cb) v(xdut.xu7.xcell.cb)
+save v(xdut.xu0.cb) v(xdut.xu1.cb) v(xdut.xu2.cb) v(xdut.xu3.cb) v(xdut.xu4.cb) v(xdut.xu5.cb) v(xdut.xu6.cb) v(xdut.xu7.cb)
 set pk_s = "0"
 set kick_s = "0"
 set pre_s = "0"
@@ -49,7 +47,7 @@ foreach dt 0 1.1e-9 2.2e-9 3.3e-9
   let tpk = 1 - vecmax(atpk * (1 - time))
   let cbw = $cb_s
   foreach k 0 1 2 3 4 5 6 7
-    meas tran cbk min v(xdut.xu{$k}.xcell.cb) from=$&tenf to=145n
+    meas tran cbk min v(xdut.xu{$k}.cb) from=$&tenf to=145n
     if cbk < cbw
       let cbw = cbk
     end

@@ -4,11 +4,11 @@
 .param klift = 0.2807
 .param v0 = {(vrel - klift*vdd)/(1 - 2*klift)}
 .ic v(vout)={v0}
-+ v(xdut.xu0.xcell.ct)={v0} v(xdut.xu0.xcell.cb)=0
-+ v(xdut.xu1.xcell.ct)={v0} v(xdut.xu1.xcell.cb)=0
-+ v(xdut.xu2.xcell.ct)={v0} v(xdut.xu2.xcell.cb)=0
-+ v(xdut.xu3.xcell.ct)={v0} v(xdut.xu3.xcell.cb)=0
-+ v(xdut.xu4.xcell.ct)={v0} v(xdut.xu4.xcell.cb)=0
-+ v(xdut.xu5.xcell.ct)={v0} v(xdut.xu5.xcell.cb)=0
-+ v(xdut.xu6.xcell.ct)={v0} v(xdut.xu6.xcell.cb)=0
-+ v(xdut.xu7.xcell.ct)={v0} v(xdut.xu7.xcell.cb)=0
++ v(xdut.xu0.ct)={v0} v(xdut.xu0.cb)=0
++ v(xdut.xu1.ct)={v0} v(xdut.xu1.cb)=0
++ v(xdut.xu2.ct)={v0} v(xdut.xu2.cb)=0
++ v(xdut.xu3.ct)={v0} v(xdut.xu3.cb)=0
++ v(xdut.xu4.ct)={v0} v(xdut.xu4.cb)=0
++ v(xdut.xu5.ct)={v0} v(xdut.xu5.cb)=0
++ v(xdut.xu6.ct)={v0} v(xdut.xu6.cb)=0
++ v(xdut.xu7.ct)={v0} v(xdut.xu7.cb)=0

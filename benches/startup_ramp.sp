@@ -15,15 +15,13 @@ Xdut vin 0 vout vin run startup
 Cout vout 0 456p
 * RUN's load: eight gate drivers' RUN inputs, the interleaver's run, wire
 Crun run 0 50f
-Vp_ib p_ib 0 {ibase}
-Vp_lb p_lb 0 {lb}
 
 .csparam vdds={vdd}
 .control
 set num_threads=1
 * size the load segment at this corner from its replica (1 mA at 0.80 V)
 op
-let lb_new = v(p_lb) * (0.8 / v(p_ib) - v(rb_m) / (-i(vrb))) / ((0.8 - v(rb_m)) / (-i(vrb)))
+let lb_new = lsized(v(p_lb), v(p_ib), v(rb_m), -i(vrb))
 alterparam lb = $&lb_new
 reset
 op

@@ -1,40 +1,22 @@
 dogtrot start-up under a 1 us supply ramp (whole regulator)
-.param tr = 1u
+.param ten = 0
 .param ibase = 1m
 .param istep = 0
 .param tstep = 1
-.include spice/dogtrot.sp
-.include spice/unit.sp
-.include build/rtl/interleaver.sp
+.include benches/rig.sp
+* VIN and VDDC from 0 to {vdd} in 1 us, and EN with them from the same time
+* (EN on the supply ramp)
+.param tsup = 1u
+.param tren = {tsup}
 .include benches/load.sp
-.option klu
-
-* VIN and VDDC: 0 to {vdd} in {tr}, behind 1 ohm onto 1 nF (benches/rig.sp
-* with ramped sources); EN on VIN
-Vvin   vin_s  0 PWL(0 0 {tr} {vdd})
-Rvin   vin_s  vin 1
-Cvin   vin    0 1n
-Vvddc  vddc_s 0 PWL(0 0 {tr} {vdd})
-Rvddc  vddc_s vddc 1
-Cvddc  vddc   0 1n
-* 500 MHz clock, 100 ps edges, 0 to {vdd} throughout, behind 50 ohm
-Vclk   clk_s 0 pulse(0 {vdd} 0.25n 100p 100p 0.9n 2n)
-Rclk   clk_s clk 50
-Vref   vref_s 0 0.8
-Rref   vref_s vref 500
-Cref   vref 0 2p
-Cdom   vout 0 200p
-Xdut vin vddc 0 vout vref clk vin dogtrot
-Vp_ib  p_ib 0 {ibase}
-Vp_lb  p_lb 0 {lb}
 * the time at which the VIN source reaches 1.71 V
-Vp_t   p_t 0 {tr*min(1.71, vdd)/vdd}
+Vp_t   p_t 0 {tsup*min(1.71, vdd)/vdd}
 
 .control
 set num_threads=1
 * size the load segment at this corner from its replica (DR-7)
 op
-let lb_new = v(p_lb) * (0.8 / v(p_ib) - v(rb_m) / (-i(vrb))) / ((0.8 - v(rb_m)) / (-i(vrb)))
+let lb_new = lsized(v(p_lb), v(p_ib), v(rb_m), -i(vrb))
 alterparam lb = $&lb_new
 reset
 op

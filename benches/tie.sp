@@ -73,10 +73,24 @@ save v(ck) v(trig) v(below) v(inn)
 let tper = 2e-9
 
 * ================= runs 1 to 3: the trip, INN ramped past it at 1.25 mV,
-* ================= 31 uV and 1 uV a comparison (the last after two "below")
+* ================= 31 uV and 1 uV a comparison (the last after two "below").
+* Run 1 stops at its first "above" after 10 ns (BELOW falling with INN past
+* its 10 ns value: a condition on nodes, so that no time breakpoint enters
+* the run and its steps are those of the whole run), the only edge it
+* measures; should BELOW be low already at 10 ns, the ramp runs whole. Runs
+* 2 and 3 start at the trip with no settled "below" (BELOW is often low at
+* 10 ns), and run whole
+let vin10 = 0.8 - 40m + 80m/128
+stop when v(inn) > $&vin10 when v(below) < $&vh
 tran 20p 140n 0 100p
+delete all
 let tfl = -1
 meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
+let nt = length(time)
+if (tfl < 0) & (time[nt-1] < 140n - 1p)
+  tran 20p 140n 0 100p
+  meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
+end
 if tfl < 0
   echo "tie: no flip in the coarse ramp"
   quit 1

@@ -1,4 +1,9 @@
 dogtrot unit: one unit toggling at 31.25 MHz
+* Probes only the unit's pins and its nets G1..G4, CT and CB, so that it runs
+* on the extracted unit as on the schematic. S2's and S4's drain-junction
+* current on CB (cb_jct_*) is no longer printed: it needed device probes, and
+* was a one-time design check, closed on the schematic (2.5 nA peak and
+* 0.0025 fC a toggle at ff_hot; docs/design.md, "Bottom plate below VSS").
 
 .include spice/gdrv.sp
 .include spice/sc_cell.sp
@@ -53,9 +58,7 @@ XR4 vt4 vt4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 .control
 set num_threads=1
 save v(ph) v(run) v(vinu) v(voutu) v(xu.g1) v(xu.g2) v(xu.g3) v(xu.g4)
-+ v(xu.xcell.ct) v(xu.xcell.cb) i(vmo) i(vmi) v(vt1) v(vt2) v(vt3) v(vt4)
-+ @m.xu.xcell.xs1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xu.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xu.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
++ v(xu.ct) v(xu.cb) i(vmo) i(vmi) v(vt1) v(vt2) v(vt3) v(vt4)
 tran 5p 233n 0 10p
 
 * ---- measurement cycle
@@ -121,10 +124,10 @@ if tdrv_ab_ns > tdrv_ns
 end
 
 * ---- on-resistance: integral Vds / integral I, 2 to 5 ns into each phase
-let vds1 = v(vinu) - v(xu.xcell.ct)
-let vds2 = v(xu.xcell.cb) - v(voutu)
-let vds3 = v(xu.xcell.ct) - v(voutu)
-let vds4 = 0 - v(xu.xcell.cb)
+let vds1 = v(vinu) - v(xu.ct)
+let vds2 = v(xu.cb) - v(voutu)
+let vds3 = v(xu.ct) - v(voutu)
+let vds4 = 0 - v(xu.cb)
 let iout = i(vmo)
 meas tran qa_w integ iout from=202n to=205n
 meas tran qb_w integ iout from=218n to=221n
@@ -142,11 +145,6 @@ meas tran qa integ iout from=200n to=216n
 meas tran qb integ iout from=216n to=232n
 let q_pc = (qa + qb)/2*1e12
 
-* ---- driver energy per toggle: VIN x (unit VIN current - S1 current)
-let pdrv = v(vinu)*(i(vmi) - @m.xu.xcell.xs1.msky130_fd_pr__pfet_01v8[id])
-meas tran edrv integ pdrv from=200n to=232n
-meas tran is1chk integ @m.xu.xcell.xs1.msky130_fd_pr__pfet_01v8[id] from=200n to=216n
-let egate_pj = edrv/2*1e12
 
 * ---- output resistance from the packet's settling
 meas tran ia1 find iout at=202n
@@ -155,24 +153,36 @@ meas tran ib1 find iout at=218n
 meas tran ib2 find iout at=221n
 let tau_a = 3n/ln(ia1/ia2)
 let tau_b = 3n/ln(ib1/ib2)
-meas tran vc_a find v(xu.xcell.ct) at=215.9n
-meas tran vb_a find v(xu.xcell.cb) at=215.9n
-meas tran vc_b find v(xu.xcell.ct) at=231.9n
-meas tran vb_b find v(xu.xcell.cb) at=231.9n
+meas tran vc_a find v(xu.ct) at=215.9n
+meas tran vb_a find v(xu.cb) at=215.9n
+meas tran vc_b find v(xu.ct) at=231.9n
+meas tran vb_b find v(xu.cb) at=231.9n
 let dvcap = (vc_a - vb_a) - (vc_b - vb_b)
 let cu_pf = qb/dvcap*1e12
+
+* ---- driver energy per toggle: VIN's energy into the unit over the cycle
+* less S1's, from unit-level nets and the bench's sources only (no device
+* probe, so that it holds on the extracted unit). S1's charge in the cycle
+* is, by charge balance at CT, what leaves CT through S3 in phase B (qb)
+* plus the growth of the flying cap's charge over the cycle (Cu times the
+* change of CT - CB between the ends of the two phase-B windows); it thus
+* includes the charge that S1 carries for CT's and CB's swings on their
+* capacitance to ground, and nothing of the driver. S1's energy is that
+* charge at VIN as weighted by the unit's VIN current in phase A.
+meas tran vc_0 find v(xu.ct) at=199.9n
+meas tran vb_0 find v(xu.cb) at=199.9n
+let qs1 = qb + cu_pf*1e-12*((vc_b - vb_b) - (vc_0 - vb_0))
+let pin = v(vinu)*i(vmi)
+meas tran ein integ pin from=200n to=232n
+meas tran ein_a integ pin from=200n to=216n
+meas tran qin_a integ i(vmi) from=200n to=216n
+let edrv = ein - ein_a/qin_a*qs1
+let egate_pj = edrv/2*1e12
 let rout_a_ohm = tau_a/(cu_pf*1e-12)
 let rout_b_ohm = tau_b/(cu_pf*1e-12)
 let rout_ohm = (rout_a_ohm + rout_b_ohm)/2
-meas tran ct_max_v max v(xu.xcell.ct) from=200n to=232n
-meas tran cb_min_v min v(xu.xcell.cb) from=200n to=232n
-* ---- S2's and S4's drain junctions on CB, forward part, over the cycle
-let ijct = @m.xu.xcell.xs2.msky130_fd_pr__nfet_01v8_lvt[ibd] + @m.xu.xcell.xs4.msky130_fd_pr__nfet_01v8[ibd]
-let ijf = ijct * (ijct gt 0)
-meas tran ijpk max ijf from=200n to=232n
-meas tran ijq integ ijf from=200n to=232n
-let cb_jct_peak_na = ijpk*1e9
-let cb_jct_q_fc = ijq*1e15
+meas tran ct_max_v max v(xu.ct) from=200n to=232n
+meas tran cb_min_v min v(xu.cb) from=200n to=232n
 meas tran vinavg avg v(vinu) from=200n to=232n
 meas tran voutavg avg v(voutu) from=200n to=232n
 meas tran vt1v avg v(vt1) from=200n to=232n
@@ -198,9 +208,7 @@ echo "cu_pf = $&cu_pf"
 echo "run_low_ok = $&run_low_ok"
 echo "ct_max_v = $&ct_max_v"
 echo "cb_min_v = $&cb_min_v"
-echo "cb_jct_peak_na = $&cb_jct_peak_na"
-echo "cb_jct_q_fc = $&cb_jct_q_fc"
-echo "info: vin $&vinavg vout $&voutavg vt1 $&vt1v vt2 $&vt2v vt3 $&vt3v vt4 $&vt4v qs1 $&is1chk qa $&qa qb $&qb"
+echo "info: vin $&vinavg vout $&voutavg vt1 $&vt1v vt2 $&vt2v vt3 $&vt3v vt4 $&vt4v qs1 $&qs1 qa $&qa qb $&qb"
 echo "info: t3off $&t3off t4off $&t4off t1on $&t1on t2on $&t2on tph_ba $&tph_ba"
 echo "info: t1off $&t1off t2off $&t2off t3on $&t3on t4on $&t4on tph_ab $&tph_ab"
 .endc

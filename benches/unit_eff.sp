@@ -26,7 +26,7 @@ VRUN run 0 {vdd}
 XU vinu voutu 0 ph run unit
 
 * flying cap in phase B at VOUT, as the start-up leaves it
-.ic v(xu.xcell.ct)={vo} v(xu.xcell.cb)=0 v(vout)={vo}
+.ic v(xu.ct)={vo} v(xu.cb)=0 v(vout)={vo}
 
 .control
 set num_threads=1

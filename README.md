@@ -31,7 +31,7 @@ ftrig / (2 N) = 31.25 MHz.
 | interleaver | rtl/interleaver.sv | self-correcting Johnson ring, synthesised onto sky130_fd_sc_hd by `make rtl` |
 | gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
 | sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 32 pF of cap_mim_m3_1 |
-| unit | spice/unit.sp | gdrv and sc_cell: the core that will be drawn |
+| unit | spice/unit.sp | gdrv and sc_cell: the core, drawn by `layout/unit.py` (docs/unit.png) |
 | startup | spice/startup.sp | PMOS precharge, inverter-threshold latch, RUN |
 | dogtrot | spice/dogtrot.sp | the top |
 
@@ -84,6 +84,9 @@ were met in the same run.
     make typ     # the whole regulator on transistors at typical, load stepped 0.2 -> 2 mA
     make corners # the same at ss ff sf fs, 1.71 and 1.89 V, 0 and 100 C (docs/corners.md)
     make crossings  # each block bench at the range's crossings (docs/corners.md)
+    make unit-gds unit-pex  # the unit drawn by klayout.db (build/gds/unit.gds), extracted,
+                 # and bench reg at tt with the extracted unit in every unit's place
+    make unit-png  # docs/unit.png, the drawn unit rendered from its GDS
     make test    # builds everything from source, runs `signoff run` on each
                  # configuration in signoff/, then prints signoff/pending
 
@@ -93,18 +96,25 @@ designing, `make bench B=eff C=ss_cold` runs one bench at one corner.
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off tool),
-ngspice, Yosys (with its Liberty reader), Icarus Verilog, python3 and the
-SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models and
-sky130_fd_sc_hd). `signoff run`'s last line is its verdict, and only
+ngspice, Yosys (with its Liberty reader), Icarus Verilog, python3, a Python
+with KLayout's `klayout` module (`$PYTHON_EXE`, default /opt/eda/bin/python3)
+and the SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models,
+sky130_fd_sc_hd and the kit's KLayout and Magic set-up, which signoff's DRC,
+LVS and extraction use). `signoff run`'s last line is its verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, which `make test` prints.
 
 ## Layout of the repository
 
 - `spice/` one block a file; `rtl/` the interleaver; `scripts/` its synthesis,
-  the generator of its SPICE netlist (build/rtl/, not committed) and
-  `corners.py`, which runs `make corners` and `make crossings` and writes
-  `docs/corners.md`.
+  the generator of its SPICE netlist (build/rtl/, not committed),
+  `merge_fingers.py` (the extracted unit's fingers merged into devices,
+  build/extracted/, not committed) and `corners.py`, which runs `make
+  corners` and `make crossings` and writes `docs/corners.md`.
+- `layout/` the unit's klayout.db scripts: `sky130.py` (primitives),
+  `sc_cell.py` (switches and MIM array), `gdrv.py` (driver), `unit.py` (the
+  two joined; `make unit-gds`) and `render.py` (docs/unit.png). GDS and
+  extraction output are built, never committed.
 - `benches/` plain ngspice decks: reg, eff, startup, startup_vin,
   startup_load, idle, clkstop, enfall (the whole regulator; `rig.sp`,
   `load.sp` and `ic.sp` are their shared set-up), cmp_offset, tie and the
@@ -116,6 +126,7 @@ failed is listed in `signoff/pending`, which `make test` prints.
 - `docs/` the design document, the review table, the corners and the design
   notes.
 - `tests/logic/` the interleaver's Icarus bench; `tests/cases/` test inputs
-  the project writes; `tests/faults/` planted faults (the logic fault, a
+  the project writes; `tests/faults/` planted faults: the logic fault (a
   plain Johnson feedback with no self-correction, which the logic bench must
-  catch).
+  catch) and the layout fault (the driver's G3 pull-down drawn without its
+  deep n-well, which LVS must catch).

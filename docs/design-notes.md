@@ -228,3 +228,145 @@ schematic simulations unless said otherwise.
     eight points when the interleaver was synthesised again, and was run
     again whole; the script now records a digest of each netlist and deck
     as a run starts and lists every file that changed while it ran.
+
+## CI time and the extracted unit
+
+37. **cmp_offset took about 100 s a sample**, 149 core-minutes of the
+    68-minute CI run for its 90 samples. Each sample ran two 140 ns ramps
+    whole, though it measures one edge in each, the first "above"; the 50
+    ps step cap sets most of their 7,800 time points (8.5 ms each at tt),
+    and a 200 ps cap moved an offset by 0.21 mV (three fine steps) for 12%
+    fewer points. Fix: each ramp stops at its first "above" after 10 ns
+    (`stop when` on BELOW and on INN past its 10 ns value: a condition on
+    nodes, since a condition on time sets a breakpoint and moves every
+    later step); the coarse ramp crosses -40 to -15 mV at 5 mV a
+    comparison; the fine ramp keeps its 70 uV grid but enters it 1.35 mV
+    below the coarse ramp's last "below" instead of 2.75 mV. Entered 0.35
+    mV below, two of 30 samples at ff_hot flipped at the fine ramp's
+    start: their first "above" lay 1.47 and 1.54 mV below the coarse flip,
+    beyond the 1.25 mV coarse step. 30 samples at each of tt, ss_cold and
+    ff_hot: every offset as with the old ramps to 0.13 uV; sigma at tt
+    3.428078 mV before and 3.428091 mV after, 3.413197 mV at ss_cold,
+    3.519639 mV at ff_hot. At tt 30 samples took 868 s three at a time
+    before and 283 s four at a time after (86 and 36 s a sample); the
+    nominal sample 77 and 41 s.
+38. **A stop on time changed the tie bench's trip by 28 uV** (ss_cold):
+    the breakpoint at 10 ns moved the steps after it, and the coarse
+    ramp's comparison 60 uV from the trip came out "above" one comparison
+    early. Fix: the stop conditions are on nodes only (entry 37). The tie
+    run's fine and 1 uV ramps start at the trip with no settled "below",
+    so BELOW is often low at 10 ns: they run whole, and only the coarse
+    ramp stops (trip -0.0673036 mV before and after at ss_cold; its three
+    trip runs 230 and 210 s, run side by side). cmp_block's coarse ramp
+    stops the same way and its fine ramp runs whole: every figure
+    unchanged at tt, 268 and 219 s.
+39. **reg simulated its 120 ns light-load lead-in eight times** and
+    stepped after the run's last firing (96 ns at tt, 116 ns at ss_cold),
+    though the light load had settled one period or more before: at tt the
+    release and two firings that lift VOUT from it come first, then
+    periods of 32.1 and 31.9 ns. At ss_cold the last firing was the first
+    of a pair, whose second firing answered the first steps (first_fire_ns
+    2.19 at the first step). Fix: firings less than two CK cycles apart
+    are one event; a gap between events in which VOUT rises above VREF is
+    a light-load period; the pre-step mean is over the longest one that
+    follows another and ends with a whole event, and the steps come after
+    that event's last firing (tt: 64 ns; ss_cold: 88 ns, after a pair;
+    ff_hot: 70 ns by a scratch light-load run, as before). This also mends
+    the doublet fault of entry 33 (the pre-step mean over a 1.7 ns gap;
+    signoff/pending, reg-light-doublets). Before and after, tt:
+    first_fire_ns 4.982 and 4.984, undershoot_mv 19.15 and 19.95,
+    ripple_mvpp 19.54 and 18.19, vout_mean_mv 797.74 and 797.99, 1036 and
+    844 s; ss_cold: 3.938 and 4.849 ns, 24.79 and 25.18 mV, 4.48 and 4.58
+    mV, 785.17 and 785.15 mV, 1057 and 849 s. The step now follows another
+    light-load period and the 2 mA ripple is sampled from another start;
+    at ss_cold the worst first firing rose once no step fell inside a
+    pair. On the drawn unit's extracted netlist at tt: 5.214 and 5.021 ns,
+    19.56 and 19.30 mV, 20.08 and 19.43 mV, 798.78 and 798.59 mV, 1035 and
+    923 s (the steps sample one CK period 0.25 ns apart, and a lead-in
+    shorter by 31.9 ns shifts that grid against CK by 0.1 ns).
+40. **eff ran to its bound**: 130 firings of the largest packet after 100
+    ns, 724 ns at tt, where its measure ends at the 120th firing (516 ns).
+    Fix: the run pauses where 60 such firings are due, times the firings
+    so far and goes on to two periods past the 120th; the pauses are
+    conditions on a node that reads time (a 1 V/s source), which sets no
+    breakpoint. tt: efficiency_pct 63.0078 and 63.0094, p_vddc_mw 0.28612
+    and 0.28609 (the pause and resume), the 20th and 120th firings at the
+    same times; 549 s and 368 s.
+41. **unit probed devices by name** (S1's current for egate_pj, S2's and
+    S4's junction currents for `cb_jct_*`), which an extracted unit
+    renumbers, and an error voids the run. Fix: S1's charge is taken by
+    charge balance at CT: the charge that leaves CT through S3 in phase B
+    plus the growth of the flying cap's charge over the cycle, at VIN as
+    weighted by the unit's VIN current in phase A. egate_pj at tt 1.038
+    before and 1.082 after, at ff_hot 1.330 and 1.397: S1's charge is 0.6%
+    lower than its channel current's integral (6.521 against 6.558 pC at
+    tt), and egate is the difference of two energies 11 times larger. The
+    junction figures are dropped (a design check closed on the schematic:
+    docs/design.md, "Bottom plate below VSS"); every row figure of the
+    bench is unchanged at tt and ff_hot. The bench runs on the drawn
+    unit's extracted netlist (egate_pj 1.524 at tt there); clkstop still
+    reads the junctions, and runs on the schematic only (--schematic).
+42. **startup_load and startup_vin carried their own copies of the rig**,
+    startup_load of the all-at-zero initial state, and five decks the
+    load-sizing formula. Fix: the rig takes EN's rise time (tren) and the
+    supplies' ramp (tsup) as parameters, benches/ic0.sp holds the state
+    from rest, benches/load.sp defines lsized() beside the load it sizes,
+    and startup_load runs its two loads in one loop. EN under the supply
+    ramp now comes from the rig's source, ramped with the supplies behind
+    50 ohm, in place of the VIN net itself. startup, idle, enfall and
+    startup_ramp at tt: every figure unchanged to the last digit;
+    startup_vin at tt: start-up 936.737 and 936.742 ns, release at 583.327
+    and 583.323 mV, peak 811.80 and 811.79 mV (EN now from its own
+    source).
+43. **startup_load's peak at no load moved by one packet** on that change,
+    823.5 to 808.0 mV at tt, with start-up 1.3 ps later (54.4365 against
+    54.4378 ns); at 2 mA start-up 68.2169 and 68.2182 ns, peak 806.21 mV
+    both times. The rig's two 0 V meters at VIN and VDDC alone do it, in
+    the old deck too (a scratch run to 110 ns): the extra branches change
+    the solver's rounding, and a comparison about 14 ns after VOUT reaches
+    0.78 V lies within that of the trip, so one more firing or one fewer
+    sets the peak. Not mended: the figure is as exact as that decision;
+    the row's 880 mV holds either way.
+
+## The unit drawn and extracted
+
+44. **The first extraction slowed the driver past the dead-time limit**: at
+    ss_cold the dead times were 414 ps (A to B) and 496 ps (B to A) against
+    400 ps, and PH to the first gate edge 1.00 ns (drawn unit of 16d0e87,
+    bench unit, extracted). Cause: the gate nets carried two to three times
+    their estimated wire loads (G2 32 fF against 10) and the driver's inner
+    nets, which had no estimate, 10 to 25 fF each. Fix: the sensing
+    inverters twice their size, the B-to-A path's stages (G3's pull-down,
+    the G3 sensor, ARN, G2's pull-up) sized up: 343 and 354 ps.
+45. **Sized up, the driver cost the efficiency row at ss_cold**: bench eff
+    read 51.7% at ss_cold (limit 52%) on the drawn unit of 825881b, and
+    unit_eff 60.2% against 68.1% on the schematic. Cause: at 1.71 V the
+    packet is Cu x 0.11 V, the units fire about 430 times a microsecond at
+    1.5 mA, and the driver's switching energy per firing (1.47 pJ a toggle
+    at ss_cold, bench unit) is the largest loss; halving the driver's inner
+    wiring in a copy of the netlist gained 1.9 points of unit efficiency,
+    halving the gate nets' 1.3. Fix: the driver drawn again with each
+    stage's PMOS over its NMOS in one column (inner nets 191.8 to 128.1 fF),
+    then the upsizings that bought least dead time for their energy trimmed
+    (G3SP1 24 to 12 um, G3's pull-down 32 to 24 um, the BRN stage back to
+    6 um): unit_eff 62.5%, bench eff 53.9% at ss_cold (drawn unit of
+    9e8671c).
+46. **Magic counted 1.33 pF between the MIM plates that is not there**: with
+    a met4 sheet over every top plate, the extraction put 1.46 pF of wiring
+    between CT and CB; met4 over capm is counted as coupling to met3 through
+    the top plate that shields it. Fix: the top plates strapped by three
+    1.5 um met4 stripes a column (0.49 pF, about 0.2 pF of it the same false
+    count).
+47. **The extracted unit ran the regulator 1.7 times slower**: bench reg at
+    tt took 32.6 minutes against about 19 on the schematic, because Magic
+    writes every finger as a device (130 for 41). Fix: scripts/
+    merge_fingers.py writes parallel fingers back as one device with nf;
+    the unit bench then runs in 23 s against 43 s, its figures within 2%.
+48. **The layout fault's first build was no catch**: the fault rebuilt the
+    simulated netlist (make unit-net), whose extraction refuses a layout
+    that does not match, so the build failed before any check. Fix: the
+    fault builds only the GDS (make unit-gds); LVS then fails on it.
+49. **The redrawn driver is not drawn for every size**: with G2's pull-up at
+    20 um (5 um fingers) the redrawn driver shorts G3SX to VIN (LVS). The
+    sizes in use draw clean; a size change must be followed by
+    `signoff run signoff/unit.toml`, as every change is.

@@ -320,12 +320,14 @@ delay of the sensing gate, the request gate and the final stage; PH to the
 first switch of the new phase is 6 to 7 stages. Bodies: NMOS on VSS, PMOS on
 VIN, except G3's pull-down in S3's deep-n-well p-well on VOUT.
 
-Measured with bench unit (schematic, 2026-12-20): dead times 145 ps (A to B)
-and 173 ps (B to A) at ff_hot, 246 and 369 ps at ss_cold; PH to the first
-gate edge at most 0.39 ns at ff_hot and 0.74 ns at ss_cold. Over 30
-mismatch samples at ff_hot the dead times span 142.5 to 147.5 ps and 169.7
-to 175.5 ps. Every gdrv device is its own instance, so each sample draws
-every device.
+Measured with bench unit on the drawn unit of 9e8671c (extracted,
+2026-12-20): dead times 302 ps (A to B) and 374 ps (B to A) at ss_cold, 179
+and 172 ps at ff_hot; PH to the first gate edge at most 0.51 ns at ff_hot
+and 0.87 ns at ss_cold. The sizes were set against the drawn wiring
+("Layout", below); on the schematic with the first estimated wire loads the
+dead times were 145 and 173 ps at ff_hot and 246 and 369 ps at ss_cold.
+Every gdrv device is its own instance, so each mismatch sample draws every
+device.
 
 ## 2:1 cell (spice/sc_cell.sp)
 
@@ -342,11 +344,9 @@ the switches' terminal voltages:
 | nfet_01v8, source VSS, Vgs 1.71 V | 830 | S4, 24 um |
 
 Drains (the shared inner strips, nf even) face CT and CB to keep the junction
-charge that swings with the flying cap small. The flying cap's wire loads
-are estimates until the unit is extracted: the met3 bottom-plate sheet over
-substrate (Magic's sky130A typical extraction style: 12.37 aF/um2, 41 aF/um
-of edge) is 0.24 pF, 0.75% of Cu; the kit's MIM model has no bottom-plate
-parasitic of its own.
+charge that swings with the flying cap small. The kit's MIM model has no
+bottom-plate parasitic of its own: the met3 bottom plate's capacitance to the
+substrate comes from the unit's extraction ("Layout", below).
 
 ## Start-up (spice/startup.sp)
 
@@ -398,6 +398,96 @@ its 880 mV bound. The supply-good level at ff_hot (0.99 V) is below the
 1.3 to 1.5 V first aimed at; the detector is already valid there (trip about
 450 mV at VIN 1.0 V), and every ramp releases with VOUT above 0.4 V.
 
+## Layout (layout/unit.py)
+
+The unit (driver and 2:1 cell) is drawn by klayout.db scripts: every shape is
+placed by the script, with no router or generator library. `make unit-gds`
+writes build/gds/unit.gds; `make unit-net` has signoff extract it (Magic,
+capacitance only) and merges each device's fingers into one device; every
+bench that instantiates `unit` simulates that netlist, in both
+configurations. docs/unit.png is the drawn unit (`make unit-png`).
+
+- layout/sky130.py: the primitives. Multi-finger devices with a poly gate bar
+  and met1 gate bus on one side of the diffusion, sources in met1 to a bus
+  on the other, drains in a met2 sheet over the diffusion; tap bars and
+  rings; stacked vias. Each size is a kit rule or a margin over one.
+- layout/sc_cell.py: the power stage, 147.6 x 140.5 um. The 4 x 5 MIM array
+  (28.12 um plates 1.5 um apart) on one met3 sheet (CB), its top plates
+  strapped by met4 stripes (CT). Below it the switch row: S4 and S2 in a p+
+  ring on VSS inside an n-well guard ring on VIN; S3 in its deep-n-well
+  p-well on VOUT, the n-well ring on VIN; S1 in an n-well on VIN; a p+ ring on
+  VSS round the row. The straps from the switches' drains to the plates are
+  each under 0.25 ohm (hand estimates from cut counts, in the file's header),
+  under 1% of a switch.
+- layout/gdrv.py: the driver, 52.2 x 26.1 um: a PMOS row over an NMOS row,
+  one column a stage in signal order, each stage's PMOS over its NMOS, the
+  nets on short met1 tracks between the rows; XG3N in its own deep n-well at
+  the left end; a p+ ring on VSS round it.
+- layout/unit.py: the power stage over the driver; each block leaves its
+  nets as met2 stubs on the facing edge, and a channel of met3 tracks joins
+  them. The ports are labelled on metal in the top cell: VIN, VOUT, VSS on
+  their tracks, PH and RUN on the driver's stubs below it. The unit is
+  148.6 x 184.8 um.
+
+Two choices that serve the extraction rather than the circuit:
+
+- **Top-plate stripes.** Three met4 stripes 1.5 um wide over each column of
+  plates (16% of a plate), each on via3 into the plates, instead of a met4
+  sheet. Magic counts met4 over capm as met4-to-met3 coupling through the
+  top plate that shields it: with a full sheet the extraction put 1.46 pF
+  between CT and CB, 1.33 pF of it not physical. With stripes it is 0.49 pF,
+  of which about 0.2 pF is the same count over the stripes; the rest is
+  met4 over the gaps between plates, which is real. The false part is 0.6%
+  of Cu and is left in the simulated netlist.
+- **Fingers merged.** Magic extracts every finger as a device: 114 devices
+  for the unit's 41 transistors, which made the whole-regulator benches
+  about 1.7 times slower than on the schematic (bench reg at tt: 32.6
+  minutes against about 19). scripts/merge_fingers.py writes each set of
+  parallel fingers back as one device with w summed, nf the finger count and
+  the junction areas summed; every wiring capacitor is kept. On the unit
+  bench at ss_cold the merged netlist reads the dead times within 2 ps and
+  the on-resistances within 2% of the unmerged one, and runs in 23 s
+  against 43 s (scratch runs of 2026-12-20 on the drawn unit of 825881b).
+
+### Wire loads: the schematic's estimates against the extraction
+
+Extraction of the drawn unit of 9e8671c (`make unit-net`, 2026-12-20): each
+net's wiring capacitance to all other nets, in fF. The schematic carried
+estimates for G1 to G4 and the plates only; they are removed from
+spice/gdrv.sp and spice/sc_cell.sp now that the unit is drawn.
+
+| net | schematic estimate | extracted |
+|---|---|---|
+| G1 (S1's gate) | 10 | 23.5 |
+| G2 (S2's gate) | 10 | 29.1 |
+| G3 (S3's gate) | 8 | 27.8 |
+| G4 (S4's gate) | 5 | 14.9 |
+| the driver's 15 inner nets, summed | none | 128.1 |
+| CB to VSS (bottom plate) | 240 | 247.8 |
+| CT to VSS | 20 | 29.6 |
+| CT to CB, beside the MIM | none | 485.6 |
+| all wiring of the unit | 273 | 1213.4 |
+
+The bottom plate, the figure that sets the packet's loss, was estimated
+within 4%. The gate nets carry two to three times their estimates, and the
+driver's inner nets, which had none, as much again: the first extraction
+(the driver as first drawn, 191.8 fF on its inner nets) slowed the driver so
+that the dead times at ss_cold were 414 ps (A to B) and 496 ps (B to A)
+against the 400 ps limit, and the unit's efficiency at ss_cold fell from
+68.1% (schematic with estimates) to 63.0%. The repair, in three steps
+(docs/design-notes.md, 44 to 46): sensing inverters and the B-to-A path's
+stages sized up for the real loads; the driver drawn again with each
+stage's devices in one column (inner nets 191.8 to 128.1 fF); then the
+sizes that bought least dead time for their energy trimmed back. Result on
+the drawn unit of 9e8671c, bench unit: dead times 302 and 374 ps at ss_cold,
+179 and 172 ps at ff_hot, 241 and 232 ps at ss_1v89. The unit's efficiency
+at ss_cold is 62.5% (unit_eff), and the whole regulator's at 1.5 mA is
+53.9% at ss_cold and 60.4% at tt (bench eff, scratch runs of 2026-12-20 on
+9e8671c), against 57.3% and 63.0% on the schematic with estimated loads.
+At 1.71 V the units fire about 430 times a microsecond at 1.5 mA, each
+firing's packet is small (Cu times 0.11 V), and the driver's switching
+energy per firing is what the efficiency there turns on.
+
 ## Bottom plate below VSS
 
 As phase B starts, the packet current through S4 takes CB below VSS: -160 mV
@@ -437,7 +527,9 @@ supplies the models, corner, temperature, seed and cells.
 
 - VIN and VDDC come from {vdd} behind 1 ohm onto 1 nF, the 1.8 V rail's own
   capacitance; a 0 V source at each pin reads the IP's own current.
-- CLK from a 0 to {vdd} pulse with 100 ps edges behind 50 ohm; EN likewise.
+- CLK from a 0 to {vdd} pulse with 100 ps edges behind 50 ohm; EN likewise
+  (benches/rig.sp; a deck may set EN's rise time, tren, and a ramp of VIN
+  and VDDC from 0, tsup, after including it).
 - VREF 0.80 V behind 500 ohm onto 2 pF; 200 pF on VOUT.
 - The load (benches/load.sp) is switched res_generic_po segments, each in
   series with an nfet switch, re-sized in the bench's first step from a
@@ -457,7 +549,7 @@ supplies the models, corner, temperature, seed and cells.
 
 | bench | what it runs and prints |
 |---|---|
-| reg | 0.2 mA settled; eight steps to 2 mA, each at the last light-load firing plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run; then 2 mA steady. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over the light-load firing period before the step less the lowest VOUT in the 40 ns after it; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
+| reg | 0.2 mA settled; firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; eight steps to 2 mA, each at the last firing of the event that ends the longest light-load period following another, plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run; then 2 mA steady. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over that light-load period less the lowest VOUT in the 40 ns after the step; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
 | eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
 | startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv, cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
@@ -468,8 +560,8 @@ supplies the models, corner, temperature, seed and cells.
 | startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv |
 | startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_*, vout_release_mv_* |
 | startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
-| unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, cb_jct_peak_na, cb_jct_q_fc, run_low_ok. The device probes (S1's current, S2's and S4's junction currents) hold only on the schematic |
-| cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 1.25 mV a comparison, then fine at 70 uV a comparison from 4 mV below the coarse flip after three comparisons 8 mV below: offset_mv, INN - VREF at the CK edge of the first "above" (VREF the 0.80 V source, the mean of the INP pin) |
+| unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, run_low_ok. It probes no device, so it runs on the extracted unit: S1's charge for egate_pj is taken by charge balance at CT (what leaves CT through S3 in phase B plus the growth of the flying cap's charge over the cycle) |
+| cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 70 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
 | cmp_block | the same circuit: trip point; 110 comparisons 1 mV below (trig_delay_ns worst of 100, trig_missing, TRIG width, kick_mvpp, ctrl_power_fire_mw); 1 mV above (above_trig_count, ctrl_power_mw); a tie ramp at 1 uV a comparison (runt_count); EN toggled at eight phases of CLK with 0.1, 3 and 20 ns edges (ck_runts, ck_off_max_v) |
 | tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
