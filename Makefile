@@ -70,7 +70,7 @@ logic: rtl
 
 unit-gds: $(UNIT_GDS)
 
-$(UNIT_GDS): layout/unit.py layout/sc_cell.py layout/gdrv.py layout/sky130.py | tools
+$(UNIT_GDS): layout/unit.py layout/sc_cell.py layout/gdrv.py layout/sky130.py spice/gdrv.sp | tools
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/unit.py $@
 

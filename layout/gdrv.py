@@ -15,53 +15,42 @@
 # tapped to VOUT; its n-well ring merges with the PMOS n-well, and G3's
 # PMOS sits right over it. A p+ ring on VSS closes the block.
 
+import os
 import klayout.db as db
 from sky130 import Drawer, mos, tap, ring, snap, SDW, IMP
 
-# (name, kind, w, l, nf, drain, gate, source); sizes and their reasons are
-# in spice/gdrv.sp
-PROW = [
-    ("NPP1", "pfet", 6, 0.15, 2, "NP", "PH", "VIN"),
-    ("NPP2", "pfet", 6, 0.15, 2, "NP", "RUN", "VIN"),
-    ("BRP1", "pfet", 6, 0.15, 2, "BRN", "NP", "VIN"),
-    ("BRP2", "pfet", 4, 0.15, 1, "BRN", "G1D", "VIN"),
-    ("BRP3", "pfet", 1, 0.15, 1, "BRN", "G2S", "VIN"),
-    ("G4P", "pfet", 5, 0.15, 2, "G4", "BRN", "VIN"),
-    ("G3P", "pfet", 10, 0.15, 2, "G3", "BRN", "VIN"),
-    ("G4SP", "pfet", 2, 0.15, 1, "G4S", "G4", "VIN"),
-    ("G3SP1", "pfet", 12, 0.15, 2, "G3SX", "NP", "VIN"),
-    ("G3SP2", "pfet_lvt", 24, 0.35, 4, "G3S", "G3", "G3SX"),
-    ("ARP1", "pfet", 5, 0.15, 2, "ARN", "G3S", "VIN"),
-    ("ARP2", "pfet", 5, 0.15, 2, "ARN", "G4S", "VIN"),
-    ("G2P", "pfet", 28, 0.15, 4, "G2", "ARN", "VIN"),
-    ("A1P1", "pfet", 4, 0.15, 1, "A1X", "NP", "VIN"),
-    ("A1P2", "pfet", 4, 0.15, 1, "A1", "ARN", "A1X"),
-    ("G1P", "pfet", 20, 0.15, 4, "G1", "A1", "VIN"),
-    ("G1SP", "pfet", 4, 0.15, 1, "G1S", "G1", "VIN"),
-    ("G1DP", "pfet", 4, 0.15, 1, "G1D", "G1S", "VIN"),
-    ("G2SP", "pfet", 4, 0.15, 1, "G2S", "G2", "VIN"),
-]
-NROW = [
-    ("NPN1", "nfet", 8, 0.15, 2, "NP", "PH", "NPX"),
-    ("NPN2", "nfet", 8, 0.15, 2, "NPX", "RUN", "VSS"),
-    ("BRN1", "nfet", 6, 0.15, 2, "BRN", "G1D", "BRX1"),
-    ("BRN2", "nfet", 6, 0.15, 2, "BRX1", "G2S", "BRX2"),
-    ("BRN3", "nfet", 6, 0.15, 2, "BRX2", "NP", "VSS"),
-    ("G4N", "nfet", 3, 0.15, 1, "G4", "BRN", "VSS"),
-    ("G4SN", "nfet", 4, 0.15, 1, "G4S", "G4", "VSS"),
-    ("G3SN", "nfet", 4, 0.15, 1, "G3S", "NP", "VSS"),
-    ("ARN1", "nfet", 10, 0.15, 2, "ARN", "G3S", "ARX"),
-    ("ARN2", "nfet", 10, 0.15, 2, "ARX", "G4S", "VSS"),
-    ("G2N", "nfet", 10, 0.15, 2, "G2", "ARN", "VSS"),
-    ("A1N1", "nfet", 2, 0.15, 1, "A1", "NP", "VSS"),
-    ("A1N2", "nfet", 2, 0.15, 1, "A1", "ARN", "VSS"),
-    ("G1N", "nfet", 6, 0.15, 2, "G1", "A1", "VSS"),
-    ("G1SN", "nfet", 2, 0.15, 1, "G1S", "G1", "VSS"),
-    ("G1DN", "nfet", 2, 0.15, 1, "G1D", "G1S", "VSS"),
-    ("G2SN", "nfet", 1, 0.15, 1, "G2S", "G2", "VSS"),
-]
-# S3's pull-down: body and source VOUT, in the deep n-well at the left end
-G3N = ("G3N", "nfet_lvt", 24, 0.15, 6, "G3", "BRN", "VOUT")
+# The devices, (name, kind, w, l, nf, drain, gate, source), read from the
+# schematic (spice/gdrv.sp), where their sizes and reasons are: the PMOS row,
+# the NMOS row, and S3's pull-down XG3N (body and source VOUT, in the deep
+# n-well at the left end).
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "gdrv.sp")
+KIND = {"sky130_fd_pr__pfet_01v8": "pfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt",
+        "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt"}
+
+
+def _read(path):
+    prow, nrow, g3n = [], [], None
+    with open(path) as f:
+        for line in f:
+            t = line.split()
+            if not t or not t[0].upper().startswith("X") or len(t) < 6:
+                continue
+            if t[5] not in KIND:
+                raise SystemExit(f"gdrv: {t[0]} in {path}: no drawing for model {t[5]}")
+            p = dict(kv.split("=", 1) for kv in t[6:])
+            dev = (t[0][1:], KIND[t[5]], float(p["w"]), float(p["l"]), int(p["nf"]), t[1], t[2], t[3])
+            if t[4] == "VOUT":
+                g3n = dev
+            elif KIND[t[5]].startswith("p"):
+                prow.append(dev)
+            else:
+                nrow.append(dev)
+    if g3n is None or not prow or not nrow:
+        raise SystemExit(f"gdrv: {path} does not hold the driver's devices")
+    return prow, nrow, g3n
+
+
+PROW, NROW, G3N = _read(SCHEMATIC)
 FINALS = {"G1P": "G1", "G2P": "G2", "G3P": "G3", "G4P": "G4"}
 
 # Placement, left to right: each slot a PMOS over an NMOS (None: the row has
