@@ -422,7 +422,10 @@ configurations. docs/unit.png is the drawn unit (`make unit-png`).
 - layout/gdrv.py: the driver, 52.2 x 26.1 um: a PMOS row over an NMOS row,
   one column a stage in signal order, each stage's PMOS over its NMOS, the
   nets on short met1 tracks between the rows; XG3N in its own deep n-well at
-  the left end; a p+ ring on VSS round it.
+  the left end; a p+ ring on VSS round it. It reads its devices (sizes,
+  nets) from spice/gdrv.sp, so that the schematic is the one place of the
+  driver's sizes; the power stage's four switches and twenty plates are
+  written in layout/sc_cell.py, and LVS holds the two alike.
 - layout/unit.py: the power stage over the driver; each block leaves its
   nets as met2 stubs on the facing edge, and a channel of met3 tracks joins
   them. The ports are labelled on metal in the top cell: VIN, VOUT, VSS on
