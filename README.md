@@ -35,6 +35,8 @@ ftrig / (2 N) = 31.25 MHz.
 | startup | spice/startup.sp | PMOS precharge, inverter-threshold latch, RUN |
 | dogtrot | spice/dogtrot.sp | the top |
 
+![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
+
 The design is in `docs/design.md` (conditions, blocks, ports, operation,
 budgets, bench conventions); the findings of its reviews, each with the test
 or run that shows it, are in `docs/review.md`; the corners grid and the
@@ -45,39 +47,54 @@ with cause and fix, are in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`signoff run` on
 signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
-3028d2a, 2026-12-20, 68 minutes on 8 cores. Every figure is a
-**schematic** simulation (the blocks' SPICE with junction areas and
-estimated wire loads; no layout is drawn yet); the logic rows come from
-Icarus. Corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap
-low), ff_hot (ff, 1.89 V, 100 C, res and cap high) and the project's ss_1v89
-(ss, 1.89 V, 100 C, res and cap high). The verdict of that run was
-SIGNOFF OPEN on both configurations (exit 0): every failure is listed in `signoff/pending`. The whole range
-(16 points) and the crossed corners are in `docs/corners.md`.
+87ec7ae, 2026-12-20, 49 minutes on 8 cores, exit 0. The unit (driver and
+2:1 cell) is drawn (layout/unit.py, docs/unit.png), passes DRC in the kit's
+KLayout deck and in Magic and matches its schematic in LVS, and every bench
+that instantiates it simulates its **extracted** netlist (Magic,
+capacitance only, fingers merged into devices); the comparator, clock tree,
+interleaver and start-up block are **schematic** (SPICE with junction
+areas). So each whole-regulator figure below is "extracted unit, other blocks
+schematic"; the logic rows come from Icarus. Corners: tt (1.80 V, 27 C),
+ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res
+and cap high) and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap
+high). Verdicts: SIGNOFF PASS on signoff/unit.toml; SIGNOFF OPEN on
+signoff/dogtrot.toml, where the only failures are the rows listed in
+`signoff/pending` (the model and the flow, not built yet).
 
-| row | limit | tt | worst (corner) | state |
-|---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 19.5 | 29.0 (ss_1v89) | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.2 | 28.6 (ss_1v89) | met |
-| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 4.98 | 6.78 (ff_hot) | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 63.0 | 57.3 (ss_cold) | met |
-| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.7 | 91.1 (ss_cold) | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | 3.52 (ff_hot, project row) | met |
-| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.171 | (tt only) | met |
-| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 797.7 | (tt only) | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 797.7 | 785.2 (ss_cold) | met |
-| efficiency, stretch | at least 66% | 63.0 | (tt only) | missed (stretch, gates nothing) |
-| first firing, stretch | at most 4 ns | 4.98 | (tt only) | missed (stretch, gates nothing) |
-| interleaver bench failures (RTL and gates) | 0 | 0 | | met (Icarus) |
-| interleaver reset test, unknown outputs | 0 | 0 | | met (Icarus) |
-| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 68.1 to 74.3 | 68.1 (ss_cold) | met on the schematic; pending until the unit is drawn and extracted |
-| model against transistors, ripple at 2 mA | at most 20% | | | pending: the model is not built yet |
-| routed interleaver: violations, setup and hold slack | 0; at least 0 ns | | | pending: the flow is not built yet |
+| row | limit | tt | worst (corner) | netlist | state |
+|---|---|---|---|---|---|
+| ripple at 2 mA | at most 60 mVpp | 19.4 | 28.4 (ss_1v89) | extracted unit | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.3 | 30.1 (ss_1v89) | extracted unit | met |
+| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 5.02 | 7.15 (ss_1v89) | extracted unit | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 60.4 | 53.9 (ss_cold) | extracted unit | met |
+| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.5 | 90.1 (ss_cold) | extracted unit | met |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | 3.52 (ff_hot, project row) | schematic | met |
+| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.170 | (tt only) | schematic | met |
+| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 798.6 | (tt only) | extracted unit | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.6 | 787.0 (ss_cold) | extracted unit | met |
+| efficiency, stretch | at least 66% | 60.4 | (tt only) | extracted unit | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 5.02 | (tt only) | extracted unit | missed (stretch, gates nothing) |
+| interleaver bench failures (RTL and gates) | 0 | 0 | | Icarus | met |
+| interleaver reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 70.3 | 62.5 (ss_cold) | extracted unit | met |
+| unit: DRC (KLayout deck and Magic), LVS (signoff/unit.toml) | zero errors; match | | | layout | met; unit 148.6 x 179.8 um |
+| model against transistors, ripple at 2 mA | at most 20% | | | | pending: the model is not built yet |
+| routed interleaver: violations, setup and hold slack | 0; at least 0 ns | | | | pending: the flow is not built yet |
+
+The efficiency fell from 57.3% (ss_cold, schematic with estimated wire
+loads) to 53.9% once the unit was drawn: the drawn gate and driver nets
+carry two to three times their estimates, and at 1.71 V the driver's
+switching energy per firing is the largest loss (docs/design.md, "Layout").
+Planted faults caught in the same run: the logic fault (by the logic bench)
+and the layout fault (by LVS).
 
 The project's own rows (load sizing, switch on-resistance, dead times and
 their mismatch, the start-up detector and its mismatch, start-up under
 supply ramps and at 0 and 2 mA, the comparator's delay and runts, offset
 sigma at ss_cold and ff_hot, the tie run) are in `signoff/dogtrot.toml`; all
-were met in the same run.
+were met in the same run, those on the unit on its extracted netlist (dead
+times 179 to 374 ps, 169.2 ps the lowest of 30 mismatch samples at ff_hot;
+on-resistance at most 43.0 ohm).
 
 ## Commands
 

@@ -155,14 +155,16 @@ reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 |---|---|---|---|
 | ideal 2:1 input, VIN x Iout / 2 (mW, estimate) | 1.35 | 1.28 | 1.42 |
 | toggles a second, estimate Iout / q (at most 500 M) | 234 M | 500 M (full rate) | 145 M |
-| toggles a second, measured (bench eff, firings_per_us) | 230 M | 459 M | 143 M |
-| gate energy a toggle (bench unit, egate_pj) | 1.04 pJ | 0.88 pJ | 1.33 pJ |
-| VIN power, measured (bench eff, p_vin_mw) | 1.62 mW | 1.74 mW | 1.66 mW |
-| VDDC power, measured (bench eff, p_vddc_mw): comparator, clock tree, interleaver | 0.29 mW | 0.34 mW | 0.30 mW |
-| efficiency, measured (bench eff; limit 52%, stretch 66% at tt) | 63.0% | 57.3% | 61.5% |
+| toggles a second, measured (bench eff, firings_per_us) | 222 M | 431 M | 139 M |
+| gate energy a toggle (bench unit, egate_pj) | 1.52 pJ | 1.30 pJ | 1.95 pJ |
+| VIN power, measured (bench eff, p_vin_mw) | 1.70 mW | 1.87 mW | 1.73 mW |
+| VDDC power, measured (bench eff, p_vddc_mw): comparator, clock tree, interleaver | 0.28 mW | 0.33 mW | 0.30 mW |
+| efficiency, measured (bench eff; limit 52%, stretch 66% at tt) | 60.4% | 53.9% | 59.2% |
 
-Measured figures: `make test` on a clean clone of commit 3028d2a,
-2026-12-20, schematic. The VDDC power under load is above its no-load
+Measured figures: `make test` on a clean clone of commit 87ec7ae,
+2026-12-20, with the unit extracted (the other blocks schematic); on the
+schematic with estimated wire loads (3028d2a) the gate energy was 1.04,
+0.88 and 1.33 pJ and the efficiency 63.0, 57.3 and 61.5%. The VDDC power under load is above its no-load
 0.171 mW (bench idle, tt): the comparator's decision and TRIG cost charge on
 every "below", and the interleaver switches with each firing.
 
