@@ -18,7 +18,7 @@
 #                build/extracted/unit_merged.spice, the netlist every bench
 #                simulates for the unit
 #   make unit-pex  unit-net, then bench reg at tt with the extracted unit in
-#                every unit's place
+#                every unit's place (the same run as make typ)
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
 SHELL := /bin/bash
 .DEFAULT_GOAL := typ
@@ -80,8 +80,7 @@ $(UNIT_NET): $(UNIT_GDS) spice/unit.sp spice/gdrv.sp spice/sc_cell.sp scripts/me
 	signoff extract signoff/unit.toml -D unit_net= unit
 	python3 scripts/merge_fingers.py build/extracted/unit.spice $@
 
-unit-pex: unit-net rtl
-	signoff sim signoff/dogtrot.toml reg --corner tt
+unit-pex: typ
 
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900

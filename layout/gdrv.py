@@ -1,19 +1,4 @@
 # gdrv: layout of the break-before-make gate driver (spice/gdrv.sp)
-#
-# A row of PMOS in one n-well over a row of NMOS drawn mirrored, with a
-# channel of met1 tracks between them. Both rows face the channel with their
-# gate bars (PMOS diffusions aligned at the bottom, NMOS at the top), so that
-# every gate and drain reaches its track on a short met2 riser; sources run
-# away from the channel, PMOS up to the VIN rail (the n-well's n+ tap), NMOS
-# down to the VSS ring's bottom bar. The devices are placed stage by stage in
-# the order of the signal, each stage's PMOS over its NMOS (an inverter's
-# gates and drains share one riser column), so that most tracks span a few
-# um. A series node (a source off the rail) never enters the channel: it
-# joins its neighbour's drain on a short met2 link beside the source bus. The
-# finals' drains run on up as the G1..G4 stubs on the top edge. S3's
-# pull-down XG3N sits at the left end in its own deep n-well, its p-well
-# tapped to VOUT; its n-well ring merges with the PMOS n-well, and G3's
-# PMOS sits right over it. A p+ ring on VSS closes the block.
 
 import os
 import klayout.db as db

@@ -1,22 +1,4 @@
 # sc_cell: power stage of one unit, switches S1..S4 under the 32 pF flying cap
-#
-# Switch row at the bottom, left to right: S4 and S2 (VSS p+ ring, inside an
-# n-well guard ring to VIN), the VOUT stub, S3 (deep-n-well p-well on VOUT,
-# n-well ring to VIN) and S1 (n-well on VIN, merged with S3's ring); a VSS p+
-# ring round them all. Every switch is drawn mirrored: source bus below the
-# diffusion (short to its stub), gate bus above it, drains in met2 over it.
-# Above the row the 4 x 5 MIM array: one met3 sheet (CB) under all twenty
-# plates, met4 (CT) stripes over them, each on a via3 field into its plates.
-#
-# Straps (met3/met4 0.047 ohm/sq; via1 4.5, via2 and via3 3.4 ohm a cut):
-#   CT: S1 and S3 drain sheets, 240 and 150 via2, to a met3 island 18.3 x 13.2
-#       um under ~1500 via3, met4 18.3 um wide 12 um up into the array's met4:
-#       0.05 ohm (S1) and 0.06 ohm (S3).
-#   CB: S2 and S4 drain sheets, 240 and 45 via2, met3 12.4 um wide 11 um up
-#       into the bottom-plate sheet: 0.06 ohm (S2) and 0.12 ohm (S4).
-#   VOUT: S2 and S3 source buses, 115 and 75 via1, 76 and 48 via2, to a met3
-#       rail 5.2 um high, 11 um each way to the VOUT stub: 0.18 and 0.23 ohm.
-# All of it under 1% of a switch's 42 ohm (docs/design.md, "2:1 cell").
 
 import klayout.db as db
 from sky130 import Drawer, mos, mos_size, ring, snap

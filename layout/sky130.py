@@ -1,10 +1,5 @@
 # sky130: drawing primitives for the unit's layout (klayout.db, um units)
-#
-# Layers, cut arrays, via stacks, multi-finger MOS devices and tap rings on
-# the kit's GDS layers. Every size below is a design rule of the kit (rule
-# name beside it) or a chosen margin over one, rounded to the 5 nm grid.
 
-import math
 import klayout.db as db
 
 GRID = 0.005

@@ -1,13 +1,6 @@
 # unit: one unit converter drawn (2:1 cell over its gate driver), klayout.db
 #
 # Usage: $PYTHON_EXE layout/unit.py build/gds/unit.gds
-#
-# The power stage (layout/sc_cell.py) sits on top and the driver
-# (layout/gdrv.py) below it. Each leaves its nets as vertical met2 stubs on
-# the edge facing the other; a channel between them joins each pair with a
-# horizontal met3 track and via2 at both ends. The unit's ports are labelled
-# on metal in the top cell: VIN, VOUT, VSS on their tracks, PH and RUN on the
-# driver's stubs below it.
 
 import os
 import sys

@@ -2,16 +2,6 @@
 """merge_fingers: an extracted netlist with each multi-finger device as one.
 
 Usage: python3 scripts/merge_fingers.py IN.spice OUT.spice
-
-Magic extracts every finger of a drawn device as a device of its own: the
-unit's 41 transistors come out as 130, and the whole regulator's eight units
-simulate about twice as slowly as the schematic. Fingers in parallel (same
-model, gate, body and length, and the same two diffusion nets in either
-order) are one device of the schematic: they are written back as one line
-with w summed, nf the number of fingers, and the junction areas and
-perimeters summed (each finger's drain and source taken to the first
-finger's orientation). Every other line, the wiring capacitors among them,
-is copied unchanged, so the netlist keeps all of Magic's capacitance.
 """
 import re
 import sys
@@ -49,6 +39,8 @@ def merge(lines):
                 raise SystemExit(f"merge_fingers: {name} has no {k}")
         if p.get("m", 1) != 1:
             raise SystemExit(f"merge_fingers: {name} has m={p['m']}; only fingers are merged")
+        # fingers in parallel: same model, gate, body and length, and the same
+        # two diffusion nets in either order (Magic writes each as a device)
         key = (model, g.lower(), b.lower(), round(p["l"], 4), tuple(sorted((d.lower(), s.lower()))))
         if key not in groups:
             groups[key] = {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model,

@@ -418,9 +418,13 @@ configurations. docs/unit.png is the drawn unit (`make unit-png`).
   strapped by met4 stripes (CT). Below it the switch row: S4 and S2 in a p+
   ring on VSS inside an n-well guard ring on VIN; S3 in its deep-n-well
   p-well on VOUT, the n-well ring on VIN; S1 in an n-well on VIN; a p+ ring on
-  VSS round the row. The straps from the switches' drains to the plates are
-  each under 0.25 ohm (hand estimates from cut counts, in the file's header),
-  under 1% of a switch.
+  VSS round the row. The straps, estimated by hand from cut counts (met3
+  and met4 0.047 ohm/sq; via1 4.5, via2 and via3 3.4 ohm a cut): CT from S1
+  and S3 (240 and 150 via2 to a met3 island under ~1500 via3, met4 up into
+  the stripes) 0.05 and 0.06 ohm; CB from S2 and S4 (240 and 45 via2, met3
+  up into the sheet) 0.06 and 0.12 ohm; VOUT from S2 and S3 (115 and 75
+  via1, 76 and 48 via2, a met3 rail to the stub) 0.18 and 0.23 ohm. All
+  under 1% of a switch's 42 ohm.
 - layout/gdrv.py: the driver, 52.2 x 26.1 um: a PMOS row over an NMOS row,
   one column a stage in signal order, each stage's PMOS over its NMOS, the
   nets on short met1 tracks between the rows; XG3N in its own deep n-well at
