@@ -87,7 +87,6 @@ def draw(path):
     by1 = gy1 - 1.5
     by2 = sc["bbox"][3] + 0.5
     d.box("prbnd", bx1, by1, bx2, by2)
-    top.flatten(True)
     ly.write(path)
     print(f"unit: {bx2 - bx1:.2f} x {by2 - by1:.2f} um, tracks top to bottom {order}")
 

@@ -27,11 +27,13 @@ def merge(lines):
     groups = {}
     order = []
     other = []
+    n_in = 0
     for line in lines:
         m = MOS.match(line.strip())
         if not m:
             other.append(line.rstrip("\n"))
             continue
+        n_in += 1
         name, d, g, s, b, model, rest = m.groups()
         p = params(rest)
         for k in ("w", "l"):
@@ -63,7 +65,7 @@ def merge(lines):
             f"{g['name']} {g['d']} {g['g']} {g['s']} {g['b']} {g['model']} "
             f"ad={fmt(g['ad'])} pd={fmt(g['pd'])} as={fmt(g['as'])} ps={fmt(g['ps'])} "
             f"w={fmt(g['w'])} l={fmt(g['l'])} nf={g['nf']}")
-    # devices go where the first one stood, after the .subckt line
+    # the merged devices follow the .subckt line
     out = []
     placed = False
     for line in other:
@@ -73,7 +75,6 @@ def merge(lines):
             placed = True
     if not placed:
         raise SystemExit("merge_fingers: no .subckt line")
-    n_in = sum(1 for line in lines if MOS.match(line.strip()))
     return out, n_in, len(order)
 
 
