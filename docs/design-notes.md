@@ -370,3 +370,9 @@ schematic simulations unless said otherwise.
     20 um (5 um fingers) the redrawn driver shorts G3SX to VIN (LVS). The
     sizes in use draw clean; a size change must be followed by
     `signoff run signoff/unit.toml`, as every change is.
+50. **The first device primitive failed li.5 on short fingers**: for 1 and
+    2 um fingers, layout/sky130.py's mos() put the end licons of a strip
+    0.065 to 0.075 um inside its li, against 0.08 (both DRC decks). Cause:
+    the licon field was inset 0.06 from the diffusion's ends, and the li
+    strip ends there. Fix: the field is inset 0.08, which also keeps the
+    diffusion's 0.06 enclosure.
