@@ -20,6 +20,8 @@
 #   make unit-pex  unit-net, then bench reg at tt with the extracted unit in
 #                every unit's place (the same run as make typ)
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
+#   make flow    the interleaver through the kit's stock OpenROAD flow
+#                (flow/run.sh, into build/flow/), its violations and slack
 SHELL := /bin/bash
 .DEFAULT_GOAL := typ
 export TMPDIR := /tmp
@@ -114,3 +116,11 @@ test: rtl unit-net
 
 clean:
 	rm -rf build
+
+# The interleaver through the kit's stock OpenROAD flow on sky130hd
+# (flow/run.sh, into build/flow/): routed, then timed at the kit's slow and
+# fast Liberty corners; prints violations, setup_slack_ns and hold_slack_ns
+# (docs/design.md, "Interleaver flow"). About 2.5 minutes on one core.
+.PHONY: flow
+flow:
+	@bash flow/run.sh

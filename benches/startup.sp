@@ -26,8 +26,18 @@ echo "load_error_pct = $&load_error_pct"
 
 save v(vout) v(vin) v(xdut.run)
 save v(xdut.xu0.cb) v(xdut.xu1.cb) v(xdut.xu2.cb) v(xdut.xu3.cb) v(xdut.xu4.cb) v(xdut.xu5.cb) v(xdut.xu6.cb) v(xdut.xu7.cb)
-* 2. start-up
+* 2. start-up, up to 200 ns after VOUT first passes 0.78 V (the highest VOUT
+*    is taken over that window: the start-up's own overshoot and six or more
+*    of the 1 mA firing periods after it), or 400 ns if it never does
+stop when v(vout) > 0.78
 tran 20p 400n 0 200p
+let tnow = time[length(time) - 1]
+if tnow < 399n
+  delete all
+  let tq = tnow + 200n
+  stop when time = $&tq
+  resume
+end
 meas tran t78 when v(vout)=0.78 rise=1
 let half = v(vin) / 2
 let runv = v(xdut.run) - half

@@ -35,7 +35,17 @@ foreach k 1 2
   let iload_ma = -i(vrb) * 1e3
   echo "iload_ma_$nm = $&iload_ma"
   save v(vout) v(vin) v(xdut.run)
+  * up to 200 ns after VOUT first passes 0.78 V, or 450 ns if it never does
+  stop when v(vout) > 0.78
   tran 20p 450n 0 200p
+  let tnow = time[length(time) - 1]
+  if tnow < 449n
+    delete all
+    let tq = tnow + 200n
+    stop when time = $&tq
+    resume
+  end
+  delete all
   meas tran t78 when v(vout)=0.78 rise=1
   let half = v(vin) / 2
   let runv = v(xdut.run) - half

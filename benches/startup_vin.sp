@@ -27,7 +27,19 @@ let tstop = t171 + 600n
 set t171_s = "$&t171"
 set tstop_s = "$&tstop"
 save v(vout) v(vin) v(xdut.run)
+* up to 200 ns after VOUT first passes 0.78 V, or to 600 ns after VIN
+* reaches 1.71 V if it never does
+stop when v(vout) > 0.78
 tran 20p $tstop_s 0 200p
+let tnow = time[length(time) - 1]
+if tnow < $tstop_s - 1n
+  delete all
+  let tq = tnow + 200n
+  if tq < $tstop_s
+    stop when time = $&tq
+  end
+  resume
+end
 meas tran t78 when v(vout)=0.78 rise=1
 let half = v(vin) / 2
 let runv = v(xdut.run) - half

@@ -1,0 +1,62 @@
+# config.mk: the interleaver in OpenROAD-flow-scripts on sky130hd (flow/run.sh passes it as DESIGN_CONFIG)
+FLOW_DIR     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+PDK_ROOT     ?= /opt/pdk
+KIT_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = interleaver
+export DESIGN_NICKNAME = interleaver
+export PLATFORM        = sky130hd
+
+# The RTL as committed, read by Yosys' built-in slang frontend (SystemVerilog:
+# logic, always_ff); synthesis maps it onto the platform's tt Liberty.
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/interleaver.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+# SDC_FILE is unset by the CTS step; post_cts.tcl reads the SDC by this name.
+export INTERLEAVER_SDC    = $(FLOW_DIR)/constraint.sdc
+
+# Timing and repair at the kit's two Liberty extremes, not at the platform's
+# tt alone: slow = ss, 1.60 V, 100 C; fast = ff, 1.95 V, -40 C. Both lie
+# beyond VDDC's 1.71 to 1.89 V range.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# No nor4: its four series PMOS made it the slowest gate of the Johnson
+# feedback (q[k] to q[0] at the slow corner: nor4_2 0.48 to 0.56 ns, setup
+# slack -0.19 ns routed). Without it the feedback maps to nand4, a41oi and
+# o21ai, 0.15 ns quicker before routing. Added to the platform's list.
+export DONT_USE_CELLS += sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__nor4_2 sky130_fd_sc_hd__nor4_4
+
+# 10 flip-flops and about 27 other cells, 430 um2 after the flow (port,
+# clock and repair buffers included): a 40 x 40 um core is about 30% full,
+# with room for the tie cell's padding, antenna diodes and the 14 um tap
+# columns; 5 um rings the core for the pins. One pair of met4 and met5 straps
+# (27.1 and 27.2 um pitch) falls inside.
+export DIE_AREA  = 0 0 50 50
+export CORE_AREA = 5 5 45 45
+export PLACE_DENSITY = 0.40
+# PH[7:0] leave at the top edge, towards the eight units; TRIG and RUN come
+# in at the bottom, from the comparator and the start-up block.
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# Hold repaired 50 ps past zero at both corners. The resizer adds no delay
+# to the removal checks at the stages' RESET_B (sync[1] to q[k]), the
+# tightest hold-side checks at the fast corner: they stay as placed.
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT   = 100
+# Timing repair after the tree runs in post_cts.tcl, with the SDC read again
+# once the tree is built (the clocks propagated).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+# conb_1 (the synchroniser's tie-high) beside some cells breaks the kit's
+# npc.2 rule: padded before each legalisation (detailed placement, the
+# clock tree step and global routing's repair).
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/pad_tie.tcl
+export PRE_CTS_TCL          = $(FLOW_DIR)/pad_tie.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pad_tie.tcl
+
+# Fixed seed for the detailed router.
+export OR_SEED = 1
+# The flow's own `make lvs` fails as installed: run.sh leaves it out.

@@ -1,0 +1,65 @@
+# sta.tcl: the routed interleaver's worst setup and hold slack at one Liberty corner
+# Run by flow/run.sh: openroad -no_init -exit flow/sta.tcl, with
+#   STA_CORNER  slow or fast          STA_LIB  that corner's Liberty
+#   STA_RCX     the kit's OpenRCX rules at the matching RC extreme (max or min)
+#   STA_RESULTS the flow's results folder (6_final.odb)
+#   STA_OUT     the figures' file      INTERLEAVER_SDC  flow/constraint.sdc
+foreach v {STA_CORNER STA_LIB STA_RCX STA_RESULTS STA_OUT INTERLEAVER_SDC} {
+  if { ![info exists ::env($v)] } { error "sta.tcl: $v is not set" }
+}
+foreach f [list $::env(STA_LIB) $::env(STA_RCX) $::env(STA_RESULTS)/6_final.odb $::env(INTERLEAVER_SDC)] {
+  if { ![file exists $f] } { error "sta.tcl: missing $f" }
+}
+set corner $::env(STA_CORNER)
+
+read_liberty $::env(STA_LIB)
+read_db $::env(STA_RESULTS)/6_final.odb
+# the tree is built: the SDC propagates the clock
+set ::clock_tree_built 1
+read_sdc $::env(INTERLEAVER_SDC)
+set sta_recovery_removal_checks_enabled 1
+
+# Parasitics of the routed nets from the kit's own OpenRCX rules at the RC
+# extreme that goes with the corner (slow: max, fast: min).
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(STA_RCX)
+set spef [file join [file dirname $::env(STA_OUT)] 6_final_$corner.spef]
+write_spef $spef
+read_spef $spef
+
+puts "== $corner: check_setup"
+check_setup -verbose
+puts "== $corner: worst setup and recovery paths"
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded \
+  -fields {slew cap input_pins fanout} -digits 3
+puts "== $corner: worst hold and removal paths"
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded \
+  -fields {slew cap input_pins fanout} -digits 3
+puts "== $corner: slew, capacitance and fanout violators"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# TRIG to PH, port to port, for the first-firing budget (the routed design
+# has a clock tree that the simulated netlist has not).
+foreach mm {max min} word {latest earliest} {
+  set t {}
+  foreach pe [find_timing_paths -to [get_ports {ph[*]}] -path_delay $mm -group_path_count 8] {
+    lappend t [expr { [$pe data_arrival_time] * 1e9 }]
+  }
+  set t [lsort -real $t]
+  set v [expr { $mm eq "max" ? [lindex $t end] : [lindex $t 0] }]
+  puts [format "== %s: TRIG to PH %s %.3f ns" $corner $word $v]
+}
+
+set setup [sta::worst_slack -max]
+set hold  [sta::worst_slack -min]
+# No constrained path leaves an infinite slack: that is a failure, not a pass.
+foreach {name v} [list setup $setup hold $hold] {
+  if { ![string is double -strict $v] || abs($v) > 1e6 } {
+    error "sta.tcl: no $name slack at $corner ($v)"
+  }
+}
+set out [open $::env(STA_OUT) w]
+puts $out [format "setup_slack_ns %.4f" $setup]
+puts $out [format "hold_slack_ns %.4f" $hold]
+close $out
+puts [format "== %s: worst setup %.4f ns, worst hold %.4f ns" $corner $setup $hold]

@@ -376,3 +376,23 @@ schematic simulations unless said otherwise.
     the licon field was inset 0.06 from the diffusion's ends, and the li
     strip ends there. Fix: the field is inset 0.08, which also keeps the
     diffusion's 0.06 enclosure.
+51. **CI ran 49 minutes with the extracted unit, against 30**: bench reg
+    alone was 23 minutes at ss_cold, since each of its eight load steps is a
+    run of its own from the start, and the start-up benches ran on for
+    300 ns after VOUT was up. Fix, in part: reg's eight step phases in two
+    benches side by side (reg: k even and the 2 mA steady state, 609 s at
+    tt; reg_b: k odd, 521 s; both from benches/reg_steps.sp), and the
+    start-up benches end 200 ns after VOUT first passes 0.78 V (startup
+    371 to 247 s, startup_load 634 to 495 s, startup_vin 786 to 564 s at
+    tt; `signoff sim signoff/dogtrot.toml B --corner tt`, 2026-12-20). The
+    figures held: each of reg_b's steps equal to the same step in the CI
+    run of 87ec7ae, the start-up times equal, the start-up peaks equal or
+    0.2 mV lower; ripple 19.21 against 19.43 mVpp, its window now starting
+    one step phase (0.25 ns) earlier.
+52. **The routed interleaver first missed setup at the slow corner**: -0.19
+    ns, with the Johnson feedback through a nor4_2 (four PMOS in series)
+    after a 0.8 ns clock-to-Q at 1.60 V and 100 C. Fix: nor4_1, nor4_2 and
+    nor4_4 in the flow's DONT_USE_CELLS: +0.012 ns. Resizing, tighter
+    synthesis targets, larger setup margins, denser placement and synthesis
+    against the slow Liberty did not help. A self-correction one gate deep
+    in the RTL would give real margin.

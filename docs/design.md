@@ -267,8 +267,33 @@ regulator sees a soft trip, small beside its ripple. Transistor sizes: the
 diffusions follow the kit's convention (nf = 1: ad = as = 0.29 W, pd = ps =
 2 (W + 0.29); nf = 2: ad = 0.145 W, as = 0.29 W).
 
-The comparator's input noise, an estimate from .noise, is not run yet
-(signoff/pending, cmp-noise).
+The comparator's input noise is an **estimate** from .noise (bench
+cmp_noise): ngspice has no periodic noise analysis and its devices are silent
+in a transient. A short transient of the clock tree and a free comparator at
+a tie times the input pair's integration, t_int, from X leaving its peak after
+CK rises to the latch NMOS reaching threshold. A second comparator, its CK
+tied high and X, Y, OA and OB held by noiseless sources at their values in the
+middle of that window, is the linearised integrator: the difference of the
+currents into X and Y is its output, INN its input. The output noise is
+integrated from 1 kHz to 1 / (2 t_int) and referred to the input by the
+pair's gm. Since the pair keeps integrating through the latch NMOS after
+t_int, the true window is longer and the estimate errs high; the precharge's
+kT/C and the latch's own noise after regeneration are left out. The deck
+stops with no figure if a resistor divider's 4kTR is off by 1% or any device
+that reaches the output has a negative or non-finite density (the kit's trap
+with a fully-on thick-oxide switch), and it runs on the sparse solver, since
+KLU stops .noise.
+
+| corner | tt | ss_cold | ff_hot | ss_1v89 |
+|---|---|---|---|---|
+| t_int, ps | 43.8 | 60.5 | 35.4 | 55.5 |
+| input noise estimate, uV rms | 547 | 454 | 715 | 637 |
+
+(`signoff sim signoff/dogtrot.toml cmp_noise --corner C`, 2026-12-20, on
+the comparator schematic.) Nearly all of it is the input pair's channel
+noise; the tail is common to both sides and cancels. At tt it is about a
+sixth of the offset sigma (3.43 mV): the two in quadrature give 3.47 mV. The
+design budget is 1 mV rms (project row cmp_noise_estimate, at most 1000 uV).
 
 ## Interleaver (rtl/interleaver.sv)
 
@@ -297,6 +322,84 @@ reference model of the ring for 48 triggers, one output toggling each time;
 self-correction from each of the 256 states forced into the stages, legal
 within 8 triggers and then a whole turn; run low in mid-sequence resets ph at
 once. It prints failures and unknown_outputs.
+
+## Interleaver flow (flow/)
+
+`make flow` (flow/run.sh) takes rtl/interleaver.sv through the kit's stock
+OpenROAD-flow-scripts on sky130hd, from synthesis to the final database and
+GDS, in build/flow/ (emptied first; nothing is written under FLOW_HOME, which
+is /opt/orfs/flow when unset). It then times the routed block again with
+OpenSTA in OpenROAD, one corner a session: the corner's Liberty, the kit's
+own OpenRCX rules at the matching RC extreme (slow: max, fast: min), and the
+committed SDC (flow/constraint.sdc, with the clock propagated). It prints
+three figures, which the command bench `flow` in signoff/dogtrot.toml
+judges (rows flow_violations, flow_setup, flow_hold):
+
+- `violations`: detailed routing DRC violations (the router's last count,
+  checked against its report 5_route_drc.rpt) plus antenna violations (the
+  last check_antennas after detailed routing, report drt_antennas.log); both
+  must agree with the flow's own metrics (5_2_route.json);
+- `setup_slack_ns` and `hold_slack_ns`: the worst of the slow and fast
+  corners, recovery and removal checks included, with the 5% derate.
+
+The script exits non-zero if the flow fails, a report or log is missing, a
+count can't be read, or a corner leaves no constrained path. The flow's own
+`make lvs` fails as installed and is not run.
+
+### Settings and why
+
+| setting | value | why |
+|---|---|---|
+| synthesis | the RTL through Yosys' built-in slang frontend (SYNTH_HDL_FRONTEND = slang), the platform's tt Liberty | the stock flow on the committed SystemVerilog |
+| clock | TRIG, 2.0 ns (500 MHz); uncertainty 0.10 ns setup, 0.05 ns hold | at most one TRIG per CK period; the comparator's decision time moves TRIG's edge |
+| RUN | input delay 0.4 / 0.0 ns; set_max_delay 2.0 -ignore_clock_latency from RUN; no hold (removal) check from RUN | RUN is asynchronous: its fall clears the two-stage synchroniser at once, its rise is taken up by it; the synchroniser's release of the Johnson stages (sync[1] to RESET_B) is timed as an ordinary recovery and removal path |
+| PH[7:0] | output delay 0.0 ns max, 0.0 ns min; load 17.3 fF each | PH holds no register downstream: it must settle within the period. The load is one driver input (spice/gdrv.sp, NAND NP: 6 x 0.15 um PMOS, 8 x 0.15 um NMOS) times the kit's Cox from toxe (8.33 fF/um2 nfet_01v8, 8.16 fF/um2 pfet_01v8); overlap and the route to the units are not in it |
+| inputs | driven as by inv_2 | weaker rising than the comparator's 4 um PMOS TRIG driver |
+| derate | set_timing_derate -early 0.95, -late 1.05 (cells and nets) | the specification's 5% |
+| corners | CORNERS = slow fast: ss_100C_1v60 and ff_n40C_1v95 | the kit's Liberty extremes, both beyond VDDC's 1.71 to 1.89 V |
+| repair | HOLD_SLACK_MARGIN 0.05 ns; SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL (flow/post_cts.tcl): the SDC read again with the tree built, repair_timing, detailed placement | the stock flow repairs after the tree with the clocks propagated, at both corners |
+| cells | nor4_1, nor4_2, nor4_4 added to DONT_USE_CELLS | nor4_2 (four series PMOS) was the slowest gate of the Johnson feedback at the slow corner: setup slack -0.19 ns routed with it, +0.01 ns without |
+| tie cell | conb_1 padded one site each side before each legalisation (flow/pad_tie.tcl) | conb_1 beside some cells breaks npc.2 |
+| floorplan | die 50 x 50 um, core 40 x 40 um, PLACE_DENSITY 0.40; PH pins on the top edge, TRIG and RUN on the bottom (flow/io.tcl) | 430 um2 of cells, about 30% of the core; one pair of met4 and met5 straps inside; PH towards the units |
+| run | NUM_CORES = 1, OR_SEED = 1 | one core beside CI's simulations; a fixed router seed |
+
+### Figures
+
+Run: `signoff sim signoff/dogtrot.toml flow --out /tmp/flow/sim`,
+2026-12-20, on commit 0575778 with flow/ added: 144 s on one core. The same
+figures came from `make flow` in a near-empty environment (PDK_ROOT and
+FLOW_HOME unset): 149 s the flow, 2 s the routed timing.
+
+| figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row |
+|---|---|---|---|
+| routing DRC plus antenna violations | 0 | | at most 0: met |
+| worst setup slack (ns) | +0.012 (q[6] through the feedback to q[0]/D) | +1.270 | at least 0: met |
+| worst hold slack (ns) | +0.050 | +0.022 (removal, sync[1] to q[k]/RESET_B) | at least 0: met |
+| TRIG to PH, port to port (ns) | 1.49 to 1.88 | 0.51 to 0.63 | |
+
+The flow's own final report (its in-flow extraction, both corners in one
+session) gives setup +0.018 ns and hold +0.016 ns. The routed block is 52
+instances (16 of them taps), 452 um2 of cells in a 50 x 50 um die: 10
+dfrtp_1, 3 clkbuf_8 in a two-level clock tree, 9 port buffers, 2 placement
+buffers. Its GDS (build/flow/results/sky130hd/interleaver/base/6_final.gds)
+passed the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) with
+no item, in a run by hand on the same day.
+
+The setup slack at the slow corner is thin: the self-correcting feedback is
+three gates deep after a flip-flop's 0.8 ns clock-to-Q at 1.60 V and 100 C.
+At ss_n40C_1v76 (one run by hand, nominal RC) it is +0.42 ns, at tt +0.93 ns.
+
+### What the regulator's benches simulate
+
+The regulator's benches simulate the synthesised netlist, build/rtl/interleaver.sp
+from `make rtl` (scripts/synth_interleaver.tcl: dfrtp_2 stages, clkinv_2
+odd outputs, TRIG straight to the ten flip-flops), not the routed one. The
+routed block adds a clock tree, port buffers and wiring: its TRIG to PH is
+0.78 to 0.97 ns at tt (one run by hand, nominal RC), of which the tree is
+0.28 ns and a port buffer 0.12 ns. Bench il_block measures TRIG to PH on the
+synthesised netlist (0.32 ns at ff_hot, 0.48 ns at ss_1v89) for the
+first-firing budget, so that budget and the first-firing rows carry no
+clock tree and no port buffer.
 
 ## Gate driver (spice/gdrv.sp)
 
@@ -558,16 +661,16 @@ supplies the models, corner, temperature, seed and cells.
 
 | bench | what it runs and prints |
 |---|---|
-| reg | 0.2 mA settled; firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; eight steps to 2 mA, each at the last firing of the event that ends the longest light-load period following another, plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run; then 2 mA steady. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over that light-load period less the lowest VOUT in the 40 ns after the step; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
+| reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA settled; firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; eight steps to 2 mA, each at the last firing of the event that ends the longest light-load period following another, plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run, each step a run of its own from the start. Bench reg takes the even k and goes on into the 2 mA steady state; bench reg_b takes the odd k, so that the two run side by side and each spreads its steps over the whole CK period. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over that light-load period less the lowest VOUT in the 40 ns after the step; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
 | eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
-| startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv, cb_min_mv, the load current |
+| startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv (the highest VOUT up to 200 ns after VOUT first passes 0.78 V: the start-up's overshoot and six or more firing periods after it; the run ends there), cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
 | unit_eff | one unit alone: VIN from {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V behind 1 ohm onto 200 pF, PH a 31.25 MHz square wave with 100 ps edges through a kit inverter, RUN high: efficiency_pct, power into VOUT over power from VIN (gate drive included), over four PH periods after six |
 
 | reg, more | fire_rate_per_ck and fire_rate_mhz count the firings in the 2 mA window (each rise of the firing indicator timed between its two points); 1.0 a CK means a unit fires at every comparison; good to one firing (about 0.02), since the window is not aligned with CK |
 | startup_ramp | the start-up block alone, EN on VIN, VIN ramped from 0 in 1, 10 and 100 us, 456 pF and 1 mA on VOUT: run_vout_mv_* (VOUT when RUN rises), run_vin_v_*, run_rose |
-| startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv |
-| startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_*, vout_release_mv_* |
+| startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv (up to 200 ns after VOUT first passes 0.78 V, where the run ends) |
+| startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_* (up to 200 ns after VOUT first passes 0.78 V, where each run ends), vout_release_mv_* |
 | startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
 | unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, run_low_ok. It probes no device, so it runs on the extracted unit: S1's charge for egate_pj is taken by charge balance at CT (what leaves CT through S3 in phase B plus the growth of the flying cap's charge over the cycle) |
 | cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 70 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
