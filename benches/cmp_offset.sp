@@ -54,9 +54,10 @@ Xinv below 0 0 vld vld belowb sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(ck) v(below) v(inn)
 let tper = 2n
-* the fine ramp: 70.3 uV a comparison (4.5 mV over 64), on the grid that
-* starts 4 mV below the coarse flip
-let dfine = 4.5m/64
+* the fine ramp: 141 uV a comparison (4.5 mV over 32; 70 uV gave a sigma of
+* 3.43 mV at tt, 141 uV 3.45 mV over the same 30 samples, in 21% less time),
+* on the grid that starts 4 mV below the coarse flip
+let dfine = 4.5m/32
 
 * ---- coarse ramp: -40 to -15 mV at 5 mV a comparison (offsets beyond 4
 * sigma), then 1.25 mV a comparison to +40 mV. Each ramp stops at its first
@@ -95,7 +96,7 @@ let cstep = vc - dvp
 let coarse_mv = vc*1000
 echo "coarse_mv = $&coarse_mv"
 
-* ---- fine ramp: 70 uV a comparison from 1.35 mV below the coarse
+* ---- fine ramp: 141 uV a comparison from 1.35 mV below the coarse
 * comparison before the flip, to 0.5 mV above the flip, after three
 * comparisons 8 mV below. Near its trip the comparator's decisions alternate
 * over up to 1.5 mV (kickback on VREF's pin differs with the last decision),

@@ -396,3 +396,16 @@ schematic simulations unless said otherwise.
     synthesis targets, larger setup margins, denser placement and synthesis
     against the slow Liberty did not help. A self-correction one gate deep
     in the RTL would give real margin.
+53. **The first model read the ripple 87% low at ss_cold**: one exponential
+    of each packet into 456 pF, with one delay for both phases. Cause: a
+    packet reaches the 200 pF first and the other units' caps only through
+    their own Rout (Rout Cu about 2 ns), and toggles into A and into B
+    differ (1.60 against 1.33 ns TRIG to firing at ss_cold). Fix: each unit
+    its cap behind Rout, the network solved exactly between events, Rout,
+    plate fraction and delay taken apart for A and B: 7.7% at ss_cold.
+54. **The model bench's transistor window began before ss_cold settled**:
+    from 30 ns it read 7.7 mVpp, the settling drift in it (full-rate firing
+    settles with about 15 ns). Fix: the window starts at 50 ns (4.36 mVpp).
+55. **The model's fine trip ramp found no flip**: it started above the trip,
+    since the coarse ramp's step is 2.5 mV. Fix: the fine ramp starts 3 mV
+    below the coarse ramp's first "above".

@@ -503,6 +503,66 @@ its 880 mV bound. The supply-good level at ff_hot (0.99 V) is below the
 1.3 to 1.5 V first aimed at; the detector is already valid there (trip about
 450 mV at VIN 1.0 V), and every ramp releases with VOUT above 0.4 V.
 
+## Model (model/)
+
+`model/dogtrot_model.py` is the regulator as events on CK edges, in numpy.
+Each unit is its flying cap Cu behind its output resistance (Rout_A in
+phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
+the load current; between events this nine-node RC network is linear and is
+solved exactly in its modes. At each CK rising edge the comparator reads
+VOUT against VREF plus its offset; below, the next unit of the ring fires
+after the comparator's delay and the TRIG-to-gate delay (interleaver and
+driver, taken apart for a toggle into phase A and into phase B). A firing
+keeps the cap's charge while the plates it faces change, less the plates'
+parasitic charge (the bottom-plate fraction, into A; the top plate's, into
+B). Power: S1's charge from VIN, the gate energy per toggle, the
+controller's static VDDC power and its energy per firing, and the static
+VIN current.
+
+Its parameters come from block runs at the same corner, made by the model's
+command bench (model/bench.py, bench `model`) through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`: the unit alone (extracted) for Cu, Rout_A and Rout_B,
+the plate fractions, the gate energy and S1's charge ratio
+(model/params.py, benches/unit.sp's set-up); the clock tree and comparator
+for the delay at 4 mV overdrive (about the first "below" at 2 mA) and the
+offset (model/deck_cmp.sp); the controller firing eight extracted units for
+the TRIG-to-gate delays and the VDDC energy (model/deck_fire.sp); the
+start-up block's static current (model/deck_static.sp). The same bench then
+runs the whole regulator at 2 mA for 120 ns (model/deck_steady.sp, the
+window from 50 ns) and the model at 2 mA, and prints ripple_error_pct with
+both ripples and every parameter. Benches share no results; the bench fails
+when a run fails or a figure is missing. `make model LOAD=2m [CORNER=tt]`
+runs the bench at the corner and then the model at the load.
+
+| corner | tt | ss_cold | ff_hot | ss_1v89 |
+|---|---|---|---|---|
+| ripple at 2 mA, model, mVpp | 19.81 | 4.03 | 28.26 | 30.55 |
+| ripple at 2 mA, transistors, mVpp | 19.35 | 4.36 | 27.11 | 28.11 |
+| ripple_error_pct (row model_agreement, at most 20) | 2.4 | 7.7 | 4.2 | 8.7 |
+
+(`signoff sim signoff/dogtrot.toml model --corner C`, 2026-12-20, about 4
+minutes a corner on one core; ff_hot and ss_1v89 in a scratch configuration
+with the same command, before a change to the power terms only. At tt the
+model's first firing after the 0.2 to 2 mA step is 5.09 ns against the
+transistors' 5.02, its undershoot 19.3 mV against 19.3.) The model's
+efficiency at 0.80 V and 1.5 mA is 61.0% at tt against 60.4% from bench eff
+(`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20).
+
+A single exponential (one packet into 456 pF, one delay for both phases)
+read the ripple 87% low at ss_cold and 19.6% low at ff_hot: a packet lands
+on the 200 pF first and spreads into the other units' caps only through
+their own Rout (Rout Cu is about 2 ns, as long as the transfer), and toggles
+into A and into B differ (at ss_cold TRIG to firing is 1.60 ns into A and
+1.33 ns into B, so at full rate the firings alternate 1.7 and 2.3 ns apart).
+
+Records too long for CI, from the model at tt (`make model-plots`,
+model/plots.py): efficiency against VOUT from 0.70 to 0.85 V at 1.5 mA, with
+bench eff's point at 0.80 V (docs/model_efficiency.png); ripple against load
+from 0.2 to 2 mA (docs/model_ripple.png); the ripple spectrum across load
+(docs/model_spectrum.png). The measurement code (model/measure.py: ripple
+over whole firing periods, spectrum, efficiency, the parameter fits) has its
+unit tests in tests/model/ (`make test-model`, run by `make test`).
+
 ## Layout (layout/unit.py)
 
 The unit (driver and 2:1 cell) is drawn by klayout.db scripts: every shape is
@@ -673,7 +733,7 @@ supplies the models, corner, temperature, seed and cells.
 | startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_* (up to 200 ns after VOUT first passes 0.78 V, where each run ends), vout_release_mv_* |
 | startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
 | unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, run_low_ok. It probes no device, so it runs on the extracted unit: S1's charge for egate_pj is taken by charge balance at CT (what leaves CT through S3 in phase B plus the growth of the flying cap's charge over the cycle) |
-| cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 70 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
+| cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 141 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
 | cmp_block | the same circuit: trip point; 110 comparisons 1 mV below (trig_delay_ns worst of 100, trig_missing, TRIG width, kick_mvpp, ctrl_power_fire_mw); 1 mV above (above_trig_count, ctrl_power_mw); a tie ramp at 1 uV a comparison (runt_count); EN toggled at eight phases of CLK with 0.1, 3 and 20 ns edges (ck_runts, ck_off_max_v) |
 | tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
