@@ -3,8 +3,9 @@
 #                from 0.2 to 2 mA (bench reg), printing its figures
 #   make rtl     the interleaver synthesised onto sky130_fd_sc_hd and written
 #                as a SPICE netlist (build/rtl/interleaver.sp)
-#   make test    everything built from source, then `signoff run` whole on
-#                each configuration in signoff/, then the open items
+#   make test    everything built from source, the unit tests of the model's
+#                and the datasheet's code, then `signoff run` whole on each
+#                configuration in signoff/, then the open items
 #   make bench B=eff C=ss_cold   one bench at one corner while designing
 #   make corners  bench reg at the specification's 16 corners (ss ff sf fs,
 #                1.71 and 1.89 V, 0 and 100 C), JOBS=8 at a time, into
@@ -105,7 +106,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl unit-net
+test: rtl unit-net test-model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
@@ -124,3 +125,100 @@ clean:
 .PHONY: flow
 flow:
 	@bash flow/run.sh
+
+# The event-driven model (model/dogtrot_model.py) and its bench.
+#   make model LOAD=2m [CORNER=tt]  bench model at the corner through signoff
+#                (block runs, the model's parameters, the transistor ripple
+#                at 2 mA against the model's), then the model at LOAD:
+#                ripple, mean VOUT, first firing after a 0.2 to 2 mA step,
+#                efficiency. About 4 minutes on one core.
+#   make model-plots  docs/model_efficiency.png, model_ripple.png and
+#                model_spectrum.png from the model at tt (model/plots.py),
+#                matplotlib in a venv under build/; outside CI
+#   make test-model  the model's and its measurements' unit tests
+LOAD ?= 2m
+CORNER ?= tt
+MODEL_OUT := build/model
+MODEL_PARAMS = $(MODEL_OUT)/$(1)/spec/model/$(1)/params.json
+VENV_PY := build/venv/bin/python
+
+.PHONY: model model-plots test-model
+
+model: $(RTL_NETLIST) $(UNIT_NET)
+	signoff sim signoff/dogtrot.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT)/$(CORNER)
+	python3 model/dogtrot_model.py $(call MODEL_PARAMS,$(CORNER)) --load $(LOAD)
+
+MODEL_BLOCKS := model/bench.py model/params.py model/decks.py model/measure.py \
+  $(wildcard model/deck_*.sp) benches/unit.sp benches/rig.sp benches/load.sp benches/ic.sp
+$(call MODEL_PARAMS,tt): $(RTL_NETLIST) $(UNIT_NET) $(MODEL_BLOCKS)
+	signoff sim signoff/dogtrot.toml model --corner tt -j 1 --out $(MODEL_OUT)/tt
+
+$(VENV_PY):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib numpy
+
+model-plots: $(call MODEL_PARAMS,tt) $(VENV_PY)
+	$(VENV_PY) model/plots.py $(call MODEL_PARAMS,tt) docs \
+	  $$(sed -n 's/^ripple_tran_mvpp = //p' $(MODEL_OUT)/tt/spec/model/tt/command.log)
+
+test-model:
+	python3 -m unittest discover -s tests/model
+
+# The datasheet (docs/datasheet.md): its transistor-level plots and its table.
+#   make datasheet-plots  docs/load_step.png, docs/startup.png and
+#                docs/cmp_offset.png (scripts/plot_datasheet.py) from benches
+#                wave_step, wave_startup (no rows) and cmp_offset's 30 mismatch
+#                samples at tt, run into build/plots/; matplotlib in the venv
+#                under build/; about 3 + 3 + 15 minutes on two cores
+#   make datasheet-table RUN="make test on a clean clone of 1a2b3c4, 2026-12-21"
+#                the table of every row in docs/datasheet.md, rewritten from
+#                build/signoff/ as that run left it (scripts/datasheet_table.py)
+#   make test-datasheet  the table script's unit tests
+DS_OUT    := build/plots
+DS_JOBS   ?= 2
+DS_PY     := build/venv/bin/python
+DS_VENV   := build/venv/.datasheet-plots
+DS_STEP   := $(DS_OUT)/wave_step/spec/wave_step/tt
+DS_START  := $(DS_OUT)/wave_startup/spec/wave_startup/tt
+DS_OFFSET := $(DS_OUT)/cmp_offset/spec/cmp_offset
+DS_RIG    := $(RTL_NETLIST) $(UNIT_NET) benches/rig.sp benches/load.sp spice/dogtrot.sp \
+             spice/clktree.sp spice/cmp.sp spice/startup.sp
+
+.PHONY: datasheet-plots datasheet-table test-datasheet
+
+datasheet-plots: docs/load_step.png docs/startup.png docs/cmp_offset.png
+
+# the same venv as the model's plots; a stamp of its own, so that either
+# target may make it first
+$(DS_VENV):
+	test -x $(DS_PY) || python3 -m venv build/venv
+	$(DS_PY) -m pip install --quiet matplotlib numpy
+	touch $@
+
+$(DS_STEP)/wave_step.txt: benches/wave_step.sp benches/ic.sp $(DS_RIG)
+	signoff sim signoff/dogtrot.toml wave_step --corner tt -j 1 --out $(DS_OUT)/wave_step
+
+$(DS_START)/wave_startup.txt: benches/wave_startup.sp benches/ic0.sp $(DS_RIG)
+	signoff sim signoff/dogtrot.toml wave_startup --corner tt -j 1 --out $(DS_OUT)/wave_startup
+
+$(DS_OFFSET)/tt_sample_30/run.log: benches/cmp_offset.sp spice/clktree.sp spice/cmp.sp
+	signoff sim signoff/dogtrot.toml cmp_offset --corner tt -j $(DS_JOBS) --out $(DS_OUT)/cmp_offset
+
+docs/load_step.png: $(DS_STEP)/wave_step.txt scripts/plot_datasheet.py $(DS_VENV)
+	$(DS_PY) scripts/plot_datasheet.py step $(DS_STEP) $@ \
+	  --source "signoff sim signoff/dogtrot.toml wave_step --corner tt"
+
+docs/startup.png: $(DS_START)/wave_startup.txt scripts/plot_datasheet.py $(DS_VENV)
+	$(DS_PY) scripts/plot_datasheet.py startup $(DS_START) $@ \
+	  --source "signoff sim signoff/dogtrot.toml wave_startup --corner tt"
+
+docs/cmp_offset.png: $(DS_OFFSET)/tt_sample_30/run.log scripts/plot_datasheet.py $(DS_VENV)
+	$(DS_PY) scripts/plot_datasheet.py offset $(DS_OFFSET) $@ \
+	  --source "signoff sim signoff/dogtrot.toml cmp_offset --corner tt"
+
+datasheet-table:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="make test on a clean clone of COMMIT, DATE"'; exit 1; }
+	python3 scripts/datasheet_table.py --run "$(RUN)"
+
+test-datasheet:
+	python3 -m unittest discover -s tests/datasheet
