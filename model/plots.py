@@ -30,6 +30,16 @@ def footnote(fig, corner):
     fig.text(0.01, 0.005, SOURCE % corner, fontsize=6, color="0.4")
 
 
+def finish(fig, ax, path, corner):
+    """Grid, legend and footnote, then the PNG written and the figure closed."""
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    footnote(fig, corner)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
 def efficiency_plot(m, path, corner):
     vrefs = np.arange(0.70, 0.8501, 0.01)
     rows = []
@@ -47,12 +57,7 @@ def efficiency_plot(m, path, corner):
     ax.set_xlabel("mean VOUT (mV)")
     ax.set_ylabel("efficiency (%)")
     ax.set_title("Efficiency against VOUT at 1.5 mA, %s" % corner, fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footnote(fig, corner)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    finish(fig, ax, path, corner)
     return rows
 
 
@@ -70,12 +75,7 @@ def ripple_plot(m, path, corner, tran=None):
     ax.set_ylabel("ripple (mVpp)")
     ax.set_ylim(0, 65)
     ax.set_title("Ripple against load, VREF 0.80 V, %s" % corner, fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footnote(fig, corner)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    finish(fig, ax, path, corner)
     return rows
 
 

@@ -19,7 +19,7 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 | DR-5 | reset phases dump VIN into empty flying caps at EN | bench `startup` prints VOUT at release, peak VOUT (row startup_peak, at most 880 mV) and the lowest CB | shown: VOUT at release 506 to 555 mV, peak VOUT at most 827 mV (ss_1v89), lowest CB -203 mV (ff_hot) (CI run of 0048f05); CB's dip below VSS is closed on its junction current (R3-3) |
 | DR-6 | four steps at arbitrary phases miss the worst first firing | bench `reg` places eight steps at the light-load firing plus 0.05 + k x 0.25 ns and prints each step's latency and undershoot | shown: worst first firing 4.76 ns at tt and 6.30 ns at ss_1v89, with each step's figures in bench reg's log (CI run of 0048f05) |
 | DR-7 | res_generic_po's temperature coefficient makes the load light | benches `reg`, `eff`, `startup` size their segments from replicas at 0.80 V at the corner and print the load and its error; rows reg_load, eff_load, startup_load hold it to 1% | shown: load error at most 0.17% at every corner (CI run of 0048f05) |
-| DR-8 | the model fires a unit after the comparator delay alone | the model's fifth parameter, TRIG to gate | pending: the model is not built yet (signoff/pending, model) |
+| DR-8 | the model fires a unit after the comparator delay alone | the model's fifth parameter, TRIG to gate, from a controller run firing eight extracted units at the corner (model/deck_fire.sp), taken apart for toggles into phase A and into phase B | shown: TRIG to gate 1.14 ns into A and 1.04 ns into B at tt, beside a comparator delay of 0.34 ns; the model's ripple within 2.4 to 8.7% of the transistors' at the four CI corners (bench model, `signoff sim signoff/dogtrot.toml model --corner C`, 2026-12-20; docs/design.md, "Model") |
 | DR-9 | gate energy a toggle under-budgeted | bench `unit` prints egate_pj; eff at all three corners | shown: gate energy 1.04 pJ a toggle at tt, 0.88 at ss_cold, 1.33 at ff_hot (bench unit); efficiency 55.8 to 63.0% over the four corners (CI run of 0048f05) |
 
 ## Second review of the plan
@@ -28,7 +28,7 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 |---|---|---|---|
 | R2-1 | first firing at ss transistors, 1.89 V and high MIM: a packet as large as at ff_hot with slow logic, a corner no CI corner covers | the project's fourth corner ss_1v89 (ss, 1.89 V, 100 C, res and cap high) in signoff/dogtrot.toml, where every locked row must hold, and the named row first_fire_ss_1v89 | fixed: the corner and its row are in CI; first firing 6.30 ns there against 8, ff_hot 6.28 ns (CI run of 0048f05); the split unit was not needed |
 | R2-2 | S2's body on CB is driven above VOUT at start-up release and forward-biases | S2's body is on VSS (spice/sc_cell.sp), a low-threshold nfet for drive: ron_s2 in bench `unit` | fixed: S2 is an nfet_01v8_lvt with its body on VSS; ron_s2 21.7 ohm at tt (`signoff sim signoff/dogtrot.toml unit --corner tt`) |
-| R2-3 | the model's efficiency curve leaves out gate-drive and controller power | the model's efficiency against bench eff at 0.80 V and 1.5 mA | not built yet: the rule (gate energy a toggle, VDDC power and static VIN current from block runs at the corner) is written into the model's row of signoff/pending |
+| R2-3 | the model's efficiency curve leaves out gate-drive and controller power | the model's efficiency against bench eff at 0.80 V and 1.5 mA | shown: the model takes the gate energy a toggle, S1's charge ratio, the controller's static VDDC power and its energy a firing, and the static VIN current from block runs at the corner; it gives 61.0% at tt against 60.4% from bench eff (`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20); the curve from 0.70 to 0.85 V is docs/model_efficiency.png (`make model-plots`) |
 
 ## Review of the first circuit
 
