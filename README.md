@@ -47,54 +47,64 @@ with cause and fix, are in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`signoff run` on
 signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
-87ec7ae, 2026-12-20, 49 minutes on 8 cores, exit 0. The unit (driver and
-2:1 cell) is drawn (layout/unit.py, docs/unit.png), passes DRC in the kit's
-KLayout deck and in Magic and matches its schematic in LVS, and every bench
-that instantiates it simulates its **extracted** netlist (Magic,
-capacitance only, fingers merged into devices); the comparator, clock tree,
-interleaver and start-up block are **schematic** (SPICE with junction
-areas). So each whole-regulator figure below is "extracted unit, other blocks
-schematic"; the logic rows come from Icarus. Corners: tt (1.80 V, 27 C),
-ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res
-and cap high) and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap
-high). Verdicts: SIGNOFF PASS on signoff/unit.toml; SIGNOFF OPEN on
-signoff/dogtrot.toml, where the only failures are the rows listed in
-`signoff/pending` (the model and the flow, not built yet).
+f6957d1, 2026-12-20, 51 minutes on 8 cores, exit 0: **SIGNOFF PASS** on
+both configurations. The unit (driver and 2:1 cell) is drawn
+(layout/unit.py, docs/unit.png), passes DRC in the kit's KLayout deck and in
+Magic and matches its schematic in LVS, and every bench that instantiates it
+simulates its **extracted** netlist (Magic, capacitance only, fingers merged
+into devices); the comparator, clock tree, interleaver and start-up block
+are **schematic** (SPICE with junction areas). So each whole-regulator
+figure below is "extracted unit, other blocks schematic"; the logic rows
+come from Icarus, the flow rows from OpenROAD on the routed interleaver, and
+the model row from the numpy model against the transistors. Corners: tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff,
+1.89 V, 100 C, res and cap high) and the project's ss_1v89 (ss, 1.89 V,
+100 C, res and cap high). The datasheet, `docs/datasheet.md`, has every row
+with its figures and its plots.
 
 | row | limit | tt | worst (corner) | netlist | state |
 |---|---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 19.4 | 28.4 (ss_1v89) | extracted unit | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge | at most 120 mV | 19.3 | 30.1 (ss_1v89) | extracted unit | met |
-| first unit firing after that step (worst of 8 step phases) | at most 8 ns | 5.02 | 7.15 (ss_1v89) | extracted unit | met |
+| ripple at 2 mA | at most 60 mVpp | 19.2 | 28.5 (ss_1v89) | extracted unit | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge (even step phases; odd phases, project row) | at most 120 mV | 18.3; 19.3 | 29.8; 30.1 (ss_1v89) | extracted unit | met |
+| first unit firing after that step (even step phases; odd phases, project row) | at most 8 ns | 4.76; 5.02 | 6.90; 7.15 (ss_1v89) | extracted unit | met |
 | efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 60.4 | 53.9 (ss_cold) | extracted unit | met |
 | start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.5 | 90.1 (ss_cold) | extracted unit | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.43 | 3.52 (ff_hot, project row) | schematic | met |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.45 | 3.52 (ff_hot, project row) | schematic | met |
 | comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.170 | (tt only) | schematic | met |
-| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 798.6 | (tt only) | extracted unit | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.6 | 787.0 (ss_cold) | extracted unit | met |
+| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 798.5 | (tt only) | extracted unit | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.5 | 787.0 (ss_cold) | extracted unit | met |
+| model against transistors, ripple at 2 mA | at most 20% | 2.4 | 8.7 (ss_1v89) | model and extracted unit | met |
 | efficiency, stretch | at least 66% | 60.4 | (tt only) | extracted unit | missed (stretch, gates nothing) |
-| first firing, stretch | at most 4 ns | 5.02 | (tt only) | extracted unit | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 4.76 | (tt only) | extracted unit | missed (stretch, gates nothing) |
 | interleaver bench failures (RTL and gates) | 0 | 0 | | Icarus | met |
 | interleaver reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| routed interleaver: routing DRC and antenna violations | 0 | 0 | | OpenROAD | met |
+| routed interleaver: worst setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.012 / +0.022 | | OpenROAD | met, thin |
+| comparator input noise, an estimate from .noise (project row) | at most 1000 uV rms | 547 | 715 (ff_hot) | schematic | met |
 | unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 70.3 | 62.5 (ss_cold) | extracted unit | met |
 | unit: DRC (KLayout deck and Magic), LVS (signoff/unit.toml) | zero errors; match | | | layout | met; unit 148.6 x 179.8 um |
-| model against transistors, ripple at 2 mA | at most 20% | | | | pending: the model is not built yet |
-| routed interleaver: violations, setup and hold slack | 0; at least 0 ns | | | | pending: the flow is not built yet |
 
-The efficiency fell from 57.3% (ss_cold, schematic with estimated wire
-loads) to 53.9% once the unit was drawn: the drawn gate and driver nets
+The load step's eight phases run as two benches side by side: reg (the
+even phases and the 2 mA steady state; the locked rows) and reg_b (the odd
+phases; the project's rows first_fire_odd and undershoot_odd, at the same
+limits). The efficiency fell from 57.3% (ss_cold, schematic with estimated
+wire loads) to 53.9% once the unit was drawn: the drawn gate and driver nets
 carry two to three times their estimates, and at 1.71 V the driver's
 switching energy per firing is the largest loss (docs/design.md, "Layout").
-Planted faults caught in the same run: the logic fault (by the logic bench)
-and the layout fault (by LVS).
+Planted faults caught in the same run: two in circuits (the comparator's
+tail drawn long, caught by the comparator's delay row; the start-up mirror
+drawn narrow, caught by the start-up trip row), the logic fault (by the
+logic bench) and the layout fault (by LVS).
 
 The project's own rows (load sizing, switch on-resistance, dead times and
 their mismatch, the start-up detector and its mismatch, start-up under
-supply ramps and at 0 and 2 mA, the comparator's delay and runts, offset
-sigma at ss_cold and ff_hot, the tie run) are in `signoff/dogtrot.toml`; all
-were met in the same run, those on the unit on its extracted netlist (dead
-times 179 to 374 ps, 169.2 ps the lowest of 30 mismatch samples at ff_hot;
-on-resistance at most 43.0 ohm).
+supply ramps and at 0 and 2 mA, the comparator's delay, runts and noise
+estimate, offset sigma at ss_cold and ff_hot, the tie run, the odd step
+phases) are in `signoff/dogtrot.toml`; all were met in the same run, those
+on the unit on its extracted netlist (dead times 172 to 374 ps, 169.2 ps the
+lowest of 30 mismatch samples at ff_hot; on-resistance at most 43.0 ohm).
+What is still open (CI time over its 30-minute aim, the corner grid to run
+again on the extracted unit, and design findings) is in `signoff/pending`.
 
 ## Commands
 
