@@ -114,6 +114,12 @@ again on the extracted unit, and design findings) is in `signoff/pending`.
     make unit-gds unit-pex  # the unit drawn by klayout.db (build/gds/unit.gds), extracted,
                  # and bench reg at tt with the extracted unit in every unit's place
     make unit-png  # docs/unit.png, the drawn unit rendered from its GDS
+    make model LOAD=2m [CORNER=tt]  # the model's block runs at the corner, then
+                 # the numpy model at LOAD: ripple, mean VOUT, first firing, efficiency
+    make model-plots  # the model's records at tt: docs/model_*.png
+    make flow    # the interleaver through the kit's stock OpenROAD flow
+    make datasheet-plots  # the datasheet's transistor plots (docs/load_step.png,
+                 # startup.png, cmp_offset.png)
     make test    # builds everything from source, runs `signoff run` on each
                  # configuration in signoff/, then prints signoff/pending
 
@@ -123,7 +129,9 @@ designing, `make bench B=eff C=ss_cold` runs one bench at one corner.
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off tool),
-ngspice, Yosys (with its Liberty reader), Icarus Verilog, python3, a Python
+ngspice, Yosys (with its Liberty reader and its slang frontend), Icarus
+Verilog, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), python3 with numpy, a Python
 with KLayout's `klayout` module (`$PYTHON_EXE`, default /opt/eda/bin/python3)
 and the SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr models,
 sky130_fd_sc_hd and the kit's KLayout and Magic set-up, which signoff's DRC,
@@ -142,18 +150,31 @@ failed is listed in `signoff/pending`, which `make test` prints.
   `sc_cell.py` (switches and MIM array), `gdrv.py` (driver), `unit.py` (the
   two joined; `make unit-gds`) and `render.py` (docs/unit.png). GDS and
   extraction output are built, never committed.
-- `benches/` plain ngspice decks: reg, eff, startup, startup_vin,
-  startup_load, idle, clkstop, enfall (the whole regulator; `rig.sp`,
-  `load.sp` and `ic.sp` are their shared set-up), cmp_offset, tie and the
-  block benches unit, unit_eff, startup_block, startup_ramp, cmp_block and
-  il_block (docs/design.md, "Bench conventions").
+- `benches/` plain ngspice decks: reg and reg_b (one body,
+  `reg_steps.sp`), eff, startup, startup_vin, startup_load, idle, clkstop,
+  enfall, wave_step and wave_startup (the whole regulator; `rig.sp`,
+  `load.sp` and `ic.sp` are their shared set-up), cmp_offset, cmp_noise, tie
+  and the block benches unit, unit_eff, startup_block, startup_ramp,
+  cmp_block and il_block (docs/design.md, "Bench conventions").
+- `model/` the event-driven numpy model (`dogtrot_model.py`), its
+  measurements (`measure.py`), the block decks and the command bench
+  (`bench.py`) that takes its parameters at the corner; `plots.py` writes
+  its records (docs/model_*.png).
+- `flow/` the interleaver's OpenROAD script (`run.sh`), its configuration
+  and constraints.
 - `signoff/` the sign-off configurations (dogtrot.toml for the regulator,
   unit.toml for the unit alone), the locked limits (unchanged copies of the
   specification's lock) and `pending`, the open items.
-- `docs/` the design document, the review table, the corners and the design
-  notes.
-- `tests/logic/` the interleaver's Icarus bench; `tests/cases/` test inputs
-  the project writes; `tests/faults/` planted faults: the logic fault (a
-  plain Johnson feedback with no self-correction, which the logic bench must
-  catch) and the layout fault (the driver's G3 pull-down drawn without its
-  deep n-well, which LVS must catch).
+- `docs/` the design document, the datasheet and its plots, the review
+  table, the corners and the design notes.
+- `tests/logic/` the interleaver's Icarus bench; `tests/model/` and
+  `tests/datasheet/` the unit tests of the model's measurements and of the
+  datasheet's table (`make test` runs them first); `tests/cases/` test
+  inputs the project writes; `tests/faults/` planted faults, each a patch
+  that signoff applies to a copy: two in circuits (the comparator's tail
+  switch drawn at 0.5 um, which moves the model's comparator delay and fails
+  the comparator's delay row at ff_hot; the start-up mirror's diode drawn at
+  the minimum width, which moves the start-up trip below 400 mV), the logic
+  fault (a plain Johnson feedback with no self-correction, which the logic
+  bench must catch) and the layout fault (the driver's G3 pull-down drawn
+  without its deep n-well, which LVS must catch).
