@@ -46,7 +46,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 
 # A missing tool or kit stops here with a plain message.
 tools:
-	@for t in ngspice yosys iverilog signoff python3; do \
+	@for t in ngspice yosys iverilog openroad signoff python3; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Tools)"; exit 1; }; done
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing: the klayout module in $(PYTHON_EXE) (see README, Tools)"; exit 1; }
 	@test -f "$(KIT_LIB)" || { echo "missing kit file: $(KIT_LIB) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
@@ -106,7 +106,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl unit-net test-model
+test: rtl unit-net test-model test-datasheet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \

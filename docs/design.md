@@ -739,9 +739,9 @@ supplies the models, corner, temperature, seed and cells.
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
 | clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
 | enfall | the reg rig at 2 mA; EN falls at one of four points across a firing period: vout_peak_mv (worst), kick_mv, cb_min_mv |
-| cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (docs/design.md, "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
-| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner, the whole regulator at 2 mA for 120 ns (window from 50 ns), the model at 2 mA: ripple_error_pct, ripple_model_mvpp, ripple_tran_mvpp and every parameter (docs/design.md, "Model") |
-| flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (docs/design.md, "Interleaver flow") |
+| cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
+| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner, the whole regulator at 2 mA for 120 ns (window from 50 ns), the model at 2 mA: ripple_error_pct, ripple_model_mvpp, ripple_tran_mvpp and every parameter (section "Model") |
+| flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
 The benches il_block, clkstop, enfall, wave_step and wave_startup carry no row, so `signoff run`
