@@ -119,7 +119,9 @@ again on the extracted unit, and design findings) is in `signoff/pending`.
     make model-plots  # the model's records at tt: docs/model_*.png
     make flow    # the interleaver through the kit's stock OpenROAD flow
     make datasheet-plots  # the datasheet's transistor plots (docs/load_step.png,
-                 # startup.png, cmp_offset.png)
+                 # startup.png, cmp_offset.png), about 15 minutes on two cores
+    make datasheet-table RUN="make test on a clean clone of COMMIT, DATE"
+                 # the datasheet's table of every row, from that run's build/signoff/
     make test    # builds everything from source, runs `signoff run` on each
                  # configuration in signoff/, then prints signoff/pending
 
@@ -156,6 +158,8 @@ failed is listed in `signoff/pending`, which `make test` prints.
   `load.sp` and `ic.sp` are their shared set-up), cmp_offset, cmp_noise, tie
   and the block benches unit, unit_eff, startup_block, startup_ramp,
   cmp_block and il_block (docs/design.md, "Bench conventions").
+- `scripts/datasheet_table.py` writes the datasheet's table from a run's
+  signoff results; `scripts/plot_datasheet.py` its transistor plots.
 - `model/` the event-driven numpy model (`dogtrot_model.py`), its
   measurements (`measure.py`), the block decks and the command bench
   (`bench.py`) that takes its parameters at the corner; `plots.py` writes

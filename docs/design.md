@@ -5,7 +5,10 @@ works, the budgets that the specification's rows leave to each block, and how
 its benches are built. Limits are the specification's (locked in
 `signoff/dogtrot.limits.toml` and `signoff/unit.limits.toml`); every other
 number here is a design budget, with its reason. Figures name the run that
-made them; all are schematic simulations (no layout is drawn yet).
+made them. The unit (driver and 2:1 cell) is drawn and extracted, and every
+bench that instantiates it simulates its extracted netlist; the other blocks
+are schematic simulations; where a figure came from the schematic before the
+unit was drawn, its run says so.
 
 ## Conditions
 
@@ -599,7 +602,7 @@ configurations. docs/unit.png is the drawn unit (`make unit-png`).
   nets as met2 stubs on the facing edge, and a channel of met3 tracks joins
   them. The ports are labelled on metal in the top cell: VIN, VOUT, VSS on
   their tracks, PH and RUN on the driver's stubs below it. The unit is
-  148.6 x 184.8 um.
+  148.6 x 179.8 um.
 
 Two choices that serve the extraction rather than the circuit:
 

@@ -1,0 +1,341 @@
+# dogtrot datasheet
+
+dogtrot is a 2:1 switched-capacitor regulator IP on SKY130 with eight
+interleaved phases. It makes the 0.80 V supply of a CDR's digital loop from
+a 1.8 V rail. At 2 mA it holds that supply within 60 mVpp of ripple. It needs
+no decoupling capacitor beyond the 200 pF that the domain already has.
+A clocked comparator compares VOUT with VREF every 2 ns (500 MHz). Each time
+VOUT is below VREF, it sends one trigger to an 8-stage Johnson register.
+That register fires the next of eight unit converters. Each firing moves one
+packet of charge, q = Cu (VIN - 2 VOUT) with Cu = 32 pF, into VOUT. So the
+control loop adds charge when it is needed, and no faster than one packet a
+clock. Each unit toggles at most once every 16 ns, so it switches at no more
+than 31.25 MHz.
+This page tells you how to connect the IP and what it does at its pins, then
+lists every figure that signoff measured.
+
+```
+            VDDC                                         VIN
+             |                                            |
+ CLK --[clktree]--CK--> [cmp] --TRIG--> [interleaver] --PH[7:0]--> 8 x [unit] --> VOUT
+ EN  ----'  (EN gates CK)  ^  INP=VREF   (self-correcting Johnson,  (gdrv + sc_cell)    |
+                           |  INN=VOUT    odd outputs inverted)      ^ RUN              |
+ VREF ---------------------'                ^ run                    |                  |
+ EN  ---> [startup] --RUN-------------------'------------------------'  PMOS precharge VIN->VOUT
+```
+
+The comparator, the clock tree and the interleaver run from VDDC. The eight
+units (a gate driver and a series-parallel 2:1 cell each) and the start-up
+block run from VIN. The design document (docs/design.md) gives the circuit
+of each block.
+
+## Pins
+
+| pin | direction | range | what it needs |
+|---|---|---|---|
+| VIN | power in | 1.71 to 1.89 V | The power stage's supply: the eight units and the start-up block. It takes about 1 mA on average at 1.5 mA out (1.70 mW at tt, 1.87 mW at ss_cold; bench eff). It delivers that current as packets of 6.4 pC at tt, up to 10.4 pC at 1.89 V, each in a few nanoseconds. With no load it draws 1.3 uA (tt, bench idle). |
+| VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.17 mW with no load (tt, bench idle) and 0.27 to 0.33 mW at 1.5 mA (bench eff). |
+| VSS | ground | 0 V | The return of both supplies and of the load. The units' bottom plates swing about 0.1 to 0.2 V below it for a moment at the start of each phase B. |
+| VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA. The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
+| VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
+| CLK | digital in | 0 to VDDC, 500 MHz | A square wave with 50% duty and 100 ps edges. The comparator decides on each rising edge. |
+| EN | digital in | 0 to VDDC | High runs the IP and low stops it. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VIN, VDDC | 1.71 / 1.80 / 1.89 V: one 1.8 V rail, brought in on two pins |
+| temperature | 0 to 100 C |
+| VREF | 0.80 V. The transistor figures are at 0.80 V only; the model also covers 0.70 to 0.85 V. |
+| CLK | 500 MHz, 100 ps edges |
+| load | 0 to 2 mA at VOUT. The load-step figures are for steps from 0.2 to 2 mA. |
+| VOUT capacitance | the domain's own 200 pF, with no decoupling capacitor added |
+
+The corners that the rows are signed off at:
+
+| corner | transistors | VIN, VDDC | temperature | MIM and resistors | why |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical | typical |
+| ss_cold | ss | 1.71 V | 0 C | low | least capacity: the smallest packet at the lowest supply |
+| ff_hot | ff | 1.89 V | 100 C | high | the largest packet: most ripple; most leakage and controller power |
+| ss_1v89 | ss | 1.89 V | 100 C | high | the project's own corner: a packet as large as at ff_hot, with a slow comparator, interleaver and driver, so the first firing after a step comes latest here |
+
+The specification's full range (ss, ff, sf and fs transistors, at 1.71 and
+1.89 V, at 0 and 100 C) has also been run with the whole regulator on its
+schematic; docs/corners.md has the results.
+
+## How to integrate it
+
+**Supplies.** Bring VIN and VDDC from the same 1.8 V rail. The figures on
+this page assume a rail like the benches' one: 1 nF at each pin, fed through
+1 ohm from the supply. VIN carries the packet current, so place its
+decoupling close to the IP and return it to VSS. VDDC carries only the
+controller's current. It has its own pin so that the controller's power can
+be measured and kept apart from the power stage's current peaks. Power the
+two rails up together. The start-up block waits until VIN is high enough for
+its detector to work (below), so a slow ramp is safe.
+
+**VREF.** VOUT follows VREF one for one. The comparator's offset (sigma
+3.4 mV, below) and any noise or error on VREF add straight to VOUT's error.
+The offset and the regulation figures were measured with VREF from a 0.80 V
+source through 500 ohm and 2 pF at the pin. A stiffer source (lower
+resistance or more capacitance) would lower the kickback on the pin. A
+weaker one is not verified.
+
+**CLK.** Give a 500 MHz square wave, 0 to VDDC, with 50% duty and 100 ps
+edges. The benches drive it through 50 ohm. The clock sets three things: the
+comparator's decision rate (one every 2 ns), the converter's largest capacity
+(one packet every 2 ns) and the wait before the first firing after a step (up
+to one period). Keep CLK running whenever EN is high. If CLK stops, the
+converter stops and the load discharges VOUT: at 2 mA, VOUT fell to 272 mV in
+200 ns. When the clock came back, VOUT recovered to 0.78 V within 26 ns. But
+the first phase B pulled the bottom plates to -0.7 V, and at ff_hot S2's and
+S4's drain junctions conducted 0.54 mA for 2.8 ns (bench clkstop, run on the
+schematic). To stop the clock, bring EN low first.
+
+**EN.** EN rising starts the IP (start-up, below), and EN low stops it. A
+Schmitt input and a flip-flop clocked by CLK gate the comparator's clock, so
+any EN edge gives a clean CK with no runt pulse. EN edges of 0.1, 3 and
+20 ns at eight phases of CLK were checked (row ck_runts). Start-up is
+verified with EN edges of 100 ps and 50 ns. It is also verified with EN tied
+to VIN during a 1 us ramp of both supplies. When EN falls under load, RUN
+falls and the four units in phase A go to phase B at once. This lifts VOUT
+for a few nanoseconds: to 830 mV at tt and 878 mV at ff_hot at 2 mA (bench
+enfall, run on the schematic). While EN is low, CK is held low and every unit
+stays in phase B. Nothing drives VOUT then, so it discharges through the
+load.
+
+**VOUT.** Give VOUT the domain's own 200 pF and a load of 0 to 2 mA, and
+nothing else. Every figure below is for that 200 pF. With more capacitance,
+ripple and undershoot would be smaller, but start-up would be slower and the
+loop's timing would change; none of this is verified. The mean VOUT at 2 mA
+stays between 760 and 840 mV at every corner (the main function). At 1.71 V
+the converter runs at its full capacity at 2 mA: a unit fires at every
+comparison, and VOUT settles where capacity puts it, about 785 to 787 mV,
+not at VREF. Above 2 mA at 1.71 V, VOUT falls further, and there is no loop
+control left to hold it.
+
+**Start-up.** Raise EN with VOUT and the flying capacitors at 0 V. While RUN
+is low, every unit stays in phase B. A PMOS in the start-up block charges
+VOUT and all eight flying capacitors together from VIN. No unit switches
+during this time, so none of them pulls charge from VIN. A detector trips
+when VOUT reaches a device threshold, 0.44 to 0.57 V over the corners (0.42
+to 0.58 V over mismatch). A latch then sets RUN. RUN turns off the precharge
+and releases the interleaver, and four units step to phase A. VOUT reaches
+0.78 V 45 to 90 ns after EN at 1 mA. It overshoots to no more than about 825
+mV, against the project's bound of 880 mV. The supply-good gate holds the
+precharge off until VIN is high enough for the detector to read correctly:
+1.0 to 1.5 V of VIN, depending on the corner. So with EN tied to VIN, a
+supply ramp from 0 is safe too. With a 1 us ramp, VOUT reached 0.78 V no
+later than 54 ns after VIN reached 1.71 V, at every corner. The start-up
+rows at 0, 1 and 2 mA are in the table below, and the start-up plot shows
+the sequence. RUN stays high once it is set, whatever VOUT does later. Only
+EN low, or VIN falling below its good level, clears it.
+
+**No load.** The loop can only add charge to VOUT. With no load, only
+leakage takes charge away, so VOUT rests above VREF, near the top of its
+last packet: 806 mV on average in bench idle at tt. The controller still
+makes a decision every 2 ns, so VDDC still takes 0.17 mW (row ctrl_power),
+and VIN takes 1.3 uA, most of it the supply-good stage. If something outside
+lifts VOUT above VREF, VOUT stays there until the load pulls it down. The
+load-step rows start from 0.2 mA; a step from no load is not a row.
+
+**Efficiency.** The efficiency counts all power from both pins. It is 60.4%
+at tt and 53.9% at ss_cold (1.5 mA, 0.80 V). It is lowest at 1.71 V. There
+each firing moves only a small packet, Cu x 0.11 V, so the units fire about
+430 times a microsecond at 1.5 mA. The driver's switching energy, paid at
+every firing, is then the largest loss.
+
+## Curves
+
+![Load step 0.2 -> 2 mA at tt: VOUT with every unit firing marked, and the load current](load_step.png)
+
+The load step from 0.2 to 2 mA at tt, on the whole regulator (extracted unit,
+other blocks schematic): `signoff sim signoff/dogtrot.toml wave_step
+--corner tt`, 2026-12-20, decks and circuit as in commit f6957d1, 3 minutes
+on one core (benches/wave_step.sp; `make datasheet-plots`). The step comes
+0.05 ns after a firing at light load, as in step phase k = 0 of bench reg,
+and the first firing follows 3.79 ns later. That is the same figure that
+bench reg prints for that phase. The eight step phases spread over one clock
+period are split between rows first_fire and undershoot (bench reg, even
+phases) and first_fire_odd and undershoot_odd (bench reg_b, odd phases); the
+worst first firing at tt is 5.02 ns, at an odd phase.
+After the step, firings come at about 0.6 of the comparisons. Each packet's
+peak is followed by the load's slope down to VREF.
+
+![Start-up from 0 V at 1 mA at tt: VOUT, RUN and EN](startup.png)
+
+Start-up from 0 V at 1 mA at tt, on the whole regulator (extracted unit,
+other blocks schematic): `signoff sim signoff/dogtrot.toml wave_startup
+--corner tt`, 2026-12-20, decks and circuit as in commit f6957d1, 3 minutes
+on one core (benches/wave_startup.sp). The precharge's straight ramp runs to
+the trip. RUN rises 53.4 ns after EN, and VOUT reaches 0.78 V at 61.5 ns.
+Bench startup prints the same figure for this row.
+
+![The comparator's offset over 30 fixed-seed mismatch samples at tt](cmp_offset.png)
+
+The comparator's input offset over 30 fixed-seed mismatch samples at tt
+(clock tree and comparator, schematic): `signoff sim signoff/dogtrot.toml
+cmp_offset --corner tt -j 2`, 2026-12-20, commit da8ae0a, 9 minutes on two
+cores (benches/cmp_offset.sp). The mean is -0.11 mV and the sigma 3.45 mV,
+as in row offset_sigma in the table. The samples span -8.6 to +6.7 mV. The
+offset moves the regulated level one for one, so three sigma moves VOUT by
+10.3 mV.
+docs/design.md ("Regulation window with a 3-sigma offset") shows the margin
+that the design keeps for it.
+
+The comparator's input noise is an **estimate**: ngspice has no periodic
+noise analysis and its devices are silent in a transient, so a .noise run of
+the comparator frozen in its evaluation phase, integrated over the bandwidth
+that its integration time sets, stands in (bench cmp_noise). It gives 547 uV
+rms at tt and 715 uV at ff_hot (table below), about a sixth of the offset
+sigma: the two in quadrature are 3.47 mV at tt against 3.45 mV of offset
+alone.
+
+![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below](unit.png)
+
+The drawn unit, the driver and the 2:1 cell, 148.6 x 179.8 um (docs/unit.png,
+`make unit-png` from build/gds/unit.gds). It passes DRC and LVS (table
+below). Every bench that instantiates the unit simulates its extracted
+netlist.
+
+From the event-driven model (model/, `make model-plots`, at tt, with its
+parameters taken from block runs of bench model):
+
+![Efficiency against VOUT at 1.5 mA, model at tt](model_efficiency.png)
+
+At 0.80 V and 1.5 mA the model gives 61.0% at tt, against 60.4% from the
+transistors (bench eff, `signoff sim signoff/dogtrot.toml eff --corner tt`,
+2026-12-20, extracted unit): the model reads 0.6 points high there. Its
+ripple at 2 mA is within 2.4% (tt) to 8.7% (ss_1v89) of the transistors'
+(row model_agreement, at most 20%; table below).
+
+![Ripple against load, model at tt](model_ripple.png)
+
+![The ripple's spectrum, model at tt](model_spectrum.png)
+
+## Figures
+
+Every row of the specification and every row of the project, with its limit,
+its typical figure and its worst figure. The netlist column says what was
+simulated for that row.
+
+<!-- datasheet-table: begin -->
+
+This part is generated by `scripts/datasheet_table.py` from signoff's result files of one run: `make test` (.ci/run) in a clone of commit f6957d1 with no local changes, 2026-12-20, 51 minutes on 8 cores. For each configuration it reads `build/signoff/NAME/spec/values.csv` (every figure), `spec/table.md` (the rows, their limits and states; its worst figures must agree) and `report.json` (verdict, DRC, LVS, open items). Do not edit it by hand: run `make datasheet-table RUN="..."` after the run.
+
+tt is the typical corner's figure; worst is the figure nearest its limit over every corner and mismatch sample that the row is run at, with where it was measured. The netlist column says what was simulated: every bench that instantiates the unit simulates its extracted netlist (Magic, capacitance only), the other analog blocks their schematic.
+
+#### signoff/dogtrot.toml: SIGNOFF PASS
+
+Binding rows of the specification:
+
+| row | limit | tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|
+| `ripple`: Output ripple, peak to peak, at 2 mA | at most 60 mV | 19.21 | 28.47 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `undershoot`: Undershoot below the pre-step mean, 0.2 to 2 mA step with a 100 ps edge | at most 120 mV | 18.3 | 29.84 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `first_fire`: First unit firing after that step, worst over the step's phase against the last firing and the clock | at most 8 ns | 4.757 | 6.904 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `efficiency`: Efficiency at Vout 0.80 V and 1.5 mA, all power drawn from Vin | at least 52 % | 60.4 | 53.95 (ss_cold) | extracted unit, other blocks schematic | met |
+| `startup`: Start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.51 | 90.13 (ss_cold) | extracted unit, other blocks schematic | met |
+| `offset_sigma`: Comparator offset sigma, untrimmed, fixed-seed mismatch run (schematic) | at most 8 mV | 3.447 (sigma of 30 samples) | (tt only) | schematic | met |
+| `ctrl_power`: Comparator, clock tree and interleaver power with no load | at most 0.6 mW | 0.1705 | (tt only) | extracted unit, other blocks schematic | met |
+| `model_agreement`: Model ripple at 2 mA against the transistors, \|model - transistors\| / transistors | at most 20 % | 2.395 | 8.658 (ss_1v89) | model against transistors (extracted unit, other blocks schematic) | met |
+| `logic_bench`: Self-checking bench of the interleaver against its model: failures | at most 0 (count) | 0 | (no corner applies) | Icarus | met |
+| `logic_reset`: Reset test in Icarus: outputs unknown after reset | at most 0 (count) | 0 | (no corner applies) | Icarus | met |
+| `flow_violations`: Routed interleaver: DRC and antenna violations | at most 0 (count) | 0 | (no corner applies) | routed layout (OpenROAD) | met |
+| `flow_setup`: Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.012 | (no corner applies) | routed layout (OpenROAD) | met |
+| `flow_hold`: Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.022 | (no corner applies) | routed layout (OpenROAD) | met |
+
+Main function of the specification:
+
+| row | limit | tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|
+| `regulation_tt`: Mean output at 2 mA, typical corner alone (main function) | at least 760, at most 840 mV | 798.5 | (tt only) | extracted unit, other blocks schematic | met |
+| `regulation`: Mean output at 2 mA, every corner (main function) | at least 760, at most 840 mV | 798.5 | 787 (ss_cold) | extracted unit, other blocks schematic | met |
+
+Stretch rows of the specification (printed, gate nothing):
+
+| row | limit | tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|
+| `efficiency_stretch`: Efficiency at Vout 0.80 V and 1.5 mA, at typical (stretch) | at least 66 % | 60.4 | (tt only) | extracted unit, other blocks schematic | missed (stretch, gates nothing) |
+| `first_fire_stretch`: First unit firing after the load step, at typical (stretch) | at most 4 ns | 4.757 | (tt only) | extracted unit, other blocks schematic | missed (stretch, gates nothing) |
+
+The project's own rows:
+
+| row | limit | tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|
+| `first_fire_odd`: First unit firing after the 0.2 to 2 mA step, worst of the four odd step phases (k = 1, 3, 5, 7) | at most 8 ns | 5.021 | 7.146 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `undershoot_odd`: Undershoot below the pre-step mean, 0.2 to 2 mA step, worst of the four odd step phases | at most 120 mV | 19.3 | 30.09 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `reg_b_load`: Load at 0.80 V against the named 2 mA in bench reg_b, after sizing at the corner (DR-7) | at most 1 % | 0.02929 | 0.1651 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `tie_toggles`: Comparisons with INN within 10 uV of the trip whose PH edges differ from their TRIG pulses (0 or 2+ toggles for a TRIG), or with 2+ TRIG pulses | at most 0 (count) | not run at tt | 0 (ss_cold) | schematic | met |
+| `tie_decisions`: The tie run's rarer outcome (below or above) of its 300 comparisons: the run sat at the trip | at least 10 (count) | not run at tt | 80 (ss_cold) | schematic | met |
+| `startup_vin`: VIN and VDDC from 0 in 1 us, EN on VIN, 1 mA: ramp start to VOUT at 0.78 V; VIN reaches 1.71 V at 905 ns or later, so 1400 ns is within 500 ns of it at every corner | at most 1400 ns | 936.5 | 1054 (ss_cold) | extracted unit, other blocks schematic | met |
+| `startup_vin_peak`: Highest VOUT during start-up under the 1 us supply ramp, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 812.1 | 812.2 (ff_hot) | extracted unit, other blocks schematic | met |
+| `startup_0ma`: Start-up from 0 V to 0.78 V at no load (1 uA), EN rising over 50 ns | at most 500 ns | 56.58 | 78.17 (ss_cold) | extracted unit, other blocks schematic | met |
+| `startup_2ma`: Start-up from 0 V to 0.78 V at 2 mA, EN rising over 50 ns | at most 500 ns | 68.14 | 114.7 (ss_cold) | extracted unit, other blocks schematic | met |
+| `startup_peak_0ma`: Highest VOUT during start-up at no load, EN rising over 50 ns, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 823.4 | 823.4 (tt) | extracted unit, other blocks schematic | met |
+| `startup_peak_2ma`: Highest VOUT during start-up at 2 mA, EN rising over 50 ns, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 807.5 | 807.5 (tt) | extracted unit, other blocks schematic | met |
+| `reg_load`: Load at 0.80 V against the named 2 mA, after sizing at the corner (DR-7) | at most 1 % | 0.02929 | 0.1651 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `eff_load`: Load at 0.80 V against the named 1.5 mA, after sizing at the corner (DR-7) | at most 1 % | 0.01679 | 0.1182 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `startup_load`: Load at 0.80 V against the named 1 mA, after sizing at the corner (DR-7) | at most 1 % | 0.003768 | 0.04588 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `ron_s1`: S1 on-resistance at its real terminal voltages (budget: at most 50 ohm at ss_cold) | at most 50 ohm | 34.92 | 40.17 (ss_cold) | extracted unit, other blocks schematic | met |
+| `ron_s2`: S2 on-resistance at its real terminal voltages, body on VSS | at most 50 ohm | 21.98 | 43.03 (ss_cold) | extracted unit, other blocks schematic | met |
+| `ron_s3`: S3 on-resistance at its real terminal voltages, p-well on VOUT | at most 50 ohm | 28.63 | 42.56 (ss_cold) | extracted unit, other blocks schematic | met |
+| `ron_s4`: S4 on-resistance at its real terminal voltages | at most 50 ohm | 31.89 | 40.3 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `dead_ab`: Dead time, phase A to B, between opposing switches' threshold crossings | at least 100, at most 400 ps | 224.6 | 179 (ff_hot) | extracted unit, other blocks schematic | met |
+| `dead_ba`: Dead time, phase B to A, between opposing switches' threshold crossings | at least 100, at most 400 ps | 227.6 | 374.3 (ss_cold) | extracted unit, other blocks schematic | met |
+| `run_low_phase_b`: With RUN low the driver holds phase B whatever PH does | at least 1 (flag) | 1 | 1 (every corner) | extracted unit, other blocks schematic | met |
+| `startup_trip`: VOUT at which the start-up detector trips | at least 400, at most 600 mV | 512.6 | 564.9 (ss_cold) | schematic | met |
+| `startup_static`: Start-up detector's static current from VIN with VOUT at 0.80 V, RUN high | at most 5 uA | 1.234 | 2.161 (ff_hot) | schematic | met |
+| `startup_latch_holds`: RUN stays high as VOUT falls back below the trip point (latched) | at least 1 (flag) | 1 | 1 (every corner) | schematic | met |
+| `startup_en_clears`: EN low clears RUN | at least 1 (flag) | 1 | 1 (every corner) | schematic | met |
+| `startup_peak`: Highest VOUT during start-up at 1 mA, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 811.8 | 824.5 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `first_fire_ss_1v89`: First unit firing after the 0.2 to 2 mA step at slow transistors, 1.89 V, most flying capacitance (second review, case 1) | at most 8 ns | not run at tt | 6.904 (ss_1v89) | extracted unit, other blocks schematic | met |
+| `cmp_delay_ff`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ff_hot) | at most 0.3 ns | not run at tt | 0.2684 (ff_hot) | schematic | met |
+| `cmp_delay_ss`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ss_cold) | at most 0.6 ns | not run at tt | 0.4259 (ss_cold) | schematic | met |
+| `cmp_trig_missing`: Comparisons 1 mV below that gave no TRIG | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
+| `cmp_trig_above`: TRIG pulses from comparisons 1 mV above | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
+| `cmp_runts`: TRIG pulses narrower than full width or short of 90% of VDDC, near a tie (1 uV) included | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
+| `ck_runts`: CK pulses narrower than 400 ps while EN toggles at several phases of CLK | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
+| `startup_trip_mismatch`: VOUT at which the start-up detector trips, every one of 30 mismatch samples | at least 400, at most 600 mV | 526 (worst of 30 samples) | 421.5 (ff_hot sample 20) | schematic | met |
+| `startup_ramp_1us`: VOUT when RUN rises, VIN from 0 in 1 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 587.4 | 517.2 (ff_hot) | schematic | met |
+| `startup_ramp_10us`: VOUT when RUN rises, VIN from 0 in 10 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 570.5 | 489.8 (ff_hot) | schematic | met |
+| `startup_ramp_100us`: VOUT when RUN rises, VIN from 0 in 100 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 562.8 | 477.3 (ff_hot) | schematic | met |
+| `startup_ramp_rose`: RUN rose and stayed high on each of the three VIN ramps | at least 1 (flag) | 1 | 1 (every corner) | schematic | met |
+| `offset_sigma_corners`: Comparator offset sigma, untrimmed, fixed-seed mismatch run, at the slow and fast corners | at most 8 mV | not run at tt | 3.518 (ff_hot, sigma of 30 samples) | schematic | met |
+| `dead_ab_mismatch`: Dead time, phase A to B, every one of 30 mismatch samples | at least 100 ps | not run at tt | 176.7 (ff_hot sample 2) | extracted unit, other blocks schematic | met |
+| `dead_ba_mismatch`: Dead time, phase B to A, every one of 30 mismatch samples | at least 100 ps | not run at tt | 169.2 (ff_hot sample 23) | extracted unit, other blocks schematic | met |
+| `cmp_noise_estimate`: Comparator input-referred noise, rms: an estimate from .noise, the evaluation phase frozen at a tie and integrated over 1 / (2 t_int) (design budget 1 mV) | at most 1000 uV | 547 | 714.6 (ff_hot) | schematic | met |
+
+#### signoff/unit.toml: SIGNOFF PASS
+
+Binding rows of the specification:
+
+| row | limit | tt | worst (where) | netlist | state |
+|---|---|---|---|---|---|
+| `unit_efficiency`: One unit at 31.25 MHz with VOUT held at 0.80 V: power into VOUT over all power from VIN, gate drive included | at least 52 % | 70.28 | 62.46 (ss_cold) | extracted unit | met |
+
+The drawn layout (signoff's DRC and LVS):
+
+| check | requirement | result | state |
+|---|---|---|---|
+| DRC of cell unit | no violation | no violation | met |
+| LVS of cell unit | layout matches schematic | 61 devices and 5 ports match | met |
+
+<!-- datasheet-table: end -->
+
+## Known limits
+
+Open items are listed in signoff/pending, and these affect you:
+
+- The regulator's benches simulate the interleaver as synthesised, without
+  the clock tree and port buffers of its routed layout. The routed block's
+  TRIG to PH is 0.78 to 0.97 ns at tt (one run by hand), against 0.32 to
+  0.48 ns without them. First firing at ss_1v89 (7.15 ns against 8 ns) would
+  lose most of its margin to that difference.
+- S3's on-resistance is 53.2 ohm at ss, 1.71 V, 100 C, against the project's
+  50 ohm budget (42.6 ohm at ss_cold, extracted unit). The whole regulator
+  met every row at that point on the schematic.
+- The grid of the full range (docs/corners.md) ran on the schematic with
+  estimated wire loads, not on the extracted unit.
