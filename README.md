@@ -47,8 +47,8 @@ with cause and fix, are in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`signoff run` on
 signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
-f6957d1, 2026-12-20, 51 minutes on 8 cores, exit 0: **SIGNOFF PASS** on
-both configurations. The unit (driver and 2:1 cell) is drawn
+17736a2, 2026-12-20, 39 minutes on 8 cores, exit 0: **SIGNOFF PASS** on
+both configurations (an earlier run of f6957d1 gave the same figures). The unit (driver and 2:1 cell) is drawn
 (layout/unit.py, docs/unit.png), passes DRC in the kit's KLayout deck and in
 Magic and matches its schematic in LVS, and every bench that instantiates it
 simulates its **extracted** netlist (Magic, capacitance only, fingers merged

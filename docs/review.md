@@ -40,7 +40,7 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 | R3-4 | the start-up block released RUN with VOUT far below its trip on slow supply ramps with EN tied to VIN | benches startup_ramp (block, 1, 10 and 100 us ramps, rows startup_ramp_*), startup_vin (whole regulator, 1 us ramp, rows startup_vin and startup_vin_peak at tt, ss_cold, ff_hot), startup_load (0 and 2 mA, 50 ns EN edge, rows at tt and ss_cold), startup_trip_mismatch (30 samples at three corners) | fixed: a trip set by a device threshold and a supply-good gate; RUN rises with VOUT at 477 mV or more on every ramp at tt, ss_cold and ff_hot; VOUT at 0.78 V 936.7, 1051.5, 860.5 ns from the ramp's start (VIN at 1.71 V at 950, 1000, 905 ns); docs/design.md, "Start-up" |
 | R3-5 | at 1.71 V and 2 mA the loop is saturated and regulation held by 16 mV | `make corners` prints the firing rate beside the mean VOUT; docs/design.md, "The packet" and "Capacity at 1.71 V" | fixed in part: Cu from 28 to 32 pF; every 1.71 V point at 785.2 to 785.6 mV, 25 mV inside the window (make corners, 2026-12-20); the loop is still saturated there, as capacity sets it |
 | R3-6 | CLK stopped for 200 ns at 2 mA pulls CB to -0.61 V; EN falling at 2 mA kicks VOUT | benches clkstop and enfall at tt and ff_hot (run by hand; no row) | shown: CB -692 mV and 542 uA for 2.8 ns (0.2 pC) at ff_hot, tolerable with tap and guard rings around S2 and S4 in the layout, which the drawn unit has (S2 and S4 in a p+ ring on VSS inside an n-well ring on VIN, layout/sc_cell.py); EN falling kicks VOUT to 878 mV at ff_hot; docs/design.md, "Events outside normal operation" |
-| R3-7 | the extracted unit slows the whole-regulator benches, and CI's time was already over its aim | the CI run's bench times (build/signoff/dogtrot/spec) | open: Magic writes each finger as a device, which made bench reg 1.7 times slower (32.6 against about 19 minutes at tt); scripts/merge_fingers.py merges them (unit bench 23 against 43 s, figures within 2%), and the benches stop or pause once measured; make test took 49 minutes on 8 cores with the extracted unit (clean clone of 87ec7ae, 2026-12-20), 310 core-minutes, against 68 minutes on the schematic before; listed in signoff/pending (ci-time) |
+| R3-7 | the extracted unit slows the whole-regulator benches, and CI's time was already over its aim | the CI run's bench times (build/signoff/dogtrot/spec) | open: Magic writes each finger as a device, which made bench reg 1.7 times slower (32.6 against about 19 minutes at tt); scripts/merge_fingers.py merges them (unit bench 23 against 43 s, figures within 2%). Bench reg's eight step phases then ran as two benches (reg and reg_b), the start-up benches end 200 ns after VOUT passes 0.78 V and cmp_offset's fine ramp is 141 uV: make test took 39 minutes on 8 cores with the model and flow benches added (clean clone of 17736a2, 2026-12-20, about 270 core-minutes of benches), against 49 minutes for 87ec7ae without them; listed in signoff/pending (ci-time) |
 
 ## Crossed corners
 
