@@ -7,7 +7,7 @@
 #                and the datasheet's code, then `signoff run` whole on each
 #                configuration in signoff/, then the open items
 #   make bench B=eff C=ss_cold   one bench at one corner while designing
-#   make corners  bench reg at the specification's 16 corners (ss ff sf fs,
+#   make corners  benches reg and reg_b at the specification's 16 corners (ss ff sf fs,
 #                1.71 and 1.89 V, 0 and 100 C), JOBS=8 at a time, into
 #                docs/corners.md; outside CI (about 20 minutes a point)
 #   make crossings  each block bench at the range's crossings beyond the CI

@@ -64,8 +64,12 @@ CONFIGS = {"dogtrot": "signoff/dogtrot.toml", "unit": "signoff/unit.toml"}
 # figures of bench reg in the grid's table
 REG_FIGURES = ["ripple_mvpp", "undershoot_mv", "first_fire_ns", "vout_mean_mv",
                "fire_rate_per_ck", "fire_rate_mhz", "iload_run_ma"]
-# the specification's binding rows on bench reg, and the project's
-REG_ROWS = ["ripple", "undershoot", "first_fire", "regulation", "reg_load"]
+# the specification's binding rows on bench reg, and the project's (bench
+# reg_b: the odd step phases, at the binding rows' limits)
+REG_ROWS = ["ripple", "undershoot", "first_fire", "regulation", "reg_load",
+            "first_fire_odd", "undershoot_odd", "reg_b_load"]
+# figures that are the worst over both benches' step phases
+STEP_FIGURES = ["first_fire_ns", "undershoot_mv"]
 # the design's aim at 1.71 V: mean VOUT at least 20 mV inside the window
 AIM_MV = 780
 
@@ -178,7 +182,8 @@ def file_digest(path):
     return hashlib.sha1(body.encode()).hexdigest()[:10]
 
 
-RIG = ("benches/rig.sp", "benches/load.sp", "benches/ic.sp")
+RIG = ("benches/rig.sp", "benches/load.sp", "benches/ic.sp",
+       "benches/reg_steps.sp")
 
 
 def drift(results):
@@ -279,21 +284,37 @@ def grid(n):
     points = [(grid_name(p, v, t), p, v, t, PASSIVES[v]) for p, v, t in GRID]
     write_config(cfg, "signoff/dogtrot.toml", "grid", points)
     commit, date = provenance()
-    jobs = [(cfg, "reg", c[0], os.path.join(OUT, c[0]), []) for c in points]
-    res = {r["corner"]: r for r in pool(jobs, n)}
-    failed = 0
+    jobs = []
     for c in points:
-        r = res[c[0]]
+        jobs.append((cfg, "reg", c[0], os.path.join(OUT, c[0]), []))
+        jobs.append((cfg, "reg_b", c[0], os.path.join(OUT, c[0] + "_b"), []))
+    runs = pool(jobs, n)
+    res = {(r["bench"], r["corner"]): r for r in runs}
+    failed = 0
+    points_out = []
+    for c in points:
+        r, rb = res[("reg", c[0])], res[("reg_b", c[0])]
         r.update(process=c[1], vdd=c[2], temp=c[3], passives=c[4])
+        if not r["failure"] and rb["failure"]:
+            r["failure"] = "reg_b: " + rb["failure"]
         missing = [f for f in REG_FIGURES
                    if not isinstance(r["figures"].get(f), float)
                    or not math.isfinite(r["figures"][f])]
+        missing += ["reg_b " + f for f in STEP_FIGURES
+                    if not isinstance(rb["figures"].get(f), float)
+                    or not math.isfinite(rb["figures"][f])]
         if not r["failure"] and missing:
             r["failure"] = "no figure " + ", ".join(missing)
+        if not r["failure"]:
+            # the worst over the eight step phases: reg's even, reg_b's odd
+            for f in STEP_FIGURES:
+                r["figures"][f] = max(r["figures"][f], rb["figures"][f])
+            r["rows"].update(rb["rows"])
         failed += bool(r["failure"])
-    data = {"commit": commit, "date": date,
-            "points": [res[c[0]] for c in points]}
-    return finish("grid", data, grid_section, len(points), failed)
+        points_out.append(r)
+    data = {"commit": commit, "date": date, "points": points_out,
+            "runs": runs}
+    return finish("grid", data, grid_section, len(jobs), failed)
 
 
 def finish(section, data, text, total, failed):
@@ -308,9 +329,12 @@ def finish(section, data, text, total, failed):
 
 def grid_section(d):
     L = [HEADS["grid"], "",
-         "Bench reg of signoff/dogtrot.toml (load stepped from 0.2 to 2 mA, "
-         "then 2 mA steady state), run by `signoff sim "
-         "build/corners/grid.toml reg --corner NAME` on commit %s, %s. "
+         "Benches reg and reg_b of signoff/dogtrot.toml (load stepped from "
+         "0.2 to 2 mA at eight phases, reg the even ones and then the 2 mA "
+         "steady state, reg_b the odd ones), run by `signoff sim "
+         "build/corners/grid.toml reg --corner NAME` and the same for reg_b "
+         "on commit %s, %s. Undershoot and first firing are the worst of "
+         "the eight phases. "
          "Passives (res and cap) low at 1.71 V (least flying capacitance: "
          "least capacity), high at 1.89 V (largest packet: most ripple, "
          "latest first firing). Ripple, mean VOUT, load and firing rate are "
@@ -321,8 +345,9 @@ def grid_section(d):
          "to unit, so a regulator that fires at every comparison may read "
          "1.02. MISS marks a row that signoff judged missed: ripple "
          "at most 60 mVpp, undershoot at most 120 mV, first firing at most "
-         "8 ns, mean VOUT 760 to 840 mV (and the project's reg_load, load "
-         "within 1%% of 2 mA). Aim: mean VOUT at least %d mV at 1.71 V "
+         "8 ns, mean VOUT 760 to 840 mV (and the project's reg_load and "
+         "reg_b_load, load within 1%% of 2 mA, and first_fire_odd and "
+         "undershoot_odd, reg_b's phases at the binding limits). Aim: mean VOUT at least %d mV at 1.71 V "
          "(20 mV inside the window)." % (d["commit"], d["date"], AIM_MV), "",
          "| Point | Process | VIN (V) | T (C) | Passives | Ripple (mVpp) "
          "| Undershoot (mV) | First firing (ns) | Mean VOUT (mV) "
@@ -341,9 +366,9 @@ def grid_section(d):
         g = r["figures"]
         rows = r["rows"]
 
-        def cell(fig, nd, row=None):
+        def cell(fig, nd, *row):
             s = fmt(g.get(fig), nd)
-            if row and rows.get(row, {}).get("status") == "missed":
+            if any(rows.get(k, {}).get("status") == "missed" for k in row):
                 s = "**MISS** " + s
             return s
         vm = g["vout_mean_mv"]
@@ -359,12 +384,12 @@ def grid_section(d):
             m += "; not judged: " + ", ".join(unjudged)
         L.append(lead + " %s | %s | %s | %s | %s; %s | %s | %s | %s | %s |" % (
             cell("ripple_mvpp", 1, "ripple"),
-            cell("undershoot_mv", 1, "undershoot"),
-            cell("first_fire_ns", 2, "first_fire"),
+            cell("undershoot_mv", 1, "undershoot", "undershoot_odd"),
+            cell("first_fire_ns", 2, "first_fire", "first_fire_odd"),
             cell("vout_mean_mv", 1, "regulation"),
             fmt(g["fire_rate_per_ck"], 2), fmt(g["fire_rate_mhz"], 0),
             cell("iload_run_ma", 3), fmt(vm - 760, 1), aim, m))
-    return close_section(L, notes, d["points"], "the grid")
+    return close_section(L, notes, d.get("runs", d["points"]), "the grid")
 
 
 def close_section(L, notes, runs, what):
