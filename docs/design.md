@@ -124,12 +124,15 @@ fall from the packet's peak at 1.89 V, which the first-firing budget carries
 2 Ron Cu = 2 x 42 ohm x 32 pF = 2.7 ns at ss_cold, five time constants in a
 16 ns half period.
 
-Measured on the schematic (`make corners`, docs/corners.md, 2026-12-20): at
-every 1.71 V point of the range a unit fires at every comparison and the mean
-VOUT at 2 mA is 785.2 to 785.6 mV, 25 mV inside the window (the 20 mV aim is
-kept by 5 mV); at 1.89 V first firing is 6.54 to 7.01 ns (worst sf, 1.89 V,
-0 C) and ripple 19.8 to 32.2 mVpp (worst fs, 1.89 V, 0 C). Before the change,
-Cu = 28 pF gave 776.5 mV at ss_cold and 6.30 ns at ss_1v89; with 32 pF,
+On the extracted unit (`make corners` on 5c9226a, docs/corners.md,
+2026-12-20; benches reg and reg_b, the worst of eight step phases): at every
+1.71 V point of the range a unit fires at every comparison and the mean VOUT
+at 2 mA is 787.0 to 787.5 mV, 27 mV inside the window (the 20 mV aim is kept
+by 7 mV); at 1.89 V first firing is 6.71 to 7.34 ns (worst fs, 1.89 V, 0 C)
+and ripple 24.7 to 30.8 mVpp (worst ss, 1.89 V, 0 C); every row is met at
+all 16 points. On the schematic with estimated wire loads before, the same
+grid gave 785.2 to 785.6 mV, 6.54 to 7.01 ns and 19.8 to 32.2 mVpp. Before
+the change of Cu, 28 pF gave 776.5 mV at ss_cold and 6.30 ns at ss_1v89; with 32 pF,
 785.1 mV and 6.91 ns (`signoff sim signoff/dogtrot.toml reg --corner
 ss_cold,ss_1v89` on commit a9cfbb2).
 
@@ -213,8 +216,9 @@ comparison) at 1.80 and 1.89 V; the lowest mean VOUT among those points is
 797.7 mV at tt (bench reg, 0.60 firings a comparison; `signoff sim
 signoff/dogtrot.toml reg --corner tt`, 2026-12-20). With 3 sigma of offset
 against it, 797.7 - 3 x 3.43 = 787.4 mV, 27.4 mV inside 760 mV. At the top,
-the highest regulated mean is 803.6 mV (ss, 1.89 V, 0 C, make corners) and
-803.6 + 3 x 3.52 = 814.2 mV, 25.8 mV inside 840 mV. At 1.71 V the loop is
+the highest regulated mean is 803.7 mV (ss, 1.89 V, 100 C, make corners on
+5c9226a, extracted unit) and 803.7 + 3 x 3.52 = 814.3 mV, 25.7 mV inside
+840 mV. At 1.71 V the loop is
 saturated at about 785 mV, 15 mV below VREF: an offset that lowers the
 comparator's threshold by less than that leaves VOUT where capacity puts
 it, and a larger one makes the loop regulate at the threshold, which is

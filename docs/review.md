@@ -13,7 +13,7 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 | id | fault | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | S2, S3, S4 at threshold with the gate domains of the first plan | bench `unit` prints each switch's on-resistance at its real terminal voltages; rows ron_s1..ron_s4 hold them to 50 ohm at every corner; eff and startup run at all three corners | shown: worst on-resistance 40.0 (S1), 42.2 (S2), 42.0 (S3) ohm at ss_cold, 40.3 (S4) at ss_1v89, against 50; efficiency at least 55.8% and start-up within 81 ns at every corner (CI run of 0048f05) |
-| DR-2 | packet budget on the favourable MIM corner | reg at ss_cold (cap low) and ff_hot (cap high) in CI; `make corners` at 1.71 and 1.89 V for every process, each paired with its hurting MIM corner | shown: Cu = 32 pF; worst first firing 7.01 ns (sf, 1.89 V, 0 C) and lowest mean VOUT at 2 mA 785.2 mV (1.71 V) over the 16 points (make corners, 2026-12-20, docs/corners.md) |
+| DR-2 | packet budget on the favourable MIM corner | reg at ss_cold (cap low) and ff_hot (cap high) in CI; `make corners` at 1.71 and 1.89 V for every process, each paired with its hurting MIM corner | shown: Cu = 32 pF; on the extracted unit, worst first firing 7.34 ns (fs, 1.89 V, 0 C; the worst of eight step phases), ripple at most 30.8 mVpp and lowest mean VOUT at 2 mA 787.0 mV (1.71 V) over the 16 points, every row met (make corners on 5c9226a, 2026-12-20, docs/corners.md); on the schematic before, 7.01 ns and 785.2 mV |
 | DR-3 | a runt TRIG or an illegal state leaves three or more units toggling | logic bench from all 256 start states and its reset test, rows logic_bench and logic_reset; TRIG runts at a near-tie in bench `cmp_block`; bench tie at ss_cold (rows tie_toggles, tie_decisions) | shown: logic bench 0 failures, reset test 0 unknown outputs, worst 6 triggers to the legal ring (tests/logic); no TRIG runt at any corner with INN 1 uV from INP (row cmp_runts); at ss_cold, 300 comparisons within 10 uV of the trip gave 254 TRIG pulses and 46 "above", each TRIG toggling exactly one PH (bad_toggles 0; bench tie, 2026-12-20) |
 | DR-4 | one release threshold without a latch stalls start-up at 1 mA | bench `startup_block` (slow VOUT ramp up and back down): rows startup_trip, startup_latch_holds, startup_en_clears, startup_static; bench `startup` at 1 mA; bench `startup_load` at 0 and 2 mA with a 50 ns EN edge | shown: with the start-up block of docs/design.md, "Start-up", the detector trips at 438.5 to 564.9 mV, RUN holds as VOUT falls back, EN clears it; start-up at 1 mA within 45.1 to 91.1 ns at every CI corner; at 0 and 2 mA within 39.7 to 118.4 ns at tt, ss_cold and ff_hot (benches startup and startup_load, 2026-12-20) |
 | DR-5 | reset phases dump VIN into empty flying caps at EN | bench `startup` prints VOUT at release, peak VOUT (row startup_peak, at most 880 mV) and the lowest CB | shown: VOUT at release 506 to 555 mV, peak VOUT at most 827 mV (ss_1v89), lowest CB -203 mV (ff_hot) (CI run of 0048f05); CB's dip below VSS is closed on its junction current (R3-3) |
@@ -38,7 +38,7 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 | R3-2 | source files opened with long summaries | each file under spice/, benches/ and rtl/ and the logic bench opens with a title line; the summaries moved to `docs/design.md` | fixed |
 | R3-3 | CB dips to -203 mV (ff_hot, start-up) and -159 mV (ff_hot, bench unit) below VSS | bench unit printed S2's and S4's drain-junction current and charge (cb_jct_peak_na, cb_jct_q_fc) on the schematic; the figures left the bench when it came to run on the extracted unit, which has no device probes | closed on its figure: 2.5 nA peak and 0.0025 fC a toggle at ff_hot against a 10.5 pC packet (bench unit, schematic, 2026-12-20); docs/design.md, "Bottom plate below VSS" |
 | R3-4 | the start-up block released RUN with VOUT far below its trip on slow supply ramps with EN tied to VIN | benches startup_ramp (block, 1, 10 and 100 us ramps, rows startup_ramp_*), startup_vin (whole regulator, 1 us ramp, rows startup_vin and startup_vin_peak at tt, ss_cold, ff_hot), startup_load (0 and 2 mA, 50 ns EN edge, rows at tt and ss_cold), startup_trip_mismatch (30 samples at three corners) | fixed: a trip set by a device threshold and a supply-good gate; RUN rises with VOUT at 477 mV or more on every ramp at tt, ss_cold and ff_hot; VOUT at 0.78 V 936.7, 1051.5, 860.5 ns from the ramp's start (VIN at 1.71 V at 950, 1000, 905 ns); docs/design.md, "Start-up" |
-| R3-5 | at 1.71 V and 2 mA the loop is saturated and regulation held by 16 mV | `make corners` prints the firing rate beside the mean VOUT; docs/design.md, "The packet" and "Capacity at 1.71 V" | fixed in part: Cu from 28 to 32 pF; every 1.71 V point at 785.2 to 785.6 mV, 25 mV inside the window (make corners, 2026-12-20); the loop is still saturated there, as capacity sets it |
+| R3-5 | at 1.71 V and 2 mA the loop is saturated and regulation held by 16 mV | `make corners` prints the firing rate beside the mean VOUT; docs/design.md, "The packet" and "Capacity at 1.71 V" | fixed in part: Cu from 28 to 32 pF; every 1.71 V point at 787.0 to 787.5 mV on the extracted unit, 27 mV inside the window (make corners on 5c9226a, 2026-12-20; 785.2 to 785.6 mV on the schematic before); the loop is still saturated there (1.00 firing a comparison), as capacity sets it |
 | R3-6 | CLK stopped for 200 ns at 2 mA pulls CB to -0.61 V; EN falling at 2 mA kicks VOUT | benches clkstop and enfall at tt and ff_hot (run by hand; no row) | shown: CB -692 mV and 542 uA for 2.8 ns (0.2 pC) at ff_hot, tolerable with tap and guard rings around S2 and S4 in the layout, which the drawn unit has (S2 and S4 in a p+ ring on VSS inside an n-well ring on VIN, layout/sc_cell.py); EN falling kicks VOUT to 878 mV at ff_hot; docs/design.md, "Events outside normal operation" |
 | R3-7 | the extracted unit slows the whole-regulator benches, and CI's time was already over its aim | the CI run's bench times (build/signoff/dogtrot/spec) | open: Magic writes each finger as a device, which made bench reg 1.7 times slower (32.6 against about 19 minutes at tt); scripts/merge_fingers.py merges them (unit bench 23 against 43 s, figures within 2%). Bench reg's eight step phases then ran as two benches (reg and reg_b), the start-up benches end 200 ns after VOUT passes 0.78 V and cmp_offset's fine ramp is 141 uV: make test took 39 minutes on 8 cores with the model and flow benches added (clean clone of 17736a2, 2026-12-20, about 270 core-minutes of benches), against 49 minutes for 87ec7ae without them; listed in signoff/pending (ci-time) |
 
