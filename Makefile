@@ -9,7 +9,7 @@
 #   make bench B=eff C=ss_cold   one bench at one corner while designing
 #   make corners  benches reg and reg_b at the specification's 16 corners (ss ff sf fs,
 #                1.71 and 1.89 V, 0 and 100 C), JOBS=8 at a time, into
-#                docs/corners.md; outside CI (about 20 minutes a point)
+#                docs/corners.md; outside CI (57 minutes on 8 cores, 2026-12-20)
 #   make crossings  each block bench at the range's crossings beyond the CI
 #                corners and the grid, into docs/corners.md
 #   make unit-gds  the unit (driver and 2:1 cell) drawn by layout/unit.py into
