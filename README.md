@@ -103,8 +103,12 @@ estimate, offset sigma at ss_cold and ff_hot, the tie run, the odd step
 phases) are in `signoff/dogtrot.toml`; all were met in the same run, those
 on the unit on its extracted netlist (dead times 172 to 374 ps, 169.2 ps the
 lowest of 30 mismatch samples at ff_hot; on-resistance at most 43.0 ohm).
-What is still open (CI time over its 30-minute aim, the corner grid to run
-again on the extracted unit, and design findings) is in `signoff/pending`.
+Beyond the CI corners, `make corners` ran benches reg and reg_b at the 16
+points of the specification's range on the extracted unit (commit 5c9226a,
+2026-12-20, 57 minutes on 8 cores): every row met at every point, first
+firing at most 7.34 ns (fs, 1.89 V, 0 C), ripple at most 30.8 mVpp, mean
+VOUT 787.0 to 803.7 mV (docs/corners.md). What is still open (CI time over
+its 30-minute aim, and design findings) is in `signoff/pending`.
 
 ## Commands
 
