@@ -337,5 +337,8 @@ Open items are listed in signoff/pending, and these affect you:
 - S3's on-resistance is 53.2 ohm at ss, 1.71 V, 100 C, against the project's
   50 ohm budget (42.6 ohm at ss_cold, extracted unit). The whole regulator
   met every row at that point on the schematic.
-- The grid of the full range (docs/corners.md) ran on the schematic with
-  estimated wire loads, not on the extracted unit.
+- The grid of the full range (docs/corners.md, `make corners` on 5c9226a,
+  2026-12-20) ran on the extracted unit and met every row at all 16 points;
+  its worst first firing is 7.34 ns (fs, 1.89 V, 0 C), which the routed
+  interleaver's longer TRIG to PH (above) would also bring close to 8 ns.
+- CI takes 39 minutes on 8 cores against its 30-minute aim.
