@@ -1,8 +1,8 @@
-* dogtrot bench initial state: every unit in phase B at v0
-* vrel: VOUT once RUN releases four units to phase A, a lift of
-* 4 Cu (VIN - 2 v0) / (200 pF + 8 Cu), klift = 4 x 32 / 456
-.param klift = 0.2807
-.param v0 = {(vrel - klift*vdd)/(1 - 2*klift)}
+* dogtrot bench initial state: VOUT and every unit's flying cap in phase B at
+* vrel. The interleaver holds every unit in phase B from reset and releases
+* them one a trigger, so the release lifts VOUT by no more than one packet
+* (docs/design.md, "Interleaver").
+.param v0 = {vrel}
 .ic v(vout)={v0}
 + v(xdut.xu0.ct)={v0} v(xdut.xu0.cb)=0
 + v(xdut.xu1.ct)={v0} v(xdut.xu1.cb)=0

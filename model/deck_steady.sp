@@ -1,7 +1,7 @@
 dogtrot model transistor run: the whole regulator at 2 mA, steady state
 * The regulator's own benches' set-up (benches/rig.sp, load.sp, ic.sp, as
 * benches/reg.sp uses them): the load sized for 2 mA at 0.80 V at the corner,
-* every unit in phase B at v0 so that the release lifts VOUT to vrel, then
+* every unit in phase B at vrel (the release lifts VOUT by one packet at most), then
 * tss of 2 mA. VOUT and the firing indicator (the sum over the eight units
 * of phase A or B, 0 in a dead time, as in benches/reg.sp) go to steady.txt,
 * where model/bench.py takes the ripple over whole firing periods after tset.

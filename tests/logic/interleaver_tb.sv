@@ -31,6 +31,11 @@ module interleaver_tb;
     function automatic logic [7:0] state_of(input logic [7:0] p);
         return p ^ 8'b1010_1010;
     endfunction
+    // PH of ring state s: odd outputs inverted, but an odd output stays low
+    // (phase B) until its stage has toggled once since reset (released).
+    function automatic logic [7:0] ph_of(input logic [7:0] s, input logic [7:0] released);
+        return (s ^ 8'b1010_1010) & (8'b0101_0101 | released);
+    endfunction
 
     // Any x or z on ph is counted, checked on every change of ph or trig.
     always @(ph or trig) begin
@@ -51,65 +56,83 @@ module interleaver_tb;
         if (failures < 20) $display("%t FAIL %s (ph = %b)", $time, what, ph);
     endtask
 
-    // Put state s into the eight stage flops. RTL: force and release the
-    // register (it keeps the value). Gates: force the flops' output nets, so
-    // that the netlist's own logic computes the next state, clock it, release;
-    // that edge is the first trigger from s, and the task returns 1.
-    logic [7:0] ld;  // the state being loaded (static: force needs it)
+    // Put ring state s into the eight stage flops, every stage released. RTL:
+    // force and release the ring and the release flags (they keep the
+    // value), then clock once, so that the PH flops take the state's next.
+    // Gates: force the ring flops' output nets (the ring is held inverted)
+    // and the release flags' nets, clock, release. Either way the edge is
+    // the first trigger from s, and the task returns 1.
+    logic [7:0] ld, ldn;  // the state being loaded and its inverse (static: force needs them)
     task load_state(input logic [7:0] s, output int used);
         ld = s;
+        ldn = ~s;
 `ifdef GATES
-        force dut.ph[0] = ld[0];
-        force dut.q[1]  = ld[1];
-        force dut.ph[2] = ld[2];
-        force dut.q[3]  = ld[3];
-        force dut.ph[4] = ld[4];
-        force dut.q[5]  = ld[5];
-        force dut.ph[6] = ld[6];
-        force dut.q[7]  = ld[7];
+        force dut.qn[0] = ldn[0];
+        force dut.qn[1] = ldn[1];
+        force dut.qn[2] = ldn[2];
+        force dut.qn[3] = ldn[3];
+        force dut.qn[4] = ldn[4];
+        force dut.qn[5] = ldn[5];
+        force dut.qn[6] = ldn[6];
+        force dut.qn[7] = ldn[7];
+        force dut.rel[1] = 1'b1;
+        force dut.rel[3] = 1'b1;
+        force dut.rel[5] = 1'b1;
+        force dut.rel[7] = 1'b1;
         edge_();
-        release dut.ph[0]; release dut.q[1]; release dut.ph[2]; release dut.q[3];
-        release dut.ph[4]; release dut.q[5]; release dut.ph[6]; release dut.q[7];
+        release dut.qn[0]; release dut.qn[1]; release dut.qn[2]; release dut.qn[3];
+        release dut.qn[4]; release dut.qn[5]; release dut.qn[6]; release dut.qn[7];
+        release dut.rel[1]; release dut.rel[3]; release dut.rel[5]; release dut.rel[7];
         #1;
-        used = 1;
 `else
-        force dut.q = ld;
+        force dut.qn = ldn;
+        force dut.rel = 8'hff;
         #1;
-        release dut.q;
+        release dut.qn;
+        release dut.rel;
         #1;
-        used = 0;
+        edge_();
+        #1;
 `endif
+        used = 1;
     endtask
 
-    logic [7:0] m, prev, s;
-    int used, n;
+    logic [7:0] m, prev, s, rel_m, exp_ph;
+    int used, n, nt;
 
     initial begin
         // 1. reset: run low from 1 ns, trig toggling while held in reset.
         #1 run = 1'b0;
         #4;
-        if (ph !== 8'b1010_1010) fail("ph not at reset value while run is low");
+        if (ph !== 8'h00) fail("ph not all low (phase B) while run is low");
         repeat (3) begin
             edge_();
-            if (ph !== 8'b1010_1010) fail("ph moved while run is low");
+            if (ph !== 8'h00) fail("ph moved while run is low");
         end
         #3 run = 1'b1;
         #3;
         // Two edges to release the synchroniser: ph must not move.
         repeat (2) begin
             edge_();
-            if (ph !== 8'b1010_1010) fail("ph moved during the reset release");
+            if (ph !== 8'h00) fail("ph moved during the reset release");
         end
 
-        // 2. sequence against the reference model.
+        // 2. sequence against the reference model: from reset, each trigger
+        //    toggles exactly one output, except the first toggle of each odd
+        //    stage (triggers 2, 4, 6 and 8), which releases it and toggles none.
         m = 8'h00;
+        rel_m = 8'h00;
         for (int t = 1; t <= 48; t++) begin
             prev = ph;
             edge_();
+            exp_ph = ph_of(ring_next(m), rel_m);
+            rel_m = rel_m | (ring_next(m) ^ m);
             m = ring_next(m);
-            if (ph !== (m ^ 8'b1010_1010)) fail($sformatf("trigger %0d: expected ph %b", t, m ^ 8'b1010_1010));
-            if (toggled(ph, prev) != 1) fail($sformatf("trigger %0d: %0d outputs toggled from %b", t, toggled(ph, prev), prev));
+            nt = (t <= 8 && t % 2 == 0) ? 0 : 1;
+            if (ph !== exp_ph) fail($sformatf("trigger %0d: expected ph %b", t, exp_ph));
+            if (toggled(ph, prev) != nt) fail($sformatf("trigger %0d: %0d outputs toggled from %b, expected %0d", t, toggled(ph, prev), prev, nt));
         end
+        if (rel_m !== 8'hff) fail("reference: not every stage released after 48 triggers");
 
         // 3. self-correction from all 256 start states.
         for (int k = 0; k < 256; k++) begin
@@ -140,14 +163,18 @@ module interleaver_tb;
         repeat (5) edge_();
         #2 run = 1'b0;
         #3;  // within 3 ns (two unit delays in the gate models)
-        if (ph !== 8'b1010_1010) fail("run low did not reset ph at once");
+        if (ph !== 8'h00) fail("run low did not reset ph at once");
         #2 run = 1'b1;
         repeat (2) begin
             edge_();
-            if (ph !== 8'b1010_1010) fail("ph moved during the second reset release");
+            if (ph !== 8'h00) fail("ph moved during the second reset release");
         end
         edge_();
-        if (ph !== 8'b1010_1011) fail("first trigger after restart did not toggle ph[0]");
+        if (ph !== 8'b0000_0001) fail("first trigger after restart did not toggle ph[0]");
+        edge_();
+        if (ph !== 8'b0000_0001) fail("second trigger after restart moved ph (stage 1's release)");
+        edge_();
+        if (ph !== 8'b0000_0101) fail("third trigger after restart did not toggle ph[2]");
 
         $display("worst_correction_triggers = %0d", worst_steps);
         $display("failures = %0d", failures);
