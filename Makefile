@@ -18,8 +18,9 @@
 #                its fingers merged into devices (scripts/merge_fingers.py):
 #                build/extracted/unit_merged.spice, the netlist every bench
 #                simulates for the unit
-#   make unit-pex  unit-net, then bench reg at tt with the extracted unit in
-#                every unit's place (the same run as make typ)
+#   make unit-pex  signoff's DRC (the kit's KLayout deck and Magic) and LVS on
+#                the drawn unit, then unit-net, then bench reg at tt with the
+#                extracted unit in every unit's place (the same run as make typ)
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
 #   make flow    the interleaver through the kit's stock OpenROAD flow
 #                (flow/run.sh, into build/flow/), its violations and slack
@@ -83,7 +84,11 @@ $(UNIT_NET): $(UNIT_GDS) spice/unit.sp spice/gdrv.sp spice/sc_cell.sp scripts/me
 	signoff extract signoff/unit.toml -D unit_net= unit
 	python3 scripts/merge_fingers.py build/extracted/unit.spice $@
 
-unit-pex: typ
+# DRC and LVS first: the drawn unit is checked before it is extracted and run
+# back in the regulator
+unit-pex: unit-gds
+	signoff run signoff/unit.toml --only drc,lvs
+	$(MAKE) --no-print-directory typ
 
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
