@@ -176,7 +176,8 @@ every "below", and the interleaver switches with each firing.
 
 | other budgets | value |
 |---|---|
-| switch on-resistance, each of S1-S4, at ss_cold | at most 50 ohm |
+| switch on-resistance, each of S1-S4, at the CI corners (rows ron_s1..ron_s4) | at most 50 ohm |
+| settling of each phase's two switches in series over the range (below) | rout Cu at most 3.2 ns, 5 time constants in the 16 ns half period |
 | gate drive of S2 and S3 | VIN - VOUT = 0.91 V at ss_cold, near threshold: low-Vt devices, sized there |
 | dead time between opposing switches | at least 100 ps at ff_hot (every mismatch sample), at most 400 ps at ss_cold |
 | comparator offset sigma (limit 8 mV) | design 5 mV |
@@ -185,6 +186,37 @@ every "below", and the interleaver switches with each firing.
 | start-up at 1 mA (limit 500 ns) | precharge of 456 pF to the trip, then the converter |
 | VOUT during start-up | never above 0.88 V |
 | start-up detector static current | at most 5 uA |
+
+### Switch on-resistance at its worst corner
+
+The 50 ohm a switch comes from settling: at full rate a unit holds each
+phase for 8 CK periods, 16 ns, and the packet moves through the phase's two
+switches in series (S1 and S2 in phase A, S3 and S4 in phase B) into Cu.
+Five time constants in 16 ns leave e^-5 = 0.7% of the packet unsettled, so
+the budget is rout Cu at most 3.2 ns, where rout is the series pair's
+resistance; 50 ohm a switch with the 32 pF Cu gives 3.2 ns. The per-switch
+figure is what the rows ron_s1 to ron_s4 hold at the CI corners, where S1
+and S4 are worst (ss_cold: the least gate drive for S1, the largest packet
+current at the slow corner for S4).
+
+S2 and S3 have only VIN - VOUT of gate drive, and their mobility falls with
+heat, so their worst is slow, 1.71 V and 100 C, outside the CI corners. Bench
+unit at that crossing on the extracted unit (`signoff sim` of bench unit at
+ss, 1.71 V, 100 C, res and cap low, commit 36e2d3e, 2026-12-20): S1 40.7,
+S2 47.6, S3 53.5, S4 43.5 ohm; rout 91.7 ohm, the settling time constant
+over Cu (both phases together); dead times 298 and 319 ps. S3 alone is
+above 50 ohm, but phase B's pair (S3 and S4) is 97.1 ohm, phase A's 88.3
+ohm, and rout Cu = 91.7 ohm x 28.8 pF (cap low) = 2.64 ns: 6.1 time
+constants in the half period, 0.2% of the packet unsettled, inside the
+budget. S2 and S3 were therefore not widened: 20% more width in both would
+bring S3 to about 45 ohm there at the cost of about 0.1 pJ a toggle of gate
+energy (an estimate: 55 fF more on G2 and G3, about 170 and 105 fF now,
+swung over 1.71 V, with their final stages scaled alike), which at ss_cold,
+where the units toggle 431 times a microsecond at 1.5 mA, is 0.043 mW on
+2.23 mW drawn: about 1.0 of the efficiency's 1.9 points of margin, for no
+figure that a row holds. The
+whole regulator meets every row at that point (make corners, the grid's
+ss, 1.71 V, 100 C).
 
 ## Capacity at 1.71 V
 
