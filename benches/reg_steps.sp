@@ -1,8 +1,8 @@
-* dogtrot reg bench body: light load, then four load steps 0.2 -> 2 mA at
-* the phases that the including deck's kodd selects, then (kodd = 0) the
-* 2 mA steady state. Included by benches/reg.sp (kodd = 0) and
-* benches/reg_b.sp (kodd = 1), which set the parameters first.
-.include benches/rig.sp
+* dogtrot reg bench body: light load, then six load steps 0.2 -> 2 mA at
+* the phases that the including deck's kodd selects (four at the packet's
+* peak, two just before the next natural trip), then (kodd = 0) the 2 mA
+* steady state. Included by benches/reg.sp (kodd = 0) and benches/reg_b.sp
+* (kodd = 1), which set the parameters and include benches/rig.sp first.
 .include benches/load.sp
 .include benches/ic.sp
 * which half of the eight step phases this deck takes (read back in .control)
@@ -26,21 +26,24 @@ echo "load_error_pct = $&load_error_pct"
 let kodd = v(p_kodd)
 set kodd_s = "$&kodd"
 
-save v(vout) v(vin) i(vilb) i(vils)
+save v(vout) v(vin) i(vilb) i(vils) v(xdut.trig) v(xdut.ck)
 save v(xdut.xu0.g1) v(xdut.xu1.g1) v(xdut.xu2.g1) v(xdut.xu3.g1) v(xdut.xu4.g1) v(xdut.xu5.g1) v(xdut.xu6.g1) v(xdut.xu7.g1)
 save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) v(xdut.xu5.g4) v(xdut.xu6.g4) v(xdut.xu7.g4)
 
-* 2. light load, from the release of four units to phase A. Firings less
-*    than two CK cycles apart are one event (at ss and sf, 1.71 V, light-load
-*    firings come in pairs 1.7 ns apart). A gap between events in which VOUT
-*    rises above VREF (0.80 V) is a light-load period: the event before it
-*    lifted VOUT past the trip, the event that ends it fired from the trip.
-*    The release and the firings that lift VOUT from it come first. The
+* 2. light load, from the release: every unit starts in phase B with VOUT
+*    at vrel, below VREF, so that the ring's first turn (eight triggers, four
+*    firings: the odd units leave phase B at their stage's second toggle)
+*    passes in one burst; a light-load period must start at the fifth
+*    firing or later, on a released ring. Firings less than two CK cycles
+*    apart are one event (at ss and sf, 1.71 V, light-load firings come in
+*    pairs 1.7 ns apart). A gap between events in which VOUT rises above
+*    VREF (0.80 V) is a light-load period: the event before it lifted VOUT
+*    past the trip, the event that ends it fired from the trip. The
 *    pre-step mean is over the longest light-load period that follows
 *    another and ends with a whole event (one that ends 2 CK cycles before
-*    the run does); the steps come after that event's last firing. At tt
-*    that is at 64 ns, one period before the run's last firing at 96 ns
-let tlight = 120n
+*    the run does); the peak steps come after that event's last firing, the
+*    trip steps in the CK period before the comparison that fired it.
+let tlight = 130n
 set tlight_s = "$&tlight"
 tran 20p $&tlight 0 200p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
@@ -88,7 +91,7 @@ while k < nfire
         end
       end
     end
-    if (ll > 0.5) & (llprev > 0.5) & (tf[m] < $tlight_s - 4n) & ((gb - ga) > gbest)
+    if (ll > 0.5) & (llprev > 0.5) & (k > 4.5) & (tf[m] < $tlight_s - 4n) & ((gb - ga) > gbest)
       let jg = k
       let gbest = gb - ga
       let mbest = m
@@ -112,24 +115,66 @@ echo "light_firings = $&light_firings"
 echo "light_period_ns = $&light_period_ns"
 echo "vout_light_mv = $&vout_light_mv"
 
-* 3. eight step phases over one CK period after that event's last firing,
-*    0.05 + k x 0.25 ns, k = 0 to 7: this deck takes k = 2j + kodd, j = 0 to
-*    3 (bench reg the even k, bench reg_b the odd k), so that each bench
-*    spreads its four steps over the whole period. Each step is its own run
-*    from the start; with kodd = 0 the last run goes on into the 2 mA
-*    steady state. Each tran makes a new plot, so what must outlive a run is
-*    kept in control variables (set), not vectors (let).
+* the natural trip that ends the period: the comparison (CK rising) whose
+* TRIG fired tgap. Its TRIG is the last before tgap (TRIG to firing is less
+* than a CK period), its CK edge the last before that TRIG.
+let vh = 0.5 * mean(v(vin))
+let trd = v(xdut.trig) gt vh
+let ntrd = length(trd)
+let ttm = time[1,ntrd-1]
+let trup = (trd[1,ntrd-1] - trd[0,ntrd-2]) gt 0.5
+let ntrg = nint(mean(trup * (ttm lt tgap)) * (ntrd - 1))
+meas tran ttrg when v(xdut.trig)=$&vh rise=$&ntrg
+let ckd = v(xdut.ck) gt vh
+let ckup = (ckd[1,ntrd-1] - ckd[0,ntrd-2]) gt 0.5
+let nck = nint(mean(ckup * (ttm lt ttrg)) * (ntrd - 1))
+meas tran tnat when v(xdut.ck)=$&vh rise=$&nck
+let trig_fire_ns = (tgap - ttrg) * 1e9
+let ck_trig_ns = (ttrg - tnat) * 1e9
+echo "trip_ck_to_trig_ns = $&ck_trig_ns"
+echo "trip_trig_to_fire_ns = $&trig_fire_ns"
+if (trig_fire_ns > 2) | (trig_fire_ns < 0.2) | (ck_trig_ns > 2) | (ck_trig_ns < 0)
+  echo "reg: the natural trip's CK edge and TRIG not found"
+  quit 1
+end
+
+* 3. six steps, each its own run from the start. Four at the packet's peak:
+*    eight step phases over one CK period after the last firing of the event
+*    that ends the light-load period, 0.05 + k x 0.25 ns, k = 0 to 7; this
+*    deck takes k = 2i + kodd, i = 0 to 3 (bench reg the even k, bench reg_b
+*    the odd k), so that each bench spreads its steps over the whole period:
+*    there first firing is latest. Two just before the natural trip that
+*    ends the period: four phases over the CK period before that trip's
+*    comparison, tnat - 2 + 0.05 + j x 0.5 ns, j = 0 to 3, this deck taking
+*    j = 2i + kodd, i = 0 to 1. There VOUT is within one CK period's fall of
+*    the trip and falling, and the comparison before saw it above: the
+*    firing waits for tnat, so undershoot is largest (j = 0 the latest).
+*    Each step's undershoot is taken from the light-load period's mean in
+*    the light run (vout_light_mv): a trip step lands inside that period.
+*    With kodd = 0 the last run goes on into the 2 mA steady state. Each
+*    tran makes a new plot, so what must outlive a run is kept in control
+*    variables (set), not vectors (let).
 set tlast_s = "$&tlast"
-set tprev_s = "$&tprev"
-set tgap_s = "$&tgap"
+set tnat_s = "$&tnat"
+set vpre_s = "$&vlight"
 set ffw_s = "0"
 set usw_s = "0"
-set k_s = "$kodd_s"
-repeat 4
-  let ts = $tlast_s + 0.05n + $k_s * 0.25n
+set i_s = "0"
+repeat 6
+  let i = $i_s
+  if i < 3.5
+    let kk = 2 * i + $kodd_s
+    let ts = $tlast_s + 0.05n + kk * 0.25n
+    set name_s = "step"
+  else
+    let kk = 2 * (i - 4) + $kodd_s
+    let ts = $tnat_s - 2n + 0.05n + kk * 0.5n
+    set name_s = "trip"
+  end
+  set kk_s = "$&kk"
   let tpost = ts + 40n
   let tend = tpost
-  if $k_s eq 6
+  if (i > 4.5) & ($kodd_s < 0.5)
     let tend = ts + 150n
   end
   set tend_s = "$&tend"
@@ -142,14 +187,19 @@ repeat 4
   let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
   let f = 8 - sg1 / v(vin) + sg4 / v(vin)
   meas tran tfire when f=7.5 rise=1 td=$ts_s
-  meas tran vpre avg v(vout) from=$tprev_s to=$tgap_s
   meas tran vlow min v(vout) from=$ts_s to=$tpost_s
+  meas tran tlow min_at v(vout) from=$ts_s to=$tpost_s
   let ffk = (tfire - $ts_s - 50p) * 1e9
-  let usk = (vpre - vlow) * 1e3
+  let usk = ($vpre_s - vlow) * 1e3
   let dk = ($ts_s - $tlast_s) * 1e9
-  echo "step$k_s delay_ns = $&dk"
-  echo "step$k_s first_fire_ns = $&ffk"
-  echo "step$k_s undershoot_mv = $&usk"
+  if i > 3.5
+    let dk = ($ts_s - $tnat_s) * 1e9
+  end
+  let tlk = (tlow - $ts_s) * 1e9
+  echo "$name_s$kk_s delay_ns = $&dk"
+  echo "$name_s$kk_s first_fire_ns = $&ffk"
+  echo "$name_s$kk_s undershoot_mv = $&usk"
+  echo "$name_s$kk_s low_at_ns = $&tlk"
   let ffw = $ffw_s
   let usw = $usw_s
   if ffk > ffw
@@ -158,8 +208,8 @@ repeat 4
   if usk > usw
     set usw_s = "$&usk"
   end
-  let kn = $k_s + 2
-  set k_s = "$&kn"
+  let inext = i + 1
+  set i_s = "$&inext"
 end
 echo "first_fire_ns = $ffw_s"
 echo "undershoot_mv = $usw_s"

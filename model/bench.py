@@ -1,15 +1,21 @@
-# dogtrot model bench: the model against the transistors, ripple at 2 mA
+# dogtrot model bench: the model against the transistors at 2 mA
 """signoff's command bench `model` (signoff/dogtrot.toml), once a corner:
 
 1. the block runs of model/params.py give the model's parameters;
 2. the whole regulator on transistors (model/deck_steady.sp: the extracted
    unit, the other blocks schematic) runs 2 mA from the benches' initial
-   state for TSS; the ripple is taken over whole firing periods from the
-   first firing after TSET to the last;
-3. the model runs at 2 mA with those parameters, its ripple taken the same
-   way over a 1 us window after 1 us of settling;
-4. prints ripple_error_pct = |model - transistors| / transistors x 100 with
-   both ripples, the five parameters and the figures beside them.
+   state (VOUT and every cap at VREL, every unit in phase B) for TSS; its
+   window runs from the first firing after TSET (the run's firing i0) to
+   the last (firing i1): whole firing periods;
+3. the model runs 2 mA from the same initial state, and its window runs
+   over its own firings i0 to i1: the same firings (the same units, the
+   same directions) over the model's own time;
+4. over the two windows, prints ripple_error_pct = |model - transistors| /
+   transistors x 100, fire_rate_error_pct (firings per CK: the windows'
+   lengths compared), efficiency_diff_points (|model - transistors|, the
+   transistors' from the power at the VIN and VDDC pins and into the load),
+   with the figures beside them and the parameters; and, for the record,
+   the model's ripple over 1 us after 1 us of settling.
 
 Exits non-zero when a run fails or a figure is missing."""
 
@@ -17,6 +23,8 @@ import json
 import os
 import sys
 import time
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import decks            # noqa: E402
@@ -28,6 +36,20 @@ ILOAD = 2e-3
 TSS = 120e-9     # the transistor run: settling, then about 70 ns of steady state
 TSET = 50e-9     # settled by then: within 0.3 mV of the steady mean at
                  # ss_cold, where full-rate firing settles slowest (15 ns)
+VREL = 0.79      # VOUT and every cap at the start (benches/ic.sp), in both
+STEADY_COLUMNS = ("v(vout)", "f", "na", "iout", "v(vin)", "i(vavin)", "v(vddc)",
+                  "i(vavddc)")
+
+
+def firing_into_a(w, tf, i):
+    """Whether the transistors' firing i toggled into phase A: the count of
+    units in phase A (the units' G1 over VIN) 0.3 ns after it against
+    0.8 ns before it, the toggle's dead time between (100 to 400 ps)."""
+    na = np.interp([tf[i] - 0.8e-9, tf[i] + 0.3e-9], w["time"], w["na"])
+    if abs(abs(na[1] - na[0]) - 1) > 0.25:
+        raise measure.MeasureError("firing %d at %.4g s: units in phase A %.2f to %.2f"
+                                   % (i, tf[i], na[0], na[1]))
+    return na[1] > na[0]
 
 
 def main():
@@ -42,20 +64,38 @@ def main():
 
         t1 = time.time()
         s = decks.run("steady", decks.compose("model/deck_steady.sp", root, env["HEADER"],
-                                              env["NETLIST"], params={"tss": TSS}),
+                                              env["NETLIST"],
+                                              params={"tss": TSS, "vrel": VREL}),
                       work, needs=("iload_ma", "load_error_pct"))
         print("info: transistor run %.0f s" % (time.time() - t1))
-        w = measure.read_table(os.path.join(work, "steady", "steady.txt"),
-                               ("v(vout)", "f", "iout"))
-        tf = measure.crossings(w["time"], w["f"], 7.5)
+        w = measure.read_table(os.path.join(work, "steady", "steady.txt"), STEADY_COLUMNS)
+        tt = w["time"]
+        tf = measure.crossings(tt, w["f"], 7.5)
         ta, tb = measure.firing_window(tf, TSET)
-        ripple_tran = measure.ripple_mvpp(w["time"], w["v(vout)"], ta, tb)
-        mean_tran = measure.mean(w["time"], w["v(vout)"], ta, tb) * 1e3
-        rate_tran = (((tf >= ta) & (tf < tb)).sum()) * dogtrot_model.TCK / (tb - ta)
+        i0 = int(np.searchsorted(tf, ta))
+        i1 = int(np.searchsorted(tf, tb))
+        ripple_tran = measure.ripple_mvpp(tt, w["v(vout)"], ta, tb)
+        mean_tran = measure.mean(tt, w["v(vout)"], ta, tb) * 1e3
+        rate_tran = (i1 - i0) * dogtrot_model.TCK / (tb - ta)
+        p_vin = measure.mean(tt, w["v(vin)"] * w["i(vavin)"], ta, tb)
+        p_vddc = measure.mean(tt, w["v(vddc)"] * w["i(vavddc)"], ta, tb)
+        p_out = measure.mean(tt, w["v(vout)"] * w["iout"], ta, tb)
+        eff_tran = measure.efficiency_pct(p_out, p_vin, p_vddc)
 
         m = dogtrot_model.Model(p)
+        run = m.run(2 * TSS, ILOAD, v0=VREL)
+        if run.tfire.size <= i1:
+            raise measure.MeasureError("the model fired %d times in %.0f ns, %d needed"
+                                       % (run.tfire.size, 2 * TSS * 1e9, i1 + 1))
+        tam, tbm = run.tfire[i0], run.tfire[i1]
+        twm, vwm = run.wave(tam, tbm)
+        ripple_model = measure.ripple_mvpp(twm, vwm, tam, tbm)
+        mean_model = measure.mean(twm, vwm, tam, tbm) * 1e3
+        rate_model = (i1 - i0) * dogtrot_model.TCK / (tbm - tam)
+        pm = run.power(tam, tbm, ILOAD)
+        into_a_tran = firing_into_a(w, tf, i0)
+        into_a_model = bool(run.into_a[i0])
         ms = dogtrot_model.steady(m, ILOAD)
-        ripple_model = ms["ripple_mvpp"]
     except (decks.RunError, measure.MeasureError) as e:
         print("model bench: %s" % e, file=sys.stderr)
         return 1
@@ -83,11 +123,26 @@ def main():
         ("p_vddc_static_mw", p["p_vddc_static_mw"]),
         ("e_vddc_fire_pj", p["e_vddc_fire_pj"]),
         ("i_vin_static_ua", p["i_vin_static_ua"]),
-        ("vout_mean_model_mv", ms["vout_mean_mv"]),
+        ("vout_mean_model_mv", mean_model),
         ("vout_mean_tran_mv", mean_tran),
-        ("fire_rate_model_per_ck", ms["fire_rate_per_ck"]),
+        ("fire_rate_error_pct", abs(rate_model - rate_tran) / rate_tran * 100),
+        ("fire_rate_model_per_ck", rate_model),
         ("fire_rate_tran_per_ck", rate_tran),
-        ("tran_window_ns", (tb - ta) * 1e9),
+        ("efficiency_diff_points", abs(pm["efficiency_pct"] - eff_tran)),
+        ("efficiency_model_pct", pm["efficiency_pct"]),
+        ("efficiency_tran_pct", eff_tran),
+        ("p_vin_model_mw", pm["p_vin_mw"]),
+        ("p_vin_tran_mw", p_vin * 1e3),
+        ("p_vddc_model_mw", pm["p_vddc_mw"]),
+        ("p_vddc_tran_mw", p_vddc * 1e3),
+        ("p_out_tran_mw", p_out * 1e3),
+        ("window_firings", i1 - i0),
+        ("window_first_firing", i0),
+        ("window_first_into_a_model", float(into_a_model)),
+        ("window_first_into_a_tran", float(into_a_tran)),
+        ("window_model_ns", (tbm - tam) * 1e9),
+        ("window_tran_ns", (tb - ta) * 1e9),
+        ("ripple_model_1us_mvpp", ms["ripple_mvpp"]),
         ("load_error_pct", s["load_error_pct"]),
     ]
     for name, value in figures:

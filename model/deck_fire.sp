@@ -3,10 +3,12 @@ dogtrot model block run: comparator to firing, and the controller's power a firi
 * PH pins (the extracted unit), wired as in spice/dogtrot.sp; VOUT held at
 * 0.80 V. INN sits vod below the comparator's trip (vtrip, from the run of
 * model/deck_cmp.sp at the same corner), so that every comparison sends a
-* TRIG and each unit toggles at every eighth. RUN rises at 6 ns and the
-* first toggle comes on the fourth TRIG (11.6 ns at tt): 32 ns hold ten
-* toggles, each unit's first (the even units into phase A, the odd into B)
-* and units 0 and 1 again. The waveforms go to
+* TRIG and each stage toggles at every eighth. RUN rises at 6 ns and the
+* first toggle comes on the fourth TRIG (11.6 ns at tt). In the ring's
+* first turn after reset only the even units fire (into phase A); the odd
+* units' stages toggle with no PH edge. 46 ns hold the second turn whole
+* (its TRIGs from 27.6 ns at tt, each unit's toggle: the even into B, the
+* odd into A), which model/params.py times. The waveforms go to
 * fire.txt, where model/params.py times CK to TRIG, TRIG to PH and TRIG to
 * the firing, and takes the VDDC power with a firing every CK period.
 
@@ -79,7 +81,7 @@ set wr_vecnames
 save v(ck) v(trig) v(vin) v(vddc) i(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xu0.g1) v(xu1.g1) v(xu2.g1) v(xu3.g1) v(xu4.g1) v(xu5.g1) v(xu6.g1) v(xu7.g1)
 + v(xu0.g4) v(xu1.g4) v(xu2.g4) v(xu3.g4) v(xu4.g4) v(xu5.g4) v(xu6.g4) v(xu7.g4)
-tran 20p 32n 0 100p
+tran 20p 46n 0 100p
 wrdata fire.txt v(ck) v(trig) v(vin) v(vddc) i(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xu0.g1) v(xu1.g1) v(xu2.g1) v(xu3.g1) v(xu4.g1) v(xu5.g1) v(xu6.g1) v(xu7.g1)
 + v(xu0.g4) v(xu1.g4) v(xu2.g4) v(xu3.g4) v(xu4.g4) v(xu5.g4) v(xu6.g4) v(xu7.g4)

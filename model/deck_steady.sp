@@ -3,8 +3,11 @@ dogtrot model transistor run: the whole regulator at 2 mA, steady state
 * benches/reg.sp uses them): the load sized for 2 mA at 0.80 V at the corner,
 * every unit in phase B at vrel (the release lifts VOUT by one packet at most), then
 * tss of 2 mA. VOUT and the firing indicator (the sum over the eight units
-* of phase A or B, 0 in a dead time, as in benches/reg.sp) go to steady.txt,
-* where model/bench.py takes the ripple over whole firing periods after tset.
+* of phase A or B, 0 in a dead time, as in benches/reg.sp), the count of
+* units in phase A (their G1 over VIN), the load current and each supply
+* pin's voltage and current go to steady.txt, where model/bench.py takes
+* the ripple, the firing rate and the efficiency over whole firing periods
+* after tset.
 .param ten = 0.5n
 .param ibase = 2m
 .param istep = 0
@@ -39,14 +42,15 @@ echo "iload_ma = $&iload_ma"
 echo "load_error_pct = $&load_error_pct"
 
 * 2. 2 mA from the release
-save v(vout) v(vin) i(vilb)
+save v(vout) v(vin) v(vddc) i(vilb) i(vavin) i(vavddc)
 save v(xdut.xu0.g1) v(xdut.xu1.g1) v(xdut.xu2.g1) v(xdut.xu3.g1) v(xdut.xu4.g1) v(xdut.xu5.g1) v(xdut.xu6.g1) v(xdut.xu7.g1)
 save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) v(xdut.xu5.g4) v(xdut.xu6.g4) v(xdut.xu7.g4)
 tran 20p $tss_s 0 200p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
 let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
 let f = 8 - sg1 / v(vin) + sg4 / v(vin)
+let na = sg1 / v(vin)
 let iout = i(vilb)
-wrdata steady.txt v(vout) f iout
+wrdata steady.txt v(vout) f na iout v(vin) i(vavin) v(vddc) i(vavddc)
 .endc
 .end

@@ -28,10 +28,15 @@ peaks, and so the ripple, are the larger for it.
 Events:
 
   CK rising edge, every Tck = 2 ns: the comparator reads v against
-      VREF + offset; below, the next unit of the ring (after reset unit 0;
-      the odd units start in phase A) fires tcmp + ttg later: CK to TRIG,
-      then TRIG through the interleaver and the driver to the switches of
-      the new phase (ttg apart for a toggle into phase A and into B)
+      VREF + offset; below, it sends a TRIG. The first SYNC TRIGs after
+      release go to the interleaver's synchroniser; each one after toggles
+      the next stage of the ring (after reset stage 0), and its unit fires
+      tcmp + ttg later: CK to TRIG, then TRIG through the interleaver and
+      the driver to the switches of the new phase (ttg apart for a toggle
+      into phase A and into B). From reset every unit sits in phase B; an
+      odd unit stays there through its stage's first toggle (that TRIG
+      fires nothing) and enters phase A at its second, so the ring's first
+      turn fires the four even units into A
   firing: the cap keeps its charge as the terminals it faces change,
       w_k <- VIN - w_k - bp v
       so a settled unit moves q = Cu (VIN - 2 v) - bp Cu v into VOUT (bp:
@@ -63,6 +68,8 @@ import measure  # noqa: E402
 TCK = 2e-9          # CK period (500 MHz)
 TCK0 = 0.5e-9       # first CK rising edge: the rig's CLK at 0.30 ns and
                     # about 0.18 ns of clock tree (model/deck_fire.sp, tt)
+SYNC = 2            # TRIGs that release the interleaver's stages after RUN
+                    # rises (rtl/interleaver.sv: the third toggles)
 N_UNITS = 8
 CDOM = 200e-12      # the domain's own capacitance (benches/rig.sp)
 NEEDS = ("vin_v", "cu_pf", "rout_a_ohm", "rout_b_ohm", "bp_a_fraction",
@@ -139,12 +146,14 @@ class Model:
             self.nets[key] = Network(self.cu, [self.r[ph] for ph in key])
         return self.nets[key]
 
-    def run(self, t_end, iload, vref=0.80, step=None, v0=None):
+    def run(self, t_end, iload, vref=0.80, step=None, v0=None, sync=SYNC):
         """Events from 0 to t_end. iload: the load (A); step: (time, load
-        after it) or None. VOUT and every cap start settled at v0, by
-        default the comparator's trip. Returns a Run."""
+        after it) or None. VOUT and every cap start settled at v0 in phase
+        B, by default the comparator's trip; the first sync TRIGs toggle
+        nothing. Returns a Run."""
         trip = vref + self.offset
-        phases = [k % 2 for k in range(N_UNITS)]     # reset: odd units in A
+        phases = [0] * N_UNITS                       # reset: every unit in B
+        held = [k % 2 == 1 for k in range(N_UNITS)]  # odd units: first toggle held
         nxt = 0
         t, i_now = 0.0, iload
         x = np.full(N_UNITS + 1, trip if v0 is None else v0)
@@ -175,10 +184,16 @@ class Model:
                 fires.append((t, v, phases[k], self.cu * (x[1 + k] - w)))
             else:                                       # CK rising edge
                 if x[0] < trip:
-                    into = 1 - phases[nxt]
-                    pending.append((t + self.delay[into], nxt))
-                    pending.sort()
-                    nxt = (nxt + 1) % N_UNITS
+                    if sync > 0:                        # a synchroniser TRIG
+                        sync -= 1
+                    elif held[nxt]:                     # an odd unit's release
+                        held[nxt] = False
+                        nxt = (nxt + 1) % N_UNITS
+                    else:
+                        into = 1 - phases[nxt]
+                        pending.append((t + self.delay[into], nxt))
+                        pending.sort()
+                        nxt = (nxt + 1) % N_UNITS
                 tck += TCK
             rec.append((t, x, i_now, net))
         return Run(self, rec, np.array(fires).reshape(-1, 4),
@@ -191,6 +206,7 @@ class Run:
     def __init__(self, model, rec, fires, ends_a, t_end):
         self.m = model
         self.t = np.array([r[0] for r in rec])       # event times
+        self.x = np.array([r[1] for r in rec])       # the state after each
         # per event, v after it as sum_j a_j exp(-mu_j s) - I b_j phi(mu_j, s)
         self.mu = np.array([r[3].mu for r in rec])
         self.a = np.array([r[3].vrow * r[3].modes(r[1]) for r in rec])

@@ -170,7 +170,9 @@ def fit_unit(u):
 def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw):
     """The controller's timing and power from the firing run
     (model/deck_fire.sp), in which every comparison sends a TRIG. Each TRIG
-    from the one that first toggles a PH, and at least 2 ns before the
+    from the one that first toggles a PH into phase B (the ring's ninth
+    toggle: in its first turn after reset the odd units' stages toggle with
+    no PH edge, their units held in phase B), and at least 2 ns before the
     record ends, is timed from the CK edge before it, to the next PH edge
     (any of the eight) and to the next firing, for all and apart for
     toggles into phase A (PH rising) and into B. ph: the PH waveforms; fire:
@@ -189,7 +191,7 @@ def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw):
     if up.size == 0 or down.size == 0:
         raise MeasureError("PH edges missing in the firing run: %d into A, %d into B"
                            % (up.size, down.size))
-    ttr = ttr[(ttr > phe.min() - 1.5e-9) & (ttr < t[-1] - 2e-9)]
+    ttr = ttr[(ttr > down.min() - 1.5e-9) & (ttr < t[-1] - 2e-9)]
     if ttr.size < 4:
         raise MeasureError("%d TRIG pulses timed, at least 4 needed" % ttr.size)
     ck_of = np.array([tck[tck < t0][-1] if np.any(tck < t0) else np.nan for t0 in ttr])

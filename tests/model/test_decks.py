@@ -32,7 +32,7 @@ class Compose(unittest.TestCase):
         self.assertEqual(lines[2], '.include "%s"' % self.netlist)
         self.assertNotIn(".include spice/unit.sp", text)             # from the netlist
         self.assertIn('.include "%s"' % os.path.join(ROOT, "spice/cmp.sp"), lines)
-        self.assertIn(".param klift = 0.2807", lines)                # benches/ic.sp in place
+        self.assertIn(".param v0 = {vrel}", lines)                   # benches/ic.sp in place
         self.assertLess(lines.index(".param a = 1"), lines.index(".param a = 2.5"))
         self.assertEqual(lines.index(".param a = 2.5") + 1, lines.index(".end"))
         self.assertEqual(lines.index('echo "y = 2"') + 1, lines.index(".endc"))

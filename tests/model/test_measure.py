@@ -175,16 +175,19 @@ class FitUnit(unittest.TestCase):
             measure.fit_unit({k: v for k, v in UNIT.items() if k != "qb_pc"})
 
 
-def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=12,
+def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=28,
                p_static=0.2e-3, p_fire=0.45e-3, vdd=1.8):
     """Synthetic waveforms of model/deck_fire.sp: CK edges at 1 + 2k ns, a
-    TRIG cmp after each from k = 2, PH edges 0.4 ns after each TRIG (unit k
-    of the ring, odd units starting high), firings into A and into B."""
+    TRIG cmp after each from k = 2, each toggling unit (k - 2) mod 8 of the
+    ring: every PH low from reset, an odd unit's first toggle held (no PH
+    edge, no firing), PH edges 0.4 ns after each other TRIG, firings into A
+    and into B. The ring's first turn sends four TRIGs with no PH edge and
+    draws no firing power."""
     dt = 1e-12
     t = np.arange(0, 2e-9 * (n + 2), dt)
     ck = np.where(((t - 1e-9) % 2e-9 < 1e-9) & (t > 1e-9), vdd, 0.0)
     trig = np.zeros_like(t)
-    ph = [np.full_like(t, vdd if k % 2 else 0.0) for k in range(8)]
+    ph = [np.zeros_like(t) for k in range(8)]
     fire = [np.ones_like(t) for _ in range(8)]
     idd = np.full_like(t, -p_static / vdd)
     for j in range(2, n):
@@ -192,6 +195,8 @@ def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=12,
         tt = tc + cmp
         trig[(t >= tt) & (t < tt + 0.8e-9)] = vdd
         k = (j - 2) % 8
+        if k % 2 and j - 2 < 8:               # an odd unit's release: held
+            continue
         tp = tt + 0.4e-9
         was = ph[k][int(round(tp / dt)) - 1]
         ph[k][t >= tp] = 0.0 if was else vdd

@@ -12,13 +12,17 @@ import measure  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
-# round numbers near tt: Cu 32 pF, so C = 200 + 8 x 32 = 456 pF
-P = {"corner": "test", "vin_v": 1.8, "cu_pf": 32.0, "rout_a_ohm": 60.0,
-     "rout_b_ohm": 60.0, "bp_a_fraction": 0.0, "bp_b_fraction": 0.0,
+# round numbers near tt: Cu 32 pF, so C = 200 + 8 x 32 = 456 pF. Each pair
+# of parameters that could be swapped (phase A against phase B) has values
+# of its own, so that a swap fails a test.
+P = {"corner": "test", "vin_v": 1.8, "cu_pf": 32.0, "rout_a_ohm": 55.0,
+     "rout_b_ohm": 70.0, "bp_a_fraction": 0.02, "bp_b_fraction": -0.01,
      "offset_mv": 0.0, "cmp_delay_ns": 0.3, "trig_to_gate_a_ns": 1.1,
-     "trig_to_gate_b_ns": 1.1, "qin_ratio": 1.0, "egate_pj": 1.5,
+     "trig_to_gate_b_ns": 0.9, "qin_ratio": 1.0, "egate_pj": 1.5,
      "p_vddc_static_mw": 0.17, "e_vddc_fire_pj": 0.5, "i_vin_static_ua": 1.0}
+IDEAL = {"bp_a_fraction": 0.0, "bp_b_fraction": 0.0}    # no plate parasitics
 C_ALL = 456e-12
+T_FIRST = 0.5e-9 + dm.SYNC * 2e-9      # the first CK edge that toggles a stage
 
 
 class Network(unittest.TestCase):
@@ -56,34 +60,89 @@ class Firing(unittest.TestCase):
         self.assertEqual(m.run(100e-9, 0.0, v0=0.8004).tfire.size, 1)  # below it
 
     def test_packet_size_and_sign(self):
-        # settled 1 mV under the trip, no load: the first CK edge fires unit
-        # 0 into phase A, which moves Cu (VIN - 2 v) - bp Cu v into VOUT
+        # settled 1 mV under the trip, no load: the first TRIGs go to the
+        # synchroniser, the next fires unit 0 into phase A, which moves
+        # Cu (VIN - 2 v) - bp_A Cu v into VOUT
         for bp in (0.0, 0.02):
             m = dm.Model(dict(P, bp_a_fraction=bp))
             run = m.run(200e-9, 0.0, v0=0.799)
             self.assertEqual(run.tfire.size, 1, msg=bp)
             self.assertTrue(run.into_a[0])
-            self.assertAlmostEqual(run.tfire[0], 0.5e-9 + 1.4e-9, delta=1e-15)
+            self.assertAlmostEqual(run.tfire[0], T_FIRST + 1.4e-9, delta=1e-15)
             q = 32e-12 * (1.8 - 2 * 0.799) - bp * 32e-12 * 0.799
             rise = run.vout([199e-9])[0] - 0.799
             self.assertAlmostEqual(rise, q / C_ALL, delta=1e-4 * q / C_ALL)
 
-    def test_ring_alternates_direction(self):
-        m = dm.Model(dict(P, trig_to_gate_b_ns=0.8))
-        run = m.run(200e-9, 5e-3)                      # beyond capacity
-        self.assertGreater(run.tfire.size, 80)
-        # after reset the odd units sit in phase A: the first turn toggles
-        # A B A B .., the second B A B A ..; into A takes 0.3 ns longer
-        np.testing.assert_array_equal(run.into_a[:16], [1, 0] * 4 + [0, 1] * 4)
-        gaps = np.diff(run.tfire[:17]) * 1e9
-        np.testing.assert_allclose(gaps, [1.7, 2.3] * 3 + [1.7, 2.0] + [2.3, 1.7] * 3 + [2.3, 2.0],
-                                   atol=1e-6)
+    def test_release_holds_odd_units(self):
+        # beyond capacity every CK edge sends a TRIG. From reset every unit
+        # is in phase B; in the ring's first turn the odd units' toggles
+        # fire nothing, so the even units go into A four CK periods apart;
+        # from the second turn each TRIG fires one unit, the even into B and
+        # the odd into A, then the third turn the other way
+        m = dm.Model(P)
+        run = m.run(200e-9, 5e-3, v0=0.7)
+        self.assertGreater(run.tfire.size, 60)
+        np.testing.assert_array_equal(run.into_a[:4], [1, 1, 1, 1])
+        np.testing.assert_array_equal(run.into_a[4:20], [0, 1] * 4 + [1, 0] * 4)
+        ck = T_FIRST + 2e-9 * np.array([0, 2, 4, 6] + list(range(8, 24)))
+        delay = np.where(run.into_a[:20], 1.4e-9, 1.2e-9)
+        np.testing.assert_allclose(run.tfire[:20], ck + delay, atol=1e-15)
+
+    def test_unit_count_in_phase_a(self):
+        # every firing into A and into B is counted: from the second turn
+        # on, four units sit in phase A between firings
+        run = dm.Model(P).run(200e-9, 5e-3, v0=0.7)
+        na = np.cumsum(np.where(run.into_a, 1, -1))
+        self.assertEqual(list(na[:4]), [1, 2, 3, 4])
+        self.assertTrue(np.all(np.abs(na[4:] - 4) <= 1))
+
+
+class PhaseParameters(unittest.TestCase):
+    """Rout and the plate fraction are taken by phase, never swapped: at
+    light load each unit settles between firings, so a firing's packet and
+    VOUT's first slope after it give back the parameters of its new phase."""
+
+    def setUp(self):
+        self.m = dm.Model(P)
+        self.run = self.m.run(1.5e-6, 0.2e-3)
+        late = self.run.tfire > 0.3e-6                 # past the first turn
+        self.t = self.run.tfire[late]
+        self.v = self.run.vfire[late]
+        self.dq = self.run.dq[late]
+        self.a = self.run.into_a[late]
+        self.assertGreater(self.a.sum(), 4)
+        self.assertGreater((~self.a).sum(), 4)
+
+    def test_packet_by_phase(self):
+        for into_a, bp in ((True, 0.02), (False, -0.01)):
+            k = self.a == into_a
+            q = 32e-12 * (1.8 - 2 * self.v[k]) - bp * 32e-12 * self.v[k]
+            np.testing.assert_allclose(self.dq[k], q, rtol=0.02, err_msg=str(into_a))
+
+    def test_rout_by_phase(self):
+        # just after a firing only the firing unit drives Cdom:
+        # dv/dt = (w - v) / (Rout Cdom), w - v = dq / Cu (settled before)
+        for into_a, r in ((True, 55.0), (False, 70.0)):
+            k = np.nonzero(self.a == into_a)[0]
+            for j in k[:3]:
+                t0 = self.t[j]
+                dv = self.run.vout([t0 + 1e-12])[0] - self.run.vout([t0])[0]
+                r_est = self.dq[j] / 32e-12 / (dv / 1e-12 * 200e-12)
+                self.assertAlmostEqual(r_est, r, delta=0.05 * r, msg=str(into_a))
+
+    def test_network_takes_rout_of_each_units_phase(self):
+        net = self.m.network([1, 0, 0, 0, 0, 0, 0, 0])
+        x = np.full(9, 0.8)
+        x[1] = 0.9                                     # unit 0, in phase A
+        x[2] = 0.9                                     # unit 1, in phase B
+        dv = (net.advance(x, 0.0, 1e-13)[0] - 0.8) / 1e-13 * 200e-12
+        self.assertAlmostEqual(dv, 0.1 / 55.0 + 0.1 / 70.0, delta=1e-3 * dv)
 
 
 class Steady(unittest.TestCase):
     def test_full_rate_mean_from_capacity(self):
         # at full rate, I = Cu (VIN - 2 v) fCK: v = (VIN - I / (Cu fCK)) / 2
-        m = dm.Model(dict(P, vin_v=1.70))
+        m = dm.Model(dict(P, vin_v=1.70, **IDEAL))
         s = dm.steady(m, 2e-3)
         self.assertAlmostEqual(s["fire_rate_per_ck"], 1.0, delta=0.01)
         self.assertAlmostEqual(s["vout_mean_mv"], (1.70 - 2e-3 / (32e-12 * 500e6)) / 2 * 1e3, delta=1.0)
@@ -94,9 +153,10 @@ class Steady(unittest.TestCase):
         m = dm.Model(P)
         s = dm.steady(m, 2e-3)
         run = s["run"]
-        x0, x1 = run.vout([0.0])[0], run.vout([run.t_end])[0]
-        self.assertAlmostEqual(run.dq.sum(), 2e-3 * run.t_end + C_ALL * (x1 - x0),
-                               delta=0.001 * 2e-3 * run.t_end + 32e-12 * 0.05)
+        caps = np.array([200e-12] + [32e-12] * 8)
+        q0, q1 = caps @ run.x[0], caps @ run.x[-1]    # at 0 and the last event
+        self.assertAlmostEqual(run.dq.sum(), 2e-3 * run.t[-1] + q1 - q0,
+                               delta=1e-6 * 2e-3 * run.t[-1])
         self.assertAlmostEqual(s["vout_mean_mv"], 800, delta=5)
         q0 = 32e-12 * 0.2
         self.assertGreater(s["ripple_mvpp"], q0 / C_ALL * 1e3 * 0.7)
@@ -104,7 +164,7 @@ class Steady(unittest.TestCase):
 
     def test_power_books(self):
         # an ideal 2:1 draws half the load current from VIN
-        m = dm.Model(P)
+        m = dm.Model(dict(P, **IDEAL))
         s = dm.steady(m, 1.5e-3)
         f = s["fire_rate_per_ck"] * 500e6
         p_vin = 1.8 * (1.5e-3 / 2 + 1e-6) + f * 1.5e-12
@@ -123,7 +183,7 @@ class Steady(unittest.TestCase):
 class Step(unittest.TestCase):
     def test_first_firing_bounds(self):
         st = dm.load_step(dm.Model(P))
-        delay = 0.3 + 1.1
+        delay = 0.3 + 0.9                   # the shorter, into phase B
         self.assertEqual(len(st["first_fire_each_ns"]), 8)
         self.assertGreaterEqual(min(st["first_fire_each_ns"]), delay)
         # at most the fall of one packet's peak at 2 mA, a CK wait and the delay
