@@ -8,8 +8,9 @@
    window runs from the first firing after TSET (the run's firing i0) to
    the last (firing i1): whole firing periods;
 3. the model runs 2 mA from the same initial state, and its window runs
-   over its own firings i0 to i1: the same firings (the same units, the
-   same directions) over the model's own time;
+   over as many of its own firings, from the one nearest i0 that goes the
+   same way (into phase A or B) as the transistors' firing i0: the same
+   firings over the model's own time;
 4. over the two windows, prints ripple_error_pct = |model - transistors| /
    transistors x 100, fire_rate_error_pct (firings per CK: the windows'
    lengths compared), efficiency_diff_points (|model - transistors|, the
@@ -84,17 +85,25 @@ def main():
 
         m = dogtrot_model.Model(p)
         run = m.run(2 * TSS, ILOAD, v0=VREL)
-        if run.tfire.size <= i1:
+        # the model's window: its firings j0 .. j0 + (i1 - i0), j0 the index
+        # nearest i0 whose firing goes the same way as the transistors'
+        # firing i0 (the two may count one firing apart by then: the
+        # release's timing differs)
+        into_a_tran = firing_into_a(w, tf, i0)
+        j0 = next((i0 + d for d in (0, -1, 1, -2, 2)
+                   if 0 <= i0 + d < run.tfire.size
+                   and bool(run.into_a[i0 + d]) == into_a_tran), None)
+        if j0 is None or run.tfire.size <= j0 + i1 - i0:
             raise measure.MeasureError("the model fired %d times in %.0f ns, %d needed"
-                                       % (run.tfire.size, 2 * TSS * 1e9, i1 + 1))
-        tam, tbm = run.tfire[i0], run.tfire[i1]
+                                       % (run.tfire.size, 2 * TSS * 1e9, i1 + 3))
+        j1 = j0 + i1 - i0
+        tam, tbm = run.tfire[j0], run.tfire[j1]
         twm, vwm = run.wave(tam, tbm)
         ripple_model = measure.ripple_mvpp(twm, vwm, tam, tbm)
         mean_model = measure.mean(twm, vwm, tam, tbm) * 1e3
         rate_model = (i1 - i0) * dogtrot_model.TCK / (tbm - tam)
         pm = run.power(tam, tbm, ILOAD)
-        into_a_tran = firing_into_a(w, tf, i0)
-        into_a_model = bool(run.into_a[i0])
+        into_a_model = bool(run.into_a[j0])
         ms = dogtrot_model.steady(m, ILOAD)
     except (decks.RunError, measure.MeasureError) as e:
         print("model bench: %s" % e, file=sys.stderr)
@@ -137,7 +146,8 @@ def main():
         ("p_vddc_tran_mw", p_vddc * 1e3),
         ("p_out_tran_mw", p_out * 1e3),
         ("window_firings", i1 - i0),
-        ("window_first_firing", i0),
+        ("window_first_firing_tran", i0),
+        ("window_first_firing_model", j0),
         ("window_first_into_a_model", float(into_a_model)),
         ("window_first_into_a_tran", float(into_a_tran)),
         ("window_model_ns", (tbm - tam) * 1e9),
