@@ -409,3 +409,53 @@ schematic simulations unless said otherwise.
 55. **The model's fine trip ramp found no flip**: it started above the trip,
     since the coarse ramp's step is 2.5 mV. Fix: the fine ramp starts 3 mV
     below the coarse ramp's first "above".
+56. **The load steps landed in the ring's first turn after reset**: with
+    the interleaver's release one unit a trigger (36e2d3e), a TRIG that
+    toggles an odd unit's stage in the first turn fires nothing, and at
+    0.2 mA the first turn lasts four light-load events (about 130 ns at
+    tt): every step of benches reg and reg_b fell in it, its first trigger
+    lost. Bench reg_b at tt read 6.49 ns and 25.4 mV (5.02 ns and 19.3 mV
+    before the new reset; `signoff sim signoff/dogtrot.toml reg_b --corner
+    tt` on 36e2d3e, schematic blocks, extracted unit). Fix: reg and reg_b
+    start VOUT and every cap at 1.574 - vdd/2, where four packets stay
+    below VREF at 1.89 V with the most flying capacitance, so that the
+    first turn passes in one burst at full rate; the light-load period must
+    start at the fifth firing or later. reg_b at tt, this branch: 4.97 ns
+    and 22.65 mV (of which the peak steps 4.97 ns and 19.15 mV).
+57. **The steps never landed just before a natural trip (R4-6)**: every
+    step came just after a firing, at the packet's peak, which is the worst
+    case for first firing but the best for undershoot. Fix: two steps a
+    bench in the CK period before the comparison that fires the event
+    ending the light-load period (found on CK and TRIG in the bench's own
+    light-load run): reg_b at tt, trip1 (1.45 ns before that edge) 22.65 mV
+    against 19.15 mV for the worst peak step. Their undershoot is taken
+    from the light-load run's mean, since the step lands inside the period
+    over which the mean is taken.
+58. **ngspice's .if lost the kit's model parameters**: a `.if (onerail ==
+    1)` block in benches/rig.sp chose the supply elements, and every kit
+    device then failed with "Undefined parameter [crdlm1]" (ngspice 45;
+    the same .if in a deck without the kit works). Fix: the one-rail
+    choice is made by the values of three elements (1 mohm tie, 1 Gohm
+    and 1 fF on VDDC's own source and cap).
+59. **The model's firing run failed on the new reset**: model/params.py
+    timed every TRIG from the first PH edge, and the ring's first turn now
+    sends TRIGs with no PH edge ("no edge within 2e-09 s after 1.36e-08
+    s", bench model at tt on 36e2d3e). Fix: TRIGs are timed from the first
+    PH edge into phase B (the second turn, where every TRIG toggles a PH),
+    and model/deck_fire.sp runs 46 ns instead of 32 to hold that turn; the
+    model itself follows the reset (every unit in B, two synchroniser
+    TRIGs, odd units held through their first toggle).
+60. **The model's ripple row compared unequal windows (R4-13)**: 1 us of
+    the model against 70 ns of the transistors, and ripple alone barely
+    moves with Rout or the plate fraction. Fix: the model runs from the
+    transistors' initial state and is measured over as many firings,
+    from the one nearest theirs that goes the same way; the bench adds the
+    firing rate and the efficiency over those windows (rows
+    model_fire_rate, model_efficiency). The first such run counted its
+    window from the same index in both and the first firings went opposite
+    ways (the model's release is one firing apart): hence the alignment by
+    direction. The unit tests now give Rout, the plate fraction and the
+    TRIG-to-gate delay different values in A and B, and check each
+    firing's packet and first slope against its own phase's values; the
+    charge-balance test, which assumed settled caps at the run's end and
+    failed by 8 pC with them, is now exact at the last event.

@@ -517,9 +517,13 @@ Each unit is its flying cap Cu behind its output resistance (Rout_A in
 phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
 the load current; between events this nine-node RC network is linear and is
 solved exactly in its modes. At each CK rising edge the comparator reads
-VOUT against VREF plus its offset; below, the next unit of the ring fires
-after the comparator's delay and the TRIG-to-gate delay (interleaver and
-driver, taken apart for a toggle into phase A and into phase B). A firing
+VOUT against VREF plus its offset; below, it sends a TRIG, and the next
+unit of the ring fires after the comparator's delay and the TRIG-to-gate
+delay (interleaver and driver, taken apart for a toggle into phase A and
+into phase B). It follows the interleaver's reset: every unit starts in
+phase B, the first two TRIGs go to the synchroniser, and in the ring's
+first turn a TRIG that toggles an odd unit's stage fires nothing (the odd
+units enter phase A at their stage's second toggle). A firing
 keeps the cap's charge while the plates it faces change, less the plates'
 parasitic charge (the bottom-plate fraction, into A; the top plate's, into
 B). Power: S1's charge from VIN, the gate energy per toggle, the
@@ -533,11 +537,23 @@ the plate fractions, the gate energy and S1's charge ratio
 (model/params.py, benches/unit.sp's set-up); the clock tree and comparator
 for the delay at 4 mV overdrive (about the first "below" at 2 mA) and the
 offset (model/deck_cmp.sp); the controller firing eight extracted units for
-the TRIG-to-gate delays and the VDDC energy (model/deck_fire.sp); the
+the TRIG-to-gate delays and the VDDC energy, timed over the ring's second
+turn, where every TRIG toggles a PH (model/deck_fire.sp, 46 ns); the
 start-up block's static current (model/deck_static.sp). The same bench then
-runs the whole regulator at 2 mA for 120 ns (model/deck_steady.sp, the
-window from 50 ns) and the model at 2 mA, and prints ripple_error_pct with
-both ripples and every parameter. Benches share no results; the bench fails
+runs the whole regulator at 2 mA for 120 ns (model/deck_steady.sp) and the
+model at 2 mA, both from the benches' initial state (VOUT and every cap at
+0.79 V, every unit in phase B), and compares them over equal windows
+(R4-13): the transistors' from their first firing after 50 ns to their
+last, the model's over as many of its own firings, from the one nearest
+the transistors' first that goes the same way (into A or into B). Over
+those windows it prints ripple_error_pct (row model_agreement, locked, at
+most 20%), fire_rate_error_pct (firings per CK, so the windows' lengths
+compared; row model_fire_rate, at most 10%) and efficiency_diff_points
+(the transistors' efficiency from the power at the VIN and VDDC pins and
+into the load, the model's from its power terms; row model_efficiency, at
+most 3 points), with both sides' figures and every parameter, and for the
+record the model's ripple over 1 us after 1 us of settling (before R4-13
+the ripple row compared that against the transistors' 70 ns). Benches share no results; the bench fails
 when a run fails or a figure is missing. `make model LOAD=2m [CORNER=tt]`
 runs the bench at the corner and then the model at the load.
 
@@ -705,7 +721,13 @@ Plain ngspice decks in `benches/`, one for each family of figures; signoff
 supplies the models, corner, temperature, seed and cells.
 
 - VIN and VDDC come from {vdd} behind 1 ohm onto 1 nF, the 1.8 V rail's own
-  capacitance; a 0 V source at each pin reads the IP's own current.
+  capacitance; a 0 V source at each pin reads the IP's own current. With
+  the rig's onerail = 1 (set after including benches/rig.sp) both pins hang
+  on one source behind one 1 ohm and 1 nF, as the datasheet asks: VDDC's
+  pin node is tied to VIN's rail node through 1 mohm, its own source left
+  open (1 Gohm) and its 1 nF made 1 fF, and its 0 V source still reads its
+  own current. Bench reg_b runs so (R4-12): the comparator, clock tree and
+  interleaver see VIN's packet steps; every other bench has two sources.
 - CLK from a 0 to {vdd} pulse with 100 ps edges behind 50 ohm; EN likewise
   (benches/rig.sp; a deck may set EN's rise time, tren, and a ramp of VIN
   and VDDC from 0, tsup, after including it).
@@ -718,8 +740,14 @@ supplies the models, corner, temperature, seed and cells.
   bench prints the load current and its error; a run more than 1% off fails
   its row.
 - The whole-regulator benches start near their operating point (benches/ic.sp):
-  VOUT and every flying cap at v0 in phase B, EN rising at 0.5 ns, chosen so
-  that the release of four units to phase A lifts VOUT to the wanted level.
+  VOUT and every flying cap at vrel in phase B, EN rising at 0.5 ns. The
+  interleaver holds every unit in phase B from reset and, in the ring's
+  first turn, lets a TRIG that toggles an odd unit's stage fire nothing; at
+  light load each event of that turn then loses a CK period. Benches reg
+  and reg_b therefore start at vrel = 1.574 - vdd/2 (0.629 V at 1.89 V,
+  0.674 V at 1.80 V, 0.719 V at 1.71 V): four packets from there stay below
+  VREF, so that the first turn passes in one burst at full rate, and their
+  light-load period must start at the fifth firing or later.
 - Measures cover a count of comparator cycles or firings; a firing is the end
   of a unit's dead time (S1 or S4 turning on), counted on the sum of the
   eight units' G1 and G4.
@@ -728,7 +756,7 @@ supplies the models, corner, temperature, seed and cells.
 
 | bench | what it runs and prints |
 |---|---|
-| reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA settled; firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; eight steps to 2 mA, each at the last firing of the event that ends the longest light-load period following another, plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), the firing times found in its own run, each step a run of its own from the start. Bench reg takes the even k and goes on into the 2 mA steady state; bench reg_b takes the odd k, so that the two run side by side and each spreads its steps over the whole CK period. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the steps of the mean VOUT over that light-load period less the lowest VOUT in the 40 ns after the step; first_fire_ns, the worst over the steps from the step (50% of its 100 ps edge) to the first firing; each step's figures beside the worst; the load current |
+| reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA from the burst start above (130 ns); firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; the chosen period is the longest that follows another, starts at the fifth firing or later and ends with a whole event. Twelve steps to 2 mA, each a run of its own from the start, the times found in the bench's own light-load run. Eight at the packet's peak (first firing latest): the last firing of the event that ends the period plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), printed as stepK. Four just before the next natural trip (undershoot largest, R4-6): the CK edge whose comparison fired the event that ends the period (tnat: the last CK rise before the last TRIG rise before that firing) less 2 ns, plus 0.05 + j x 0.5 ns (j = 0..3): the comparison before saw VOUT above the trip, the step lands after it, and the firing waits for tnat; printed as tripJ. Bench reg takes the even k and j and goes on, from its last step (j = 2), 150 ns into the 2 mA steady state; bench reg_b takes the odd k and j with VIN and VDDC on one rail, so that the two run side by side and each spreads its steps over both CK periods. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the bench's six steps of the mean VOUT over the light-load period (vout_light_mv, from the light-load run) less the lowest VOUT in the 40 ns after the step (a step's lowest point may be a 2 mA ripple trough late in the 40 ns: low_at_ns, printed); first_fire_ns, the worst over the six steps from the step (50% of its 100 ps edge) to the first firing; each step's delay_ns (from the last firing, or from tnat), first_fire_ns, undershoot_mv and low_at_ns beside the worst; trip_ck_to_trig_ns and trip_trig_to_fire_ns of the natural trip; the load current |
 | eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
 | startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv (the highest VOUT up to 200 ns after VOUT first passes 0.78 V: the start-up's overshoot and six or more firing periods after it; the run ends there), cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
@@ -747,7 +775,7 @@ supplies the models, corner, temperature, seed and cells.
 | clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
 | enfall | the reg rig at 2 mA; EN falls at one of four points across a firing period: vout_peak_mv (worst), kick_mv, cb_min_mv |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
-| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner, the whole regulator at 2 mA for 120 ns (window from 50 ns), the model at 2 mA: ripple_error_pct, ripple_model_mvpp, ripple_tran_mvpp and every parameter (section "Model") |
+| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
 | flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
