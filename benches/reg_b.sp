@@ -4,7 +4,7 @@ dogtrot reg_b: load steps 0.2 -> 2 mA at six phases (four at the packet's peak, 
 .param istep = 1.8m
 .param tstep = 1
 * VOUT and every flying cap at the start, all units in phase B: as bench reg
-.param vrel = {1.574 - vdd/2}
+.param vrel = {1.4716 - 0.414*vdd}
 * the odd step phases (k = 1, 3, 5, 7; j = 1, 3); bench reg takes the even
 * ones and the 2 mA steady state
 .param kodd = 1

@@ -417,11 +417,15 @@ schematic simulations unless said otherwise.
     lost. Bench reg_b at tt read 6.49 ns and 25.4 mV (5.02 ns and 19.3 mV
     before the new reset; `signoff sim signoff/dogtrot.toml reg_b --corner
     tt` on 36e2d3e, schematic blocks, extracted unit). Fix: reg and reg_b
-    start VOUT and every cap at 1.574 - vdd/2, where four packets stay
-    below VREF at 1.89 V with the most flying capacitance, so that the
-    first turn passes in one burst at full rate; the light-load period must
-    start at the fifth firing or later. reg_b at tt, this branch: 4.97 ns
-    and 22.65 mV (of which the peak steps 4.97 ns and 19.15 mV).
+    start VOUT and every cap four packets below 0.805 V (1.4716 - 0.414
+    vdd), so that the first turn passes in one burst at full rate; the
+    light-load period must start at the fifth firing or later. A first
+    start, 1.574 - vdd/2 (four packets below VREF even with the most flying
+    capacitance), gave reg_b at tt 4.97 ns and 22.65 mV (the peak steps
+    4.97 ns and 19.15 mV), but at ss_1v89 its burst ended 30 mV above VREF
+    and the next natural trip came 82 ns later, so bench reg found no
+    settled period in 130 ns; the burst now ends within about a packet of
+    the trip.
 57. **The steps never landed just before a natural trip (R4-6)**: every
     step came just after a firing, at the packet's peak, which is the worst
     case for first firing but the best for undershoot. Fix: two steps a

@@ -744,10 +744,12 @@ supplies the models, corner, temperature, seed and cells.
   interleaver holds every unit in phase B from reset and, in the ring's
   first turn, lets a TRIG that toggles an odd unit's stage fire nothing; at
   light load each event of that turn then loses a CK period. Benches reg
-  and reg_b therefore start at vrel = 1.574 - vdd/2 (0.629 V at 1.89 V,
-  0.674 V at 1.80 V, 0.719 V at 1.71 V): four packets from there stay below
-  VREF, so that the first turn passes in one burst at full rate, and their
-  light-load period must start at the fifth firing or later.
+  and reg_b therefore start four packets below 0.805 V, vrel = vdd/2 -
+  (vdd/2 - 0.805) / (1 - 2 Cu/C)^4 = 1.4716 - 0.414 vdd (Cu/C = 33.3/467;
+  0.689 V at 1.89 V, 0.726 V at 1.80 V, 0.764 V at 1.71 V), so that the
+  first turn passes in one burst at full rate and ends within about a
+  packet of the trip; their light-load period must start at the fifth
+  firing or later.
 - Measures cover a count of comparator cycles or firings; a firing is the end
   of a unit's dead time (S1 or S4 turning on), counted on the sum of the
   eight units' G1 and G4.
