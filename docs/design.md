@@ -571,6 +571,26 @@ transistors' 5.02, its undershoot 19.3 mV against 19.3.) The model's
 efficiency at 0.80 V and 1.5 mA is 61.0% at tt against 60.4% from bench eff
 (`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20).
 
+Equal windows (R4-13), at tt (`signoff sim signoff/dogtrot.toml model
+--corner tt` on this branch, 2026-12-20; extracted unit, other blocks
+schematic): over 20 firings, the transistors' from their 14th firing
+(66.0 ns), the model's from its 13th, the first into A on both sides
+(70.0 ns): ripple 18.89 mVpp against 19.27 (ripple_error_pct 1.94),
+firings per CK 0.571 against 0.606 (fire_rate_error_pct 5.72), efficiency
+60.64% against 59.59% (efficiency_diff_points 1.06), mean VOUT 798.7 mV on
+both. The firing rate over 20 firings is quantised by the CK period: one
+period in the window's 33 is 3%, so row model_fire_rate (10%) resolves
+about three periods. The same run with both windows counted from the same
+index (the model's first firing then into B, the transistors' into A) read
+0.006% and 2.20 points: the window's start moves the rate by a CK period.
+Not run at the other corners on this branch. The comparator-tail fault
+(tests/faults/cmp_tail_long.patch, R4-16) through this bench at tt, on a
+scratch copy of this branch: the model's cmp_delay_ns moves from 0.358 to
+0.484 ns (the transistors' ripple from 19.27 to 24.31 mVpp); the model
+follows it, and its rows stay met (ripple_error_pct 7.33,
+fire_rate_error_pct 2.92, efficiency_diff_points 0.91): the fault is caught
+by row cmp_delay_ff, not by the model's rows.
+
 A single exponential (one packet into 456 pF, one delay for both phases)
 read the ripple 87% low at ss_cold and 19.6% low at ff_hot: a packet lands
 on the 200 pF first and spreads into the other units' caps only through
