@@ -434,7 +434,17 @@ schematic simulations unless said otherwise.
     light-load run): reg_b at tt, trip1 (1.45 ns before that edge) 22.65 mV
     against 19.15 mV for the worst peak step. Their undershoot is taken
     from the light-load run's mean, since the step lands inside the period
-    over which the mean is taken.
+    over which the mean is taken. Figures (this branch, 2026-12-20,
+    `signoff sim signoff/dogtrot.toml B --corner C`, extracted unit, other
+    blocks schematic): reg_b at tt 4.98 ns (step3) and 22.71 mV (trip1;
+    worst peak step 19.15 mV), VIN and VDDC on one rail; reg at ss_1v89
+    6.76 ns (step4) and 28.19 mV (trip0; worst peak step 22.79 mV), ripple
+    28.50 mVpp, mean 803.4 mV. CPU: reg_b at tt 551 s on 36e2d3e (four
+    steps, first-turn start) against 723 s now (six steps, +31%: the two
+    trip steps; the burst start moves the steps from about 102 to about
+    88 ns at tt); reg at ss_1v89 888 s now (not run on 36e2d3e). Shorter
+    post-step windows were not taken: a step's lowest point is at times a
+    2 mA ripple trough 28 to 39 ns after the step (low_at_ns).
 58. **ngspice's .if lost the kit's model parameters**: a `.if (onerail ==
     1)` block in benches/rig.sp chose the supply elements, and every kit
     device then failed with "Undefined parameter [crdlm1]" (ngspice 45;
