@@ -3,8 +3,10 @@ dogtrot wave_step: one load step 0.2 -> 2 mA written as waveforms for the datash
 .param ibase = 0.2m
 .param istep = 1.8m
 .param tstep = 1
-* VOUT once RUN releases four units to phase A (benches/ic.sp)
-.param vrel = 0.79
+* VOUT and every flying cap at the start as in bench reg (benches/reg.sp):
+* four packets below 0.805 V, so that the ring's first turn after reset
+* passes in one burst and the step lands on a released ring
+.param vrel = {1.4716 - 0.414*vdd}
 .include benches/rig.sp
 .include benches/load.sp
 .include benches/ic.sp
