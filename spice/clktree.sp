@@ -4,9 +4,22 @@
 
 * ---- clock input -------------------------------------------------------------
 * Small first stage: light load on the 50 ohm source; CLKB drives CLKI's
-* inverter and four latch clock gates.
-XMI1P CLKB CLK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input inverter, about 3 fF input
-XMI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ input inverter
+* inverter and four latch clock gates. CLKB = NAND(CLK, CEN): while EN is
+* low and CK has stopped, CEN is low and the input stage, the latches' clock
+* gates and the NAND stop toggling with the outside CLK (they drew 9.6 uA
+* from VDDC at tt with EN low, bench enlow, C V^2 f of about 11 fF at
+* 500 MHz). CEN = ENS or ENL: it rises with the Schmitt output, before the
+* master can sample EN, and falls only after ENL, when CK is already held
+* low, so a CLK edge cut by CEN is never a CK edge.
+XMI1P CLKB CLK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input NAND, CLK side, about 3.5 fF input
+XMI1Q CLKB CEN VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds CLKB high while CEN is low; minimum
+XMI1N CLKB CLK NI1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair at twice the old inverter's 0.5 um: same pull-down
+XMI1M NI1 CEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series, the rarely switching input at the rail
+* CEN = NAND(ENSB, S) = ENS or ENL (S is the slave's node, not ENL); minimum
+XMCEP1 CEN ENSB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ CEN rises with ENS
+XMCEP2 CEN S VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ holds CEN while ENL is high
+XMCEN1 CEN ENSB NCE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ series pull-down
+XMCEN2 NCE S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ series pull-down
 XMI2P CLKI CLKB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CLKI: NAND input and four latch clock gates
 XMI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ CLKI pull-down
 
