@@ -51,13 +51,16 @@ foreach j 1 2
     let tr0 = tf0 + 100e-9
     let tr1 = tr0 + 0.1e-9
     let tend = tr0 + 200e-9
+    set tend_s = "$&tend"
     alter @ven[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $&vsup $&tf0 $&vsup $&tf1 0 $&tr0 0 $&tr1 $&vsup ]
-    tran 20p $&tend 0 200p
+    * (tran makes a new plot: what follows reads tend from tend_s)
+    tran 20p $tend_s 0 200p
+    let half = vsup / 2
     meas tran tenf when v(en)=$&half fall=1
     meas tran tenr when v(en)=$&half rise=2
     let tpre0 = tenf - 20n
     meas tran vpre avg v(vout) from=$&tpre0 to=$&tenf
-    meas tran vpk max v(vout) from=$&tenf to=$&tend
+    meas tran vpk max v(vout) from=$&tenf to=$tend_s
     meas tran vpkl max v(vout) from=$&tenf to=$&tenr
     meas tran vr find v(vout) at=$&tenr
     meas tran rl min v(xdut.run) from=$&tpre0 to=$&tenr
@@ -69,7 +72,7 @@ foreach j 1 2
     end
     let cbw = $cb_s
     foreach k 0 1 2 3 4 5 6 7
-      meas tran cbk min v(xdut.xu{$k}.cb) from=$&tenf to=$&tend
+      meas tran cbk min v(xdut.xu{$k}.cb) from=$&tenf to=$tend_s
       if cbk < cbw
         let cbw = cbk
       end

@@ -46,6 +46,44 @@ schematic simulations unless said otherwise.
    the function ln(); `.param vdd` is not visible in `.control` (read it
    through `.csparam` or a source whose voltage is the parameter).
 
+## EN low and EN falling (spice/startup.sp, spice/clktree.sp; R4-3, R4-4)
+
+These entries are numbered apart (E1 and on) so as not to collide with the
+list's running numbers.
+
+E1. **With EN low and VOUT held at 0.80 V by the domain, the start-up block
+    drew 150 uA from VIN at tt (172 uA at ff_hot)**; the datasheet's 1.3 uA
+    was taken with VOUT at 0 V. Cause: the detector's footers were on
+    whenever RUN was low, and EN low cleared RUN, so the detector's pair
+    conducted with VOUT at 0.80 V. Fix: footers on only while E (EN and
+    supply good) and not tripped; with RUN no longer falling with EN (E2)
+    the block draws 1.23 uA from VIN with EN low (startup_block, tt).
+E2. **EN falling sent the four phase-A units to phase B at once**: by
+    charge sharing VOUT rose to about 0.89 V with no load (878 mV at ff_hot
+    and 2 mA, bench enfall), and EN rising again with VOUT still up lifted
+    it again as the units stepped to phase A together. Cause: RUN = EN and
+    the trip latch, and RUN low forces phase B (gdrv) and resets the
+    interleaver. Fix: RUN = started and no precharge; EN low stops CK (no
+    trig), so every unit holds its phase and the interleaver its state.
+    The precharge enable ED rises td (6 to 7 ns) after EN so that the
+    detector decides first: with VOUT above the trip RUN never moves.
+E3. **With the footers fixed, the pin current with EN low was still
+    10.9 uA at tt, 9.6 uA of it from VDDC** (bench enlow, first run). Cause:
+    the clock tree's input inverter, the latches' clock gates and the CK
+    NAND kept toggling with the outside CLK, about 11 fF at 500 MHz. Fix:
+    the input stage a NAND with CEN = ENS or ENL: VDDC 0.06 uA, both pins
+    1.37 uA at tt.
+E4. **The first enfall deck failed at its first run**: vectors made with
+    `let` before `tran` are not seen after it (tran opens a new plot), so
+    the end time read in `meas` was empty. Fix: carried across in a `set`
+    string.
+E5. **The operating point at full supply could take either state of the
+    new started latch**, and with it RUN high and the interleaver out of
+    reset at time 0. Fix: the benches that start at full supply set the
+    latch's power-up state with `.ic` (benches/rig.sp, startup_block); the
+    supply-ramp benches (startup_ramp, startup_vin) show the latch coming up
+    reset on its own.
+
 ## Gate driver and unit (spice/gdrv.sp, spice/sc_cell.sp)
 
 8. **The first driver took 1.06 ns from PH to the new phase's first switch,

@@ -48,13 +48,13 @@ crossings; their results are in `docs/corners.md`.
 
 | block | file | ports | job |
 |---|---|---|---|
-| clktree | spice/clktree.sp | VDDC VSS CLK EN CK | buffers the outside clock to the comparator; no CK edge and no runt while EN is low or changing |
+| clktree | spice/clktree.sp | VDDC VSS CLK EN CK | buffers the outside clock to the comparator; no CK edge and no runt while EN is low or changing; its input stage stops toggling with CLK while EN is low |
 | cmp | spice/cmp.sp | VDDC VSS INP INN CK TRIG BELOW | StrongARM sampling on CK rising; an SR latch holds the decision as BELOW; TRIG rises once for each comparison that finds INN (VOUT) below INP (VREF), full width or absent, never a runt |
-| interleaver | rtl/interleaver.sv | trig run ph[7:0] | 8-stage Johnson register clocked by trig: each trigger toggles exactly one output; odd outputs inverted; any illegal state returns to the ring within 8 triggers; reset while run is low, released in step with trig |
-| gdrv | spice/gdrv.sp | VIN VOUT VSS PH RUN G1 G2 G3 G4 | non-overlap driver on VIN; G1, G2, G4 swing VSS to VIN, G3 VOUT to VIN; while RUN is low it holds phase B whatever PH says |
+| interleaver | rtl/interleaver.sv | trig run ph[7:0] | 8-stage Johnson register clocked by trig: each trigger toggles exactly one output; odd outputs inverted; any illegal state returns to the ring within 8 triggers; reset (every PH 0, phase B) while run is low, released in step with trig, one unit a trigger; run is RUN, which does not fall with EN, so EN low holds the ring (no trig) |
+| gdrv | spice/gdrv.sp | VIN VOUT VSS PH RUN G1 G2 G3 G4 | non-overlap driver on VIN; G1, G2, G4 swing VSS to VIN, G3 VOUT to VIN; while RUN is low it holds phase B whatever PH says; RUN low means power-up before the first trip, a precharge or the supply not good, never EN low alone |
 | sc_cell | spice/sc_cell.sp | VIN VOUT VSS G1 G2 G3 G4 | series-parallel 2:1 cell: S1 (PMOS, VIN-CT) and S2 (NMOS, CB-VOUT) on in phase A; S3 (NMOS, CT-VOUT) and S4 (NMOS, CB-VSS) on in phase B; flying cap Cu of cap_mim_m3_1, bottom plate (met3) on CB |
 | unit | spice/unit.sp | VIN VOUT VSS PH RUN | gdrv and sc_cell: the core that is drawn |
-| startup | spice/startup.sp | VIN VSS VOUT EN RUN | PMOS precharge of VOUT from VIN while EN is high, the supply is good and RUN is low; a detector trips at 0.44 to 0.57 V once VIN is good (about 1.4 V) and sets a latch; RUN = EN and the latch; EN low clears it |
+| startup | spice/startup.sp | VIN VSS VOUT EN RUN | PMOS precharge of VOUT from VIN while EN is high (its enable delayed by td, 6 to 7 ns), the supply is good and VOUT is below the trip; a detector, on from EN rising until it trips, trips at 0.44 to 0.57 V once VIN is good (about 1.4 V) and sets the trip latch, which sets a started latch; RUN = started and no precharge: low from power-up to the first trip and while a precharge runs, not cleared by EN (EN low stops CK, so the units hold); EN low clears the trip latch and turns the detector and precharge off |
 | dogtrot | spice/dogtrot.sp | VIN VDDC VSS VOUT VREF CLK EN | the top: clktree, cmp, interleaver, 8 units, startup |
 
 VDDC feeds exactly the comparator, the clock tree and the interleaver, so
@@ -227,7 +227,7 @@ these figures.
 
 ## Clock tree (spice/clktree.sp)
 
-CLK -> inverter (CLKB) -> inverter (CLKI). EN -> Schmitt inverter ->
+CLK -> NAND2(CLK, CEN) (CLKB) -> inverter (CLKI). EN -> Schmitt inverter ->
 inverter (ENS) -> negative-edge flip-flop (master transparent while CLK is
 high, slave while CLK is low) -> ENL -> NAND2(CLKI, ENL) -> inverter -> CK.
 ENL changes only just after CLK falls, while the NAND is already held by CLKI
@@ -237,6 +237,17 @@ before the slave closes (estimated from the latch's regeneration time
 constant, not simulated). The Schmitt input turns a slow EN into one clean
 edge. CK is low while EN is low. CK drives about 20 fF (comparator and
 route).
+
+Clock enable. CEN = ENS or ENL gates the input stage, so that while EN is
+low the input NAND, the latches' clock gates and the CK NAND do not toggle
+with the outside CLK (with a plain input inverter they drew 9.6 uA from VDDC
+at tt with EN low, bench enlow; 0.06 uA with CEN). CEN rises with the Schmitt
+output, one gate before the master's input, so a CLK high phase cut short by
+CEN rising meets a master that already sees EN high, while ENL is still low
+and CK held; it falls only after ENL has fallen, when CK is already held low,
+so a cut CLK edge never reaches CK. The first CLK pulse after CEN rises may
+be short; the master then has the following 1 ns low phase to resolve, as
+for an EN edge at CLK falling (not simulated).
 
 ## Comparator (spice/cmp.sp)
 
@@ -462,12 +473,53 @@ substrate comes from the unit's extraction ("Layout", below).
 
 ## Start-up (spice/startup.sp)
 
-While EN is high, the supply is good and RUN is low, MPpre charges VOUT
-(456 pF and the load) from VIN. A detector sets a NOR latch once VOUT passes
-its trip; RUN = EN and the latch. RUN turns off the precharge and the
-detector and starts the converter. The latch holds whatever VOUT does
-afterwards; EN low, or the supply falling below its good level, clears it
-(reset dominant).
+RUN means "the units may hold or follow PH". It is low while the supply is
+not good, from power-up until the first start-up trips, and while a
+precharge runs; it does not fall with EN. EN low stops CK (the clock tree),
+so with RUN high nothing toggles and every unit keeps its phase: EN falling
+dumps no packet (R4-4; the first design forced the four phase-A units into
+phase B at once, 878 mV at ff_hot and 2 mA). EN low also clears the trip
+latch and switches the detector off (R4-3: its footers were on whenever RUN
+was low and drew 150 uA from VIN with EN low and VOUT held at 0.80 V).
+
+    E   = EN and PGOOD                  (ENQ)
+    ED  = E, rise delayed by td         (fall immediate: NOR(ENQB, D1))
+    FT  = E and not Q                   detector footers
+    Q   = trip latch: set by DET while ED is high, cleared while ED is low
+    QB  = not Q and not DET             (the latch's other side)
+    PG  = NAND(ED, QB)                  precharge on while low
+    S   = started latch: set by Q, cleared while the supply is not good
+    RUN = S and PG
+
+- Power-up: S is reset, so RUN is low (interleaver in reset, every unit in
+  phase B) whatever EN does until the first trip: the empty-cap case of DR-5
+  is unchanged. EN rising turns the footers on; td later ED rises and, with
+  VOUT below the trip, the precharge runs. DET rises at the trip, PG rises,
+  Q sets, S sets, RUN rises; the footers turn off.
+- EN falling with RUN high: ED falls with ENQB (one gate), EDB rises, Q
+  falls (two gates), QB rises (three): PG cannot dip and RUN stays high.
+  The footers are already off (FT = NOR(ENQB, Q), ENQB rises before Q falls).
+- EN rising again with VOUT above the trip: the footers turn on with E, the
+  detector decides in detect_ns (about 2 ns at 0.80 V), QB falls, and ED
+  rises td (6 to 7 ns) after E: PG never falls, RUN never moves, the
+  precharge never starts; CK restarts and the units resume from the phases
+  they held. The interleaver is not reset, so no group of units steps to
+  phase A together.
+- EN rising again after VOUT fell below the trip (a long EN low under load):
+  ED rises with QB high, PG falls, RUN falls: the interleaver resets, every
+  unit goes to phase B and the precharge runs, as a start-up, until DET.
+  The units that were in phase A then give their charge to VOUT, about
+  4 Cu (VIN - 2 VOUT) / 456 pF, less than the trip less VOUT's level there.
+  For the few ns of td, RUN is still high and CK runs, so units fire
+  normally before the hold.
+- The race at ED rising: with VOUT within a few mV of the trip, DET may
+  settle as ED rises, and PG and RUN may then fall briefly. A short RUN low
+  resets the interleaver (its release is synchronised to TRIG) and sends
+  units to phase B; it is as a start-up from that level. Not simulated.
+
+td is D1's fall: a 0.84 um PMOS lifts D1 at once when E falls (so a short
+EN low pulse cannot leave D1 low), a 0.42/4 NMOS discharges it and 36 um2 of
+MIM (about 75 fF). Start-up from EN waits td longer than before.
 
 Trip. MNd and four copies of it (MNr1..4) over the poly resistor RR carry
 VOUT on their gates, and a mirror compares MNd's current with the four's.
@@ -476,7 +528,8 @@ Vgs there: a device threshold, not a share of VIN (the first circuit's
 ratioed inverter tripped at about 0.25 VIN and, below about 0.55 V of VIN,
 read "tripped" with VOUT at 0 V). Below about 0.9 V of VIN the mirror is
 starved and reads "not tripped"; a 65 nA sink holds the output low with VOUT
-near 0. The detector is on while RUN is low and draws nothing with VOUT at 0.
+near 0. The detector is on from E rising until the trip latch sets (FT), and
+draws nothing with VOUT at 0.
 
 Supply good. A 16 um PMOS whose gate sits one low-Vt Vgs above VSS works
 against eight long NMOS gated by VIN. It reads good from 1.37 / 1.51 / 0.99 /
@@ -484,11 +537,12 @@ against eight long NMOS gated by VIN. It reads good from 1.37 / 1.51 / 0.99 /
 with 20 to 35 mV of hysteresis; below that it reads "not good" from 0.35 V of
 VIN up on 1 to 100 us ramps. 130 fF of MIM holds its output low against
 junction coupling while VIN ramps. It stays on (1.2 uA at tt) so that
-nothing the latch does can switch it off. Cq and Cqb keep the latch reset
-below 0.35 V of VIN. With EN tied to VIN nothing moves until the supply is
-good; then the precharge runs with the detector already valid.
+nothing the latches do can switch it off. Cq and Cqb keep the trip latch,
+Cs and Csb the started latch, reset below 0.35 V of VIN. With EN tied to VIN
+nothing moves until the supply is good; then the detector runs for td and
+the precharge starts with it valid.
 
-Figures, schematic, from `signoff sim` runs of 2026-12-20 on the final block:
+Figures of the first design (RUN = EN and the latch), schematic, from `signoff sim` runs of 2026-12-20; the redesigned block's follow the table:
 
 | figure | tt | ss_cold | ff_hot | ss_1v89 |
 |---|---|---|---|---|
