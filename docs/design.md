@@ -89,9 +89,11 @@ phase B.
 
 Start-up. EN rises with VOUT and the flying caps at 0 V. While RUN is low
 every unit sits in phase B, so the precharge lifts VOUT and all eight flying
-caps together, with no charge dumped from VIN. The detector trips, the latch
-sets RUN, the interleaver leaves reset on the next triggers and four units
-step to phase A, each adding about (VIN - 2 VOUT) Cu / 456 pF to VOUT.
+caps together, with no charge dumped from VIN. The detector trips, the
+latches set RUN, the interleaver leaves reset on the next triggers and the
+units step to phase A one a trigger, each adding about (VIN - 2 VOUT) Cu /
+456 pF to VOUT. EN low afterwards stops CK and leaves RUN high: the units
+hold their phases (section "Start-up").
 
 ## The packet: the central trade
 
@@ -792,18 +794,19 @@ supplies the models, corner, temperature, seed and cells.
 | startup_ramp | the start-up block alone, EN on VIN, VIN ramped from 0 in 1, 10 and 100 us, 456 pF and 1 mA on VOUT: run_vout_mv_* (VOUT when RUN rises), run_vin_v_*, run_rose |
 | startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv (up to 200 ns after VOUT first passes 0.78 V, where the run ends) |
 | startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_* (up to 200 ns after VOUT first passes 0.78 V, where each run ends), vout_release_mv_* |
-| startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
+| startup_block | the start-up block, the started latch reset at power-up (.ic), VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V with EN high, then EN low (5.6 us), VOUT back to 0.8 V, EN high again (6.7 us), EN low, VOUT to 0.3 V, EN high again (7.6 us), VOUT up to 0.8 V: run_low_powerup, vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears (trip latch low, footers off, precharge off with EN low), run_en_low_holds, ienlow_ua, detect_ns, td_ns, td_margin_ns, run_reenable_holds (RUN and PG stay high as EN rises with VOUT at 0.8 V), run_reenable_low (RUN low and precharge on as EN rises with VOUT at 0.3 V, RUN high again at the trip), iprech_again_ma, vtrip_again_mv |
 | unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, run_low_ok. It probes no device, so it runs on the extracted unit: S1's charge for egate_pj is taken by charge balance at CT (what leaves CT through S3 in phase B plus the growth of the flying cap's charge over the cycle) |
 | cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 141 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
 | cmp_block | the same circuit: trip point; 110 comparisons 1 mV below (trig_delay_ns worst of 100, trig_missing, TRIG width, kick_mvpp, ctrl_power_fire_mw); 1 mV above (above_trig_count, ctrl_power_mw); a tie ramp at 1 uV a comparison (runt_count); EN toggled at eight phases of CLK with 0.1, 3 and 20 ns edges (ck_runts, ck_off_max_v) |
 | tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
 | clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
-| enfall | the reg rig at 2 mA; EN falls at one of four points across a firing period: vout_peak_mv (worst), kick_mv, cb_min_mv |
+| enfall | the reg rig at no load (a segment sized for 1 uA) and at 2 mA; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
+| enlow | the reg rig, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running; EN high from 0.5 ns (VOUT from 0.78 V, so units fire) to 80 ns: i_enlow_ua (VIN and VDDC pins together, mean from 200 to 400 ns), i_vin_ua, i_vddc_ua, i_hold_ua, vout_mv, run_held (RUN high and CK low while EN is low) |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
 | model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner, the whole regulator at 2 mA for 120 ns (window from 50 ns), the model at 2 mA: ripple_error_pct, ripple_model_mvpp, ripple_tran_mvpp and every parameter (section "Model") |
 | flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
-The benches il_block, clkstop, enfall, wave_step and wave_startup carry no row, so `signoff run`
+The benches il_block, clkstop, wave_step and wave_startup carry no row, so `signoff run`
 leaves them out; `make bench B=clkstop C=ff_hot` runs one.
