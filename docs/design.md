@@ -748,12 +748,29 @@ and `enfall`, at tt and ff_hot).
   that the unit's layout puts S2 and S4 in a p+ tap ring to VSS with an
   n-well guard ring to VIN between them and the unit's n-well devices
   (S1, the driver's PMOS, S3's deep n-well). No circuit change was made.
-- EN falling at 2 mA (bench enfall, EN falling at four points across one
-  firing period). RUN falls and the four phase-A units go to phase B at
-  once: VOUT peaks at 830 mV (tt) and 878 mV (ff_hot), kicks of 33 and
-  77 mV, 3.2 and 4.0 ns after EN falls; CB's lowest is -97 and -169 mV. The
-  domain sees up to 878 mV for a few nanoseconds as the regulator is
-  switched off under load; 2 mV below the 880 mV that start-up keeps to.
+- EN falling, first design (RUN = EN and the latch; schematic runs of
+  2026-12-20 at 2 mA): RUN fell and the four phase-A units went to phase B
+  at once, VOUT peaking at 830 mV (tt) and 878 mV (ff_hot), and about 0.89 V
+  with no load by charge sharing (R4-4).
+- EN falling, this design (bench enfall, this branch, 2026-12-20, extracted
+  unit, other blocks schematic, ff_hot only so far): RUN stays high and CK
+  stops, so no unit moves. No load, four fall points: VOUT before the fall
+  814.1 to 814.2 mV, highest while EN is low 815.6 mV, and after EN rises
+  again 100 ns later 818.0 mV, with VOUT held above 0.78 V (t78 0). 2 mA,
+  the first two fall points: highest while EN is low 802.9 mV (a kick of
+  1.7 mV, the firing in flight), VOUT sags through the load to 491 and
+  489 mV by EN rising again, above ff_hot's trip (438 mV): RUN stays high,
+  the units fire from the phases they held, VOUT is at 0.78 V 15.7 and
+  10.1 ns after EN and peaks at 819.1 and 814.4 mV. The two later 2 mA fall
+  points and the corners ss_1v89, tt and ss_cold were not run on this
+  branch; the rows enfall_* hold all four CI corners.
+- EN low after the IP has run, no load, VOUT held at 0.80 V by the domain
+  (bench enlow, this branch): VIN and VDDC together 1.37 uA at tt (VIN 1.31,
+  VDDC 0.06) and 33.8 uA at ff_hot (VIN 32.5, VDDC 1.27: the off switches'
+  and drivers' leakage at 100 C, 7.9 uA of it from VIN into VOUT and taken
+  by the domain's source). The first design drew 150 uA at tt from VIN in
+  the detector (R4-3), and the clock tree's input 9.6 uA from VDDC with CLK
+  running.
 
 ## Bench conventions
 
