@@ -560,6 +560,28 @@ Figures of the first design (RUN = EN and the latch), schematic, from `signoff s
 | start-up at 0 / 2 mA, 50 ns EN edge (startup_load), ns | 54.4 / 68.2 | 78.4 / 118.4 | 39.7 / 48.0 | not run |
 | peak VOUT at 0 / 2 mA, mV | 823.6 / 806.2 | 811.7 / 787.1 | 814.5 / 814.0 | not run |
 
+Figures of the redesigned block (this branch, 2026-12-20, `signoff sim`
+one corner at a time; startup_block schematic, startup extracted unit with
+the other blocks schematic; the mismatch rows and ss_1v89 not run):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip (startup_block), mV | 513.1 | 565.7 | 439.1 |
+| static VIN current, RUN high, VOUT 0.80 V, uA | 1.24 | 0.97 | 2.39 |
+| VIN current, EN low after a start-up, VOUT 0.80 V, uA | 1.23 | 0.97 | 2.16 |
+| detector's decision after EN rises, VOUT 0.80 V (detect_ns) | 1.94 | 2.33 | 2.09 |
+| precharge enable delay td (td_ns); margin | 6.27; 4.33 | 6.91; 4.58 | 6.82; 4.73 |
+| EN rising again at VOUT 0.80 V: RUN and PG stay high | yes | yes | yes |
+| EN rising again at VOUT 0.30 V: hold and precharge (mA), then RUN at the trip (mV) | 5.61, 512.2 | 4.08, 564.5 | 7.25, 438.0 |
+| start-up at 1 mA (startup), ns | 90.3 | 118.4 | not run |
+| peak VOUT at 1 mA, mV | 812.2 | 806.7 | not run |
+| VOUT at release at 1 mA, mV | 576.8 | 610.9 | not run |
+
+Start-up at 1 mA is 28.6 ns (tt) and 27.3 ns (ss_cold) slower than the first
+design's figures above: td adds 6.3 and 6.9 ns; the rest was not separated
+by a run, and is expected from the base's interleaver, which releases the
+units one a trigger where the first design's figures had four at once.
+
 The precharge carries VOUT 50 to 85 mV past the static trip before RUN
 rises, so VOUT at release is above 0.6 V at ss_cold; the peak keeps 59 mV to
 its 880 mV bound. The supply-good level at ff_hot (0.99 V) is below the
