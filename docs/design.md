@@ -775,17 +775,21 @@ and `enfall`, at tt and ff_hot).
   at once, VOUT peaking at 830 mV (tt) and 878 mV (ff_hot), and about 0.89 V
   with no load by charge sharing (R4-4).
 - EN falling, this design (bench enfall, this branch, 2026-12-20, extracted
-  unit, other blocks schematic, ff_hot only so far): RUN stays high and CK
-  stops, so no unit moves. No load, four fall points: VOUT before the fall
-  814.1 to 814.2 mV, highest while EN is low 815.6 mV, and after EN rises
-  again 100 ns later 818.0 mV, with VOUT held above 0.78 V (t78 0). 2 mA,
-  the first two fall points: highest while EN is low 802.9 mV (a kick of
-  1.7 mV, the firing in flight), VOUT sags through the load to 491 and
-  489 mV by EN rising again, above ff_hot's trip (438 mV): RUN stays high,
-  the units fire from the phases they held, VOUT is at 0.78 V 15.7 and
-  10.1 ns after EN and peaks at 819.1 and 814.4 mV. The two later 2 mA fall
-  points and the corners ss_1v89, tt and ss_cold were not run on this
-  branch; the rows enfall_* hold all four CI corners.
+  unit, other blocks schematic, ff_hot only): RUN stays high and CK stops,
+  so no unit moves. No load, four fall points: VOUT before the fall 814.1
+  to 814.2 mV, highest while EN is low 815.6 mV (kick 1.4 mV), and after EN
+  rises again 100 ns later 818.0 mV, VOUT held above 0.78 V (t78 0). 2 mA,
+  four fall points: highest while EN is low 802.9 mV (kick 1.7 mV, the
+  firing in flight); VOUT sags through the load to 488.5 to 499.2 mV by EN
+  rising again, above ff_hot's trip (438 mV), so RUN stays high and the
+  units fire from the phases they held: VOUT at 0.78 V 10.1 to 16.0 ns
+  after EN, peaks 814.4 to 819.1 mV; CB's lowest -524 mV in that climb
+  (firing from 0.49 V, as after a clock stop). Run time 39 minutes on one
+  core on a loaded machine. Not run: ss_1v89, tt, ss_cold. At ss_cold and
+  tt the 2 mA sag ends below the trip (565, 513 mV), so EN rising there
+  takes the hold-and-precharge path with units in both phases (RUN falls,
+  the phase-A units go to phase B together from about 0.47 V); that path
+  is shown at block level (startup_block) but not yet in the regulator.
 - EN low after the IP has run, no load, VOUT held at 0.80 V by the domain
   (bench enlow, this branch): VIN and VDDC together 1.37 uA at tt (VIN 1.31,
   VDDC 0.06) and 33.8 uA at ff_hot (VIN 32.5, VDDC 1.27: the off switches'
