@@ -784,7 +784,7 @@ and `enfall`, at tt and ff_hot).
   rising again, above ff_hot's trip (438 mV), so RUN stays high and the
   units fire from the phases they held: VOUT at 0.78 V 10.1 to 16.0 ns
   after EN, peaks 814.4 to 819.1 mV; CB's lowest -524 mV in that climb
-  (firing from 0.49 V, as after a clock stop). Run time 39 minutes on one
+  (firing from 0.49 V, as after a clock stop). Run time 30 minutes on one
   core on a loaded machine. Not run: ss_1v89, tt, ss_cold. At ss_cold and
   tt the 2 mA sag ends below the trip (565, 513 mV), so EN rising there
   takes the hold-and-precharge path with units in both phases (RUN falls,
