@@ -97,7 +97,7 @@ XMNp1 PB PG0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMPp2 PGOOD PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNp2 PGOOD PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* --- ENQB = NAND(EN, PGOOD): the latch's reset; ENQ its inverse; minimum ----------
+* --- ENQB = NAND(EN, PGOOD): into ED and FT; ENQ (E) its inverse, into D1; minimum
 XMPe1 ENQB EN    VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPe2 ENQB PGOOD VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNe1 ENQB EN    ne1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
