@@ -48,13 +48,13 @@ crossings; their results are in `docs/corners.md`.
 
 | block | file | ports | job |
 |---|---|---|---|
-| clktree | spice/clktree.sp | VDDC VSS CLK EN CK | buffers the outside clock to the comparator; no CK edge and no runt while EN is low or changing |
+| clktree | spice/clktree.sp | VDDC VSS CLK EN CK | buffers the outside clock to the comparator; no CK edge and no runt while EN is low or changing; its input stage stops toggling with CLK while EN is low |
 | cmp | spice/cmp.sp | VDDC VSS INP INN CK TRIG BELOW | StrongARM sampling on CK rising; an SR latch holds the decision as BELOW; TRIG rises once for each comparison that finds INN (VOUT) below INP (VREF), full width or absent, never a runt |
-| interleaver | rtl/interleaver.sv | trig run ph[7:0] | 8-stage Johnson register clocked by trig: each trigger toggles exactly one output; odd outputs inverted; any illegal state returns to the ring within 8 triggers; reset while run is low, released in step with trig |
-| gdrv | spice/gdrv.sp | VIN VOUT VSS PH RUN G1 G2 G3 G4 | non-overlap driver on VIN; G1, G2, G4 swing VSS to VIN, G3 VOUT to VIN; while RUN is low it holds phase B whatever PH says |
+| interleaver | rtl/interleaver.sv | trig run ph[7:0] | 8-stage Johnson register clocked by trig: each trigger toggles exactly one output; odd outputs inverted; any illegal state returns to the ring within 8 triggers; reset (every PH 0, phase B) while run is low, released in step with trig, one unit a trigger; run is RUN, which does not fall with EN, so EN low holds the ring (no trig) |
+| gdrv | spice/gdrv.sp | VIN VOUT VSS PH RUN G1 G2 G3 G4 | non-overlap driver on VIN; G1, G2, G4 swing VSS to VIN, G3 VOUT to VIN; while RUN is low it holds phase B whatever PH says; RUN low means power-up before the first trip, a precharge or the supply not good, never EN low alone |
 | sc_cell | spice/sc_cell.sp | VIN VOUT VSS G1 G2 G3 G4 | series-parallel 2:1 cell: S1 (PMOS, VIN-CT) and S2 (NMOS, CB-VOUT) on in phase A; S3 (NMOS, CT-VOUT) and S4 (NMOS, CB-VSS) on in phase B; flying cap Cu of cap_mim_m3_1, bottom plate (met3) on CB |
 | unit | spice/unit.sp | VIN VOUT VSS PH RUN | gdrv and sc_cell: the core that is drawn |
-| startup | spice/startup.sp | VIN VSS VOUT EN RUN | PMOS precharge of VOUT from VIN while EN is high, the supply is good and RUN is low; a detector trips at 0.44 to 0.57 V once VIN is good (about 1.4 V) and sets a latch; RUN = EN and the latch; EN low clears it |
+| startup | spice/startup.sp | VIN VSS VOUT EN RUN | PMOS precharge of VOUT from VIN while EN is high (its enable delayed by td, 6 to 7 ns), the supply is good and VOUT is below the trip; a detector, on from EN rising until it trips, trips at 0.44 to 0.57 V once VIN is good (about 1.4 V) and sets the trip latch, which sets a started latch; RUN = started and no precharge: low from power-up to the first trip and while a precharge runs, not cleared by EN (EN low stops CK, so the units hold); EN low clears the trip latch and turns the detector and precharge off |
 | dogtrot | spice/dogtrot.sp | VIN VDDC VSS VOUT VREF CLK EN | the top: clktree, cmp, interleaver, 8 units, startup |
 
 VDDC feeds exactly the comparator, the clock tree and the interleaver, so
@@ -89,9 +89,11 @@ phase B.
 
 Start-up. EN rises with VOUT and the flying caps at 0 V. While RUN is low
 every unit sits in phase B, so the precharge lifts VOUT and all eight flying
-caps together, with no charge dumped from VIN. The detector trips, the latch
-sets RUN, the interleaver leaves reset on the next triggers and four units
-step to phase A, each adding about (VIN - 2 VOUT) Cu / 456 pF to VOUT.
+caps together, with no charge dumped from VIN. The detector trips, the
+latches set RUN, the interleaver leaves reset on the next triggers and the
+units step to phase A one a trigger, each adding about (VIN - 2 VOUT) Cu /
+456 pF to VOUT. EN low afterwards stops CK and leaves RUN high: the units
+hold their phases (section "Start-up").
 
 ## The packet: the central trade
 
@@ -259,7 +261,7 @@ these figures.
 
 ## Clock tree (spice/clktree.sp)
 
-CLK -> inverter (CLKB) -> inverter (CLKI). EN -> Schmitt inverter ->
+CLK -> NAND2(CLK, CEN) (CLKB) -> inverter (CLKI). EN -> Schmitt inverter ->
 inverter (ENS) -> negative-edge flip-flop (master transparent while CLK is
 high, slave while CLK is low) -> ENL -> NAND2(CLKI, ENL) -> inverter -> CK.
 ENL changes only just after CLK falls, while the NAND is already held by CLKI
@@ -269,6 +271,17 @@ before the slave closes (estimated from the latch's regeneration time
 constant, not simulated). The Schmitt input turns a slow EN into one clean
 edge. CK is low while EN is low. CK drives about 20 fF (comparator and
 route).
+
+Clock enable. CEN = ENS or ENL gates the input stage, so that while EN is
+low the input NAND, the latches' clock gates and the CK NAND do not toggle
+with the outside CLK (with a plain input inverter they drew 9.6 uA from VDDC
+at tt with EN low, bench enlow; 0.06 uA with CEN). CEN rises with the Schmitt
+output, one gate before the master's input, so a CLK high phase cut short by
+CEN rising meets a master that already sees EN high, while ENL is still low
+and CK held; it falls only after ENL has fallen, when CK is already held low,
+so a cut CLK edge never reaches CK. The first CLK pulse after CEN rises may
+be short; the master then has the following 1 ns low phase to resolve, as
+for an EN edge at CLK falling (not simulated).
 
 ## Comparator (spice/cmp.sp)
 
@@ -494,12 +507,53 @@ substrate comes from the unit's extraction ("Layout", below).
 
 ## Start-up (spice/startup.sp)
 
-While EN is high, the supply is good and RUN is low, MPpre charges VOUT
-(456 pF and the load) from VIN. A detector sets a NOR latch once VOUT passes
-its trip; RUN = EN and the latch. RUN turns off the precharge and the
-detector and starts the converter. The latch holds whatever VOUT does
-afterwards; EN low, or the supply falling below its good level, clears it
-(reset dominant).
+RUN means "the units may hold or follow PH". It is low while the supply is
+not good, from power-up until the first start-up trips, and while a
+precharge runs; it does not fall with EN. EN low stops CK (the clock tree),
+so with RUN high nothing toggles and every unit keeps its phase: EN falling
+dumps no packet (R4-4; the first design forced the four phase-A units into
+phase B at once, 878 mV at ff_hot and 2 mA). EN low also clears the trip
+latch and switches the detector off (R4-3: its footers were on whenever RUN
+was low and drew 150 uA from VIN with EN low and VOUT held at 0.80 V).
+
+    E   = EN and PGOOD                  (ENQ)
+    ED  = E, rise delayed by td         (fall immediate: NOR(ENQB, D1))
+    FT  = E and not Q                   detector footers
+    Q   = trip latch: set by DET while ED is high, cleared while ED is low
+    QB  = not Q and not DET             (the latch's other side)
+    PG  = NAND(ED, QB)                  precharge on while low
+    S   = started latch: set by Q, cleared while the supply is not good
+    RUN = S and PG
+
+- Power-up: S is reset, so RUN is low (interleaver in reset, every unit in
+  phase B) whatever EN does until the first trip: the empty-cap case of DR-5
+  is unchanged. EN rising turns the footers on; td later ED rises and, with
+  VOUT below the trip, the precharge runs. DET rises at the trip, PG rises,
+  Q sets, S sets, RUN rises; the footers turn off.
+- EN falling with RUN high: ED falls with ENQB (one gate), EDB rises, Q
+  falls (two gates), QB rises (three): PG cannot dip and RUN stays high.
+  The footers are already off (FT = NOR(ENQB, Q), ENQB rises before Q falls).
+- EN rising again with VOUT above the trip: the footers turn on with E, the
+  detector decides in detect_ns (about 2 ns at 0.80 V), QB falls, and ED
+  rises td (6 to 7 ns) after E: PG never falls, RUN never moves, the
+  precharge never starts; CK restarts and the units resume from the phases
+  they held. The interleaver is not reset, so no group of units steps to
+  phase A together.
+- EN rising again after VOUT fell below the trip (a long EN low under load):
+  ED rises with QB high, PG falls, RUN falls: the interleaver resets, every
+  unit goes to phase B and the precharge runs, as a start-up, until DET.
+  The units that were in phase A then give their charge to VOUT, about
+  4 Cu (VIN - 2 VOUT) / 456 pF, less than the trip less VOUT's level there.
+  For the few ns of td, RUN is still high and CK runs, so units fire
+  normally before the hold.
+- The race at ED rising: with VOUT within a few mV of the trip, DET may
+  settle as ED rises, and PG and RUN may then fall briefly. A short RUN low
+  resets the interleaver (its release is synchronised to TRIG) and sends
+  units to phase B; it is as a start-up from that level. Not simulated.
+
+td is D1's fall: a 0.84 um PMOS lifts D1 at once when E falls (so a short
+EN low pulse cannot leave D1 low), a 0.42/4 NMOS discharges it and 36 um2 of
+MIM (about 75 fF). Start-up from EN waits td longer than before.
 
 Trip. MNd and four copies of it (MNr1..4) over the poly resistor RR carry
 VOUT on their gates, and a mirror compares MNd's current with the four's.
@@ -508,7 +562,8 @@ Vgs there: a device threshold, not a share of VIN (the first circuit's
 ratioed inverter tripped at about 0.25 VIN and, below about 0.55 V of VIN,
 read "tripped" with VOUT at 0 V). Below about 0.9 V of VIN the mirror is
 starved and reads "not tripped"; a 65 nA sink holds the output low with VOUT
-near 0. The detector is on while RUN is low and draws nothing with VOUT at 0.
+near 0. The detector is on from E rising until the trip latch sets (FT), and
+draws nothing with VOUT at 0.
 
 Supply good. A 16 um PMOS whose gate sits one low-Vt Vgs above VSS works
 against eight long NMOS gated by VIN. It reads good from 1.37 / 1.51 / 0.99 /
@@ -516,11 +571,12 @@ against eight long NMOS gated by VIN. It reads good from 1.37 / 1.51 / 0.99 /
 with 20 to 35 mV of hysteresis; below that it reads "not good" from 0.35 V of
 VIN up on 1 to 100 us ramps. 130 fF of MIM holds its output low against
 junction coupling while VIN ramps. It stays on (1.2 uA at tt) so that
-nothing the latch does can switch it off. Cq and Cqb keep the latch reset
-below 0.35 V of VIN. With EN tied to VIN nothing moves until the supply is
-good; then the precharge runs with the detector already valid.
+nothing the latches do can switch it off. Cq and Cqb keep the trip latch,
+Cs and Csb the started latch, reset below 0.35 V of VIN. With EN tied to VIN
+nothing moves until the supply is good; then the detector runs for td and
+the precharge starts with it valid.
 
-Figures, schematic, from `signoff sim` runs of 2026-12-20 on the final block:
+Figures of the first design (RUN = EN and the latch), schematic, from `signoff sim` runs of 2026-12-20; the redesigned block's follow the table:
 
 | figure | tt | ss_cold | ff_hot | ss_1v89 |
 |---|---|---|---|---|
@@ -535,6 +591,28 @@ Figures, schematic, from `signoff sim` runs of 2026-12-20 on the final block:
 | VOUT at 0.78 V, 1 us ramp of VIN and VDDC, EN on VIN (startup_vin), ns from the ramp's start (VIN at 1.71 V) | 936.7 (950) | 1051.5 (1000) | 860.5 (905) | not run |
 | start-up at 0 / 2 mA, 50 ns EN edge (startup_load), ns | 54.4 / 68.2 | 78.4 / 118.4 | 39.7 / 48.0 | not run |
 | peak VOUT at 0 / 2 mA, mV | 823.6 / 806.2 | 811.7 / 787.1 | 814.5 / 814.0 | not run |
+
+Figures of the redesigned block (this branch, 2026-12-20, `signoff sim`
+one corner at a time; startup_block schematic, startup extracted unit with
+the other blocks schematic; the mismatch rows and ss_1v89 not run):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip (startup_block), mV | 513.1 | 565.7 | 439.1 |
+| static VIN current, RUN high, VOUT 0.80 V, uA | 1.24 | 0.97 | 2.39 |
+| VIN current, EN low after a start-up, VOUT 0.80 V, uA | 1.23 | 0.97 | 2.16 |
+| detector's decision after EN rises, VOUT 0.80 V (detect_ns) | 1.94 | 2.33 | 2.09 |
+| precharge enable delay td (td_ns); margin | 6.27; 4.33 | 6.91; 4.58 | 6.82; 4.73 |
+| EN rising again at VOUT 0.80 V: RUN and PG stay high | yes | yes | yes |
+| EN rising again at VOUT 0.30 V: hold and precharge (mA), then RUN at the trip (mV) | 5.61, 512.2 | 4.08, 564.5 | 7.25, 438.0 |
+| start-up at 1 mA (startup), ns | 90.3 | 118.4 | not run |
+| peak VOUT at 1 mA, mV | 812.2 | 806.7 | not run |
+| VOUT at release at 1 mA, mV | 576.8 | 610.9 | not run |
+
+Start-up at 1 mA is 28.6 ns (tt) and 27.3 ns (ss_cold) slower than the first
+design's figures above: td adds 6.3 and 6.9 ns; the rest was not separated
+by a run, and is expected from the base's interleaver, which releases the
+units one a trigger where the first design's figures had four at once.
 
 The precharge carries VOUT 50 to 85 mV past the static trip before RUN
 rises, so VOUT at release is above 0.6 V at ss_cold; the peak keeps 59 mV to
@@ -760,12 +838,33 @@ and `enfall`, at tt and ff_hot).
   that the unit's layout puts S2 and S4 in a p+ tap ring to VSS with an
   n-well guard ring to VIN between them and the unit's n-well devices
   (S1, the driver's PMOS, S3's deep n-well). No circuit change was made.
-- EN falling at 2 mA (bench enfall, EN falling at four points across one
-  firing period). RUN falls and the four phase-A units go to phase B at
-  once: VOUT peaks at 830 mV (tt) and 878 mV (ff_hot), kicks of 33 and
-  77 mV, 3.2 and 4.0 ns after EN falls; CB's lowest is -97 and -169 mV. The
-  domain sees up to 878 mV for a few nanoseconds as the regulator is
-  switched off under load; 2 mV below the 880 mV that start-up keeps to.
+- EN falling, first design (RUN = EN and the latch; schematic runs of
+  2026-12-20 at 2 mA): RUN fell and the four phase-A units went to phase B
+  at once, VOUT peaking at 830 mV (tt) and 878 mV (ff_hot), and about 0.89 V
+  with no load by charge sharing (R4-4).
+- EN falling, this design (bench enfall, this branch, 2026-12-20, extracted
+  unit, other blocks schematic, ff_hot only): RUN stays high and CK stops,
+  so no unit moves. No load, four fall points: VOUT before the fall 814.1
+  to 814.2 mV, highest while EN is low 815.6 mV (kick 1.4 mV), and after EN
+  rises again 100 ns later 818.0 mV, VOUT held above 0.78 V (t78 0). 2 mA,
+  four fall points: highest while EN is low 802.9 mV (kick 1.7 mV, the
+  firing in flight); VOUT sags through the load to 488.5 to 499.2 mV by EN
+  rising again, above ff_hot's trip (438 mV), so RUN stays high and the
+  units fire from the phases they held: VOUT at 0.78 V 10.1 to 16.0 ns
+  after EN, peaks 814.4 to 819.1 mV; CB's lowest -524 mV in that climb
+  (firing from 0.49 V, as after a clock stop). Run time 30 minutes on one
+  core on a loaded machine. Not run: ss_1v89, tt, ss_cold. At ss_cold and
+  tt the 2 mA sag ends below the trip (565, 513 mV), so EN rising there
+  takes the hold-and-precharge path with units in both phases (RUN falls,
+  the phase-A units go to phase B together from about 0.47 V); that path
+  is shown at block level (startup_block) but not yet in the regulator.
+- EN low after the IP has run, no load, VOUT held at 0.80 V by the domain
+  (bench enlow, this branch): VIN and VDDC together 1.37 uA at tt (VIN 1.31,
+  VDDC 0.06) and 33.8 uA at ff_hot (VIN 32.5, VDDC 1.27: the off switches'
+  and drivers' leakage at 100 C, 7.9 uA of it from VIN into VOUT and taken
+  by the domain's source). The first design drew 150 uA at tt from VIN in
+  the detector (R4-3), and the clock tree's input 9.6 uA from VDDC with CLK
+  running.
 
 ## Bench conventions
 
@@ -820,18 +919,19 @@ supplies the models, corner, temperature, seed and cells.
 | startup_ramp | the start-up block alone, EN on VIN, VIN ramped from 0 in 1, 10 and 100 us, 456 pF and 1 mA on VOUT: run_vout_mv_* (VOUT when RUN rises), run_vin_v_*, run_rose |
 | startup_vin | the whole regulator, VIN and VDDC ramped from 0 in 1 us, EN on VIN, 1 mA: t78_ns (ramp start to VOUT at 0.78 V), t78_vin_ns (from VIN at 1.71 V, negative when VOUT is there first), vout_release_mv, vin_release_v, vout_peak_mv (up to 200 ns after VOUT first passes 0.78 V, where the run ends) |
 | startup_load | the whole regulator at 0 mA (a load sized for 1 uA) and 2 mA, EN rising over 50 ns: startup_ns_*, vout_peak_mv_* (up to 200 ns after VOUT first passes 0.78 V, where each run ends), vout_release_mv_* |
-| startup_block | the start-up block with VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V, EN high then low: vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears |
+| startup_block | the start-up block, the started latch reset at power-up (.ic), VOUT forced slowly 0 -> 0.8 -> 0.9 -> 0.3 V with EN high, then EN low (5.6 us), VOUT back to 0.8 V, EN high again (6.7 us), EN low, VOUT to 0.3 V, EN high again (7.6 us), VOUT up to 0.8 V: run_low_powerup, vtrip_mv, iprech_ma, iprech_after_ua, istatic_ua, run_holds, en_clears (trip latch low, footers off, precharge off with EN low), run_en_low_holds, ienlow_ua, detect_ns, td_ns, td_margin_ns, run_reenable_holds (RUN and PG stay high as EN rises with VOUT at 0.8 V), run_reenable_low (RUN low and precharge on as EN rises with VOUT at 0.3 V, RUN high again at the trip), iprech_again_ma, vtrip_again_mv |
 | unit | one unit: VIN {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V through 0.2 ohm on 200 pF, PH at 31.25 MHz through buf_1, RUN low until 98 ns: ron_s1..s4_ohm (integral of Vds over integral of current, 2 to 5 ns into the phase), egate_pj, q_pc, dead_ab_ps and dead_ba_ps (gate crossings against replica thresholds at the corner), tdrv_ns, rout_ohm (settling time constant over Cu), ct_max_v, cb_min_v, run_low_ok. It probes no device, so it runs on the extracted unit: S1's charge for egate_pj is taken by charge balance at CT (what leaves CT through S3 in phase B plus the growth of the flying cap's charge over the cycle) |
 | cmp_offset | clock tree and comparator with their real loads (TRIG into ten dfrtp CLK pins, BELOW into an inv_1); INN ramped up, coarse at 5 mV a comparison from -40 to -15 mV and 1.25 mV a comparison after, then fine at 141 uV a comparison from 1.35 mV below the coarse ramp's last "below"; each ramp stops at its first "above" (a stop on nodes, not on time, which would move the time steps): offset_mv, INN - VREF at the CK edge of the fine ramp's first "above" (VREF the 0.80 V source, the mean of the INP pin) |
 | cmp_block | the same circuit: trip point; 110 comparisons 1 mV below (trig_delay_ns worst of 100, trig_missing, TRIG width, kick_mvpp, ctrl_power_fire_mw); 1 mV above (above_trig_count, ctrl_power_mw); a tie ramp at 1 uV a comparison (runt_count); EN toggled at eight phases of CLK with 0.1, 3 and 20 ns edges (ck_runts, ck_off_max_v) |
 | tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
 | clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
-| enfall | the reg rig at 2 mA; EN falls at one of four points across a firing period: vout_peak_mv (worst), kick_mv, cb_min_mv |
+| enfall | the reg rig at no load (a segment sized for 1 uA) and at 2 mA; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
+| enlow | the reg rig, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running; EN high from 0.5 ns (VOUT from 0.78 V, so units fire) to 80 ns: i_enlow_ua (VIN and VDDC pins together, mean from 200 to 400 ns), i_vin_ua, i_vddc_ua, i_hold_ua, vout_mv, run_held (RUN high and CK low while EN is low) |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
 | model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
 | flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
-The benches il_block, clkstop, enfall, wave_step and wave_startup carry no row, so `signoff run`
+The benches il_block, clkstop, wave_step and wave_startup carry no row, so `signoff run`
 leaves them out; `make bench B=clkstop C=ff_hot` runs one.
