@@ -926,7 +926,7 @@ supplies the models, corner, temperature, seed and cells.
 | tie | clock tree, comparator, the interleaver's gates and eight drivers' PH inputs with 15 fF of wire each, RUN high at 6 ns; the trip found at 1.25 mV, 31 uV and 1 uV a comparison, then 300 comparisons from 10 uV below it to 10 uV above: trig_count, above_count, decisions_min, bad_toggles, order_errors, ph_runts, trig_delay_max_ns, ph_delay_max_ns |
 | il_block | the interleaver's gates, TRIG from a kit buf_4 with 30 fF, each PH into a gate driver with 15 fF of wire: trig_to_ph_ns (worst of 16 triggers), trig_to_ph_mean_ns |
 | clkstop | the reg rig at 2 mA; CLK held low from 101.6 to 301.6 ns: vout_min_mv, recovery_ns, vout_peak_mv, cb_min_mv, jct_peak_ua, jct_q_pc, jct_q_all_pc, jct_t_ns |
-| enfall | the reg rig at no load (a segment sized for 1 uA) and at 2 mA; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
+| enfall, enfall_0ma | one body, benches/enfall_body.sp: the reg rig at 2 mA (enfall) or at no load (enfall_0ma, a segment sized for 1 uA), two benches so that the loads run side by side; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
 | enlow | the reg rig, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running; EN high from 0.5 ns (VOUT from 0.78 V, so units fire) to 80 ns: i_enlow_ua (VIN and VDDC pins together, mean from 200 to 400 ns), i_vin_ua, i_vddc_ua, i_hold_ua, vout_mv, run_held (RUN high and CK low while EN is low) |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
 | model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
