@@ -8,11 +8,11 @@ module interleaver (
 
     logic [1:0] sync;   // reset release synchroniser, clocked by trig
     logic       rst_n;  // stages' asynchronous reset, active low
-    logic [7:0] q;      // Johnson stages: they drive only the feedback and d
-    logic [7:0] d;      // next state of the ring
+    logic [7:0] q;      // Johnson stages: they drive only the feedback and step
+    logic [7:0] step;   // next state of the ring (named after q, so that the
+                        // gate netlist keeps q on the stages' outputs)
     logic       fb;     // stage 0 input: Johnson feedback with self-correction
     logic [7:0] rel;    // stage k has toggled since reset (odd stages used)
-    logic [7:0] qn;     // the ring as its flops hold it: inverted
     logic [7:0] p;      // PH flops: the ring's next state, odd ones inverted
 
     always_ff @(posedge trig or negedge run) begin
@@ -24,16 +24,14 @@ module interleaver (
     // Equals ~q[7] on every legal state; holds q[0] on every illegal one until
     // the register is uniform.
     assign fb = q[0] ? ~(&q[7:1]) : ~(|q[7:1]);
-    assign d  = {q[6:0], fb};
+    assign step = {q[6:0], fb};
 
-    // The ring's flops hold it inverted and are set at reset (q = 0): an even
-    // stage then differs from its PH flop (same D, same reset otherwise), so
-    // that synthesis cannot merge the two and hand PH's load back to the ring.
+    // The ring in reset flops (dfrtp): the kit's set flop (dfstp) rises 0.4 ns
+    // later from its clock at the slow corner, which the feedback can't spare.
     always_ff @(posedge trig or negedge rst_n) begin
-        if (!rst_n) qn <= 8'hff;
-        else        qn <= ~d;
+        if (!rst_n) q <= 8'h00;
+        else        q <= step;
     end
-    assign q = ~qn;
 
     // Every unit rests in phase B (PH low) from reset. An even unit leaves it
     // at its stage's first toggle; an odd one, whose PH is the inverse of its
@@ -41,14 +39,17 @@ module interleaver (
     // the units leave phase B one a trigger, never four at once.
     always_ff @(posedge trig or negedge rst_n) begin
         if (!rst_n) rel <= 8'h00;
-        else        rel <= rel | d;
+        else        rel <= rel | step;
     end
 
-    // PH from flops of its own (same D and trig as the ring), so that the
-    // ring's flops keep light loads and PH is one clock-to-Q after trig.
+    // PH from flops of its own (same trig as the ring), so that the ring's
+    // flops keep light loads and PH is one clock-to-Q after trig. Their D is
+    // also gated by rst_n, which is high whenever they are out of reset (a
+    // no-op): an even PH flop then differs from its stage's flop, so that
+    // synthesis cannot merge the two and hand PH's load back to the ring.
     always_ff @(posedge trig or negedge rst_n) begin
         if (!rst_n) p <= 8'h00;
-        else        p <= (d ^ ODD) & (~ODD | rel);
+        else        p <= (step ^ ODD) & (~ODD | rel) & {8{rst_n}};
     end
     assign ph = p;
 endmodule

@@ -59,36 +59,35 @@ module interleaver_tb;
     // Put ring state s into the eight stage flops, every stage released. RTL:
     // force and release the ring and the release flags (they keep the
     // value), then clock once, so that the PH flops take the state's next.
-    // Gates: force the ring flops' output nets (the ring is held inverted)
+    // Gates: force the ring flops' output nets
     // and the release flags' nets, clock, release. Either way the edge is
     // the first trigger from s, and the task returns 1.
-    logic [7:0] ld, ldn;  // the state being loaded and its inverse (static: force needs them)
+    logic [7:0] ld;  // the state being loaded (static: force needs it)
     task load_state(input logic [7:0] s, output int used);
         ld = s;
-        ldn = ~s;
 `ifdef GATES
-        force dut.qn[0] = ldn[0];
-        force dut.qn[1] = ldn[1];
-        force dut.qn[2] = ldn[2];
-        force dut.qn[3] = ldn[3];
-        force dut.qn[4] = ldn[4];
-        force dut.qn[5] = ldn[5];
-        force dut.qn[6] = ldn[6];
-        force dut.qn[7] = ldn[7];
+        force dut.q[0] = ld[0];
+        force dut.q[1] = ld[1];
+        force dut.q[2] = ld[2];
+        force dut.q[3] = ld[3];
+        force dut.q[4] = ld[4];
+        force dut.q[5] = ld[5];
+        force dut.q[6] = ld[6];
+        force dut.q[7] = ld[7];
         force dut.rel[1] = 1'b1;
         force dut.rel[3] = 1'b1;
         force dut.rel[5] = 1'b1;
         force dut.rel[7] = 1'b1;
         edge_();
-        release dut.qn[0]; release dut.qn[1]; release dut.qn[2]; release dut.qn[3];
-        release dut.qn[4]; release dut.qn[5]; release dut.qn[6]; release dut.qn[7];
+        release dut.q[0]; release dut.q[1]; release dut.q[2]; release dut.q[3];
+        release dut.q[4]; release dut.q[5]; release dut.q[6]; release dut.q[7];
         release dut.rel[1]; release dut.rel[3]; release dut.rel[5]; release dut.rel[7];
         #1;
 `else
-        force dut.qn = ldn;
+        force dut.q = ld;
         force dut.rel = 8'hff;
         #1;
-        release dut.qn;
+        release dut.q;
         release dut.rel;
         #1;
         edge_();
