@@ -1,8 +1,12 @@
 # dogtrot: build and sign-off.
 #   make typ     the whole regulator on transistors at typical, load stepped
 #                from 0.2 to 2 mA (bench reg), printing its figures
-#   make rtl     the interleaver synthesised onto sky130_fd_sc_hd and written
-#                as a SPICE netlist (build/rtl/interleaver.sp)
+#   make rtl     the interleaver synthesised onto sky130_fd_sc_hd by Yosys
+#                (build/rtl/: its gates for the Icarus logic bench)
+#   make routed  the interleaver as make flow builds it (routed, its wires
+#                extracted at nominal RC), written as a SPICE netlist
+#                (build/routed/interleaver.sp): the netlist every bench
+#                simulates for the interleaver
 #   make test    everything built from source, the unit tests of the model's
 #                and the datasheet's code, then `signoff run` whole on each
 #                configuration in signoff/, then the open items
@@ -37,12 +41,17 @@ B ?= reg
 C ?= tt
 
 RTL_NETLIST := build/rtl/interleaver.sp
+# The interleaver the benches simulate: the routed block of make flow. It
+# lives outside build/flow/, which every run of the flow empties first (the
+# flow bench of signoff run among them).
+ROUTED_NET  := build/routed/interleaver.sp
+FLOW_SRC    := rtl/interleaver.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 UNIT_GDS    := build/gds/unit.gds
 UNIT_NET    := build/extracted/unit_merged.spice
 # the Python that has the klayout module
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: typ rtl logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png
+.PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -58,6 +67,16 @@ $(RTL_NETLIST): rtl/interleaver.sv scripts/synth_interleaver.tcl scripts/netlist
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c scripts/synth_interleaver.tcl
 	python3 scripts/netlist_to_spice.py build/rtl/interleaver.json $@
+
+routed: $(ROUTED_NET)
+
+# The flow (flow/run.sh, about 2.5 minutes on one core), then its final
+# Verilog and nominal SPEF into build/routed/ and the SPICE netlist from them.
+$(ROUTED_NET): $(FLOW_SRC) | tools
+	bash flow/run.sh
+	@mkdir -p build/routed
+	cp build/flow/routed/interleaver_final.v build/flow/routed/interleaver_nom.spef build/routed/
+	python3 flow/routed_to_spice.py build/routed/interleaver_final.v build/routed/interleaver_nom.spef $@
 
 # The interleaver's self-checking Icarus bench with its reset test, on the RTL
 # and on the synthesised gates (the kit's cell models); each prints
@@ -88,25 +107,25 @@ unit-pex: typ
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
 
-typ: rtl unit-net
+typ: routed unit-net
 	signoff sim signoff/dogtrot.toml reg --corner tt
 
-bench: rtl unit-net
+bench: routed unit-net
 	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
 
 corners: JOBS ?= 8
-corners: rtl unit-net
+corners: routed unit-net
 	python3 scripts/corners.py grid --jobs $(JOBS)
 
 crossings: JOBS ?= 8
-crossings: rtl unit-net
+crossings: routed unit-net
 	python3 scripts/corners.py crossings --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl unit-net test-model test-datasheet
+test: rtl routed unit-net test-model test-datasheet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
@@ -144,13 +163,13 @@ VENV_PY := build/venv/bin/python
 
 .PHONY: model model-plots test-model
 
-model: $(RTL_NETLIST) $(UNIT_NET)
+model: $(ROUTED_NET) $(UNIT_NET)
 	signoff sim signoff/dogtrot.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT)/$(CORNER)
 	python3 model/dogtrot_model.py $(call MODEL_PARAMS,$(CORNER)) --load $(LOAD)
 
 MODEL_BLOCKS := model/bench.py model/params.py model/decks.py model/measure.py \
   $(wildcard model/deck_*.sp) benches/unit.sp benches/rig.sp benches/load.sp benches/ic.sp
-$(call MODEL_PARAMS,tt): $(RTL_NETLIST) $(UNIT_NET) $(MODEL_BLOCKS)
+$(call MODEL_PARAMS,tt): $(ROUTED_NET) $(UNIT_NET) $(MODEL_BLOCKS)
 	signoff sim signoff/dogtrot.toml model --corner tt -j 1 --out $(MODEL_OUT)/tt
 
 $(VENV_PY):
@@ -181,7 +200,7 @@ DS_VENV   := build/venv/.datasheet-plots
 DS_STEP   := $(DS_OUT)/wave_step/spec/wave_step/tt
 DS_START  := $(DS_OUT)/wave_startup/spec/wave_startup/tt
 DS_OFFSET := $(DS_OUT)/cmp_offset/spec/cmp_offset
-DS_RIG    := $(RTL_NETLIST) $(UNIT_NET) benches/rig.sp benches/load.sp spice/dogtrot.sp \
+DS_RIG    := $(ROUTED_NET) $(UNIT_NET) benches/rig.sp benches/load.sp spice/dogtrot.sp \
              spice/clktree.sp spice/cmp.sp spice/startup.sp
 
 .PHONY: datasheet-plots datasheet-table test-datasheet

@@ -43,17 +43,12 @@ Cinn inn 0 456p
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
 
-* ---- real loads: ten interleaver flop clock pins, one inverter on BELOW
-Xff0 trig vld vld 0 0 vld vld q0 sky130_fd_sc_hd__dfrtp_1
-Xff1 trig vld vld 0 0 vld vld q1 sky130_fd_sc_hd__dfrtp_1
-Xff2 trig vld vld 0 0 vld vld q2 sky130_fd_sc_hd__dfrtp_1
-Xff3 trig vld vld 0 0 vld vld q3 sky130_fd_sc_hd__dfrtp_1
-Xff4 trig vld vld 0 0 vld vld q4 sky130_fd_sc_hd__dfrtp_1
-Xff5 trig vld vld 0 0 vld vld q5 sky130_fd_sc_hd__dfrtp_1
-Xff6 trig vld vld 0 0 vld vld q6 sky130_fd_sc_hd__dfrtp_1
-Xff7 trig vld vld 0 0 vld vld q7 sky130_fd_sc_hd__dfrtp_1
-Xff8 trig vld vld 0 0 vld vld q8 sky130_fd_sc_hd__dfrtp_1
-Xff9 trig vld vld 0 0 vld vld q9 sky130_fd_sc_hd__dfrtp_1
+* ---- real loads: the interleaver as built (the routed block, its 22 flop
+* clock pins and its TRIG route) behind the floorplan's 6 fF of route, held
+* in reset (RUN low: its PH stay put, its clock pins load TRIG all the same);
+* one inverter on BELOW
+Cw_trig trig 0 6f
+Xil vld 0 trig 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
 Xinv below 0 0 vld vld belowb sky130_fd_sc_hd__inv_1
 
 .csparam vh={vdd/2}
@@ -77,6 +72,22 @@ let vin10 = 0.8 - 40m + 80m/128
 stop when v(inn) > $&vin10 when v(below) < $&vh
 tran 50p 140n
 delete all
+* Its first comparisons are 40 mV below (INN settled at 2 ns): CK to TRIG at
+* that large overdrive (the earliest decision, against 1 mV in run 2: their
+* difference is TRIG's edge spread, flow/constraint.sdc's uncertainty) and
+* TRIG's low time between two such pulses (the shortest: its fall is set by
+* CK falling, its next rise by the earliest decision; the flow's minimum
+* pulse width check)
+meas tran tckl when v(ck)=$&vh rise=1 from=4n > /dev/null
+meas tran ttrl when v(trig)=$&vh rise=1 from=$&tckl > /dev/null
+meas tran tfll when v(trig)=$&vh fall=1 from=$&ttrl > /dev/null
+meas tran ttrl2 when v(trig)=$&vh rise=1 from=$&tfll > /dev/null
+let trig_delay_40mv_ns = (ttrl - tckl)*1e9
+let trig_low_ns = (ttrl2 - tfll)*1e9
+let trig_high_40mv_ns = (tfll - ttrl)*1e9
+echo "trig_delay_40mv_ns = $&trig_delay_40mv_ns"
+echo "trig_high_40mv_ns = $&trig_high_40mv_ns"
+echo "trig_low_ns = $&trig_low_ns"
 let tfl = -1
 meas tran tfl when v(below)=$&vh fall=1 from=10n > /dev/null
 let nt = length(time)

@@ -3,7 +3,7 @@ dogtrot tie: PH toggles per TRIG at the comparator's trip
 .include spice/clktree.sp
 .include spice/cmp.sp
 .include spice/gdrv.sp
-.include build/rtl/interleaver.sp
+.include build/routed/interleaver.sp
 
 * INN - 0.8 V: vpre to tpre, vst by tpre + 1 ns, then vst to ven between
 * tr0 and tr0 + tramp
@@ -43,7 +43,7 @@ Cinn inn 0 456p
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
-Cw_trig trig 0 20f
+Cw_trig trig 0 6f
 * ---- each PH: one driver's input and its wire (as in spice/dogtrot.sp)
 Xd0 vin vout 0 ph0 run g10 g20 g30 g40 gdrv
 Xd1 vin vout 0 ph1 run g11 g21 g31 g41 gdrv
@@ -53,14 +53,14 @@ Xd4 vin vout 0 ph4 run g14 g24 g34 g44 gdrv
 Xd5 vin vout 0 ph5 run g15 g25 g35 g45 gdrv
 Xd6 vin vout 0 ph6 run g16 g26 g36 g46 gdrv
 Xd7 vin vout 0 ph7 run g17 g27 g37 g47 gdrv
-Cw_ph0 ph0 0 15f
-Cw_ph1 ph1 0 15f
-Cw_ph2 ph2 0 15f
-Cw_ph3 ph3 0 15f
-Cw_ph4 ph4 0 15f
-Cw_ph5 ph5 0 15f
-Cw_ph6 ph6 0 15f
-Cw_ph7 ph7 0 15f
+Cw_ph0 ph0 0 26f
+Cw_ph1 ph1 0 26f
+Cw_ph2 ph2 0 26f
+Cw_ph3 ph3 0 26f
+Cw_ph4 ph4 0 26f
+Cw_ph5 ph5 0 26f
+Cw_ph6 ph6 0 26f
+Cw_ph7 ph7 0 26f
 
 .csparam vh={vdd/2}
 .csparam vlo={0.1*vdd}
@@ -146,23 +146,29 @@ let trip_mv = vtrip*1000
 echo "trip_mv = $&trip_mv"
 set vtrip_s = "$&vtrip"
 
-* ================= run 4: the tie: 1 mV below to 20 ns (TRIGs release the
-* ================= interleaver's reset), settled at trip - 10 uV by 26 ns,
-* ================= then to trip + 10 uV over 300 comparisons
+* ================= run 4: the tie: 1 mV below to 28 ns (TRIGs release the
+* ================= interleaver's reset), settled at trip - 10 uV by 34 ns,
+* ================= then to trip + 10 uV over 300 comparisons.
+* From reset every unit rests in phase B, and an odd unit's PH stays low
+* through its stage's first toggle (it moves from the second on), so a TRIG
+* moves exactly one PH only once each stage has toggled: RUN at 6 ns, two
+* synchroniser edges, then eight toggles take the TRIGs to about 26 ns, a
+* TRIG every CK while 1 mV below. The 300 comparisons counted start after
+* that (34 ns), all of them, as before.
 let vb = $vtrip_s - 1e-3
 let vs = $vtrip_s - 10e-6
 let ve = $vtrip_s + 10e-6
 alterparam vpre = $&vb
-alterparam tpre = 20n
+alterparam tpre = 28n
 alterparam vst = $&vs
 alterparam ven = $&ve
-alterparam tr0 = 26n
+alterparam tr0 = 34n
 alterparam tramp = 600n
 save v(ck) v(trig) v(inn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 reset
-tran 20p 630n 0 100p
+tran 20p 638n 0 100p
 * comparison k: from 0.2 ns after its CK rising edge to 0.2 ns after the next
-meas tran tcka when v(ck)=$&vh rise=1 from=26n > /dev/null
+meas tran tcka when v(ck)=$&vh rise=1 from=34n > /dev/null
 let t0 = tcka + 0.2e-9
 let ncmp = 300
 let n = length(time)

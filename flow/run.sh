@@ -2,8 +2,9 @@
 # run.sh: the interleaver through the stock OpenROAD flow on sky130hd, then its routed checks and timing
 # From the project's root:  make flow   (or bash flow/run.sh)
 # Works in build/flow/ (emptied first); writes nothing under FLOW_HOME.
-# Prints violations = N (routing DRC plus antenna), setup_slack_ns and
-# hold_slack_ns (worst of the slow and fast corners, 5% derate), and exits
+# Prints violations = N (routing DRC plus antenna), setup_slack_ns,
+# hold_slack_ns and min_pulse_slack_ns (TRIG's pulses at the flops' clock
+# pins; worst of the slow and fast corners, 5% derate), and exits
 # non-zero if the flow fails, a report is missing or a figure can't be read.
 # The flow's own `make lvs` fails as installed and is not run.
 set -euo pipefail
@@ -25,7 +26,8 @@ for t in make openroad yosys klayout python3; do
 done
 for f in "$FLOW_HOME/Makefile" "$KIT_LIB/sky130_fd_sc_hd__ss_100C_1v60.lib" \
          "$KIT_LIB/sky130_fd_sc_hd__ff_n40C_1v95.lib" \
-         "$KIT_RCX/rules.openrcx.sky130A.max.calibre" "$KIT_RCX/rules.openrcx.sky130A.min.calibre"; do
+         "$KIT_RCX/rules.openrcx.sky130A.max.calibre" "$KIT_RCX/rules.openrcx.sky130A.min.calibre" \
+         "$KIT_RCX/rules.openrcx.sky130A.nom.calibre"; do
   test -f "$f" || die "missing: $f (FLOW_HOME=$FLOW_HOME, PDK_ROOT=$PDK_ROOT)"
 done
 
@@ -68,6 +70,18 @@ for c in slow fast; do
     die "routed timing failed at $c (build/flow/sta_$c.log)"
   fi
   test -s "$WORK/sta_$c.txt" || die "no timing figures at $c"
+done
+# The routed block for simulation: its Verilog and its SPEF at nominal RC
+# (make routed turns them into build/routed/interleaver.sp, the netlist the
+# regulator's benches simulate).
+if ! RT_LIB=$KIT_LIB/sky130_fd_sc_hd__tt_025C_1v80.lib RT_RCX=$KIT_RCX/rules.openrcx.sky130A.nom.calibre \
+     RT_RESULTS=$RESULTS RT_OUT=$WORK/routed \
+     openroad -no_init -threads 1 -exit "$ROOT/flow/write_routed.tcl" >"$WORK/write_routed.log" 2>&1; then
+  tail -n 20 "$WORK/write_routed.log" >&2
+  die "writing the routed netlist failed (build/flow/write_routed.log)"
+fi
+for f in interleaver_final.v interleaver_nom.spef; do
+  test -s "$WORK/routed/$f" || die "missing: build/flow/routed/$f"
 done
 t2=$(date +%s)
 
@@ -115,12 +129,24 @@ for path in sta:
         name, value = line.split()
         v = float(value)
         worst[name] = min(worst.get(name, v), v)
-for name in ("setup_slack_ns", "hold_slack_ns"):
+for name in ("setup_slack_ns", "hold_slack_ns", "min_pulse_slack_ns"):
     if name not in worst:
         fail(f"{name} unread")
 print(f"routing DRC {drc}, antenna: {ant_nets} nets, {ant_pins} pins")
 print(f"violations = {drc + ant}")
 print(f"setup_slack_ns = {worst['setup_slack_ns']:.3f}")
 print(f"hold_slack_ns = {worst['hold_slack_ns']:.3f}")
+print(f"min_pulse_slack_ns = {worst['min_pulse_slack_ns']:.3f}")
 PY
-echo "flow: $((t1 - t0)) s in the flow, $((t2 - t1)) s in routed timing (build/flow/)"
+# Whether the netlist the benches simulate (make routed) is this build: the
+# flow is deterministic (fixed seeds, one thread), so a later run of the same
+# sources gives the same files; a difference means make routed is stale.
+fp=$(python3 "$ROOT/flow/routed_to_spice.py" --fingerprint "$WORK/routed/interleaver_final.v" "$WORK/routed/interleaver_nom.spef") \
+  || die "no fingerprint of the routed netlist"
+sim=$(sed -n 's/^\* sha256 of the two (the SPEF.s \*DATE left out): //p' "$ROOT/build/routed/interleaver.sp" 2>/dev/null || true)
+if [ "$sim" = "$fp" ]; then
+  echo "flow: build/routed/interleaver.sp is this build (sha256 $fp)"
+else
+  echo "flow: build/routed/interleaver.sp (${sim:-absent}) is not this build ($fp): run make routed"
+fi
+echo "flow: $((t1 - t0)) s in the flow, $((t2 - t1)) s in routed timing and netlist (build/flow/)"

@@ -1,4 +1,4 @@
-# sta.tcl: the routed interleaver's worst setup and hold slack at one Liberty corner
+# sta.tcl: the routed interleaver's worst setup, hold and minimum pulse width slack at one Liberty corner
 # Run by flow/run.sh: openroad -no_init -exit flow/sta.tcl, with
 #   STA_CORNER  slow or fast          STA_LIB  that corner's Liberty
 #   STA_RCX     the kit's OpenRCX rules at the matching RC extreme (max or min)
@@ -52,6 +52,31 @@ foreach mm {max min} word {latest earliest} {
 
 set setup [sta::worst_slack -max]
 set hold  [sta::worst_slack -min]
+
+# Minimum pulse width at the flops' clock pins (the Liberty's min_pulse_width
+# for the clock pin's slew) against TRIG's real pulses (flow/constraint.sdc):
+# its shortest low time on the SDC's waveform, then its narrowest pulse on a
+# second waveform. The worst slack of the two; no pin checked is a failure.
+proc mpw_worst { what } {
+  sta::redirect_string_begin
+  report_check_types -min_pulse_width -format slack_only -digits 4
+  set text [sta::redirect_string_end]
+  set worst {}
+  foreach line [split $text "\n"] {
+    if { [regexp {^\s*(\S+)\s+\((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> pin edge req act slack] } {
+      if { $worst eq {} || $slack < $worst } { set worst $slack }
+    }
+  }
+  puts "== [set ::corner]: minimum pulse width, $what"
+  report_check_types -min_pulse_width -verbose -digits 3
+  if { $worst eq {} } { error "sta.tcl: no minimum pulse width check ($what)" }
+  return $worst
+}
+set mpw_low [mpw_worst "TRIG low $::trig_low_ns ns"]
+create_clock -name trig -period 2.0 -waveform [list 0 $::trig_high_min_ns] [get_ports trig]
+set_propagated_clock [get_clocks trig]
+set mpw_high [mpw_worst "TRIG high $::trig_high_min_ns ns"]
+set mpw [expr { min($mpw_low, $mpw_high) }]
 # No constrained path leaves an infinite slack: that is a failure, not a pass.
 foreach {name v} [list setup $setup hold $hold] {
   if { ![string is double -strict $v] || abs($v) > 1e6 } {
@@ -61,5 +86,6 @@ foreach {name v} [list setup $setup hold $hold] {
 set out [open $::env(STA_OUT) w]
 puts $out [format "setup_slack_ns %.4f" $setup]
 puts $out [format "hold_slack_ns %.4f" $hold]
+puts $out [format "min_pulse_slack_ns %.4f" $mpw]
 close $out
-puts [format "== %s: worst setup %.4f ns, worst hold %.4f ns" $corner $setup $hold]
+puts [format "== %s: worst setup %.4f ns, worst hold %.4f ns, worst minimum pulse width %.4f ns" $corner $setup $hold $mpw]

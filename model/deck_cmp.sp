@@ -7,7 +7,7 @@ dogtrot model block run: comparator trip and the controller's static power
 
 .include spice/clktree.sp
 .include spice/cmp.sp
-.include build/rtl/interleaver.sp
+.include build/routed/interleaver.sp
 
 * INN - 0.8 V: vpre until tpre, vst by tpre + 1 ns, then vst to ven between
 * tr0 and tr0 + tramp; RUN rises at trun (1 s: never, in the trip ramps)
@@ -40,16 +40,17 @@ Cinn inn 0 456p
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
-Cw_trig trig 0 20f
-* 15 fF of wire and 21 fF of the unit's PH pin on each PH
-Cw_ph0 ph0 0 36f
-Cw_ph1 ph1 0 36f
-Cw_ph2 ph2 0 36f
-Cw_ph3 ph3 0 36f
-Cw_ph4 ph4 0 36f
-Cw_ph5 ph5 0 36f
-Cw_ph6 ph6 0 36f
-Cw_ph7 ph7 0 36f
+Cw_trig trig 0 6f
+* the floorplan's 26 fF of wire and 21 fF of the unit's PH pin on each PH
+* (docs/design.md, "Interleaver flow"); 6 fF of route on TRIG
+Cw_ph0 ph0 0 47f
+Cw_ph1 ph1 0 47f
+Cw_ph2 ph2 0 47f
+Cw_ph3 ph3 0 47f
+Cw_ph4 ph4 0 47f
+Cw_ph5 ph5 0 47f
+Cw_ph6 ph6 0 47f
+Cw_ph7 ph7 0 47f
 
 .csparam vh={vdd/2}
 .csparam vsup={vdd}

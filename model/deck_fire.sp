@@ -13,7 +13,7 @@ dogtrot model block run: comparator to firing, and the controller's power a firi
 .include spice/clktree.sp
 .include spice/cmp.sp
 .include spice/unit.sp
-.include build/rtl/interleaver.sp
+.include build/routed/interleaver.sp
 
 * vtrip: INN - 0.8 V at the trip (set by model/params.py); vod: 4 mV, half
 * of the 8.8 mV that 2 mA takes from 456 pF in one CK period
@@ -52,7 +52,7 @@ Cinn inn 0 456p
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
-Cw_trig trig 0 20f
+Cw_trig trig 0 6f
 Xu0 vin vout 0 ph0 run unit
 Xu1 vin vout 0 ph1 run unit
 Xu2 vin vout 0 ph2 run unit
@@ -61,14 +61,14 @@ Xu4 vin vout 0 ph4 run unit
 Xu5 vin vout 0 ph5 run unit
 Xu6 vin vout 0 ph6 run unit
 Xu7 vin vout 0 ph7 run unit
-Cw_ph0 ph0 0 15f
-Cw_ph1 ph1 0 15f
-Cw_ph2 ph2 0 15f
-Cw_ph3 ph3 0 15f
-Cw_ph4 ph4 0 15f
-Cw_ph5 ph5 0 15f
-Cw_ph6 ph6 0 15f
-Cw_ph7 ph7 0 15f
+Cw_ph0 ph0 0 26f
+Cw_ph1 ph1 0 26f
+Cw_ph2 ph2 0 26f
+Cw_ph3 ph3 0 26f
+Cw_ph4 ph4 0 26f
+Cw_ph5 ph5 0 26f
+Cw_ph6 ph6 0 26f
+Cw_ph7 ph7 0 26f
 
 .option klu
 

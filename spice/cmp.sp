@@ -19,10 +19,14 @@ XM3 OA OB X VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 
 XM4 OB OA Y VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch NMOS, B side; matched to XM3
 XM5 OA OB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch PMOS, A side; restores the winner
 XM6 OB OA VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch PMOS, B side; matched to XM5
-* Precharge: all four nodes to VDDC in the 1 ns low phase; 0.6 um and
-* 0.42 um reset them in well under 0.3 ns and keep the CK load small.
-XMPA OA CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ precharge OA
-XMPB OB CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ precharge OB
+* Precharge: all four nodes to VDDC in the 1 ns low phase; 1 um and
+* 0.42 um reset them in well under 0.3 ns and keep the CK load small. OA's
+* (OB's) precharge also ends a "below" (SBL falls, TQB rises, TRIG falls):
+* at 0.6 um it took 0.32 ns at ss_cold, and TRIG's low time before the next
+* TRIG was 0.42 ns against the flops' 0.46 ns minimum at the kit's slow
+* Liberty; at 1 um TRIG's low time is 0.58 ns (docs/design-notes.md).
+XMPA OA CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge OA; 1 um: SBL and so TRIG clear sooner (TRIG's low time)
+XMPB OB CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge OB; matched to XMPA
 XMPX X CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ precharge X (no memory of the last decision)
 XMPY Y CK VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ precharge Y
 
@@ -73,21 +77,25 @@ XMR4 RST CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 
 * ---- TRIG latch: TQB = NOR(SBL, TQ), TQ = NOR(RST, TQB); TRIG = INV(TQB) --
 * SBL sets it (TQB falls fast through a 2 um NMOS); RST clears it.
-XMTA1 TQBm TQ VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
+XMTA1 TQBm TQ VDDC VDDC sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ NOR2 PMOS at the rail: TQB's rise into the 10 um driver (TRIG's fall); off the set path
 XMTA2 TQB SBL TQBm VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
 XMTA3 TQB SBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ set path: fast fall of TQB (delay)
 XMTA4 TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ hold, minimum
 XMTB1 TQm RST VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
 XMTB2 TQ TQB TQm VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NOR2 PMOS
-XMTB3 TQ RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clear by RST
+XMTB3 TQ RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clear by RST; 1 um, as XMTA1 (TRIG's fall)
 XMTB4 TQ TQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupling
-* TRIG driver: ten dfrtp_1 CLK pins (about 2 fF each) plus the route, about
-* 30 fF; 4 um PMOS (two fingers) rises in about 40 ps at tt.
-XMTP TRIG TQB VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ drives 30 fF rising (delay)
-XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ falling edge is not timed
+* TRIG driver: straight into the interleaver's 23 flop clock pins (no clock
+* tree; 23 x 1.79 fF = 41 fF, the kit's tt Liberty), their route in the
+* routed block and 6 fF to it (floorplan): about 60 fF, twice the 30 fF the
+* 4 um PMOS was sized for, so 8 um (four fingers) keeps the rise near 40 ps
+* at tt; 2 um NMOS so that the fall (untimed, but it sets TRIG's low time
+* and the flops' clock slew) is no slower than the rise was at 30 fF.
+XMTP TRIG TQB VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   $ drives about 60 fF rising (delay)
+XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ falling edge: low time, clock slew
 
 * ---- estimated wire loads (estimates, not extracted) -----------------------
 Cw_oa OA VSS 0.5f     $ estimate: latch-to-gate wiring, A side
 Cw_ob OB VSS 0.5f     $ estimate: latch-to-gate wiring, B side (equal to A)
-Cw_trig TRIG VSS 10f  $ estimate: route to ten interleaver flops
+Cw_trig TRIG VSS 1f   $ estimate: the driver to the block's pin (the route on is in dogtrot.sp)
 .ends cmp

@@ -19,17 +19,19 @@ Xu6 VIN VOUT VSS PH6 RUN unit
 Xu7 VIN VOUT VSS PH7 RUN unit
 * start-up: precharge while EN and not RUN; RUN = EN and the trip latch
 Xsu VIN VSS VOUT EN RUN startup
-* estimated wire loads until the top is drawn (0.1 fF/um of met2, lengths
-* from the 0.11 mm2 unit array: TRIG about 300 um, each PH about 150 um,
-* RUN about 600 um); spice/cmp.sp carries 10 fF of TRIG's 30 fF itself
-Cw_trig TRIG VSS 20f
+* wire loads of the floorplan (docs/design.md, "Interleaver flow"), 0.1 fF/um
+* of met2, until the top is drawn: TRIG from the comparator to the
+* interleaver's pin under 60 um (6 fF; the route inside the block is in its
+* routed netlist); each PH 260 um to the farthest unit driver (26 fF); RUN
+* 600 um to the eight drivers and the interleaver (60 fF)
+Cw_trig TRIG VSS 6f
 Cw_run RUN VSS 60f
-Cw_ph0 PH0 VSS 15f
-Cw_ph1 PH1 VSS 15f
-Cw_ph2 PH2 VSS 15f
-Cw_ph3 PH3 VSS 15f
-Cw_ph4 PH4 VSS 15f
-Cw_ph5 PH5 VSS 15f
-Cw_ph6 PH6 VSS 15f
-Cw_ph7 PH7 VSS 15f
+Cw_ph0 PH0 VSS 26f
+Cw_ph1 PH1 VSS 26f
+Cw_ph2 PH2 VSS 26f
+Cw_ph3 PH3 VSS 26f
+Cw_ph4 PH4 VSS 26f
+Cw_ph5 PH5 VSS 26f
+Cw_ph6 PH6 VSS 26f
+Cw_ph7 PH7 VSS 26f
 .ends dogtrot

@@ -59,6 +59,7 @@ module interleaver_tb;
     // Put ring state s into the eight stage flops, every stage released. RTL:
     // force and release the ring and the release flags (they keep the
     // value), then clock once, so that the PH flops take the state's next.
+    // The feedback's lookahead flops (all1, any1) take the state's reductions.
     // Gates: force the ring flops' output nets
     // and the release flags' nets, clock, release. Either way the edge is
     // the first trigger from s, and the task returns 1.
@@ -74,6 +75,8 @@ module interleaver_tb;
         force dut.q[5] = ld[5];
         force dut.q[6] = ld[6];
         force dut.q[7] = ld[7];
+        force dut.all1 = &ld[7:1];
+        force dut.any1 = |ld[7:1];
         force dut.rel[1] = 1'b1;
         force dut.rel[3] = 1'b1;
         force dut.rel[5] = 1'b1;
@@ -81,13 +84,18 @@ module interleaver_tb;
         edge_();
         release dut.q[0]; release dut.q[1]; release dut.q[2]; release dut.q[3];
         release dut.q[4]; release dut.q[5]; release dut.q[6]; release dut.q[7];
+        release dut.all1; release dut.any1;
         release dut.rel[1]; release dut.rel[3]; release dut.rel[5]; release dut.rel[7];
         #1;
 `else
         force dut.q = ld;
+        force dut.all1 = &ld[7:1];
+        force dut.any1 = |ld[7:1];
         force dut.rel = 8'hff;
         #1;
         release dut.q;
+        release dut.all1;
+        release dut.any1;
         release dut.rel;
         #1;
         edge_();
