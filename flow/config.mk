@@ -37,11 +37,11 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or4bb_1 sky130_fd_sc_hd__or4bb_2 sky13
 # feedback for speed, which is what the kit's slow corner needs.
 export ABC_CLOCK_PERIOD_IN_PS = 800
 
-# 10 flip-flops and about 27 other cells, 430 um2 after the flow (port,
-# clock and repair buffers included): a 40 x 40 um core is about 30% full,
-# with room for the tie cell's padding, antenna diodes and the 14 um tap
-# columns; 5 um rings the core for the pins. One pair of met4 and met5 straps
-# (27.1 and 27.2 um pitch) falls inside.
+# 23 flip-flops and 25 other cells, about 740 um2 after the flow (repair
+# buffers included): a 40 x 40 um core is under half full, with room for the
+# tie cell's padding and the 14 um tap columns; 5 um rings the core for the
+# pins. One pair of met4 and met5 straps (27.1 and 27.2 um pitch) falls
+# inside.
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.40

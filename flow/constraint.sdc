@@ -4,13 +4,14 @@ current_design interleaver
 # TRIG, the comparator's output, is the clock: at most one rising edge per CK
 # period of 2 ns (500 MHz), one pulse for each comparison that finds VOUT
 # low. Its shortest low time, between two pulses of the earliest decisions
-# (40 mV below, ss_cold), and its narrowest pulse, from a decision near a
-# tie (ss_cold), both from bench cmp_block (docs/design.md, "Interleaver
-# flow"), held as globals for sta.tcl's minimum pulse width checks. The
+# (40 mV below, ss_cold: 0.580 ns; 0.770 ns at ff_hot), and its narrowest
+# pulse, from a decision near a tie (ss_cold: 1.083 ns), both from bench
+# cmp_block (this branch 2026-12-20; docs/design.md, "Interleaver flow"),
+# held as globals for sta.tcl's minimum pulse width checks. The
 # clock's waveform carries the low time; sta.tcl checks the narrow pulse
 # with a second waveform.
 set ::trig_low_ns 0.58
-set ::trig_high_min_ns 0.80
+set ::trig_high_min_ns 1.08
 create_clock -name trig -period 2.0 -waveform [list 0 [expr {2.0 - $::trig_low_ns}]] [get_ports trig]
 # Once the tree is built (post_cts.tcl and the routed timing set
 # ::clock_tree_built) the clock is timed through its routed net: there is no
@@ -20,7 +21,8 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 }
 # TRIG's edge moves from comparison to comparison with the comparator's
 # decision time: CK to TRIG 0.075 ns later at 1 mV of overdrive than at
-# 40 mV at ss_cold, 0.051 ns at ff_hot (bench cmp_block). A launch by a late
+# 40 mV at ss_cold (0.458 against 0.384 ns), 0.029 ns at ff_hot (0.287
+# against 0.258 ns; bench cmp_block, this branch 2026-12-20). A launch by a late
 # decision and a capture by an early one shorten the period by that spread:
 # the setup uncertainty is the larger. Hold compares an edge with itself;
 # 0.05 ns is kept for the edge's noise.
@@ -28,7 +30,7 @@ set_clock_uncertainty -setup 0.08 [get_clocks trig]
 set_clock_uncertainty -hold 0.05 [get_clocks trig]
 
 # TRIG's edges as the comparator's 8 um driver gives them into the routed
-# block (bench cmp_block's set-up, ss_cold, 10 to 90%): 0.11 ns rising,
+# block (cmp_block's set-up in a scratch run, ss_cold, 10 to 90%): 0.11 ns rising,
 # 0.17 ns falling. A driving cell would add its own rise and fall delays to
 # the clock's edges and so move the low time measured at the pin. RUN is
 # driven as by inv_2, from the start-up latch.

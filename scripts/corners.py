@@ -14,7 +14,7 @@ import tomllib
 
 OUT = "build/corners"
 DOC = "docs/corners.md"
-RTL = "build/routed/interleaver.sp"
+RTL = "build/routed/interleaver.sp"  # the interleaver the benches simulate (make routed)
 TITLE = "# dogtrot: the corner grid and the crossings"
 SECTIONS = ("grid", "crossings")
 HEADS = {"grid": "## Grid: the whole regulator at the specification's range",

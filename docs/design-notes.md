@@ -409,3 +409,64 @@ schematic simulations unless said otherwise.
 55. **The model's fine trip ramp found no flip**: it started above the trip,
     since the coarse ramp's step is 2.5 mV. Fix: the fine ramp starts 3 mV
     below the coarse ramp's first "above".
+56. **The ring in set flops missed setup by 0.44 ns** (make flow, slow
+    Liberty, this branch 2026-12-20): the ring had been held inverted in
+    dfstp flops so that synthesis could not merge an even stage with its PH
+    flop, and dfstp's Q rises 1.18 ns after its clock at the slow corner
+    against dfrtp's 0.76. Fix: the ring in reset flops; the PH flops kept
+    apart by a reset net of their own (rst_n & run, the same signal).
+57. **The gate-level logic bench forced nets that drove nothing**: Yosys
+    named the ring's flop outputs d[k+1] (d = {q[6:0], fb}), so forcing q[k]
+    left the logic alone and the self-correction test passed trivially
+    (worst_correction_triggers 1 against 6 on the RTL). Fix: the next state
+    named step, after q, so that the flops keep q's names; the bench forces
+    the lookahead flops too (entry 59). Both runs now report 6.
+58. **ABC mapped the feedback onto two or4_4 in series**: 1.99 ns at the
+    slow corner, setup -1.41 ns, once nor4 was out (entry 52): against the
+    SDC's 2 ns at tt it saw room and took small slow gates. Fix: or4, or4b
+    and or4bb out too, and ABC_CLOCK_PERIOD_IN_PS = 800.
+59. **The feedback stayed three gates deep after a 1 ns clock-to-Q**:
+    -0.13 ns with the repair at zero, -0.05 with a 0.3 ns repair margin.
+    Fix: the feedback's two reductions (&q[7:1], |q[7:1]) taken a trigger
+    ahead from q[6:0] into flops of their own, so that stage 0's input is one
+    inverting mux after a flop, and each PH flop's D without the extra AND
+    (entry 56): +0.179 ns.
+60. **Routed, the SPEF's nets were unread**: OpenROAD writes *NAME_MAP after
+    *C_UNIT, and the first reader took names only before it. Fix: the map
+    read as its own section.
+61. **TRIG's low time was 0.28 ns at ss_cold** (bench cmp_block's set-up at
+    40 mV, routed interleaver as load) after the TRIG driver was doubled to
+    8 / 2 um for the 23 clock pins: a "below" is cleared only after OA
+    precharges once CK falls (SBL falls, then TQB rises through a 0.84 um
+    series PMOS into the larger driver, then TRIG falls), so TRIG was high
+    1.72 ns of 2. Fix, in part: precharge PMOS 0.6 -> 1 um, TQB's pull-up at
+    the rail (XMTA1) 0.84 -> 3 um, TQ's clear (XMTB3) 0.42 -> 1 um: 0.58 ns,
+    with CK to TRIG at ff_hot and 1 mV 5 ps later. Still short of the 0.71 ns
+    the flops ask at the slow Liberty and TRIG's 0.17 ns fall (row
+    flow_min_pulse, -0.130 ns). Larger pull-ups on the set path (XMTA2) or a
+    4 um driver NMOS cost 7 to 15 ps of that delay, whose row (at most
+    0.3 ns at ff_hot) has about 13 ps left. Open: a "below" cleared sooner
+    after CK falls, with no narrow pulse from a late decision.
+62. **With the release rule, benches il_block and tie counted the odd
+    units' first toggles**, which move no PH from reset (an odd unit leaves
+    phase B at its stage's second toggle). Fix: il_block measures from the
+    ring's second turn (31 ns), and tie holds INN 1 mV below until every
+    stage has toggled once (28 ns) before its 300 comparisons; neither counts
+    fewer comparisons than before.
+63. **First firing after the load step read 8.88 ns (reg) and 9.13 ns
+    (reg_b) at ss_1v89** (`signoff sim signoff/dogtrot.toml reg|reg_b
+    --corner ss_1v89`, this branch 2026-12-20, extracted unit, routed
+    interleaver), all eight step phases about 2 ns later than before
+    (7.39 to 9.13 ns). Cause: the benches start from reset, and in their
+    120 ns of light load the ring toggles only five stages (a scratch run
+    of reg_b's light-load part at ss_1v89: 7 TRIG rises, the two
+    synchroniser edges and five toggles, 3 PH edges). The release rule
+    (entry in docs/design.md, "Interleaver") makes an odd stage's first
+    toggle move no PH, so the step's first TRIG toggles stage 5 and fires
+    nothing: a whole CK period lost (from the step to 260 ns: 30 TRIG rises,
+    28 PH edges; in the 2 mA steady state after it every TRIG moved one
+    PH, 18 and 18). The routed interleaver itself is not the cause. Open,
+    for the design: a regulator stepped within its first 16 triggers after
+    start-up (about 0.4 us at 0.2 mA) fires a CK period late; either the
+    release wastes no trigger or the benches (and the datasheet) step after
+    the ring's first turn.

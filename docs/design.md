@@ -304,31 +304,56 @@ design budget is 1 mV rms (project row cmp_noise_estimate, at most 1000 uV).
 
 ## Interleaver (rtl/interleaver.sv)
 
-An 8-stage Johnson register clocked by trig's rising edge. From reset (all
-stages zero) each trigger toggles exactly one stage: stage k toggles at
-triggers k+1, k+9, ... of a 16-state ring. Unit k follows
-ph[k] = q[k] ^ (k odd), so after reset ph = 8'b1010_1010.
+An 8-stage Johnson ring clocked by trig's rising edge, 23 flip-flops in all.
+From reset (all stages zero) each trigger toggles exactly one stage: stage k
+toggles at triggers k+1, k+9, ... of a 16-state ring. Once released, unit k
+follows ph[k] = q[k] ^ (k odd).
+
+PH from flops of its own. Each ph[k] is a flop (p) clocked by trig beside
+its stage, with the stage's next state as D (odd ones inverted), so that PH
+is one clock-to-Q after trig and the ring's flops keep light loads. The PH
+flops are reset by rst_n & run (the same as rst_n, since the synchroniser is
+cleared while run is low), a net of their own: synthesis cannot then merge
+an even PH flop with its stage (same D) and hand PH's 47 fF back to the
+ring, and PH falls with run itself.
+
+Release. Every unit rests in phase B (PH low) from reset. An even unit
+leaves it at its stage's first toggle; an odd one, whose PH is the inverse
+of its stage, stays low through that toggle (a release flag, rel[k], set by
+it) and moves from its second: the units leave phase B one a trigger, never
+four at once. From reset, triggers 2, 4, 6 and 8 of the ring toggle a stage
+and no PH; from the ninth every trigger moves exactly one PH.
 
 Self-correction. In the legal ring stage 0 changes only when all eight
 stages are equal (all zero: it sets; all one: it clears) and otherwise keeps
-its value, which is what the plain feedback ~q[7] gives on every legal state.
-Written that way, stage 0 holds its value in an illegal state while the shift
-copies it upwards, so the register becomes uniform (legal) within 7 triggers;
-the logic bench finds at most 6 from all 256 states.
+its value, which is what the plain feedback ~q[7] gives on every legal state:
+fb = q[0] ? ~(&q[7:1]) : ~(|q[7:1]). Stage 0 holds its value in an illegal
+state while the shift copies it upwards, so the register becomes uniform
+(legal) within 7 triggers; the logic bench finds at most 6 from all 256
+states. For timing the two reductions are taken a trigger ahead, from
+q[6:0] (which become q[7:1]), into flops of their own (all1, any1, reset to
+0 as the ring is), so that fb is one inverting mux after a flop; stage 7's
+flop then drives nothing and synthesis drops it (q[7] lives on as all1 and
+any1). The ring's flops are reset flops (dfrtp): the kit's set flop rises
+0.4 ns later from its clock at the slow corner.
 
-Reset. While run is low the two-flop synchroniser and the stages are cleared
-asynchronously. After run rises, the synchroniser releases the stages on the
-second trig edge, so the first toggle comes on the third, a whole trig period
-after the release (no recovery race).
+Reset. While run is low the two-flop synchroniser and every other flop are
+cleared asynchronously. After run rises, the synchroniser releases the
+stages on the second trig edge, so the first toggle comes on the third, a
+whole trig period after the release (no recovery race).
 
 The logic bench (tests/logic/interleaver_tb.sv, on the RTL and on the gate
-netlist with the kit's cell models) checks: reset (run unknown at power-up,
-low from 1 ns with trig toggling, then high: no output ever x or z, ph holds
-8'hAA through reset and the two synchroniser edges); the sequence against a
-reference model of the ring for 48 triggers, one output toggling each time;
-self-correction from each of the 256 states forced into the stages, legal
-within 8 triggers and then a whole turn; run low in mid-sequence resets ph at
-once. It prints failures and unknown_outputs.
+netlist of `make rtl` with the kit's cell models) checks: reset (run unknown
+at power-up, low from 1 ns with trig toggling, then high: no output ever x
+or z, ph all low through reset and the two synchroniser edges); the sequence
+against a reference model of the ring and its release for 48 triggers, one
+output toggling each time except the odd stages' first toggles; self-
+correction from each of the 256 states forced into the stages (and their
+reductions into all1 and any1), legal within 8 triggers and then a whole
+turn; run low in mid-sequence resets ph at once, then a clean restart. It
+prints failures and unknown_outputs. The Icarus bench keeps Yosys' gates
+(scripts/synth_interleaver.tcl); the transistor benches simulate the routed
+block (below).
 
 ## Interleaver flow (flow/)
 
@@ -338,75 +363,127 @@ GDS, in build/flow/ (emptied first; nothing is written under FLOW_HOME, which
 is /opt/orfs/flow when unset). It then times the routed block again with
 OpenSTA in OpenROAD, one corner a session: the corner's Liberty, the kit's
 own OpenRCX rules at the matching RC extreme (slow: max, fast: min), and the
-committed SDC (flow/constraint.sdc, with the clock propagated). It prints
-three figures, which the command bench `flow` in signoff/dogtrot.toml
-judges (rows flow_violations, flow_setup, flow_hold):
+committed SDC (flow/constraint.sdc, with the clock propagated). Last it
+writes the routed block for simulation (flow/write_routed.tcl): its Verilog
+and its SPEF at the kit's nominal RC, in build/flow/routed/. It prints four
+figures, which the command bench `flow` in signoff/dogtrot.toml judges
+(rows flow_violations, flow_setup, flow_hold and the project's
+flow_min_pulse):
 
 - `violations`: detailed routing DRC violations (the router's last count,
   checked against its report 5_route_drc.rpt) plus antenna violations (the
   last check_antennas after detailed routing, report drt_antennas.log); both
   must agree with the flow's own metrics (5_2_route.json);
 - `setup_slack_ns` and `hold_slack_ns`: the worst of the slow and fast
-  corners, recovery and removal checks included, with the 5% derate.
+  corners, recovery and removal checks included, with the 5% derate;
+- `min_pulse_slack_ns`: the worst minimum pulse width slack at the flops'
+  clock pins (the Liberty's min_pulse_width at the pin's slew) against
+  TRIG's real pulses: its shortest low time on the SDC's waveform, then its
+  narrowest pulse on a second waveform (flow/sta.tcl).
 
 The script exits non-zero if the flow fails, a report or log is missing, a
-count can't be read, or a corner leaves no constrained path. The flow's own
-`make lvs` fails as installed and is not run.
+count can't be read, or a corner leaves no constrained path or no pulse
+width check. The flow's own `make lvs` fails as installed and is not run.
 
 ### Settings and why
 
 | setting | value | why |
 |---|---|---|
-| synthesis | the RTL through Yosys' built-in slang frontend (SYNTH_HDL_FRONTEND = slang), the platform's tt Liberty | the stock flow on the committed SystemVerilog |
-| clock | TRIG, 2.0 ns (500 MHz); uncertainty 0.10 ns setup, 0.05 ns hold | at most one TRIG per CK period; the comparator's decision time moves TRIG's edge |
-| RUN | input delay 0.4 / 0.0 ns; set_max_delay 2.0 -ignore_clock_latency from RUN; no hold (removal) check from RUN | RUN is asynchronous: its fall clears the two-stage synchroniser at once, its rise is taken up by it; the synchroniser's release of the Johnson stages (sync[1] to RESET_B) is timed as an ordinary recovery and removal path |
-| PH[7:0] | output delay 0.0 ns max, 0.0 ns min; load 17.3 fF each | PH holds no register downstream: it must settle within the period. The load is one driver input (spice/gdrv.sp, NAND NP: 6 x 0.15 um PMOS, 8 x 0.15 um NMOS) times the kit's Cox from toxe (8.33 fF/um2 nfet_01v8, 8.16 fF/um2 pfet_01v8); overlap and the route to the units are not in it |
-| inputs | driven as by inv_2 | weaker rising than the comparator's 4 um PMOS TRIG driver |
+| synthesis | the RTL through Yosys' built-in slang frontend (SYNTH_HDL_FRONTEND = slang), the platform's tt Liberty; ABC_CLOCK_PERIOD_IN_PS = 800 | against the SDC's 2 ns ABC met the feedback at tt with small, slow gates (two or4_4 in series, 1.99 ns at the slow corner); 0.8 ns makes it map for speed |
+| clock tree | none: flow/pre_cts.tcl (PRE_CTS_TCL) takes the clock away for the CTS step, so TritonCTS finds no clock net (CTS-0083, a warning) and builds nothing; post_cts.tcl reads the SDC again | TRIG goes straight from the comparator's driver to the 23 flops' clock pins: the stock tree (two clkbuf_8 levels) added 0.28 ns at tt to every first firing |
+| port buffers | none: DONT_BUFFER_PORTS = 1 | the stock flow puts a buffer on every port before global placement (clkdlybuf4s15_1 here, 0.12 ns and more on each PH and on TRIG) |
+| clock | TRIG, 2.0 ns (500 MHz), waveform {0 1.42}: its low time 0.58 ns | at most one TRIG per CK period; the low time is TRIG's shortest at ss_cold (below) |
+| uncertainty | 0.08 ns setup, 0.05 ns hold | setup: TRIG's edge spread, CK to TRIG at 1 mV against 40 mV of overdrive (0.075 ns at ss_cold, 0.051 ns at ff_hot, bench cmp_block's set-up; a launch by a late decision and a capture by an early one shorten the period by it); hold compares an edge with itself |
+| TRIG's edges | set_input_transition 0.11 ns rising, 0.17 ns falling | the comparator's 8 um / 2 um driver into the routed block at ss_cold (10 to 90%); a driving cell would add its own rise and fall delays and move the low time |
+| RUN | driven as by inv_2; input delay 0.4 / 0.0 ns; set_max_delay 2.0 -ignore_clock_latency from RUN; no hold (removal) check from RUN | RUN is asynchronous: its fall clears the two-stage synchroniser and the PH flops at once, its rise is taken up by the synchroniser, whose release of the other flops (sync[1] to RESET_B) is timed as an ordinary recovery and removal path |
+| PH[7:0] | output delay 0.0 ns max, 0.0 ns min; load 47 fF each | PH holds no register downstream: it must settle within the period. The load is the floorplan's: 260 um of route to the farthest unit driver (26 fF at 0.1 fF/um) plus that driver's PH input (21 fF, the extracted unit) |
 | derate | set_timing_derate -early 0.95, -late 1.05 (cells and nets) | the specification's 5% |
 | corners | CORNERS = slow fast: ss_100C_1v60 and ff_n40C_1v95 | the kit's Liberty extremes, both beyond VDDC's 1.71 to 1.89 V |
-| repair | HOLD_SLACK_MARGIN 0.05 ns; SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL (flow/post_cts.tcl): the SDC read again with the tree built, repair_timing, detailed placement | the stock flow repairs after the tree with the clocks propagated, at both corners |
-| cells | nor4_1, nor4_2, nor4_4 added to DONT_USE_CELLS | nor4_2 (four series PMOS) was the slowest gate of the Johnson feedback at the slow corner: setup slack -0.19 ns routed with it, +0.01 ns without |
-| tie cell | conb_1 padded one site each side before each legalisation (flow/pad_tie.tcl) | conb_1 beside some cells breaks npc.2 |
-| floorplan | die 50 x 50 um, core 40 x 40 um, PLACE_DENSITY 0.40; PH pins on the top edge, TRIG and RUN on the bottom (flow/io.tcl) | 430 um2 of cells, about 30% of the core; one pair of met4 and met5 straps inside; PH towards the units |
-| run | NUM_CORES = 1, OR_SEED = 1 | one core beside CI's simulations; a fixed router seed |
+| repair | SETUP_SLACK_MARGIN 0.3 ns, HOLD_SLACK_MARGIN 0.05 ns; SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL (flow/post_cts.tcl): the SDC read again, repair_timing, detailed placement | the repair works on estimated wires; repaired to zero, the routed wires at max RC took the last 0.13 ns |
+| cells | nor4, or4, or4b and or4bb (every drive) added to DONT_USE_CELLS | four series PMOS: nor4_2 was the slowest gate of the feedback at the slow corner (setup -0.19 ns routed), or4_4 took its place (-1.41 ns) |
+| tie cell | conb_1 padded one site each side before each legalisation (flow/pad_tie.tcl, from pre_cts.tcl too) | conb_1 beside some cells breaks npc.2 |
+| floorplan | die 50 x 50 um, core 40 x 40 um, PLACE_DENSITY 0.40; PH pins on the top edge, TRIG and RUN on the bottom (flow/io.tcl) | about 740 um2 of cells, under half the core; PH towards the units |
+| run | NUM_CORES = 1, OR_SEED = 1, one thread in each OpenROAD session | one core beside CI's simulations; a fixed router seed: the same sources give the same block (below) |
+
+Floorplan wire budgets (until the top is drawn; spice/dogtrot.sp and the
+benches carry them): TRIG from the comparator to the interleaver's pin under
+60 um, 6 fF of route (inside the block its routed net, 19.4 fF, is in the
+routed netlist); each PH 260 um to the farthest unit driver, 26 fF, plus the
+driver's 21 fF input; RUN 600 um to the eight drivers and the interleaver,
+60 fF plus the inputs. All at 0.1 fF/um of met2.
 
 ### Figures
 
-Run: `signoff sim signoff/dogtrot.toml flow --out /tmp/flow/sim`,
-2026-12-20, on commit 0575778 with flow/ added: 144 s on one core. The same
-figures came from `make flow` in a near-empty environment (PDK_ROOT and
-FLOW_HOME unset): 149 s the flow, 2 s the routed timing.
+Run: `bash flow/run.sh` (the flow bench's `make flow`), this branch,
+2026-12-20, 93 s in the flow on one core; the same figures in a second run,
+with the same routed netlist (below).
 
 | figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row |
 |---|---|---|---|
 | routing DRC plus antenna violations | 0 | | at most 0: met |
-| worst setup slack (ns) | +0.012 (q[6] through the feedback to q[0]/D) | +1.270 | at least 0: met |
-| worst hold slack (ns) | +0.050 | +0.022 (removal, sync[1] to q[k]/RESET_B) | at least 0: met |
-| TRIG to PH, port to port (ns) | 1.49 to 1.88 | 0.51 to 0.63 | |
+| worst setup slack (ns) | +0.179 (q[k] through the feedback or a release flag) | +1.386 | at least 0: met |
+| worst hold slack (ns) | +0.236 | +0.092 | at least 0: met |
+| worst minimum pulse width slack (ns) | -0.130 (TRIG low 0.58 ns against 0.71 ns at a 0.17 ns fall) | +0.237 | flow_min_pulse, at least 0: **not met** |
+| TRIG to PH, port to port (ns) | 1.04 to 1.18 | 0.35 to 0.46 | |
 
-The flow's own final report (its in-flow extraction, both corners in one
-session) gives setup +0.018 ns and hold +0.016 ns. The routed block is 52
-instances (16 of them taps), 452 um2 of cells in a 50 x 50 um die: 10
-dfrtp_1, 3 clkbuf_8 in a two-level clock tree, 9 port buffers, 2 placement
-buffers. Its GDS (build/flow/results/sky130hd/interleaver/base/6_final.gds)
-passed the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) with
-no item, in a run by hand on the same day.
+The routed block is 48 cells beside 16 taps and 137 fills: 22 dfrtp_1 and
+1 dfrtp_2, 25 other cells, 7 of them repair buffers (none on TRIG or PH),
+no decap and no antenna diode. TRIG reaches the 23 clock pins over 19.4 fF
+of routed wire; each PH leaves its flop straight for its pin.
 
-The setup slack at the slow corner is thin: the self-correcting feedback is
-three gates deep after a flip-flop's 0.8 ns clock-to-Q at 1.60 V and 100 C.
-At ss_n40C_1v76 (one run by hand, nominal RC) it is +0.42 ns, at tt +0.93 ns.
+TRIG's low time fails the slow Liberty: a "below" ends only once OA (OB)
+has precharged after CK falls (SBL falls, then TQB rises, then TRIG falls),
+so TRIG is high for 1.71 ns of the 2 ns period at ss_cold and 40 mV of
+overdrive, and low 0.58 ns before the next early decision (bench
+cmp_block's set-up). The flops ask 0.46 ns at the slow Liberty's lowest
+slew, 0.71 ns at TRIG's 0.17 ns fall; at the kit's ss_n40C_1v76 Liberty,
+nearer ss_cold, they ask 0.40 ns. The fix is in the comparator (a "below"
+cleared sooner after CK falls, with no narrower pulse from a late decision):
+not done in this round (docs/design-notes.md).
 
 ### What the regulator's benches simulate
 
-The regulator's benches simulate the synthesised netlist, build/rtl/interleaver.sp
-from `make rtl` (scripts/synth_interleaver.tcl: dfrtp_2 stages, clkinv_2
-odd outputs, TRIG straight to the ten flip-flops), not the routed one. The
-routed block adds a clock tree, port buffers and wiring: its TRIG to PH is
-0.78 to 0.97 ns at tt (one run by hand, nominal RC), of which the tree is
-0.28 ns and a port buffer 0.12 ns. Bench il_block measures TRIG to PH on the
-synthesised netlist (0.32 ns at ff_hot, 0.48 ns at ss_1v89) for the
-first-firing budget, so that budget and the first-firing rows carry no
-clock tree and no port buffer.
+Every bench and model deck that instantiates the interleaver simulates the
+routed block as make flow builds it: build/routed/interleaver.sp, written by
+`make routed` (flow/run.sh, then flow/routed_to_spice.py from the flow's
+final Verilog and nominal SPEF). The kit's cells keep the pin order of
+sky130_fd_sc_hd.spice; taps and fills are left out, decap and antenna diodes
+kept (none in this build); each net's wire capacitance (the SPEF's total,
+coupling included) is one capacitor to VSS, its resistance left out. The
+netlist lives in build/routed/, not build/flow/, which the flow bench of
+`signoff run` empties when it runs the flow again; `make test`, `make typ`,
+`make bench`, `make corners`, `make crossings` and `make model` build it
+first. The flow is deterministic (fixed router seed, one core, one thread a
+session): two runs of the same sources gave the same Verilog and SPEF
+(sha256 f160d16d2baba54d, the SPEF's *DATE line left out), and run.sh says
+whether build/routed/interleaver.sp is the build it just made. The Icarus
+logic bench keeps Yosys' gates (`make rtl`).
+
+TRIG to PH on the routed block into the eight unit drivers with the
+floorplan's 26 fF on each PH, TRIG from the comparator's 8 / 2 um driver
+(bench il_block, schematic drivers, routed interleaver, this branch
+2026-12-20; the ring's second turn, every unit released): worst 0.580 ns,
+mean 0.515 ns at ss_1v89; IL_FF at ff_hot. The synthesised netlist of
+the first release read 0.48 ns at ss_1v89 into 15 fF of wire.
+
+The comparator with the routed block as its load (bench cmp_block, this
+branch 2026-12-20, schematic comparator and clock tree, routed
+interleaver): CK to TRIG at 1 mV 0.458 ns at ss_cold and 0.287 ns at
+ff_hot (rows cmp_delay_ss, at most 0.6, and cmp_delay_ff, at most 0.3:
+met), at 40 mV 0.384 and 0.258 ns; TRIG's shortest low time 0.580 and
+0.770 ns, its narrowest pulse 1.083 and 1.174 ns; no runt, no missing or
+extra TRIG.
+
+The whole regulator on the routed block (`signoff sim signoff/dogtrot.toml
+reg|reg_b --corner ss_1v89`, this branch 2026-12-20, extracted unit, the
+other blocks schematic): first firing 8.88 ns (reg, even step phases) and
+9.13 ns (reg_b, odd) against 8 ns: **missed**; undershoot 30.9 and
+31.7 mV; ripple at 2 mA 38.2 mVpp (37.1 mVpp in a scratch rerun), mean
+VOUT 803.1 mV. Every step phase fires one CK period later than the first
+release's: the benches start from reset and step while the ring is in its
+first turn, where the step's first TRIG toggles an odd stage for the first
+time and moves no PH (docs/design-notes.md, entry 63). Less that period
+the worst would be about 7.13 ns; not run.
 
 ## Gate driver (spice/gdrv.sp)
 
