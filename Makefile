@@ -139,8 +139,10 @@ clean:
 
 # The interleaver through the kit's stock OpenROAD flow on sky130hd
 # (flow/run.sh, into build/flow/): routed, then timed at the kit's slow and
-# fast Liberty corners; prints violations, setup_slack_ns and hold_slack_ns
-# (docs/design.md, "Interleaver flow"). About 2.5 minutes on one core.
+# fast Liberty corners; prints violations, setup_slack_ns, hold_slack_ns and
+# min_pulse_slack_ns, and writes the routed block's Verilog and nominal SPEF
+# for make routed (docs/design.md, "Interleaver flow"). About 2 minutes on
+# one core.
 .PHONY: flow
 flow:
 	@bash flow/run.sh

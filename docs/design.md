@@ -463,8 +463,10 @@ TRIG to PH on the routed block into the eight unit drivers with the
 floorplan's 26 fF on each PH, TRIG from the comparator's 8 / 2 um driver
 (bench il_block, schematic drivers, routed interleaver, this branch
 2026-12-20; the ring's second turn, every unit released): worst 0.580 ns,
-mean 0.515 ns at ss_1v89; IL_FF at ff_hot. The synthesised netlist of
-the first release read 0.48 ns at ss_1v89 into 15 fF of wire.
+mean 0.515 ns at ss_1v89; worst 0.459 ns, mean 0.380 ns at ff_hot. The
+synthesised netlist of the first release read 0.48 and 0.32 ns into 15 fF
+of wire: the routed block's PH flops are dfrtp_1 (the resizer kept them)
+into 49 fF, against dfrtp_2 into 36 fF.
 
 The comparator with the routed block as its load (bench cmp_block, this
 branch 2026-12-20, schematic comparator and clock tree, routed
