@@ -476,6 +476,13 @@ met), at 40 mV 0.384 and 0.258 ns; TRIG's shortest low time 0.580 and
 0.770 ns, its narrowest pulse 1.083 and 1.174 ns; no runt, no missing or
 extra TRIG.
 
+At a tie (bench tie at ss_cold, this branch 2026-12-20: clock tree,
+comparator, routed interleaver, eight drivers' PH inputs with 26 fF each;
+the 300 comparisons counted once every stage has toggled, so that every
+TRIG must move one PH): 214 TRIGs and 86 "above", bad_toggles 0,
+order_errors 0, ph_runts 0 (rows tie_toggles and tie_decisions: met); CK to
+TRIG at most 0.713 ns, TRIG to the PH edge at most 0.836 ns from CK.
+
 The whole regulator on the routed block (`signoff sim signoff/dogtrot.toml
 reg|reg_b --corner ss_1v89`, this branch 2026-12-20, extracted unit, the
 other blocks schematic): first firing 8.88 ns (reg, even step phases) and
@@ -485,7 +492,9 @@ VOUT 803.1 mV. Every step phase fires one CK period later than the first
 release's: the benches start from reset and step while the ring is in its
 first turn, where the step's first TRIG toggles an odd stage for the first
 time and moves no PH (docs/design-notes.md, entry 63). Less that period
-the worst would be about 7.13 ns; not run.
+the worst would be about 7.13 ns; not run. Not run on the routed block in
+this round: the other whole-regulator benches (eff, startup, startup_vin,
+startup_load, idle, model) and every bench at the other corners.
 
 ## Gate driver (spice/gdrv.sp)
 
