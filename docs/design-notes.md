@@ -572,3 +572,23 @@ E5. **The operating point at full supply could take either state of the
     start-up (about 0.4 us at 0.2 mA) fires a CK period late; either the
     release wastes no trigger or the benches (and the datasheet) step after
     the ring's first turn.
+69. **Two more attempts at TRIG's low time** (row flow_min_pulse; bench
+    cmp_block at ss_cold and ff_hot, scratch copies of 1266ea3, 2026-12-20).
+    TRIG's pull-down (XMTN) 2 -> 4 um: the low time stayed 0.582 ns at
+    ss_cold, so TRIG's fall is not what ends the pulse late; CK to TRIG at
+    1 mV went to 0.2975 ns at ff_hot. X's and Y's precharge 0.42 -> 0.84 um
+    with it: the latch's NMOS let OA and OB up sooner after CK falls, low
+    time 0.662 ns, but CK to TRIG at 1 mV read 0.303 ns at ff_hot, past the
+    0.3 ns row. Neither kept. The "below" ends late because OA (OB) is held
+    low by its latch NMOS until X (Y) has precharged; the row stays in
+    signoff/pending with the three attempts, and the fix left is a TRIG
+    latch that CK's fall clears by itself.
+70. **Entry 68's cause is closed in the benches, and in the design by
+    start-up**: benches reg and reg_b start four packets below 0.805 V, so
+    that the ring's first turn passes in one burst (entry 56); on the merged
+    tree (commit 1266ea3, routed interleaver) first firing at ss_1v89 is at
+    most 7.12 ns (reg) and 6.87 ns (reg_b). In the regulator, start-up takes
+    the ring round more than once (11 to 16 packets from the trip to
+    0.78 V), and EN no longer resets the interleaver, so a load step meets
+    a released ring; only a step within the first turn after a precharge
+    would lose one CK period, and a precharge ends below 0.6 V.

@@ -84,8 +84,15 @@ Control. The comparator decides on every CK rising edge (every 2 ns). A
 decision "below" sends one TRIG pulse; the interleaver toggles the next unit;
 unit k fires at triggers k+1, k+9, ... A unit therefore switches at most at
 500 MHz / 16 = 31.25 MHz and sits at least 16 ns in each phase. With every
-second output inverted, after reset four units sit in phase A and four in
-phase B.
+second output inverted, four units sit in phase A and four in phase B once
+the ring has turned once. From reset every unit is in phase B: an even unit
+leaves it at its stage's first toggle, an odd one at its second, so the
+units leave phase B one a trigger and the first turn after reset fires only
+at the even stages' triggers (section "Interleaver"). Start-up takes the
+ring round more than once (from the trip, about 0.5 V, to 0.78 V is 11 to
+16 packets), so the regulator is on a released ring when it reaches VREF;
+the interleaver is reset again only by a precharge or a supply loss, not by
+EN.
 
 Start-up. EN rises with VOUT and the flying caps at 0 V. While RUN is low
 every unit sits in phase B, so the precharge lifts VOUT and all eight flying
@@ -144,14 +151,24 @@ ss_cold,ss_1v89` on commit a9cfbb2).
 |---|---|
 | output falls from the last packet's peak to VREF (at most q / 2 mA) | 5.2 |
 | wait for the next CK rising edge | 2.0 |
-| StrongARM and SR latch to TRIG | 0.3 |
-| interleaver clock to PH, into the units' drivers (bench il_block, ff_hot) | 0.32 |
+| StrongARM and SR latch to TRIG (bench cmp_block, 1 mV, ff_hot) | 0.29 |
+| interleaver as built, TRIG to PH into the units' drivers and the floorplan's wires (routed block, bench il_block, ff_hot) | 0.46 |
 | gate driver with dead time, PH to first gate edge | 0.4 |
-| total (limit 8) | 8.2 |
+| total (limit 8) | 8.35 |
 
-At the slow corner at 1.89 V the logic is slower (TRIG to PH 0.48 ns at
-ss_1v89, bench il_block) while the packet is as large; the grid's worst first
-firing is 7.01 ns, at sf, 1.89 V, 0 C.
+The sum is a bound (its first term is, below). At the slow corner at
+1.89 V the logic is slower (TRIG to PH 0.58 ns at ss_1v89 on the routed
+block, bench il_block; the comparator 0.46 ns at ss_cold) while the packet
+is as large. Measured on the routed interleaver, the extracted unit and the
+other blocks schematic: first firing at most 7.12 ns over the eight peak
+steps and the two trip steps at ss_1v89 (benches reg and reg_b, `signoff
+sim` on commit 1266ea3, 2026-12-20), 0.88 ns inside the limit; the grid's
+figures are in docs/corners.md. Two of the peak steps at ss_1v89 (k = 0
+and 1, 0.05 and 0.3 ns after the event's last firing) read 1.68 and 5.39
+ns: with the step's load the very next comparison found VOUT below, so they
+did not sample the latest phase; from the other six (first firing = 7.67 ns
+less the step's delay) the latest phase, just after 0.3 ns, would read
+about 7.4 ns, an estimate.
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
