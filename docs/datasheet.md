@@ -39,7 +39,7 @@ of each block.
 | VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA. The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
 | VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
 | CLK | digital in | 0 to VDDC, 500 MHz | A square wave with 50% duty and 100 ps edges. The comparator decides on each rising edge. |
-| EN | digital in | 0 to VDDC | High runs the IP and low stops it. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. |
+| EN | digital in | 0 to VDDC | High runs the IP and low stops it: the clock stops and every unit holds its phase. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. With EN low and VOUT held at 0.80 V by the domain, both pins together draw 1.37 uA at tt and 33.8 uA at ff_hot, leakage at 100 C (bench enlow). |
 
 ## Operating conditions
 
@@ -99,12 +99,27 @@ Schmitt input and a flip-flop clocked by CLK gate the comparator's clock, so
 any EN edge gives a clean CK with no runt pulse. EN edges of 0.1, 3 and
 20 ns at eight phases of CLK were checked (row ck_runts). Start-up is
 verified with EN edges of 100 ps and 50 ns. It is also verified with EN tied
-to VIN during a 1 us ramp of both supplies. When EN falls under load, RUN
-falls and the four units in phase A go to phase B at once. This lifts VOUT
-for a few nanoseconds: to 830 mV at tt and 878 mV at ff_hot at 2 mA (bench
-enfall, run on the schematic). While EN is low, CK is held low and every unit
-stays in phase B. Nothing drives VOUT then, so it discharges through the
-load.
+to VIN during a 1 us ramp of both supplies.
+
+When EN falls, CK stops and nothing else moves: every unit keeps the phase
+it is in and the interleaver keeps its state, so no charge is dumped into
+VOUT. VOUT then holds with no load, or discharges through the load. At
+ff_hot the highest VOUT after EN falls is 818 mV with no load and 819 mV at
+2 mA (bench enfall; the first release forced four units into phase B and
+reached 878 mV). While EN is low, the clock tree's input stops toggling
+with CLK, the start-up detector is off, and the IP draws 1.37 uA from VIN
+and VDDC together at tt with VOUT held at 0.80 V (33.8 uA at ff_hot, where
+leakage at 100 C dominates; bench enlow). You may leave CLK running.
+
+When EN rises again, the start-up detector looks at VOUT first, for about
+6 to 7 ns. If VOUT is still above the trip (about 0.5 V), the IP simply
+resumes: CK restarts and the units go on from the phases they held. If the
+load has pulled VOUT below the trip, the IP starts up again as from 0 V:
+every unit goes to phase B, the precharge runs, and the units are released
+one a trigger at the trip. At 2 mA, 100 ns of EN low takes VOUT to about
+0.45 to 0.48 V, and after EN rises VOUT is back at 0.78 V in 16 ns (ff_hot),
+34 ns (tt) and 62 ns (ss_cold) (bench enfall). The table below has these
+rows at every corner.
 
 **VOUT.** Give VOUT the domain's own 200 pF and a load of 0 to 2 mA, and
 nothing else. Every figure below is for that 200 pF. With more capacitance,
@@ -122,16 +137,17 @@ VOUT and all eight flying capacitors together from VIN. No unit switches
 during this time, so none of them pulls charge from VIN. A detector trips
 when VOUT reaches a device threshold, 0.44 to 0.57 V over the corners (0.42
 to 0.58 V over mismatch). A latch then sets RUN. RUN turns off the precharge
-and releases the interleaver, and four units step to phase A. VOUT reaches
-0.78 V 45 to 90 ns after EN at 1 mA. It overshoots to no more than about 825
+and releases the interleaver, and the units step to phase A one a
+trigger. VOUT reaches 0.78 V 45 to 90 ns after EN at 1 mA. It overshoots to no more than about 825
 mV, against the project's bound of 880 mV. The supply-good gate holds the
 precharge off until VIN is high enough for the detector to read correctly:
 1.0 to 1.5 V of VIN, depending on the corner. So with EN tied to VIN, a
 supply ramp from 0 is safe too. With a 1 us ramp, VOUT reached 0.78 V no
 later than 54 ns after VIN reached 1.71 V, at every corner. The start-up
 rows at 0, 1 and 2 mA are in the table below, and the start-up plot shows
-the sequence. RUN stays high once it is set, whatever VOUT does later. Only
-EN low, or VIN falling below its good level, clears it.
+the sequence. RUN stays high once it is set, whatever VOUT does later, and
+EN low leaves it high. Only VIN falling below its good level clears it, or
+EN rising again with VOUT below the trip, which starts the IP up again.
 
 **No load.** The loop can only add charge to VOUT. With no load, only
 leakage takes charge away, so VOUT rests above VREF, near the top of its

@@ -5,7 +5,9 @@ and its state: shown (with the figure and the run that made it) or pending
 (with the part of the work that brings it). DR-1 to DR-9 came from reading
 the plan before any circuit existed, checked against the kit's models; R2-1
 to R2-3 from reading the plan and the specification, with nothing simulated;
-R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic simulations, but where a row says the unit was extracted.
+R3-1 to R3-7 from the first whole circuit and its runs; R4-1 to R4-17
+from the first release (every part of the specification built), read with
+short runs at one corner. Figures are schematic simulations, but where a row says the unit was extracted.
 "CI run" means `signoff run signoff/dogtrot.toml`, as `make test` runs it.
 
 ## First review of the plan
@@ -41,6 +43,32 @@ R3-1 to R3-7 from the first whole circuit and its runs. Figures are schematic si
 | R3-5 | at 1.71 V and 2 mA the loop is saturated and regulation held by 16 mV | `make corners` prints the firing rate beside the mean VOUT; docs/design.md, "The packet" and "Capacity at 1.71 V" | fixed in part: Cu from 28 to 32 pF; every 1.71 V point at 787.0 to 787.5 mV on the extracted unit, 27 mV inside the window (make corners on 5c9226a, 2026-12-20; 785.2 to 785.6 mV on the schematic before); the loop is still saturated there (1.00 firing a comparison), as capacity sets it |
 | R3-6 | CLK stopped for 200 ns at 2 mA pulls CB to -0.61 V; EN falling at 2 mA kicks VOUT | benches clkstop and enfall at tt and ff_hot (run by hand; no row) | shown: CB -692 mV and 542 uA for 2.8 ns (0.2 pC) at ff_hot, tolerable with tap and guard rings around S2 and S4 in the layout, which the drawn unit has (S2 and S4 in a p+ ring on VSS inside an n-well ring on VIN, layout/sc_cell.py); EN falling kicks VOUT to 878 mV at ff_hot; docs/design.md, "Events outside normal operation" |
 | R3-7 | the extracted unit slows the whole-regulator benches, and CI's time was already over its aim | the CI run's bench times (build/signoff/dogtrot/spec) | open: Magic writes each finger as a device, which made bench reg 1.7 times slower (32.6 against about 19 minutes at tt); scripts/merge_fingers.py merges them (unit bench 23 against 43 s, figures within 2%). Bench reg's eight step phases then ran as two benches (reg and reg_b), the start-up benches end 200 ns after VOUT passes 0.78 V and cmp_offset's fine ramp is 141 uV: make test took 39 minutes on 8 cores with the model and flow benches added (clean clone of 17736a2, 2026-12-20, about 270 core-minutes of benches), against 49 minutes for 87ec7ae without them; listed in signoff/pending (ci-time) |
+
+## Review of the first release
+
+Figures marked "CI run" are from the run that the README names; others
+name their own run. "Extracted unit" means the unit's extracted netlist with
+the other blocks schematic and the interleaver as the flow routes it.
+
+| id | finding | test or run that shows it | state |
+|---|---|---|---|
+| R4-1 | the regulator's benches simulated the synthesised interleaver, while the flow built a two-level clock tree and port buffers (TRIG to PH 0.78 to 0.97 ns routed at tt against 0.32 to 0.48 ns simulated) | the flow builds no clock tree (flow/pre_cts.tcl) and no port buffer (DONT_BUFFER_PORTS); PH from flops of their own; `make routed` writes the routed block with its wire capacitance (flow/routed_to_spice.py), and every bench and model deck simulates it; bench il_block on it; reg and reg_b at every CI corner; `make corners` | fixed: TRIG to PH 0.46 ns at ff_hot and 0.58 ns at ss_1v89 on the routed block into the drivers and the floorplan's wires (bench il_block, 2026-12-20); first firing at most 7.12 ns at ss_1v89 over both benches' steps (commit 1266ea3, `signoff sim`); the CI run and the grid in docs/corners.md |
+| R4-2 | the flow loaded PH with gate area only, took no uncertainty from the comparator and checked no pulse width | flow/constraint.sdc: PH 47 fF (26 fF of route, 21 fF of driver input), setup uncertainty 0.08 ns from bench cmp_block's CK-to-TRIG spread (1 mV against 40 mV), TRIG's measured edges, its low time and narrowest pulse in minimum pulse width checks (row flow_min_pulse) | fixed for the locked rows: violations 0, setup +0.179 / +1.386 ns, hold +0.236 / +0.092 ns at the slow / fast Liberty (make flow, 2026-12-20); open: the pulse width check at the slow Liberty, -0.130 ns (TRIG low 0.58 ns against 0.71 ns), with three attempts in signoff/pending (flow_min_pulse) |
+| R4-3 | with EN low and VOUT held at 0.80 V the start-up detector drew 150 uA | the detector's footers on only while EN and the supply are good and the trip latch is not set; the clock tree's input stage stopped with EN; bench enlow (VOUT held at 0.80 V through 1 ohm onto the 200 pF), row enlow_current at tt, figure at every corner | fixed: 1.37 uA at tt (VIN 1.31, VDDC 0.06), 33.8 uA at ff_hot, leakage at 100 C (bench enlow, `signoff sim`, 2026-12-20); the CI run's figures in the datasheet |
+| R4-4 | EN falling forced the four phase-A units into phase B at once (878 mV at ff_hot and 2 mA, about 0.89 V with no load); EN rising again with VOUT at 0.80 V stepped units to phase A together | RUN no longer falls with EN: CK stops and every unit and the interleaver hold their state; a precharge enable delayed past the detector's decision, so EN rising again above the trip moves nothing; the interleaver releases the units from phase B one a trigger; benches enfall (2 mA) and enfall_0ma (no load), four fall points each, EN rising again 100 ns later: rows enfall_peak_*, enfall_reenable_* at every CI corner | fixed: at ff_hot peak 818.0 mV (no load) and 819.1 mV (2 mA, was 878); at 2 mA VOUT is at 0.78 V 16.0 ns after EN rises again (ff_hot), 34.2 ns (tt) and 62.5 ns (ss_cold) after sagging to 0.45 to 0.48 V (benches enfall, `signoff sim`, 2026-12-20); the CI run at the four corners |
+| R4-5 | the README and datasheet quoted the even step phases' first firing and undershoot as the worst | the documents give the worse of benches reg and reg_b | fixed: the README's and datasheet's rows name both benches' worst |
+| R4-6 | every step landed at the packet's peak, the best case for undershoot | two steps a bench in the CK period before the next natural trip (found from TRIG and CK in the bench's own run), beside the four at the peak | fixed: the trip steps give the worst undershoot, 22.7 against 19.2 mV at tt (reg_b) and 28.2 against 22.8 mV at ss_1v89 (reg), branch runs of 2026-12-20; the CI run's figures in the README |
+| R4-7 | S2 and S3 were sized at ss_cold, while their worst is hot (53.2 ohm for S3 at ss, 1.71 V, 100 C) | bench unit at that crossing on the extracted unit; the budget derived again from settling (docs/design.md, "Switch on-resistance at its worst corner") | closed on its figure: rout 91.7 ohm, rout Cu = 2.64 ns against 3.2 ns, S3 53.5 and S4 43.5 ohm (phase B's pair 97.1 ohm); rows ron_s1..s4 at the CI corners unchanged; widening S2 and S3 would cost about 1 of the 1.9 points of efficiency margin at ss_cold |
+| R4-8 | signoff simulates the nominal wiring at every corner; Magic's cap-high rules add about a third on met1 and met3 | a 'tool:' row in signoff/pending (wiring-cap-high); scripts/unit_cap_high.py, and benches reg and eff on its netlist at ss_1v89 and ff_hot | shown: docs/design.md, "Wiring at cap high" |
+| R4-9 | the driver's layout placed by search and routed by a channel router, the unit's track order searched | the redraw by placement alone | pending: the next part of the work (the controller drawn, every block placed by its script) |
+| R4-10 | `make unit-gds unit-pex` ran no DRC and no LVS | `make unit-pex` runs `signoff run signoff/unit.toml --only drc,lvs` before the regulator bench | fixed |
+| R4-11 | untying the unit's n-well guard ring passes DRC and LVS | a planted layout fault and a connectivity check of the rings over the GDS | pending: the next part of the work |
+| R4-12 | VDDC had its own source in every bench | bench reg_b with VIN and VDDC on one source behind the rail's 1 ohm and 1 nF (rig parameter onerail); its rows at the binding limits | fixed: reg_b at tt on one rail, first firing 4.98 ns, undershoot 22.7 mV (branch run of 2026-12-20); the CI run at every corner |
+| R4-13 | the model's agreement on ripple alone could not tell a wrong model; unequal windows | equal windows (the model over the transistors' own firings); project rows model_fire_rate (at most 10%) and model_efficiency (at most 3 points); unit tests with unequal phase-A and phase-B values | fixed: at tt ripple 1.94%, fire rate 5.72%, efficiency 1.06 points apart (bench model, 2026-12-20); the CI run at every corner |
+| R4-14 | documents disagreed with their runs; missing integrator sections | the datasheet regenerated from its runs | in part: the figures this work moved are regenerated (EN, EN-low current, steps, start-up); absolute maximum ratings, area, CLK tolerance and pin capacitances are the next part of the work |
+| R4-15 | files under model/ and flow/ opened with summaries; documents did not address the reader; long pending rows | title-only openings, user-guide documents | pending: the next part of the work |
+| R4-16 | the comparator-tail fault claimed to move the model's comparator delay with no run showing it | the fault applied once and run through bench model at tt | shown: the model's comparator delay 0.358 -> 0.484 ns and the transistors' ripple 19.27 -> 24.31 mVpp; the model follows (its rows stay met), and the fault is caught by row cmp_delay_ff (scratch copy, 2026-12-20) |
+| R4-17 | a fifth of the unit empty, the IP's area stated nowhere, no tap ring round the MIM array | compacted unit with a tap ring, the area in the datasheet | pending: the next part of the work |
 
 ## Crossed corners
 
