@@ -26,13 +26,13 @@ ftrig / (2 N) = 31.25 MHz.
 
 | block | file | what it is |
 |---|---|---|
-| clktree | spice/clktree.sp | buffers CLK to CK; EN gates it with no runt |
+| clktree | spice/clktree.sp | buffers CLK to CK; EN gates it with no runt, and its input stage stops with EN |
 | cmp | spice/cmp.sp | StrongARM, SR latch (BELOW), full-width TRIG |
-| interleaver | rtl/interleaver.sv | self-correcting Johnson ring, synthesised onto sky130_fd_sc_hd by `make rtl` |
+| interleaver | rtl/interleaver.sv | self-correcting Johnson ring, PH from flops of its own, every unit in phase B from reset and released one a trigger; routed by the kit's stock OpenROAD flow with no clock tree and no port buffer, and simulated as routed (`make routed`) |
 | gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
 | sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 32 pF of cap_mim_m3_1 |
 | unit | spice/unit.sp | gdrv and sc_cell: the core, drawn by `layout/unit.py` (docs/unit.png) |
-| startup | spice/startup.sp | PMOS precharge, inverter-threshold latch, RUN |
+| startup | spice/startup.sp | PMOS precharge, trip detector and latches, RUN; EN low stops the detector and leaves RUN high, so that the units hold their phases |
 | dogtrot | spice/dogtrot.sp | the top |
 
 ![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
@@ -115,13 +115,17 @@ its 30-minute aim, and design findings) is in `signoff/pending`.
     make typ     # the whole regulator on transistors at typical, load stepped 0.2 -> 2 mA
     make corners # the same at ss ff sf fs, 1.71 and 1.89 V, 0 and 100 C (docs/corners.md)
     make crossings  # each block bench at the range's crossings (docs/corners.md)
-    make unit-gds unit-pex  # the unit drawn by klayout.db (build/gds/unit.gds), extracted,
-                 # and bench reg at tt with the extracted unit in every unit's place
+    make unit-gds unit-pex  # the unit drawn by klayout.db (build/gds/unit.gds), signoff's
+                 # DRC and LVS on it, extracted, and bench reg at tt with the
+                 # extracted unit in every unit's place
     make unit-png  # docs/unit.png, the drawn unit rendered from its GDS
     make model LOAD=2m [CORNER=tt]  # the model's block runs at the corner, then
                  # the numpy model at LOAD: ripple, mean VOUT, first firing, efficiency
     make model-plots  # the model's records at tt: docs/model_*.png
     make flow    # the interleaver through the kit's stock OpenROAD flow
+    make routed  # the routed interleaver as SPICE with its wire capacitance
+                 # (build/routed/interleaver.sp), the netlist every bench simulates
+    make rtl     # the interleaver synthesised by Yosys, for the Icarus gate-level bench
     make datasheet-plots  # the datasheet's transistor plots (docs/load_step.png,
                  # startup.png, cmp_offset.png), about 15 minutes on two cores
     make datasheet-table RUN="make test on a clean clone of COMMIT, DATE"
