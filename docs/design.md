@@ -321,7 +321,20 @@ through two minimum inverters: RST falls as soon as CK rises (it never fights
 an early decision) and rises about 0.12 ns (tt) after CK falls; the TRIG
 latch and driver add 0.48 ns. The pulse is CK's high time plus about 0.6 ns
 less the decision time (1.34 ns at tt), and still about 0.6 ns for a
-decision that comes just before CK falls: full width or absent.
+decision that comes just before CK falls: full width or absent. A "below"
+also ends only once OA (OB) has precharged after CK falls, which at ss_cold
+sets the pulse's end: TRIG is high 1.42 ns and low 0.58 ns at 40 mV of
+overdrive, its narrowest pulse 1.08 ns (bench cmp_block with the routed
+interleaver, 2026-12-20; the flow's pulse width check, section "Interleaver
+flow", and design notes 66 and 69).
+
+TRIG's driver goes straight to the interleaver's 23 flop clock pins, with no
+clock tree: 8 um PMOS (four fingers) and 2 um NMOS for about 60 fF (the
+pins' 41 fF, the block's own 19.4 fF of routed wire, 6 fF of route to it);
+OA's and OB's precharge is 1 um and the TRIG latch's clear is sized up
+(XMTA1 3 um, XMTB3 1 um) so that TRIG falls sooner. CK to TRIG at 1 mV of
+overdrive is then 0.287 ns at ff_hot (row cmp_delay_ff, at most 0.3 ns) and
+0.458 ns at ss_cold (bench cmp_block, 2026-12-20).
 
 Offset (Pelgrom): nfet_01v8_lvt's Vth mismatch is 5.46 mV um / sqrt(W L);
 the pair at W L = 4.9 um2 gives 1.41 x 5.46 / 2.21 = 3.5 mV against a design
