@@ -26,7 +26,10 @@ import os
 import re
 import sys
 
-SUPPLY = {"VPWR": "VDDC", "VPB": "VDDC", "VGND": "VSS", "VNB": "VSS"}
+# the kit's pin orders and supply names, as the synthesised netlist's writer has them
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+from netlist_to_spice import SUPPLY, kit_pin_orders  # noqa: E402
+
 PORTS = ["VDDC", "VSS", "TRIG", "RUN"] + ["PH%d" % k for k in range(8)]
 PHYSICAL = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill)_\d+$")
 # unit prefixes of a SPEF *C_UNIT line, in farads
@@ -35,16 +38,6 @@ UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9}
 
 def fail(msg):
     sys.exit("routed_to_spice: " + msg)
-
-
-def kit_pin_orders(path):
-    orders = {}
-    with open(path) as f:
-        for line in f:
-            if line[:7].lower() == ".subckt":
-                w = line.split()
-                orders[w[1]] = w[2:]
-    return orders
 
 
 def node(name):
