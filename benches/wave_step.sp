@@ -32,12 +32,12 @@ save v(vout) v(vin) i(vilb) i(vils)
 save v(xdut.xu0.g1) v(xdut.xu1.g1) v(xdut.xu2.g1) v(xdut.xu3.g1) v(xdut.xu4.g1) v(xdut.xu5.g1) v(xdut.xu6.g1) v(xdut.xu7.g1)
 save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) v(xdut.xu5.g4) v(xdut.xu6.g4) v(xdut.xu7.g4)
 
-* 2. light load for 80 ns, and the step point by bench reg's rule
+* 2. light load for 130 ns, and the step point by bench reg's rule
 *    (benches/reg_steps.sp, step 2): the last firing of the event that ends
-*    the longest light-load period following another. 80 ns holds one such
-*    period at tt (the firing at 70 ns in bench reg's own run), where reg's
-*    120 ns holds two; the rule picks the same firing there
-let tlight = 80n
+*    the longest light-load period following another, that period starting
+*    at the fifth firing or later (after the ring's first turn), over the
+*    same 130 ns as reg, so that the rule picks the same firing
+let tlight = 130n
 set tlight_s = "$&tlight"
 tran 20p $&tlight 0 200p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
@@ -83,7 +83,7 @@ while k < nfire
         end
       end
     end
-    if (ll > 0.5) & (llprev > 0.5) & (tf[m] < $tlight_s - 4n) & ((gb - ga) > gbest)
+    if (ll > 0.5) & (llprev > 0.5) & (k > 4.5) & (tf[m] < $tlight_s - 4n) & ((gb - ga) > gbest)
       let jg = k
       let gbest = gb - ga
       let mbest = m
@@ -93,7 +93,7 @@ while k < nfire
   let k = k + 1
 end
 if jg < 0
-  echo "wave_step: no settled light-load period in 80 ns"
+  echo "wave_step: no settled light-load period in 130 ns"
   quit 1
 end
 let tlast = tf[mbest]
