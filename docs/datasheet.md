@@ -169,14 +169,15 @@ every firing, is then the largest loss.
 
 The load step from 0.2 to 2 mA at tt, on the whole regulator (extracted unit,
 other blocks schematic): `signoff sim signoff/dogtrot.toml wave_step
---corner tt`, 2026-12-20, decks and circuit as in commit f6957d1, 3 minutes
-on one core (benches/wave_step.sp; `make datasheet-plots`). The step comes
+--corner tt`, 2026-12-20, on commit 08da29f (circuit as in 1266ea3: the routed
+interleaver, the start-up block that holds with EN low), about 5 minutes on
+one core (benches/wave_step.sp; `make datasheet-plots`). The step comes
 0.05 ns after a firing at light load, as in step phase k = 0 of bench reg,
-and the first firing follows 3.79 ns later. That is the same figure that
-bench reg prints for that phase. The eight step phases spread over one clock
-period are split between rows first_fire and undershoot (bench reg, even
-phases) and first_fire_odd and undershoot_odd (bench reg_b, odd phases); the
-worst first firing at tt is 5.02 ns, at an odd phase.
+and the first firing follows 4.15 ns later. The step phases are split
+between bench reg (rows first_fire and undershoot) and bench reg_b (rows
+first_fire_odd and undershoot_odd): each takes four phases at the packet's
+peak, spread over one clock period, and two in the clock period before the
+next natural trip. The worst of both benches is in the table below.
 After the step, firings come at about 0.6 of the comparisons. Each packet's
 peak is followed by the load's slope down to VREF.
 
@@ -184,20 +185,22 @@ peak is followed by the load's slope down to VREF.
 
 Start-up from 0 V at 1 mA at tt, on the whole regulator (extracted unit,
 other blocks schematic): `signoff sim signoff/dogtrot.toml wave_startup
---corner tt`, 2026-12-20, decks and circuit as in commit f6957d1, 3 minutes
-on one core (benches/wave_startup.sp). The precharge's straight ramp runs to
-the trip. RUN rises 53.4 ns after EN, and VOUT reaches 0.78 V at 61.5 ns.
-Bench startup prints the same figure for this row.
+--corner tt`, 2026-12-20, on commit 08da29f (circuit as in 1266ea3), about 5 minutes on
+one core (benches/wave_startup.sp). The precharge waits 6 to 7 ns after EN
+for the detector, then its straight ramp runs to the trip. RUN rises 61.9
+ns after EN, and VOUT reaches 0.78 V at 90.5 ns, the units leaving phase B
+one a trigger. Bench startup prints this row's figure.
 
 ![The comparator's offset over 30 fixed-seed mismatch samples at tt](cmp_offset.png)
 
 The comparator's input offset over 30 fixed-seed mismatch samples at tt
 (clock tree and comparator, schematic): `signoff sim signoff/dogtrot.toml
-cmp_offset --corner tt -j 2`, 2026-12-20, commit da8ae0a, 9 minutes on two
-cores (benches/cmp_offset.sp). The mean is -0.11 mV and the sigma 3.45 mV,
-as in row offset_sigma in the table. The samples span -8.6 to +6.7 mV. The
-offset moves the regulated level one for one, so three sigma moves VOUT by
-10.3 mV.
+cmp_offset --corner tt -j 2`, 2026-12-20, on commit 08da29f (the comparator
+with its TRIG driver for the routed interleaver), about 10 minutes on two
+cores (benches/cmp_offset.sp). The mean is -0.11 mV and the sigma 4.05 mV
+(3.45 mV before the TRIG latch and OA's and OB's precharge were sized up for
+TRIG's low time). The samples span -6.6 to +9.2 mV. The offset moves the
+regulated level one for one, so three sigma moves VOUT by 12.2 mV.
 docs/design.md ("Regulation window with a 3-sigma offset") shows the margin
 that the design keeps for it.
 
