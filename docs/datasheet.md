@@ -198,8 +198,8 @@ The comparator's input offset over 30 fixed-seed mismatch samples at tt
 cmp_offset --corner tt -j 2`, 2026-12-20, on commit 08da29f (the comparator
 with its TRIG driver for the routed interleaver), about 10 minutes on two
 cores (benches/cmp_offset.sp). The mean is -0.11 mV and the sigma 4.05 mV
-(3.45 mV before the TRIG latch and OA's and OB's precharge were sized up for
-TRIG's low time). The samples span -6.6 to +9.2 mV. The offset moves the
+(3.45 mV before this round sized up OA's and OB's precharge, the TRIG
+latch and its driver; which of them moved it was not run apart). The samples span -6.6 to +9.2 mV. The offset moves the
 regulated level one for one, so three sigma moves VOUT by 12.2 mV.
 docs/design.md ("Regulation window with a 3-sigma offset") shows the margin
 that the design keeps for it.
