@@ -69,6 +69,26 @@ def firing_window(tfire, t0, t1=np.inf):
     return tf[0], tf[-1]
 
 
+def event_edges(tfire, i0, i1, gap):
+    """Power window edges for firings i0 .. i1 (indices into tfire, sorted):
+    each edge at the middle of the quiet gap before the event (firings less
+    than gap apart) that holds that firing, so that no edge cuts an event's
+    packets in flight. An edge with no gap before its event fails."""
+    tf = np.sort(np.asarray(tfire, float))
+    if not (0 <= i0 < i1 < tf.size):
+        raise MeasureError("firings %d..%d outside the %d found" % (i0, i1, tf.size))
+    edges = []
+    for i in (i0, i1):
+        while i > 0 and tf[i] - tf[i - 1] < gap:
+            i -= 1
+        if i == 0:
+            raise MeasureError("no gap of %.3g s before firing %d" % (gap, i))
+        edges.append(0.5 * (tf[i - 1] + tf[i]))
+    if edges[1] <= edges[0]:
+        raise MeasureError("firings %d..%d lie in one event" % (i0, i1))
+    return edges[0], edges[1]
+
+
 def _within(t, v, ta, tb):
     """v on [ta, tb], with its values at ta and tb interpolated in."""
     t = np.asarray(t, float)

@@ -592,3 +592,14 @@ E5. **The operating point at full supply could take either state of the
     0.78 V), and EN no longer resets the interleaver, so a load step meets
     a released ring; only a step within the first turn after a precharge
     would lose one CK period, and a precharge ends below 0.6 V.
+71. **The model's efficiency read 10.4 points above the transistors' at
+    ss_1v89** (row model_efficiency, at most 3; bench model, `signoff sim
+    --corner ss_1v89` on the merged tree, 2026-12-21). Cause, in part: the
+    power windows ran from firing to firing, and at 1.89 V the firings come
+    in pairs 2 ns apart, so an edge on a pair's second firing took half the
+    first one's packet (its charge still flowing, rout Cu about 2.6 ns).
+    Fix: each side's power over whole events (model/measure.py,
+    event_edges: the edges in the quiet gaps before the events that hold
+    the window's first and last firings): 4.27 points at ss_1v89, 2.00 at
+    tt. Still open at ss_1v89 (signoff/pending): the transistors draw about
+    8% more VIN charge a firing into phase A than the model's packet.
