@@ -935,6 +935,40 @@ At 1.71 V the units fire about 430 times a microsecond at 1.5 mA, each
 firing's packet is small (Cu times 0.11 V), and the driver's switching
 energy per firing is what the efficiency there turns on.
 
+### Wiring at cap high
+
+signoff extracts the unit once, with Magic's nominal rules, and simulates
+that wiring at every corner: a corner's cap = "high" moves the MIM model,
+not the extracted wiring (signoff/pending, wiring-cap-high, a 'tool:' row).
+The smallest own check stands in: scripts/unit_cap_high.py extracts the
+unit's GDS with Magic itself in the kit's nominal style ngspice() and in
+its ngspice(hrhc) style, pairs Magic's net names with signoff's by the
+capacitors whose values agree one to one, and writes the simulated netlist
+with each wiring capacitor scaled by hrhc over nominal for its pair of nets
+(build/extracted/unit_caphigh.spice). The unit's wiring goes from 1213 to
+1762 fF (x 1.45): CB to VSS 248 to 322 fF, CT to CB beside the MIM 486 to
+875 fF, the gate nets G1 to G4 by about a third (23.5 to 31.9, 29.1 to
+38.4, 27.8 to 36.8, 14.9 to 19.1 fF). Benches reg and eff ran once on it
+(`signoff sim signoff/dogtrot.toml reg eff --corner ss_1v89,ff_hot -D
+unit_net=build/extracted/unit_caphigh.spice`, circuit of commit 1266ea3,
+2026-12-20), beside the same benches on the nominal wiring (the CI run of
+the same circuit, commit f04f36f, and `signoff sim` of reg at ss_1v89 on
+1266ea3, which read the same):
+
+| figure | ss_1v89 nominal | ss_1v89 cap-high wiring | ff_hot nominal | ff_hot cap-high wiring |
+|---|---|---|---|---|
+| first firing (reg), ns | 7.12 | 7.10 | 6.64 | 6.63 |
+| undershoot (reg), mV | 28.9 | 29.7 | 27.1 | 23.8 |
+| ripple at 2 mA (reg), mVpp | 38.4 | 37.4 | 25.4 | 28.6 |
+| mean VOUT at 2 mA (reg), mV | 803.5 | 803.4 | 803.1 | 803.1 |
+| efficiency at 1.5 mA (eff), % | 61.1 | 60.5 | 57.5 | 57.5 |
+
+Every row holds on the cap-high wiring with the margins it has on the
+nominal one: the extra CT-to-CB capacitance adds about 0.4 pF to a 37 pF
+flying cap, and the extra bottom-plate and gate charge costs 0.6 points of
+efficiency at ss_1v89 and none that shows at ff_hot. Ripple and undershoot
+move by a few mV either way, as the step and firing phases shift.
+
 ## Bottom plate below VSS
 
 As phase B starts, the packet current through S4 takes CB below VSS: -160 mV
