@@ -603,3 +603,20 @@ E5. **The operating point at full supply could take either state of the
     the window's first and last firings): 4.27 points at ss_1v89, 2.00 at
     tt. Still open at ss_1v89 (signoff/pending): the transistors draw about
     8% more VIN charge a firing into phase A than the model's packet.
+72. **Efficiency at ss_cold fell to 51.0%, under the 52% row** (CI run of
+    f04f36f on a clean clone, 2026-12-21, bench eff at ss_cold: VIN 1.856 mW
+    as before, VDDC 0.481 mW against 0.33 mW in the first release; 58.4% at
+    tt, VDDC 0.367 against 0.28 mW). The VDDC power with no load is as
+    before (bench idle, 0.173 mW at tt), so the rise is energy per firing,
+    about 0.34 pJ, and at ss_cold the units fire 437 times a microsecond at
+    1.5 mA. Cause: TRIG now clocks 23 flops (the ring, a PH flop per stage,
+    the release flags, the feedback's lookahead pair and the synchroniser)
+    where it clocked 10, through a driver twice the size; each flop's clock
+    pin and inner clock nodes swing on every TRIG, whether its stage toggles
+    or not. Fix, not yet made or run: PH from a buffer on each stage (only
+    the toggling stage's buffer switches), the odd ones gated by their
+    release flag taken from the stage one trigger late (rel <= rel | q: the
+    flag rises while the stage holds, so the gate sees one input move at a
+    time and cannot glitch), one flag for the ring's first turn in place of
+    four, and the lookahead pair only if the flow's setup needs it; then the
+    flow, bench il_block, eff at ss_cold and reg at ss_1v89 before CI.
