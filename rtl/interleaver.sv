@@ -8,15 +8,13 @@ module interleaver (
 
     logic [1:0] sync;   // reset release synchroniser, clocked by trig
     logic       rst_n;  // stages' asynchronous reset, active low
-    logic       rst_ph_n; // PH flops' asynchronous reset, active low
-    logic [7:0] q;      // Johnson stages: they drive only the feedback and step
+    logic [7:0] q;      // Johnson stages: they drive the feedback, step and the PH gates
     logic [7:0] step;   // next state of the ring (named after q, so that the
                         // gate netlist keeps q on the stages' outputs)
     logic       fb;     // stage 0 input: Johnson feedback with self-correction
     logic       all1;   // &q[7:1], held in a flop of its own (lookahead)
     logic       any1;   // |q[7:1], held in a flop of its own (lookahead)
-    logic [7:0] rel;    // stage k has toggled since reset (odd stages used)
-    logic [7:0] p;      // PH flops: the ring's next state, odd ones inverted
+    logic       done;   // the ring has filled once since reset (q[7] was 1)
 
     always_ff @(posedge trig or negedge run) begin
         if (!run) sync <= 2'b00;
@@ -50,25 +48,27 @@ module interleaver (
         else        q <= step;
     end
 
-    // Every unit rests in phase B (PH low) from reset. An even unit leaves it
-    // at its stage's first toggle; an odd one, whose PH is the inverse of its
-    // stage, stays low through that toggle and enters phase A at its second:
-    // the units leave phase B one a trigger, never four at once.
+    // Every unit rests in phase B (PH low) from reset. An even unit's PH is
+    // its stage and leaves phase B at the stage's first toggle; an odd one's
+    // is the stage's inverse, held low until the ring has filled once: its
+    // stage's first toggle (0 to 1) moves no PH, and it enters phase A at
+    // its second. So the units leave phase B one a trigger, never four at
+    // once. done rises a trigger after q[7] does, while every odd stage is
+    // 1, so each odd PH gate sees one input move at a time and cannot
+    // glitch.
     always_ff @(posedge trig or negedge rst_n) begin
-        if (!rst_n) rel <= 8'h00;
-        else        rel <= rel | step;
+        if (!rst_n) done <= 1'b0;
+        else        done <= done | q[7];
     end
 
-    // PH from flops of its own (same trig as the ring), so that the ring's
-    // flops keep light loads and PH is one clock-to-Q after trig. Their reset
-    // is rst_n and run (the same: the synchroniser is cleared while run is
-    // low), a net of its own, so that synthesis cannot merge an even PH flop
-    // with its stage's flop (same D) and hand PH's load back to the ring;
-    // and PH falls with run, not a synchroniser's clock-to-Q later.
-    assign rst_ph_n = rst_n & run;
-    always_ff @(posedge trig or negedge rst_ph_n) begin
-        if (!rst_ph_n) p <= 8'h00;
-        else           p <= (step ^ ODD) & (~ODD | rel);
-    end
-    assign ph = p;
+    // PH straight from the stages through one gate each: the flops that
+    // TRIG clocks are only the ring, its lookahead pair, done and the
+    // synchroniser (13), since every flop's clock pin swings on every TRIG
+    // and at 1.71 V the units fire at every comparison (a PH flop per stage,
+    // 23 flops, cost 0.15 mW of VDDC at ss_cold and the efficiency row
+    // there). A PH gate switches only when its stage toggles. Every PH is
+    // also gated by run, so that it falls with run (not a synchroniser's
+    // clock-to-Q later) and a gate, not the stage's flop, drives PH's 47 fF:
+    // the ring's flops keep light loads.
+    assign ph = (q ^ ODD) & (~ODD | {8{done}}) & {8{run}};
 endmodule

@@ -620,3 +620,12 @@ E5. **The operating point at full supply could take either state of the
     time and cannot glitch), one flag for the ring's first turn in place of
     four, and the lookahead pair only if the flow's setup needs it; then the
     flow, bench il_block, eff at ss_cold and reg at ss_1v89 before CI.
+73. **PH from a gate on each stage, not a flop** (entry 72's fix): ph[k] =
+    q[k] and run (k even), not q[k] and done and run (k odd), with done set
+    a trigger after q[7] rises; 13 flops on TRIG where there were 23. The
+    logic bench passes on the RTL and the gates (0 failures, worst
+    correction 6) and the plain-Johnson fault still fails it (240). Flow:
+    setup +0.150 / +1.203 ns, hold +0.127 / +0.069 ns, violations 0; the
+    pulse width row as before (-0.128 ns). A set_max_transition of 0.25 ns
+    meant to size the PH gates made the repair add buffer chains (TRIG to PH
+    1.61 -> 1.88 ns at the slow Liberty, setup +0.036 ns) and was dropped.

@@ -330,7 +330,8 @@ flow", and design notes 66 and 69).
 
 TRIG's driver goes straight to the interleaver's 23 flop clock pins, with no
 clock tree: 8 um PMOS (four fingers) and 2 um NMOS for about 60 fF (the
-pins' 41 fF, the block's own 19.4 fF of routed wire, 6 fF of route to it);
+pins' 41 fF, the block's own 19.4 fF of routed wire, 6 fF of route to it,
+with a PH flop per stage; 13 pins and 13.7 fF now);
 OA's and OB's precharge is 1 um and the TRIG latch's clear is sized up
 (XMTA1 3 um, XMTB3 1 um) so that TRIG falls sooner. CK to TRIG at 1 mV of
 overdrive is then 0.287 ns at ff_hot (row cmp_delay_ff, at most 0.3 ns) and
@@ -379,25 +380,32 @@ design budget is 1 mV rms (project row cmp_noise_estimate, at most 1000 uV).
 
 ## Interleaver (rtl/interleaver.sv)
 
-An 8-stage Johnson ring clocked by trig's rising edge, 23 flip-flops in all.
+An 8-stage Johnson ring clocked by trig's rising edge, 13 flip-flops in all
+(the ring, its feedback's lookahead pair, a release flag and the
+synchroniser).
 From reset (all stages zero) each trigger toggles exactly one stage: stage k
 toggles at triggers k+1, k+9, ... of a 16-state ring. Once released, unit k
 follows ph[k] = q[k] ^ (k odd).
 
-PH from flops of its own. Each ph[k] is a flop (p) clocked by trig beside
-its stage, with the stage's next state as D (odd ones inverted), so that PH
-is one clock-to-Q after trig and the ring's flops keep light loads. The PH
-flops are reset by rst_n & run (the same as rst_n, since the synchroniser is
-cleared while run is low), a net of their own: synthesis cannot then merge
-an even PH flop with its stage (same D) and hand PH's 47 fF back to the
-ring, and PH falls with run itself.
+PH from a gate on each stage. ph[k] = q[k] and run (k even), not q[k] and
+done and run (k odd): one gate after the stage's flop, so that the ring's
+flops keep light loads (the tight setup path starts at a stage, and the
+kit's dfrtp_1 slows by about 9.5 ps/fF at the slow corner), PH falls with
+run itself, and a PH gate switches only when its stage toggles. A first
+build drove PH from a second flop per stage (23 flops in all): every flop's
+clock pin swings on every trig, and at 1.71 V, where the units fire at
+every comparison, that cost 0.15 mW of VDDC and the efficiency row at
+ss_cold (design notes 72 and 73).
 
 Release. Every unit rests in phase B (PH low) from reset. An even unit
 leaves it at its stage's first toggle; an odd one, whose PH is the inverse
-of its stage, stays low through that toggle (a release flag, rel[k], set by
-it) and moves from its second: the units leave phase B one a trigger, never
-four at once. From reset, triggers 2, 4, 6 and 8 of the ring toggle a stage
-and no PH; from the ninth every trigger moves exactly one PH.
+of its stage, is held low until the ring has filled once (done, set a
+trigger after q[7] rises): its stage's first toggle (0 to 1) moves no PH,
+and it enters phase A at its second. So the units leave phase B one a
+trigger, never four at once. From reset, triggers 2, 4, 6 and 8 of the ring
+toggle a stage and no PH; from the ninth every trigger moves exactly one PH.
+done rises while every odd stage is 1, so each odd PH gate sees one input
+move at a time and cannot glitch.
 
 Self-correction. In the legal ring stage 0 changes only when all eight
 stages are equal (all zero: it sets; all one: it clears) and otherwise keeps
@@ -408,8 +416,7 @@ state while the shift copies it upwards, so the register becomes uniform
 states. For timing the two reductions are taken a trigger ahead, from
 q[6:0] (which become q[7:1]), into flops of their own (all1, any1, reset to
 0 as the ring is), so that fb is one inverting mux after a flop; stage 7's
-flop then drives nothing and synthesis drops it (q[7] lives on as all1 and
-any1). The ring's flops are reset flops (dfrtp): the kit's set flop rises
+flop still drives PH[7] and done. The ring's flops are reset flops (dfrtp): the kit's set flop rises
 0.4 ns later from its clock at the slow corner.
 
 Reset. While run is low the two-flop synchroniser and every other flop are
@@ -424,7 +431,7 @@ or z, ph all low through reset and the two synchroniser edges); the sequence
 against a reference model of the ring and its release for 48 triggers, one
 output toggling each time except the odd stages' first toggles; self-
 correction from each of the 256 states forced into the stages (and their
-reductions into all1 and any1), legal within 8 triggers and then a whole
+reductions into all1 and any1, done forced high), legal within 8 triggers and then a whole
 turn; run low in mid-sequence resets ph at once, then a clean restart. It
 prints failures and unknown_outputs. The Icarus bench keeps Yosys' gates
 (scripts/synth_interleaver.tcl); the transistor benches simulate the routed
@@ -482,29 +489,36 @@ width check. The flow's own `make lvs` fails as installed and is not run.
 
 Floorplan wire budgets (until the top is drawn; spice/dogtrot.sp and the
 benches carry them): TRIG from the comparator to the interleaver's pin under
-60 um, 6 fF of route (inside the block its routed net, 19.4 fF, is in the
+60 um, 6 fF of route (inside the block its routed net, 13.7 fF, is in the
 routed netlist); each PH 260 um to the farthest unit driver, 26 fF, plus the
 driver's 21 fF input; RUN 600 um to the eight drivers and the interleaver,
 60 fF plus the inputs. All at 0.1 fF/um of met2.
 
 ### Figures
 
-Run: `bash flow/run.sh` (the flow bench's `make flow`), this branch,
-2026-12-20, 93 s in the flow on one core; the same figures in a second run,
-with the same routed netlist (below).
+Run: `make routed` (flow/run.sh, the flow bench's `make flow`, then the
+SPICE writer) on the interleaver with PH from a gate on each stage,
+2026-12-21, 92 s in the flow on one core; two runs gave the same routed
+netlist (fingerprint c4b14140858ca05a).
 
 | figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row |
 |---|---|---|---|
 | routing DRC plus antenna violations | 0 | | at most 0: met |
-| worst setup slack (ns) | +0.179 (q[k] through the feedback or a release flag) | +1.386 | at least 0: met |
-| worst hold slack (ns) | +0.236 | +0.092 | at least 0: met |
-| worst minimum pulse width slack (ns) | -0.130 (TRIG low 0.58 ns against 0.71 ns at a 0.17 ns fall) | +0.237 | flow_min_pulse, at least 0: **not met** |
-| TRIG to PH, port to port (ns) | 1.04 to 1.18 | 0.35 to 0.46 | |
+| worst setup slack (ns) | +0.150 | +1.203 | at least 0: met |
+| worst hold slack (ns) | +0.127 | +0.069 | at least 0: met |
+| worst minimum pulse width slack (ns) | -0.128 (TRIG low 0.58 ns against 0.71 ns at a 0.17 ns fall) | +0.238 | flow_min_pulse, at least 0: **not met** |
+| TRIG to PH, port to port (ns) | 1.04 to 1.61 | 0.36 to 0.80 | |
 
-The routed block is 48 cells beside 16 taps and 137 fills: 22 dfrtp_1 and
-1 dfrtp_2, 25 other cells, 7 of them repair buffers (none on TRIG or PH),
-no decap and no antenna diode. TRIG reaches the 23 clock pins over 19.4 fF
-of routed wire; each PH leaves its flop straight for its pin.
+The routed block is 41 cells: 13 dfrtp_1 and 28 other cells, 9 of them
+buffers the repair added (five buf_6 and two buf_4 on PH nets, none on
+TRIG), no decap and no antenna diode. TRIG reaches the 13 clock pins over
+13.7 fF of routed wire. Three PH nets are driven by and2_1 gates that the
+repair left unsized (ph[6]: a 0.74 ns edge into 47 fF at the slow Liberty,
+on its path from RUN), which is where the slow end of TRIG to PH comes
+from; a set_max_transition on the design made the repair add buffer chains
+instead (TRIG to PH up to 1.88 ns) and was not kept. (The first build of this round, a PH flop
+per stage, gave 1.04 to 1.18 ns; its 23 clock pins on TRIG cost the
+efficiency row, design note 73.)
 
 TRIG's low time fails the slow Liberty: a "below" ends only once OA (OB)
 has precharged after CK falls (SBL falls, then TQB rises, then TRIG falls),
