@@ -28,7 +28,7 @@ ftrig / (2 N) = 31.25 MHz.
 |---|---|---|
 | clktree | spice/clktree.sp | buffers CLK to CK; EN gates it with no runt, and its input stage stops with EN |
 | cmp | spice/cmp.sp | StrongARM, SR latch (BELOW), full-width TRIG |
-| interleaver | rtl/interleaver.sv | self-correcting Johnson ring, PH from flops of its own, every unit in phase B from reset and released one a trigger; routed by the kit's stock OpenROAD flow with no clock tree and no port buffer, and simulated as routed (`make routed`) |
+| interleaver | rtl/interleaver.sv | self-correcting Johnson ring, PH from a gate on each stage, every unit in phase B from reset and released one a trigger; routed by the kit's stock OpenROAD flow with no clock tree and no port buffer, and simulated as routed (`make routed`) |
 | gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
 | sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 32 pF of cap_mim_m3_1 |
 | unit | spice/unit.sp | gdrv and sc_cell: the core, drawn by `layout/unit.py` (docs/unit.png) |

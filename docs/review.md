@@ -52,7 +52,7 @@ the other blocks schematic and the interleaver as the flow routes it.
 
 | id | finding | test or run that shows it | state |
 |---|---|---|---|
-| R4-1 | the regulator's benches simulated the synthesised interleaver, while the flow built a two-level clock tree and port buffers (TRIG to PH 0.78 to 0.97 ns routed at tt against 0.32 to 0.48 ns simulated) | the flow builds no clock tree (flow/pre_cts.tcl) and no port buffer (DONT_BUFFER_PORTS); PH from flops of their own; `make routed` writes the routed block with its wire capacitance (flow/routed_to_spice.py), and every bench and model deck simulates it; bench il_block on it; reg and reg_b at every CI corner; `make corners` | fixed: TRIG to PH 0.46 ns at ff_hot and 0.58 ns at ss_1v89 on the routed block into the drivers and the floorplan's wires (bench il_block, 2026-12-20); first firing at most 7.12 ns at ss_1v89 over both benches' steps (commit 1266ea3, `signoff sim`); the CI run and the grid in docs/corners.md |
+| R4-1 | the regulator's benches simulated the synthesised interleaver, while the flow built a two-level clock tree and port buffers (TRIG to PH 0.78 to 0.97 ns routed at tt against 0.32 to 0.48 ns simulated) | the flow builds no clock tree (flow/pre_cts.tcl) and no port buffer (DONT_BUFFER_PORTS); PH from a gate on each stage, so that the ring's flops keep light loads; `make routed` writes the routed block with its wire capacitance (flow/routed_to_spice.py), and every bench and model deck simulates it; bench il_block on it; reg and reg_b at every CI corner; `make corners` | fixed: on the routed block with a PH flop per stage, TRIG to PH 0.46 ns at ff_hot and 0.58 ns at ss_1v89 (bench il_block, 2026-12-20) and first firing at most 7.12 ns at ss_1v89 (commit 1266ea3, `signoff sim`), the grid's latest 7.54 ns (docs/corners.md); with PH from gates (the final circuit), the figures in docs/design.md, "Interleaver flow", and the README |
 | R4-2 | the flow loaded PH with gate area only, took no uncertainty from the comparator and checked no pulse width | flow/constraint.sdc: PH 47 fF (26 fF of route, 21 fF of driver input), setup uncertainty 0.08 ns from bench cmp_block's CK-to-TRIG spread (1 mV against 40 mV), TRIG's measured edges, its low time and narrowest pulse in minimum pulse width checks (row flow_min_pulse) | fixed for the locked rows: violations 0, setup +0.179 / +1.386 ns, hold +0.236 / +0.092 ns at the slow / fast Liberty (make flow, 2026-12-20); open: the pulse width check at the slow Liberty, -0.130 ns (TRIG low 0.58 ns against 0.71 ns), with three attempts in signoff/pending (flow_min_pulse) |
 | R4-3 | with EN low and VOUT held at 0.80 V the start-up detector drew 150 uA | the detector's footers on only while EN and the supply are good and the trip latch is not set; the clock tree's input stage stopped with EN; bench enlow (VOUT held at 0.80 V through 1 ohm onto the 200 pF), row enlow_current at tt, figure at every corner | fixed: 1.37 uA at tt (VIN 1.31, VDDC 0.06), 33.8 uA at ff_hot, leakage at 100 C (bench enlow, `signoff sim`, 2026-12-20); the CI run's figures in the datasheet |
 | R4-4 | EN falling forced the four phase-A units into phase B at once (878 mV at ff_hot and 2 mA, about 0.89 V with no load); EN rising again with VOUT at 0.80 V stepped units to phase A together | RUN no longer falls with EN: CK stops and every unit and the interleaver hold their state; a precharge enable delayed past the detector's decision, so EN rising again above the trip moves nothing; the interleaver releases the units from phase B one a trigger; benches enfall (2 mA) and enfall_0ma (no load), four fall points each, EN rising again 100 ns later: rows enfall_peak_*, enfall_reenable_* at every CI corner | fixed: at ff_hot peak 818.0 mV (no load) and 819.1 mV (2 mA, was 878); at 2 mA VOUT is at 0.78 V 16.0 ns after EN rises again (ff_hot), 34.2 ns (tt) and 62.5 ns (ss_cold) after sagging to 0.45 to 0.48 V (benches enfall, `signoff sim`, 2026-12-20); the CI run at the four corners |
