@@ -613,7 +613,7 @@ E5. **The operating point at full supply could take either state of the
     the release flags, the feedback's lookahead pair and the synchroniser)
     where it clocked 10, through a driver twice the size; each flop's clock
     pin and inner clock nodes swing on every TRIG, whether its stage toggles
-    or not. Fix, not yet made or run: PH from a buffer on each stage (only
+    or not. Fix (entry 73): PH from a buffer on each stage (only
     the toggling stage's buffer switches), the odd ones gated by their
     release flag taken from the stage one trigger late (rel <= rel | q: the
     flag rises while the stage holds, so the gate sees one input move at a
@@ -629,3 +629,6 @@ E5. **The operating point at full supply could take either state of the
     pulse width row as before (-0.128 ns). A set_max_transition of 0.25 ns
     meant to size the PH gates made the repair add buffer chains (TRIG to PH
     1.61 -> 1.88 ns at the slow Liberty, setup +0.036 ns) and was dropped.
+    Bench eff (`signoff sim`, 2026-12-21): 52.86% at ss_cold (VDDC 0.398
+    mW), 61.73% at ss_1v89; bench il_block at ss_1v89: TRIG to PH 0.731 ns
+    worst, 0.599 ns mean (0.580 and 0.515 with the PH flops).
