@@ -45,6 +45,22 @@ with cause and fix, are in `docs/design-notes.md`.
 
 ## Results
 
+**The tree as it stands** (the interleaver routed with no clock tree and
+simulated as routed, PH from a gate on each stage; the start-up block that
+leaves RUN high when EN falls; the load-step benches with steps before the
+natural trip and reg_b on one rail; the model's power over whole events)
+has no whole CI run yet: a run of f04f36f (with a PH flop per stage) was
+stopped after it showed the efficiency row at 51.0% at ss_cold, and the
+repair was checked bench by bench with `signoff sim` (2026-12-21, extracted
+unit, other blocks schematic): efficiency 52.86% at ss_cold and 61.73% at
+ss_1v89 (bench eff); TRIG to PH 0.731 ns at ss_1v89 (bench il_block); the
+figures of reg, reg_b, tie and cmp_block on it are in docs/design.md
+("Interleaver flow") and docs/design-notes.md (73). EN low: 1.37 uA at tt
+(bench enlow); EN falling: at most 818 mV at no load and 819 mV at 2 mA at
+ff_hot (bench enfall). What is open is in signoff/pending (the pulse width
+row of the flow, the model's efficiency at ss_1v89, the grid not yet run
+again on this circuit, CI's time). The table below is the first release's.
+
 All figures below are from one run: `make test` (`signoff run` on
 signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
 17736a2, 2026-12-20, 39 minutes on 8 cores, exit 0: **SIGNOFF PASS** on
