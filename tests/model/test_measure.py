@@ -65,25 +65,23 @@ class EventEdges(unittest.TestCase):
         self.assertEqual(measure.event_edges(self.TF, 1, 6, gap=2.0), (3.0, 13.75))
 
     def test_a_larger_gap_joins_events(self):
-        # at 2.0 the event of 5.8 starts at 5.0, after the gap from 1.0; at
-        # 4.1 the 4.0 gap from 1.0 joins it to the first event, which has no
-        # gap before it
-        self.assertEqual(measure.event_edges(self.TF, 2, 6, gap=2.0), (3.0, 13.75))
-        with self.assertRaises(measure.MeasureError):
-            measure.event_edges(self.TF, 2, 6, gap=4.1)
+        # at 4.1 the 4.0 gap from 1.0 joins 5.8's event to the first, which
+        # has no gap before it: that edge is the firing itself
+        self.assertEqual(measure.event_edges(self.TF, 2, 6, gap=4.1), (5.8, 13.75))
         self.assertEqual(measure.event_edges(self.TF, 3, 6, gap=4.1), (7.9, 13.75))
 
-    def test_no_gap_before_the_first_event_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.event_edges(self.TF, 0, 3, gap=2.0)
+    def test_full_rate_is_firing_to_firing(self):
+        tf = [2.0 * k + 0.3 for k in range(12)]
+        self.assertEqual(measure.event_edges(tf, 3, 9, gap=4.0), (6.3, 18.3))
 
-    def test_one_event_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.event_edges(self.TF, 4, 5, gap=2.0)
+    def test_both_edges_in_one_event_is_firing_to_firing(self):
+        self.assertEqual(measure.event_edges(self.TF, 4, 5, gap=2.0), (10.9, 11.5))
 
     def test_indices_outside_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.event_edges(self.TF, 2, 7, gap=2.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.event_edges(self.TF, 3, 3, gap=2.0)
 
 
 class RippleAndMean(unittest.TestCase):

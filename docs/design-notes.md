@@ -602,7 +602,14 @@ E5. **The operating point at full supply could take either state of the
     event_edges: the edges in the quiet gaps before the events that hold
     the window's first and last firings): 4.27 points at ss_1v89, 2.00 at
     tt. Still open at ss_1v89 (signoff/pending): the transistors draw about
-    8% more VIN charge a firing into phase A than the model's packet.
+    8% more VIN charge a firing into phase A than the model's packet. The
+    first cut of event_edges failed at ss_cold, where the units fire at
+    every comparison and all the window's firings are one event (a CI run
+    of f04f36f: "firings 13..47 lie in one event", so the bench, and with it
+    the locked row model_agreement, failed there): where an edge's firing
+    has no quiet gap before its event the edge is the firing itself, and a
+    window within one event runs firing to firing, whole periods at full
+    rate.
 72. **Efficiency at ss_cold fell to 51.0%, under the 52% row** (CI run of
     f04f36f on a clean clone, 2026-12-21, bench eff at ss_cold: VIN 1.856 mW
     as before, VDDC 0.481 mW against 0.33 mW in the first release; 58.4% at
