@@ -638,4 +638,12 @@ E5. **The operating point at full supply could take either state of the
     1.61 -> 1.88 ns at the slow Liberty, setup +0.036 ns) and was dropped.
     Bench eff (`signoff sim`, 2026-12-21): 52.86% at ss_cold (VDDC 0.398
     mW), 61.73% at ss_1v89; bench il_block at ss_1v89: TRIG to PH 0.731 ns
-    worst, 0.599 ns mean (0.580 and 0.515 with the PH flops).
+    worst, 0.599 ns mean (0.580 and 0.515 with the PH flops). The same
+    day, `signoff sim` one bench at a corner on this circuit: first firing
+    6.75 ns (reg) and 6.99 ns (reg_b) at ss_1v89, 5.51 and 5.29 ns at
+    ss_cold; ripple 37.4 mVpp at ss_1v89; mean VOUT 787.0 mV at ss_cold;
+    bench tie 0 bad toggles at ss_cold and ff_hot; bench cmp_block CK to
+    TRIG at 1 mV 0.276 ns at ff_hot and 0.446 ns at ss_cold (TRIG's lighter
+    load), TRIG's low time 0.573 ns at ss_cold (the SDC still holds the
+    0.58 ns measured with 23 clock pins; the pulse width row is pending
+    either way), no runt, no CK runt.
