@@ -138,8 +138,10 @@ during this time, so none of them pulls charge from VIN. A detector trips
 when VOUT reaches a device threshold, 0.44 to 0.57 V over the corners (0.42
 to 0.58 V over mismatch). A latch then sets RUN. RUN turns off the precharge
 and releases the interleaver, and the units step to phase A one a
-trigger. VOUT reaches 0.78 V 45 to 90 ns after EN at 1 mA. It overshoots to no more than about 825
-mV, against the project's bound of 880 mV. The supply-good gate holds the
+trigger. VOUT reaches 0.78 V 74 to 119 ns after EN at 1 mA (bench startup
+in a clean-clone CI run of f04f36f, stopped before its end, with a PH flop
+per stage in the interleaver). It overshoots to no more than about 827 mV,
+against the project's bound of 880 mV. The supply-good gate holds the
 precharge off until VIN is high enough for the detector to read correctly:
 1.0 to 1.5 V of VIN, depending on the corner. So with EN tied to VIN, a
 supply ramp from 0 is safe too. With a 1 us ramp, VOUT reached 0.78 V no
