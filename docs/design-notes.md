@@ -647,3 +647,12 @@ E5. **The operating point at full supply could take either state of the
     load), TRIG's low time 0.573 ns at ss_cold (the SDC still holds the
     0.58 ns measured with 23 clock pins; the pulse width row is pending
     either way), no runt, no CK runt.
+74. **The final circuit in a CI run of 23610ee** (clean clone, empty HOME,
+    2026-12-21, stopped after 25 minutes, before its last benches, for the
+    session's end): efficiency 59.73 / 52.86 / 59.13 / 61.73% (tt,
+    ss_cold, ff_hot, ss_1v89), start-up 90.4 / 121.0 / 73.6 / 89.2 ns, flow
+    violations 0 and setup / hold +0.150 / +0.069 ns, logic bench 0
+    failures, idle controller power 0.173 mW at tt; the model's ripple
+    within 4.02 / 1.86 / 2.23 / 17.66% of the transistors' (row at most
+    20%: thin at ss_1v89), its efficiency 11.06 points apart at ff_hot
+    (pending).
