@@ -58,7 +58,7 @@ figures of reg, reg_b, tie and cmp_block on it are in docs/design.md
 ("Interleaver flow") and docs/design-notes.md (73). EN low: 1.37 uA at tt
 (bench enlow); EN falling: at most 818 mV at no load and 819 mV at 2 mA at
 ff_hot (bench enfall). What is open is in signoff/pending (the pulse width
-row of the flow, the model's efficiency at ss_1v89, the grid not yet run
+row of the flow, the model's efficiency at ff_hot, the grid not yet run
 again on this circuit, CI's time). The table below is the first release's.
 
 All figures below are from one run: `make test` (`signoff run` on
