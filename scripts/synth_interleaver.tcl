@@ -13,6 +13,10 @@ file mkdir build/rtl
 read_liberty -lib $lib
 read_verilog -sv rtl/interleaver.sv
 hierarchy -check -top interleaver
+# The logic bench loads a state by forcing the ring's and the lookahead
+# flops' nets by name (tests/logic/interleaver_tb.sv), so they are kept here
+# whether or not the feedback uses them.
+setattr -set keep 1 w:q w:all1 w:any1 w:done
 synth -top interleaver -flatten
 set du {}
 foreach p $dont_use { lappend du -dont_use $p }
