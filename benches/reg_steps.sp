@@ -43,7 +43,16 @@ save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) 
 *    another and ends with a whole event (one that ends 2 CK cycles before
 *    the run does); the peak steps come after that event's last firing, the
 *    trip steps in the CK period before the comparison that fired it.
-let tlight = 130n
+*    The light run lasts 130 ns; where it holds no such period, it is run
+*    again from the start at 260 and then 390 ns, so that the steps come
+*    after a settled period at every corner; at most three runs. (On a
+*    build with a flop per PH, at ss, 1.89 V, 0 C, a pair of 10.7 pC
+*    packets lasted about 107 ns at 0.2 mA and 130 ns held no such period.)
+set try_s = "0"
+repeat 3
+let tr = $try_s + 1
+set try_s = "$&tr"
+let tlight = 130n * tr
 set tlight_s = "$&tlight"
 tran 20p $&tlight 0 200p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
@@ -55,10 +64,10 @@ let fd = f gt 7.5
 let nfd = length(fd)
 let fires = fd[1,nfd-1] - fd[0,nfd-2]
 let nfire = nint(mean(fires gt 0.5) * (nfd - 1))
+let jg = -1
 if nfire < 3
-  echo "reg: fewer than three firings at light load"
-  quit 1
-end
+  echo "reg: fewer than three firings at light load in $tlight_s s"
+else
 let tf = vector(nfire)
 let k = 0
 while k < nfire
@@ -69,7 +78,6 @@ while k < nfire
 end
 * the gaps between events; for each light-load period after another, the
 * last firing of the event that ends it
-let jg = -1
 let gbest = 0
 let mbest = -1
 let llprev = 0
@@ -100,10 +108,18 @@ while k < nfire
   end
   let k = k + 1
 end
+end
+if jg > -0.5
+  break
+end
+echo "reg: no settled light-load period in $tlight_s s"
+end
 if jg < 0
   echo "reg: no settled light-load period"
   quit 1
 end
+let light_run_ns = $tlight_s * 1e9
+echo "light_run_ns = $&light_run_ns"
 let tprev = tf[jg-1]
 let tlast = tf[mbest]
 let tgap = tf[jg]
