@@ -49,7 +49,8 @@ tran 20p $tss_s 0 200p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
 let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
 let f = 8 - sg1 / v(vin) + sg4 / v(vin)
-let na = sg1 / v(vin)
+* units in phase A: S1 (a PMOS from VIN) on, its gate G1 low
+let na = 8 - sg1 / v(vin)
 let iout = i(vilb)
 wrdata steady.txt v(vout) f na iout v(vin) i(vavin) v(vddc) i(vavddc)
 .endc

@@ -160,7 +160,7 @@ class Model:
         net = self.network(phases)
         rec = [(t, x, i_now, net)]
         fires, pending = [], []                      # pending: (time, unit)
-        ends_a, w_into_a = [], x[1:].copy()
+        spans_a, opened = [], {}                      # phase A spans: unit -> (t, cap)
         tck = TCK0
         tstep = np.inf if step is None else step[0]
         while True:
@@ -173,13 +173,14 @@ class Model:
                 i_now, tstep = step[1], np.inf
             elif pending and tnext == pending[0][0]:    # a unit fires
                 k = pending.pop(0)[1]
-                if phases[k] == 1:      # phase A ends: what VIN gave through the cap
-                    ends_a.append((t, self.cu * (w_into_a[k] - x[1 + k])))
+                if phases[k] == 1:      # phase A ends: the cap just before
+                    spans_a.append((k,) + opened.pop(k) + (t, x[1 + k]))
                 phases[k] = 1 - phases[k]
                 v, w = x[0], x[1 + k]
                 x = x.copy()
                 x[1 + k] = self.vin - w - self.bp[phases[k]] * v
-                w_into_a[k] = x[1 + k]
+                if phases[k] == 1:      # phase A starts: the cap just after
+                    opened[k] = (t, x[1 + k])
                 net = self.network(phases)
                 fires.append((t, v, phases[k], self.cu * (x[1 + k] - w)))
             else:                                       # CK rising edge
@@ -196,14 +197,15 @@ class Model:
                         nxt = (nxt + 1) % N_UNITS
                 tck += TCK
             rec.append((t, x, i_now, net))
+        spans_a += [(k, t0, c0, np.inf, np.nan) for k, (t0, c0) in opened.items()]
         return Run(self, rec, np.array(fires).reshape(-1, 4),
-                   np.array(ends_a).reshape(-1, 2), t_end)
+                   np.array(spans_a).reshape(-1, 5), t_end)
 
 
 class Run:
     """The events of one run and VOUT between them."""
 
-    def __init__(self, model, rec, fires, ends_a, t_end):
+    def __init__(self, model, rec, fires, spans_a, t_end):
         self.m = model
         self.t = np.array([r[0] for r in rec])       # event times
         self.x = np.array([r[1] for r in rec])       # the state after each
@@ -215,8 +217,11 @@ class Run:
         self.vfire = fires[:, 1]
         self.into_a = fires[:, 2] == 1
         self.dq = fires[:, 3]          # charge each toggle puts on its cap's node
-        self.t_ends_a = ends_a[:, 0]   # each end of a unit's phase A, and the
-        self.q_a = ends_a[:, 1]        # charge that VIN drove through it
+        self.i = np.array([r[2] for r in rec])       # the load after each
+        self.nets = [r[3] for r in rec]              # the network after each
+        # each phase A of a unit: unit, start, cap's voltage just after it
+        # starts, end (inf: still in A at t_end), cap's voltage just before
+        self.spans_a = spans_a
         self.t_end = t_end
 
     def vout(self, t):
@@ -240,13 +245,36 @@ class Run:
         t = np.unique(np.concatenate((grid, ev, [tb])))
         return t, self.vout(t)
 
+    def state(self, t):
+        """Every node (VOUT, then each unit's cap) at time t: the state after
+        the last event at or before t, advanced to t."""
+        k = int(np.searchsorted(self.t, t, side="right")) - 1
+        if k < 0:
+            raise measure.MeasureError("time %.4g s before the run" % t)
+        return self.nets[k].advance(self.x[k], self.i[k], t - self.t[k])
+
+    def q_vin(self, ta, tb):
+        """The charge that VIN drives over [ta, tb]: in phase A a unit's cap
+        sits between VIN and VOUT, so VIN's charge through it is Cu times
+        the fall of the cap's voltage over the part of the span inside the
+        window (at the window's edges, the cap's voltage there)."""
+        q = 0.0
+        for k, t0, c0, t1, c1 in self.spans_a:
+            if t1 <= ta or t0 >= tb:
+                continue
+            k = int(k)
+            a = c0 if t0 >= ta else self.state(ta)[1 + k]
+            b = c1 if t1 <= tb else self.state(tb)[1 + k]
+            q += self.m.cu * (a - b)
+        return q
+
     def power(self, ta, tb, iload):
         """Mean powers (mW) and efficiency (%) over [ta, tb] at a constant load."""
         p, m = self.m.p, self.m
         inside = (self.tfire >= ta) & (self.tfire < tb)
         n = np.count_nonzero(inside)
         span = tb - ta
-        qin = p["qin_ratio"] * self.q_a[(self.t_ends_a >= ta) & (self.t_ends_a < tb)].sum()
+        qin = p["qin_ratio"] * self.q_vin(ta, tb)
         p_vin = (m.vin * (qin / span + p["i_vin_static_ua"] * 1e-6)
                  + n * p["egate_pj"] * 1e-12 / span)
         p_vddc = p["p_vddc_static_mw"] * 1e-3 + n * p["e_vddc_fire_pj"] * 1e-12 / span

@@ -174,6 +174,24 @@ class Steady(unittest.TestCase):
         self.assertAlmostEqual(s["efficiency_pct"],
                                100 * s["p_out_mw"] / (s["p_vin_mw"] + s["p_vddc_mw"]))
 
+    def test_vin_charge_inside_the_window(self):
+        # VIN's charge is taken over the window itself, a phase A cut by an
+        # edge only in part: it adds up over a split window. Over a new
+        # phase A's packet (light load, 8 ns after the firing, about 5 time
+        # constants) it is that packet less what VOUT's rise pushes back
+        # through the other units in phase A: between 0.6 and 1 packet (0.80
+        # with these parameters); a factor of 2 or a sign falls outside
+        run = dm.Model(P).run(1.5e-6, 0.2e-3)
+        k = np.nonzero((run.tfire > 0.3e-6) & run.into_a)[0][0]
+        t0 = run.tfire[k]
+        a, b, c = t0 - 1e-9, t0 + 0.7e-9, t0 + 8e-9
+        self.assertAlmostEqual(run.q_vin(a, c), run.q_vin(a, b) + run.q_vin(b, c),
+                               delta=1e-6 * abs(run.q_vin(a, c)))
+        self.assertGreater(run.q_vin(a, c), 0.6 * run.dq[k])
+        self.assertLess(run.q_vin(a, c), run.dq[k])
+        self.assertGreater(run.q_vin(a, b), 0)
+        self.assertLess(run.q_vin(a, b), run.q_vin(a, c))
+
     def test_ripple_grows_with_packet(self):
         small = dm.steady(dm.Model(dict(P, vin_v=1.75)), 1e-3)["ripple_mvpp"]
         large = dm.steady(dm.Model(dict(P, vin_v=1.89)), 1e-3)["ripple_mvpp"]

@@ -656,3 +656,17 @@ E5. **The operating point at full supply could take either state of the
     within 4.02 / 1.86 / 2.23 / 17.66% of the transistors' (row at most
     20%: thin at ss_1v89), its efficiency 11.06 points apart at ff_hot
     (pending).
+75. **The model's efficiency 11 points off at ff_hot: two slips in the
+    bench's books.** The model counted VIN's charge of a phase A at its
+    end, so a window that held seven firings into A and five into B
+    counted five packets from VIN (1.956 mW against the transistors'
+    2.382 mW at ff_hot); and the transistors' firing direction was read
+    from G1 high, which is S1 off, so the model's window started one
+    firing away from the transistors' (the same index, the other
+    direction). Fix: VIN's charge over the window itself, Cu times each
+    phase A cap's fall inside it (a new unit test: it adds up over a split
+    window and lies between 0.6 and 1 packet after a firing into A), and
+    the units in phase A counted as those with G1 low. Bench model
+    (`signoff sim`, 2026-12-21): efficiency_diff_points 1.61 / 0.14 / 0.71
+    / 2.64 (tt, ss_cold, ff_hot, ss_1v89; row at most 3), ripple_error_pct
+    4.02 / 13.25 / 2.23 / 17.23 (the windows moved with the direction).

@@ -796,12 +796,30 @@ into the load, the model's from its power terms, each side's power over
 whole events: from the quiet gap before the event that holds the window's
 first firing to the gap before the one that holds its last, since at 1.89 V
 the firings come in pairs 2 ns apart and an edge on a firing cuts a packet
-in flight; row model_efficiency, at most 3 points, unmet at ss_1v89 and in
-signoff/pending), with both sides' figures and every parameter, and for the
+in flight; row model_efficiency, at most 3 points), with both sides'
+figures and every parameter, and for the
 record the model's ripple over 1 us after 1 us of settling (before R4-13
 the ripple row compared that against the transistors' 70 ns). Benches share no results; the bench fails
 when a run fails or a figure is missing. `make model LOAD=2m [CORNER=tt]`
 runs the bench at the corner and then the model at the load.
+
+The model's VIN charge is taken over the power window itself: in phase A
+a unit's cap sits in series between VIN and VOUT, so VIN's charge through
+it is Cu times the fall of the cap's voltage over the part of each phase A
+that lies inside the window (`Run.q_vin`); a phase A cut by a window's
+edge counts only in part. The transistors' firing direction is read from
+the units in phase A, those whose S1 (a PMOS from VIN) is on, G1 low. On
+the final circuit (`signoff sim signoff/dogtrot.toml model --corner C`,
+2026-12-21, extracted unit, other blocks schematic):
+
+| corner | tt | ss_cold | ff_hot | ss_1v89 |
+|---|---|---|---|---|
+| efficiency at 2 mA, model, % | 58.33 | 54.47 | 57.63 | 62.08 |
+| efficiency at 2 mA, transistors, % | 59.93 | 54.33 | 58.34 | 59.44 |
+| efficiency_diff_points (row model_efficiency, at most 3) | 1.61 | 0.14 | 0.71 | 2.64 |
+| ripple at 2 mA, model / transistors, mVpp | 22.24 / 23.18 | 14.63 / 16.86 | 27.36 / 26.77 | 30.37 / 36.70 |
+| ripple_error_pct (row model_agreement, at most 20) | 4.02 | 13.25 | 2.23 | 17.23 |
+| fire_rate_error_pct (row model_fire_rate, at most 10) | 3.03 | 0.08 | 3.33 | 3.11 |
 
 | corner | tt | ss_cold | ff_hot | ss_1v89 |
 |---|---|---|---|---|
