@@ -19,9 +19,9 @@ import measure  # noqa: E402
 
 # bench eff on transistors at tt (extracted unit, other blocks schematic),
 # 1.5 mA: `signoff sim signoff/dogtrot.toml eff --corner tt -j 1`,
-# 2026-12-20, on commit 0575778 (benches/eff.sp, rig.sp, load.sp, ic.sp
-# and spice/ as committed there), 8.3 minutes on one core
-EFF_TT = {"efficiency_pct": 60.40, "vout_mean_mv": 799.8}
+# 2026-12-21, on commit 3c2e834 (the circuit whose model parameters the
+# plots of that day take)
+EFF_TT = {"efficiency_pct": 59.73, "vout_mean_mv": 800.04}
 
 SOURCE = "model/plots.py (make model-plots): dogtrot's event-driven model, parameters from bench model at %s"
 

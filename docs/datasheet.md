@@ -226,11 +226,14 @@ parameters taken from block runs of bench model):
 
 ![Efficiency against VOUT at 1.5 mA, model at tt](model_efficiency.png)
 
-At 0.80 V and 1.5 mA the model gives 61.0% at tt, against 60.4% from the
+At 0.80 V and 1.5 mA the model gives 59.5% at tt, against 59.73% from the
 transistors (bench eff, `signoff sim signoff/dogtrot.toml eff --corner tt`,
-2026-12-20, extracted unit): the model reads 0.6 points high there. Its
-ripple at 2 mA is within 2.4% (tt) to 8.7% (ss_1v89) of the transistors'
-(row model_agreement, at most 20%; table below).
+2026-12-21, commit 3c2e834, extracted unit): the model reads 0.2 points low
+there. At 2 mA its efficiency is within 1.61 (tt), 0.14 (ss_cold), 0.71
+(ff_hot) and 2.64 points (ss_1v89) of the transistors' over the same
+firings, and its ripple within 4.0%, 13.2%, 2.2% and 17.2% (rows
+model_efficiency, at most 3 points, and model_agreement, at most 20%;
+bench model, `signoff sim`, 2026-12-21).
 
 ![Ripple against load, model at tt](model_ripple.png)
 

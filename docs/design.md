@@ -832,8 +832,10 @@ minutes a corner on one core; ff_hot and ss_1v89 in a scratch configuration
 with the same command, before a change to the power terms only. At tt the
 model's first firing after the 0.2 to 2 mA step is 5.09 ns against the
 transistors' 5.02, its undershoot 19.3 mV against 19.3.) The model's
-efficiency at 0.80 V and 1.5 mA is 61.0% at tt against 60.4% from bench eff
-(`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20).
+efficiency at 0.80 V and 1.5 mA was 61.0% at tt against 60.4% from bench eff
+(`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20); with VIN's
+charge over the window (below) and on the final circuit it is 59.5% against
+59.73% (bench eff at tt, 2026-12-21, commit 3c2e834).
 
 Equal windows (R4-13), at tt (`signoff sim signoff/dogtrot.toml model
 --corner tt` on this branch, 2026-12-20; extracted unit, other blocks
