@@ -39,25 +39,59 @@ PROW, NROW, G3N = _read(SCHEMATIC)
 FINALS = {"G1P": "G1", "G2P": "G2", "G3P": "G3", "G4P": "G4"}
 
 # Placement, left to right: each slot a PMOS over an NMOS (None: the row has
-# nothing there). The stage order keeps every net's devices within a few
-# stages (a linear order that minimises the summed spans of the nets; the
-# loop BRN, G4, G4S, ARN, G2, G2S back to BRN is folded so that no feedback
-# net runs the whole length). A device whose source is off the rail stands
-# just left of the device whose drain that node is.
+# nothing there), at the x it states (um from the driver's inner origin, the
+# VSS ring's outer left edge less IMP; the diffusion's left edge). The stage
+# order keeps every net's devices within a few stages (the loop BRN, G4,
+# G4S, ARN, G2, G2S back to BRN is folded so that no feedback net runs the
+# whole length). A device whose source is off the rail stands just left of
+# the device whose drain that node is. Pitch: each device starts GAP (0.9)
+# past the diffusion of the one before it in its row; an inverter's PMOS
+# stands right over its NMOS (their gate pads and drain risers share a
+# column). XG3N stands under G3P, in its deep n-well at the left end.
 SLOTS = [
-    ("G3P", "G3N"),                                   # G3 = not BRN
-    ("G3SP2", "G3SN"), ("G3SP1", None),               # G3S
-    ("G4P", "G4N"),                                   # G4 = not BRN
-    ("G4SP", "G4SN"),                                 # G4S = not G4
-    ("ARP1", "ARN1"), ("ARP2", "ARN2"),               # ARN = NAND(G3S, G4S)
-    ("BRP2", "BRN1"), ("BRP3", "BRN2"), ("BRP1", "BRN3"),   # BRN = NAND3
-    ("G2SP", "G2SN"),                                 # G2S = not G2
-    ("G2P", "G2N"),                                   # G2 = not ARN
-    ("G1DP", "G1DN"), ("G1SP", "G1SN"),               # G1D, G1S
-    ("G1P", "G1N"),                                   # G1 = not A1
-    ("A1P2", "A1N2"), ("A1P1", "A1N1"),               # A1 = NOR(NP, ARN)
-    ("NPP1", "NPN1"), ("NPP2", "NPN2"),               # NP = NAND(PH, RUN)
+    # PMOS     NMOS     x PMOS  x NMOS
+    ("G3P",   "G3N",    5.78,   5.78),     # G3 = not BRN (G3N in the deep n-well)
+    ("G3SP2", "G3SN",  10.88,  11.08),     # G3S; G3SN 0.2 right so that its NP
+    ("G3SP1", None,    14.73,   None),     #   gate pad clears G3SP2's G3 pad
+    ("G4P",   "G4N",   16.86,  16.86),     # G4 = not BRN
+    ("G4SP",  "G4SN",  18.99,  18.99),     # G4S = not G4
+    ("ARP1",  "ARN1",  20.66,  20.66),     # ARN = NAND(G3S, G4S)
+    ("ARP2",  "ARN2",  22.79,  22.79),
+    ("BRP2",  "BRN1",  24.92,  24.92),     # BRN = NAND3(G1D, G2S, NP)
+    ("BRP3",  "BRN2",  27.05,  27.05),
+    ("BRP1",  "BRN3",  29.18,  29.18),
+    ("G2SP",  "G2SN",  31.31,  31.31),     # G2S = not G2
+    ("G2P",   "G2N",   32.98,  32.98),     # G2 = not ARN
+    ("G1DP",  "G1DN",  36.03,  36.03),     # G1D = not G1S
+    ("G1SP",  "G1SN",  37.70,  37.70),     # G1S = not G1
+    ("G1P",   "G1N",   39.37,  39.37),     # G1 = not A1
+    ("A1P2",  "A1N2",  42.42,  42.42),     # A1 = NOR(NP, ARN)
+    ("A1P1",  "A1N1",  44.09,  44.09),
+    ("NPP1",  "NPN1",  45.76,  45.76),     # NP = NAND(PH, RUN)
+    ("NPP2",  "NPN2",  47.89,  47.89),
 ]
+# RUN rises from the bottom edge on its own met2 column right of NPN2; PH on
+# NPN1's gate column. W: the VSS ring's outer width (NPP2's diffusion, its
+# n-well and tap margin and the ring bar).
+RUN_X = (49.62, 49.94)
+W = 51.04
+
+# The channel between the rows: each net on one met1 track (index from the
+# bottom, track k at y = YNT + CLEAR + k * PITCH), its risers in met2 from
+# the devices' gate pads and first drain strips. Nets whose spans lie apart
+# share a track; where an NMOS riser and a PMOS riser share a column, the
+# NMOS net's track lies below the PMOS net's (checked in gdrv()).
+TRACKS = {
+    "BRN": 0, "G2": 0, "G1S": 0, "PH": 0, "RUN": 0,
+    "NP": 1,
+    "G3": 2, "G3S": 2, "ARN": 2,
+    "G4": 3, "G4S": 3, "G1D": 3, "A1": 3,
+    "G2S": 4, "G1": 4,
+}
+NTRACKS = 5
+# the VSS and VIN stubs on the top edge: left edges, um from the inner origin
+VSS_STUB_X = 8.33
+VIN_STUB_X = 11.93
 RAILS = ("VIN", "VSS", "VOUT")
 
 RING = 0.6     # VSS ring bar = the NMOS source bus (mos src_bus 0.6)
@@ -110,35 +144,20 @@ def _risers(dev, x):
     return [(n, snap(a), snap(b)) for n, a, b in r]
 
 
-def _order(bot, top):
-    """Where an NMOS riser (bot) and a PMOS riser (top) share a column, the
-    NMOS net's track must lie below the PMOS net's: returns those pairs
-    (below, above), or None when two risers of one net come closer than
-    SPACE without merging."""
+def _clash(bot, top):
+    """Pairs (below, above) of nets whose NMOS riser (bot) and PMOS riser
+    (top) share a column: the first net's track must lie below the
+    second's. Fails when two risers of one net come closer than SPACE
+    without merging."""
     pairs = set()
     for n, a, b in bot:
         for m, c, e in top:
             if a < e + SPACE and c < b + SPACE:
                 if n != m:
                     pairs.add((n, m))
-                elif not (a < e and c < b):
-                    return None
+                else:
+                    assert a < e and c < b, f"{n}: two risers {SPACE} um apart"
     return pairs
-
-
-def _acyclic(pairs):
-    after, state = {}, {}
-    for a, b in pairs:
-        after.setdefault(a, set()).add(b)
-
-    def visit(u):
-        state[u] = 1
-        for v in after.get(u, ()):
-            if state.get(v) == 1 or (v not in state and not visit(v)):
-                return False
-        state[u] = 2
-        return True
-    return all(u in state or visit(u) for u in list(after))
 
 
 def _mirror_mos(d, kind, w, l, nf, x, y):
@@ -200,28 +219,6 @@ def _link(d, t, dev, tq, devq, xq, up):
         d.box("met2", a, min(sy1, q[3] - 0.3), b, sy1 + PAD)
 
 
-def _tracks(risers, pairs):
-    """Constrained left-edge channel assignment, bottom track first: each
-    net one met1 track over the span of its risers; nets whose spans are
-    apart share a track; a net goes above every net it must clear."""
-    span = {}
-    for n, a, b in risers:
-        lo, hi = span.get(n, (a, b))
-        span[n] = (min(lo, a), max(hi, b))
-    track, left, t = {}, set(span), 0
-    while left:
-        ready = sorted((n for n in left if not any(a in left for a, b in pairs if b == n)),
-                       key=lambda k: span[k])
-        assert ready, "channel constraints form a cycle"
-        end = None
-        for n in ready:
-            if end is None or end + 0.5 <= span[n][0]:
-                track[n], end = t, span[n][1]
-                left.discard(n)
-        t += 1
-    return span, track, t
-
-
 def gdrv(d, x0, y0):
     """Draw the gate driver with its lower-left corner at (x0, y0); return
     its bbox and edge stubs (met2): G1..G4, VIN, VOUT, VSS on the top edge,
@@ -247,52 +244,25 @@ def gdrv(d, x0, y0):
     hole_x2 = g3dx2 + 0.4                                 # n-diff to n-well (difftap.9 0.34)
     dnw_x2 = hole_x2 + DNW_IN
     nwr_x2 = dnw_x2 + DNW_OUT
-    px, nx = {}, {}
-    top, bot = [], _risers(G3N, g3x)
-    pairs = set()
-    curp, curn = g3x, nwr_x2 + 0.4                        # n-diff 0.4 off the ring's n-well
-    for p, n in SLOTS:
-        if n == "G3N":
-            px[p] = g3x
-            top += _risers(pdev[p], g3x)
-            curp = _geom(pdev[p][3], pdev[p][4], g3x)[0] + GAP
-            continue
-        # an inverter's PMOS right over its NMOS: gates and drains share columns
-        off = 0.0
-        if p and n:
-            dp, dn_ = pdev[p], ndev[n]
-            if dp[6] != dn_[6] and dp[5] == dn_[5]:
-                off = _geom(dp[3], dp[4], 0)[1] - _geom(dn_[3], dn_[4], 0)[1]
-        for _ in range(100):                              # 5 um of shift at most
-            if p and n:
-                xp = snap(max(curp, curn - off))
-                xn = snap(xp + off)
-            else:
-                xp, xn = (snap(curp), None) if p else (None, snap(curn))
-            rt = _risers(pdev[p], xp) if p else []
-            rb = _risers(ndev[n], xn) if n else []
-            new = _order(bot + rb, top + rt)
-            if new is not None and _acyclic(new):
-                break
-            assert p and n, f"slot {p or n}: its risers clash with the row's"
-            off = snap(off + 0.05)
-        else:
-            raise AssertionError(f"slot {p}/{n}: no NMOS shift orders the channel")
-        pairs = new
-        if p:
-            px[p], top = xp, top + rt
-            curp = _geom(pdev[p][3], pdev[p][4], xp)[0] + GAP
-        if n:
-            nx[n], bot = xn, bot + rb
-            curn = _geom(ndev[n][3], ndev[n][4], xn)[0] + GAP
-    # PH rises from the bottom edge straight up NPN1's gate column (drawn
-    # below); RUN from its own column right of NPN2
-    run = (curn - GAP + 0.5, curn - GAP + 0.82)
+    assert g3x == SLOTS[0][2], "G3P and XG3N stand 1.15 right of the VOUT column"
+    px = {p: xp for p, n, xp, xn in SLOTS}
+    nx = {n: xn for p, n, xp, xn in SLOTS if n and n != "G3N"}
+    # each device GAP past the one before it in its row, and past the
+    # deep n-well's ring in the NMOS row (n-diff 0.4 off its n-well)
+    for row, start in ((px, g3x), (nx, nwr_x2 + 0.4)):
+        cur = start
+        for name, x in row.items():
+            dv = _dev(name)
+            assert x >= snap(cur) - 1e-6, f"{name} at {x} overlaps the device before it"
+            cur = _geom(dv[3], dv[4], x)[0] + GAP
+    top = [r for p in px for r in _risers(pdev[p], px[p])]
+    bot = _risers(G3N, g3x) + [r for n in nx for r in _risers(ndev[n], nx[n])]
+    run = RUN_X
     bot.append(("RUN", snap(run[0]), snap(run[1])))
-    pairs = _order(bot, top)
-    assert pairs is not None and _acyclic(pairs)
-    right = max(curp - GAP + 0.4 + NW_TAP, run[1] + 0.5)
-    W = snap(right + RING)
+    for lo, hi in _clash(bot, top):
+        assert TRACKS[lo] < TRACKS[hi], f"track of {lo} must lie below {hi}'s"
+    curp = _geom(pdev["NPP2"][3], pdev["NPP2"][4], px["NPP2"])[0] + GAP
+    assert W >= snap(max(curp - GAP + 0.4 + NW_TAP, run[1] + 0.5) + RING) - 1e-6
 
     # ---- y placement ---------------------------------------------------
     # NMOS gate bars end on one line (ynt): the channel's bottom
@@ -320,7 +290,7 @@ def gdrv(d, x0, y0):
     x = X(g3x)
     t3 = _mirror_mos(d, G3N[1], G3N[2], G3N[3], G3N[4], x, Y(ynt - BAR - g3fw))
     pins += _pins(d, t3, G3N, x, True)
-    order_n = [n for _, n in SLOTS if n and n != "G3N"]
+    order_n = [n for _, n, _, _ in SLOTS if n and n != "G3N"]
     for a, b in zip(order_n, order_n[1:]):
         if ndev[a][7] in LOCAL:
             assert ndev[b][5] == ndev[a][7], f"{a}'s source node must be {b}'s drain"
@@ -331,9 +301,17 @@ def gdrv(d, x0, y0):
     d.box("met2", gp[1], by0, gp[2], gp[3] + PAD)
 
     # ---- channel ---------------------------------------------------------
-    span, track, ntr = _tracks([(n, X(a), X(b)) for n, a, b in top + bot], pairs)
-    ypb = ynt + CLEAR + ntr * PITCH - TSP + CLEAR          # PMOS gate bars start here
-    ty = {n: Y(ynt + CLEAR + track[n] * PITCH) for n in track}
+    span = {}
+    for n, a, b in top + bot:
+        lo, hi = span.get(n, (X(a), X(b)))
+        span[n] = (min(lo, X(a)), max(hi, X(b)))
+    assert sorted(span) == sorted(TRACKS), "every channel net has a stated track"
+    for n in span:          # nets on one track lie apart
+        for m in span:
+            if n < m and TRACKS[n] == TRACKS[m]:
+                assert span[n][1] + 0.5 <= span[m][0] or span[m][1] + 0.5 <= span[n][0], (n, m)
+    ypb = ynt + CLEAR + NTRACKS * PITCH - TSP + CLEAR      # PMOS gate bars start here
+    ty = {n: Y(ynt + CLEAR + TRACKS[n] * PITCH) for n in TRACKS}
 
     # ---- PMOS row: diffusions aligned at the bottom -----------------------
     yp = ypb + BAR                                         # bottom of the PMOS diffusions
@@ -356,7 +334,7 @@ def gdrv(d, x0, y0):
                 d.box("met1", s[2] - 0.1, s[1], s[2] - 0.1 + STRAP, Y(yv1))
         elif dev[7] == "VIN" and s[3] < Y(yv1):
             d.box("met1", s[0], s[1], s[2], Y(yv1))
-    order_p = [p for p, _ in SLOTS if p]
+    order_p = [p for p, _, _, _ in SLOTS if p]
     for a, b in zip(order_p, order_p[1:]):
         if pdev[a][7] in LOCAL:
             assert pdev[b][5] == pdev[a][7], f"{a}'s source node must be {b}'s drain"
@@ -413,13 +391,8 @@ def gdrv(d, x0, y0):
     for g in ("G1", "G2", "G3", "G4"):
         a, y, b, _ = stubs[g]
         stubs[g] = d.box("met2", a, y, b, E)
-    # VSS and VIN stubs in the first free places from the left
-    taken = [(stubs[k][0], stubs[k][2]) for k in ("G1", "G2", "G3", "G4", "VOUT")]
-    for net in ("VSS", "VIN"):
-        a = X(col[1] + STUB_SEP)
-        while any(a < e + STUB_SEP and c < a + STUB_W + STUB_SEP for c, e in taken):
-            a = snap(a + 0.1)
-        taken.append((a, a + STUB_W))
+    # VSS and VIN stubs at their stated places, between VOUT's and G4's
+    for net, a in (("VSS", X(VSS_STUB_X)), ("VIN", X(VIN_STUB_X))):
         if net == "VSS":
             d.via("met1", "met2", a, y0 + H - RING, a + STUB_W, y0 + H)
             stubs["VSS"] = d.box("met2", a, y0 + H - RING, a + STUB_W, E)
