@@ -83,7 +83,7 @@ def _grow(b, g):
     return (b[0] - g, b[1] - g, b[2] + g, b[3] + g)
 
 
-def _draw(d):
+def _draw(d, rise):
     """The block in its own frame (switch diffusions at y = 0); returns the
     stubs (name: x1, x2, top) and the CT/CB label boxes."""
     w2, _ = mos_size(96, L, 16)
@@ -160,12 +160,22 @@ def _draw(d):
     ring(d, "p", *po, TW)
     d.via("met1", "met2", vss, po[1], vss + SW, po[1] + TW)
 
-    # ---- MIM array over the row, centred on it
-    ya = po[3] + ROW_GAP
+    # ---- MIM array over the row, its sheet's left edge over the outer
+    # ring's (the driver stands right of the row, under the array); rise
+    # lifts it over the driver, which is taller than the row
+    ya = snap(po[3] + ROW_GAP + rise)
     aw = NX * CAP + (NX - 1) * CSP
     ah = NY * CAP + (NY - 1) * CSP
-    xa = snap((po[0] + po[2]) / 2 - aw / 2)
-    d.box("met3", xa - PL_SIDE, ya - PL_BOT, xa + aw + PL_SIDE, ya + ah + PL_SIDE)
+    xa = snap(po[0] + PL_SIDE)
+    sheet = d.box("met3", xa - PL_SIDE, ya - PL_BOT, xa + aw + PL_SIDE, ya + ah + PL_SIDE)
+    # a p+ ring on VSS under the sheet's edge: the bottom plate's swing
+    # pushes current into the substrate at each firing, and the ring takes
+    # it to VSS. Its bottom bar lies 1.5 um over the outer ring's top bar
+    # (ROW_GAP - PL_BOT), and met1 joins the two at the row's ends.
+    ring(d, "p", *sheet, TW)
+    assert sheet[1] - po[3] >= 1.0
+    d.box("met1", po[0], po[3] - TW, po[0] + TW, sheet[1] + TW)
+    d.box("met1", po[2] - TW, po[3] - TW, po[2], sheet[1] + TW)
     # top plates: met4 stripes up each column of caps, via3 under them where
     # they cross a plate, joined by a met4 bar below the array
     for i in range(NX):
@@ -195,18 +205,20 @@ def _draw(d):
     ct = d.box("met4", isl[0], isl[1], isl[2], ya)
     lab_cb = (cb[0], cb[3] - 4.0, cb[2], cb[3] - 1.0)
     lab_ct = (ct[0], ct[3] - 4.0, ct[2], ct[3] - 1.0)
-    return stubs, lab_ct, lab_cb
+    return stubs, lab_ct, lab_cb, sheet, _grow(po, 0.13)
 
 
-def sc_cell(d, x0, y0):
+def sc_cell(d, x0, y0, rise=0.0):
     """Draw the power stage into d's cell with its lower-left corner at
-    (x0, y0). Returns {"bbox", "G1".."G4", "VIN", "VOUT", "VSS" (met2 stubs
-    ending on the bottom edge), "CT" (met4), "CB" (met3)}."""
+    (x0, y0), the MIM array lifted by rise over its least height above the
+    switch row. Returns {"bbox", "G1".."G4", "VIN", "VOUT", "VSS" (met2 stubs
+    ending on the bottom edge), "CT" (met4), "CB" (met3), "sheet" (the
+    array's met3 sheet), "row" (the switch row with its implants)}."""
     ly = db.Layout()
     ly.dbu = d.ly.dbu
     cell = ly.create_cell("sc_cell")
     t = Drawer(ly, cell)
-    stubs, lab_ct, lab_cb = _draw(t)
+    stubs, lab_ct, lab_cb, sheet, row = _draw(t, rise)
     bb = cell.dbbox()
     yb = snap(bb.bottom)
     for name, (sx1, sx2, top) in stubs.items():
@@ -221,5 +233,6 @@ def sc_cell(d, x0, y0):
         return (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))
     out = {name: mv(b) for name, b in stubs.items()}
     out["CT"], out["CB"] = mv(lab_ct), mv(lab_cb)
+    out["sheet"], out["row"] = mv(sheet), mv(row)
     out["bbox"] = mv((bb.left, bb.bottom, bb.right, bb.top))
     return out

@@ -1,38 +1,39 @@
-# unit: one unit converter drawn (2:1 cell over its gate driver), klayout.db
+# unit: one unit converter drawn (2:1 cell and its gate driver), klayout.db
 #
 # Usage: $PYTHON_EXE layout/unit.py build/gds/unit.gds
+#
+# Floorplan, bottom to top: a channel of seven met3 tracks along the bottom
+# edge; over it, side by side, the power stage's switch row (left) and the
+# gate driver (right, drawn upside down so that its stubs face the channel
+# too); over both, the MIM array in its p+ ring. Every stub comes down from
+# above onto its own track, so no two stubs cross and the tracks' order is
+# free: the gate nets nearest the blocks (shortest risers), the rails below.
 
 import os
 import sys
-import itertools
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
-from sky130 import Drawer, snap
+from sky130 import Drawer, snap, IMP
 from sc_cell import sc_cell
 from gdrv import gdrv
 
-NETS = ["G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"]
+# the channel's tracks, top to bottom, and their widths
+TRACKS = ["G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"]
 RAILS = ("VIN", "VOUT", "VSS")
 TRACK_W = {"G1": 0.6, "G2": 0.6, "G3": 0.6, "G4": 0.6,   # a gate's charge, ~0.1 pC in 50 ps
            "VIN": 3.0, "VOUT": 3.0, "VSS": 3.0}          # packet current, ~20 mA peaks
 SPACE3 = 0.6      # between met3 tracks (met3.2: 0.3), and to the blocks' edges
-CLEAR2 = 0.5      # met2 stubs of different nets side by side (met2.2: 0.14)
-
-
-def track_order(sc, gd):
-    """Order of the tracks, top to bottom, so that no stub coming down from
-    the power stage crosses one coming up from the driver: where a top stub of
-    net A and a bottom stub of net B share x, A's track must be above B's."""
-    def overlap(a, b):
-        return a[0] - CLEAR2 < b[2] and b[0] - CLEAR2 < a[2]
-    above = {(a, b) for a in NETS for b in NETS
-             if a != b and overlap(sc[a], gd[b])}
-    for order in itertools.permutations(NETS):
-        pos = {n: i for i, n in enumerate(order)}
-        if all(pos[a] < pos[b] for a, b in above):
-            return list(order)
-    raise SystemExit(f"unit: no track order; the stubs cross ({sorted(above)})")
+MARGIN = 0.5      # the cell boundary past the sheet on three sides
+DRV_GAP = 2.0     # the switch row's outer ring to the driver (implants 0.13 each)
+# PH and RUN leave the driver on its top edge (upside down): each goes up
+# on its stub, right on a met2 run over the driver's top edge, and down a
+# met2 column beside the driver to the bottom edge, where it is labelled
+PW, PS = 0.32, 0.3          # their width and space (met2.1 0.14, met2.2 0.14)
+RUN_Y, PH_Y = 0.3, 0.92     # their runs over the driver's top edge
+COL_X = 0.6                 # RUN's column past the driver's right edge; PH's
+                            # one PW + PS further right
+SHEET_GAP = 0.3             # PH's run to the array's sheet
 
 
 def draw(path):
@@ -41,54 +42,71 @@ def draw(path):
     top = ly.create_cell("unit")
     d = Drawer(ly, top)
 
-    # driver first, at the origin; its top edge sets the channel
-    gd = gdrv(d, 0.0, 0.0)
-    gx1, gy1, gx2, gy2 = gd["bbox"]
-    # the channel: every track at its width, with met3 space between
-    chan = SPACE3 + sum(TRACK_W.values()) + SPACE3 * len(NETS)
-    # the power stage's stubs are placed relative to its own origin: draw it
-    # into a scratch layout to read them, then draw it for real
+    # the channel: every track at its width, with met3 space between; the
+    # blocks' bottom edges lie on its top
+    yb = snap(SPACE3 + sum(TRACK_W.values()) + SPACE3 * len(TRACKS))
+
+    # the driver, drawn upright in a scratch cell, then placed upside down
+    # (mirrored about x) with its stub edge on yb
+    tmp = ly.create_cell("gdrv_scratch")
+    gs = gdrv(Drawer(ly, tmp), 0.0, 0.0)
+    _, _, gw, gh = gs["bbox"]
+    # the power stage: its switch row on the left, the array lifted so that
+    # its sheet clears PH's run over the driver
     tl = db.Layout()
     tl.dbu = 0.001
-    sc_rel = sc_cell(Drawer(tl, tl.create_cell("trial")), 0.0, 0.0)
-    sx1, sy1, sx2, sy2 = sc_rel["bbox"]
-    y0 = snap(gy2 + chan - sy1)
-    x0 = snap((gx1 + gx2) / 2 - (sx1 + sx2) / 2)
-    sc = sc_cell(d, x0, y0)
-    ytop_chan = sc["bbox"][1]
-    order = track_order(sc, gd)
+    rel = sc_cell(Drawer(tl, tl.create_cell("trial")), 0.0, 0.0)
+    rise = snap(max(0.0, gh + PH_Y + PW + SHEET_GAP - (rel["sheet"][1] - rel["bbox"][1])))
+    sc = sc_cell(d, MARGIN - IMP, yb, rise)          # its ring's implant 0.13 past the sheet
+    gx = snap(sc["row"][2] + DRV_GAP)              # the driver's left edge
+    tr = db.Trans(db.Trans.M0, int(round(gx / ly.dbu)), int(round((yb + gh) / ly.dbu)))
+    for li in ly.layer_indexes():
+        top.shapes(li).insert(tmp.shapes(li), tr)
+    ly.delete_cell(tmp.cell_index())
 
-    y = ytop_chan - SPACE3
-    for net in order:
+    def mv(b):      # a driver shape's box in the unit
+        return (snap(gx + b[0]), snap(yb + gh - b[3]), snap(gx + b[2]), snap(yb + gh - b[1]))
+    gd = {k: mv(v) for k, v in gs.items()}
+    assert gd["bbox"][1] == yb and gd["bbox"][3] + PH_Y + PW + SHEET_GAP <= sc["sheet"][1] + 1e-6
+
+    # ---- the channel: each net's stubs down to its track, via2 onto it
+    y = yb - SPACE3
+    for net in TRACKS:
         w = TRACK_W[net]
         ty1, ty2 = snap(y - w), snap(y)
         a, b = sc[net], gd[net]
-        # met2 down from the power stage's stub and up from the driver's
         d.box("met2", a[0], ty1, a[2], a[1])
-        d.box("met2", b[0], b[3], b[2], ty2)
-        # the track, with via2 over each stub's crossing
-        tx1 = min(a[0], b[0])
-        tx2 = max(a[2], b[2])
+        d.box("met2", b[0], ty1, b[2], b[1])
+        tx1, tx2 = min(a[0], b[0]), max(a[2], b[2])
         d.box("met3", tx1, ty1, tx2, ty2)
         d.via("met2", "met3", a[0], ty1, a[2], ty2)
         d.via("met2", "met3", b[0], ty1, b[2], ty2)
         if net in RAILS:
             d.label("met3", net, tx1, ty1, tx2, ty2)
         y = ty1 - SPACE3
+    assert y >= -1e-6
 
-    # PH and RUN: the driver's bottom stubs, 1 um further down, labelled
-    for net in ("PH", "RUN"):
+    # ---- PH and RUN: up, right over the driver's top edge, down its right
+    # side to the bottom edge
+    gtop, gright = gd["bbox"][3], gd["bbox"][2]
+    for i, (net, ry) in enumerate((("RUN", RUN_Y), ("PH", PH_Y))):
         s = gd[net]
-        d.box("met2", s[0], s[1] - 1.0, s[2], s[1])
-        d.label("met2", net, s[0], s[1] - 1.0, s[2], s[1])
+        cx = snap(gright + COL_X + i * (PW + PS))
+        d.box("met2", s[0], s[1], s[2], gtop + ry + PW)         # up
+        d.box("met2", s[0], gtop + ry, cx + PW, gtop + ry + PW)  # right
+        d.box("met2", cx, 0.0, cx + PW, gtop + ry + PW)          # down
+        d.label("met2", net, cx, 0.0, cx + PW, 1.0)
+    # the driver's VSS ring to the array's p+ ring: met1 over the gap
+    # between them, along the driver's top edge
+    d.box("met1", gd["bbox"][0] + 0.13, gtop - 0.13 - 0.6, gright - 0.13, sc["sheet"][1] + 0.5)
 
-    bx1 = min(gx1, sc["bbox"][0]) - 0.5
-    bx2 = max(gx2, sc["bbox"][2]) + 0.5
-    by1 = gy1 - 1.5
-    by2 = sc["bbox"][3] + 0.5
-    d.box("prbnd", bx1, by1, bx2, by2)
+    bx1 = sc["sheet"][0] - MARGIN
+    bx2 = sc["sheet"][2] + MARGIN
+    by2 = sc["sheet"][3] + MARGIN
+    assert gright + COL_X + 2 * PW + PS <= bx2
+    d.box("prbnd", bx1, 0.0, bx2, by2)
     ly.write(path)
-    print(f"unit: {bx2 - bx1:.2f} x {by2 - by1:.2f} um, tracks top to bottom {order}")
+    print(f"unit: {bx2 - bx1:.2f} x {by2:.2f} um, tracks top to bottom {TRACKS}")
 
 
 if __name__ == "__main__":
