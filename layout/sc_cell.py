@@ -29,6 +29,7 @@ PL_BOT = 1.5      # below: the sheet's corners with the CB strap stay 1.5 from
                   # capm (Magic's capm.11 1.34 to unrelated met3)
 V3E = 0.2         # capm encloses its via3 field by 0.2 (capm.4: 0.14)
 ROW_GAP = 3.0     # outer ring to the plates: CT's met3 island sits 2.1 below
+AR_GAP = 0.3      # the sheet's edge to the array's p+ ring
 # top-plate straps: 3 met4 stripes 1.5 um wide over each column of plates
 # (16% of a plate), each on 3 columns of via3 (~200 cuts a plate, ~0.02 ohm).
 # A met4 sheet over the whole plate would add nothing electrically, but Magic
@@ -163,19 +164,22 @@ def _draw(d, rise):
     # ---- MIM array over the row, its sheet's left edge over the outer
     # ring's (the driver stands right of the row, under the array); rise
     # lifts it over the driver, which is taller than the row
-    ya = snap(po[3] + ROW_GAP + rise)
+    ya = snap(po[3] + ROW_GAP + AR_GAP + TW + rise)
     aw = NX * CAP + (NX - 1) * CSP
     ah = NY * CAP + (NY - 1) * CSP
-    xa = snap(po[0] + PL_SIDE)
+    xa = snap(po[0] + PL_SIDE + AR_GAP + TW)
     sheet = d.box("met3", xa - PL_SIDE, ya - PL_BOT, xa + aw + PL_SIDE, ya + ah + PL_SIDE)
-    # a p+ ring on VSS under the sheet's edge: the bottom plate's swing
-    # pushes current into the substrate at each firing, and the ring takes
-    # it to VSS. Its bottom bar lies 1.5 um over the outer ring's top bar
-    # (ROW_GAP - PL_BOT), and met1 joins the two at the row's ends.
-    ring(d, "p", *sheet, TW)
-    assert sheet[1] - po[3] >= 1.0
-    d.box("met1", po[0], po[3] - TW, po[0] + TW, sheet[1] + TW)
-    d.box("met1", po[2] - TW, po[3] - TW, po[2], sheet[1] + TW)
+    # a p+ ring on VSS round the sheet, AR_GAP outside its edge: the bottom
+    # plate's swing pushes current into the substrate at each firing, and
+    # the ring takes it to VSS. Outside rather than under the sheet: under
+    # it, its li and met1 added 25 fF to CB's 248 fF to VSS. Its bottom bar
+    # lies between the outer ring's top bar and the sheet, and met1 joins
+    # the two at the row's ends.
+    ar = _grow(sheet, AR_GAP + TW)
+    ring(d, "p", *ar, TW)
+    assert ar[1] - po[3] >= 1.0, "the array's ring clears the row's"
+    d.box("met1", po[0], po[3] - TW, po[0] + TW, ar[1] + TW)
+    d.box("met1", po[2] - TW, po[3] - TW, po[2], ar[1] + TW)
     # top plates: met4 stripes up each column of caps, via3 under them where
     # they cross a plate, joined by a met4 bar below the array
     for i in range(NX):
@@ -205,7 +209,7 @@ def _draw(d, rise):
     ct = d.box("met4", isl[0], isl[1], isl[2], ya)
     lab_cb = (cb[0], cb[3] - 4.0, cb[2], cb[3] - 1.0)
     lab_ct = (ct[0], ct[3] - 4.0, ct[2], ct[3] - 1.0)
-    return stubs, lab_ct, lab_cb, sheet, _grow(po, 0.13)
+    return stubs, lab_ct, lab_cb, sheet, _grow(po, 0.13), ar
 
 
 def sc_cell(d, x0, y0, rise=0.0):
@@ -213,12 +217,13 @@ def sc_cell(d, x0, y0, rise=0.0):
     (x0, y0), the MIM array lifted by rise over its least height above the
     switch row. Returns {"bbox", "G1".."G4", "VIN", "VOUT", "VSS" (met2 stubs
     ending on the bottom edge), "CT" (met4), "CB" (met3), "sheet" (the
-    array's met3 sheet), "row" (the switch row with its implants)}."""
+    array's met3 sheet), "row" (the switch row with its implants), "ring"
+    (the array's p+ ring, outer edge)}."""
     ly = db.Layout()
     ly.dbu = d.ly.dbu
     cell = ly.create_cell("sc_cell")
     t = Drawer(ly, cell)
-    stubs, lab_ct, lab_cb, sheet, row = _draw(t, rise)
+    stubs, lab_ct, lab_cb, sheet, row, ar = _draw(t, rise)
     bb = cell.dbbox()
     yb = snap(bb.bottom)
     for name, (sx1, sx2, top) in stubs.items():
@@ -233,6 +238,6 @@ def sc_cell(d, x0, y0, rise=0.0):
         return (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))
     out = {name: mv(b) for name, b in stubs.items()}
     out["CT"], out["CB"] = mv(lab_ct), mv(lab_cb)
-    out["sheet"], out["row"] = mv(sheet), mv(row)
+    out["sheet"], out["row"], out["ring"] = mv(sheet), mv(row), mv(ar)
     out["bbox"] = mv((bb.left, bb.bottom, bb.right, bb.top))
     return out

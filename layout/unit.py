@@ -23,13 +23,18 @@ TRACKS = ["G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"]
 RAILS = ("VIN", "VOUT", "VSS")
 TRACK_W = {"G1": 0.6, "G2": 0.6, "G3": 0.6, "G4": 0.6,   # a gate's charge, ~0.1 pC in 50 ps
            "VIN": 3.0, "VOUT": 3.0, "VSS": 3.0}          # packet current, ~20 mA peaks
-SPACE3 = 0.6      # between met3 tracks (met3.2: 0.3), and to the blocks' edges
-MARGIN = 0.5      # the cell boundary past the sheet on three sides
+# met3 space above each track (met3.2: 0.3): 0.6 under the blocks' edges
+# and between the rails; 1.5 round the gate tracks, whose side coupling to
+# their neighbours (0.85 um thick met3) set most of their wiring charge
+SPACE = {"G1": 0.6, "G2": 1.5, "G3": 1.5, "G4": 1.5, "VIN": 1.5, "VOUT": 0.6, "VSS": 0.6}
+BOTTOM = 0.6      # the lowest track to the bottom edge
+MARGIN = 0.2      # the cell boundary past the array ring's implant on three sides
 DRV_GAP = 2.0     # the switch row's outer ring to the driver (implants 0.13 each)
 # PH and RUN leave the driver on its top edge (upside down): each goes up
 # on its stub, right on a met2 run over the driver's top edge, and down a
 # met2 column beside the driver to the bottom edge, where it is labelled
-PW, PS = 0.32, 0.3          # their width and space (met2.1 0.14, met2.2 0.14)
+PW, PS = 0.32, 1.5          # their width and columns' space (met2.1 0.14, met2.2
+                            # 0.14; 1.5 keeps PH's coupling to RUN small)
 RUN_Y, PH_Y = 0.3, 0.92     # their runs over the driver's top edge
 COL_X = 0.6                 # RUN's column past the driver's right edge; PH's
                             # one PW + PS further right
@@ -44,7 +49,7 @@ def draw(path):
 
     # the channel: every track at its width, with met3 space between; the
     # blocks' bottom edges lie on its top
-    yb = snap(SPACE3 + sum(TRACK_W.values()) + SPACE3 * len(TRACKS))
+    yb = snap(BOTTOM + sum(TRACK_W.values()) + sum(SPACE.values()))
 
     # the driver, drawn upright in a scratch cell, then placed upside down
     # (mirrored about x) with its stub edge on yb
@@ -57,7 +62,7 @@ def draw(path):
     tl.dbu = 0.001
     rel = sc_cell(Drawer(tl, tl.create_cell("trial")), 0.0, 0.0)
     rise = snap(max(0.0, gh + PH_Y + PW + SHEET_GAP - (rel["sheet"][1] - rel["bbox"][1])))
-    sc = sc_cell(d, MARGIN - IMP, yb, rise)          # its ring's implant 0.13 past the sheet
+    sc = sc_cell(d, MARGIN, yb, rise)
     gx = snap(sc["row"][2] + DRV_GAP)              # the driver's left edge
     tr = db.Trans(db.Trans.M0, int(round(gx / ly.dbu)), int(round((yb + gh) / ly.dbu)))
     for li in ly.layer_indexes():
@@ -70,8 +75,9 @@ def draw(path):
     assert gd["bbox"][1] == yb and gd["bbox"][3] + PH_Y + PW + SHEET_GAP <= sc["sheet"][1] + 1e-6
 
     # ---- the channel: each net's stubs down to its track, via2 onto it
-    y = yb - SPACE3
+    y = yb
     for net in TRACKS:
+        y -= SPACE[net]
         w = TRACK_W[net]
         ty1, ty2 = snap(y - w), snap(y)
         a, b = sc[net], gd[net]
@@ -83,8 +89,8 @@ def draw(path):
         d.via("met2", "met3", b[0], ty1, b[2], ty2)
         if net in RAILS:
             d.label("met3", net, tx1, ty1, tx2, ty2)
-        y = ty1 - SPACE3
-    assert y >= -1e-6
+        y = ty1
+    assert abs(y - BOTTOM) < 1e-6
 
     # ---- PH and RUN: up, right over the driver's top edge, down its right
     # side to the bottom edge
@@ -98,11 +104,11 @@ def draw(path):
         d.label("met2", net, cx, 0.0, cx + PW, 1.0)
     # the driver's VSS ring to the array's p+ ring: met1 over the gap
     # between them, along the driver's top edge
-    d.box("met1", gd["bbox"][0] + 0.13, gtop - 0.13 - 0.6, gright - 0.13, sc["sheet"][1] + 0.5)
+    d.box("met1", gd["bbox"][0] + 0.13, gtop - 0.13 - 0.6, gright - 0.13, sc["ring"][1] + 0.5)
 
-    bx1 = sc["sheet"][0] - MARGIN
-    bx2 = sc["sheet"][2] + MARGIN
-    by2 = sc["sheet"][3] + MARGIN
+    bx1 = sc["ring"][0] - IMP - MARGIN
+    bx2 = sc["ring"][2] + IMP + MARGIN
+    by2 = sc["ring"][3] + IMP + MARGIN
     assert gright + COL_X + 2 * PW + PS <= bx2
     d.box("prbnd", bx1, 0.0, bx2, by2)
     ly.write(path)
