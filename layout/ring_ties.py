@@ -2,7 +2,9 @@
 # supply port through contacts and metal (the review's R4-11: an n-well
 # guard ring untied from VIN passes DRC and LVS).
 #
-# Usage: python3 layout/ring_ties.py build/gds/unit.gds [VIN VOUT VSS]
+# Usage: python3 layout/ring_ties.py build/gds/unit.gds [--ports NETLIST] [VIN VOUT VSS]
+#   --ports: a SPICE netlist whose .subckt of the cell lists its ports; each
+#   supply named must be one of them (signoff's $SIGNOFF_NETLIST)
 #
 # Checked items, each a merged polygon of the top cell: every n-well, every
 # deep n-well and every p+ tap (the p+ rings, and the p-well taps). A tap
@@ -92,7 +94,44 @@ def check(gds, supplies):
     print(f"rings_untied = {len(untied)}")
 
 
+def ports(netlist, cell):
+    """The ports of cell's .subckt line (with + continuations) in netlist."""
+    try:
+        lines = open(netlist).read().splitlines()
+    except OSError as e:
+        raise SystemExit(f"ring_ties: can't read {netlist}: {e}")
+    for i, line in enumerate(lines):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            p = t[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                p += more[1:].split()
+            return {x for x in p if "=" not in x}
+    raise SystemExit(f"ring_ties: no .subckt {cell} in {netlist}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: ring_ties.py GDS [SUPPLY ...]")
-    check(sys.argv[1], set(sys.argv[2:]) or {"VIN", "VOUT", "VSS"})
+    args = sys.argv[1:]
+    if not args:
+        raise SystemExit("usage: ring_ties.py GDS [--ports NETLIST] [SUPPLY ...]")
+    gds, netlist = args.pop(0), None
+    if args[:1] == ["--ports"]:
+        if len(args) < 2:
+            raise SystemExit("ring_ties: --ports needs a netlist")
+        netlist = args[1]
+        args = args[2:]
+    supplies = set(args) or {"VIN", "VOUT", "VSS"}
+    if netlist:
+        ly = db.Layout()
+        try:
+            ly.read(gds)
+        except RuntimeError as e:
+            raise SystemExit(f"ring_ties: can't read {gds}: {e}")
+        if not ly.top_cells():
+            raise SystemExit(f"ring_ties: {gds} has no cell")
+        missing = supplies - ports(netlist, ly.top_cells()[0].name)
+        if missing:
+            raise SystemExit(f"ring_ties: {sorted(missing)} not ports of the netlist {netlist}")
+    check(gds, supplies)
