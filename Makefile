@@ -26,6 +26,8 @@
 #                the drawn unit, then unit-net, then bench reg at tt with the
 #                extracted unit in every unit's place (the same run as make typ)
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
+#   make unit-ties the ring tie check on the drawn unit (layout/ring_ties.py:
+#                every well and tap ring reaches VIN, VOUT or VSS in metal)
 #   make flow    the interleaver through the kit's stock OpenROAD flow
 #                (flow/run.sh, into build/flow/), its violations and slack
 SHELL := /bin/bash
@@ -52,7 +54,7 @@ UNIT_NET    := build/extracted/unit_merged.spice
 # the Python that has the klayout module
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png
+.PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png unit-ties
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -111,6 +113,9 @@ unit-pex: unit-gds
 
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
+
+unit-ties: unit-gds
+	$(PYTHON_EXE) layout/ring_ties.py $(UNIT_GDS) VIN VOUT VSS
 
 typ: routed unit-net
 	signoff sim signoff/dogtrot.toml reg --corner tt
