@@ -8,6 +8,8 @@
 # too); over both, the MIM array in its p+ ring. Every stub comes down from
 # above onto its own track, so no two stubs cross and the tracks' order is
 # free: the gate nets nearest the blocks (shortest risers), the rails below.
+# The rails are met3; the gate tracks met4, further from the substrate and
+# the met2 stubs under them (6 fF less on the four gate nets than in met3).
 
 import os
 import sys
@@ -18,7 +20,8 @@ from sky130 import Drawer, snap, IMP
 from sc_cell import sc_cell
 from gdrv import gdrv
 
-# the channel's tracks, top to bottom, and their widths
+# the channel's tracks, top to bottom, and their widths (rails met3, gate
+# tracks met4)
 TRACKS = ["G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"]
 RAILS = ("VIN", "VOUT", "VSS")
 TRACK_W = {"G1": 0.6, "G2": 0.6, "G3": 0.6, "G4": 0.6,   # a gate's charge, ~0.1 pC in 50 ps
@@ -84,9 +87,10 @@ def draw(path):
         d.box("met2", a[0], ty1, a[2], a[1])
         d.box("met2", b[0], ty1, b[2], b[1])
         tx1, tx2 = min(a[0], b[0]), max(a[2], b[2])
-        d.box("met3", tx1, ty1, tx2, ty2)
-        d.via("met2", "met3", a[0], ty1, a[2], ty2)
-        d.via("met2", "met3", b[0], ty1, b[2], ty2)
+        m = "met3" if net in RAILS else "met4"
+        d.box(m, tx1, ty1, tx2, ty2)
+        d.via("met2", m, a[0], ty1, a[2], ty2)
+        d.via("met2", m, b[0], ty1, b[2], ty2)
         if net in RAILS:
             d.label("met3", net, tx1, ty1, tx2, ty2)
         y = ty1

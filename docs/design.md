@@ -865,30 +865,68 @@ configurations. docs/unit.png is the drawn unit (`make unit-png`).
   and met1 gate bus on one side of the diffusion, sources in met1 to a bus
   on the other, drains in a met2 sheet over the diffusion; tap bars and
   rings; stacked vias. Each size is a kit rule or a margin over one.
-- layout/sc_cell.py: the power stage, 147.6 x 140.5 um. The 4 x 5 MIM array
-  (28.12 um plates 1.5 um apart) on one met3 sheet (CB), its top plates
-  strapped by met4 stripes (CT). Below it the switch row: S4 and S2 in a p+
-  ring on VSS inside an n-well guard ring on VIN; S3 in its deep-n-well
-  p-well on VOUT, the n-well ring on VIN; S1 in an n-well on VIN; a p+ ring on
-  VSS round the row. The straps, estimated by hand from cut counts (met3
-  and met4 0.047 ohm/sq; via1 4.5, via2 and via3 3.4 ohm a cut): CT from S1
-  and S3 (240 and 150 via2 to a met3 island under ~1500 via3, met4 up into
-  the stripes) 0.05 and 0.06 ohm; CB from S2 and S4 (240 and 45 via2, met3
-  up into the sheet) 0.06 and 0.12 ohm; VOUT from S2 and S3 (115 and 75
-  via1, 76 and 48 via2, a met3 rail to the stub) 0.18 and 0.23 ohm. All
-  under 1% of a switch's 42 ohm.
-- layout/gdrv.py: the driver, 52.2 x 26.1 um: a PMOS row over an NMOS row,
+- layout/sc_cell.py: the power stage. The 4 x 5 MIM array (28.12 um plates
+  1.5 um apart) on one met3 sheet (CB), its top plates strapped by met4
+  stripes (CT), in a p+ ring on VSS 0.3 um outside the sheet (0.5 um bars):
+  the bottom plate's swing pushes current into the substrate at each
+  firing, and the ring takes it to VSS; met1 joins it to the switch row's
+  outer ring at the row's two ends. Below the array, at its left end (the
+  sheet's left edge over the row's outer ring's), the switch row: S4 and S2
+  in a p+ ring on VSS inside an n-well guard ring on VIN; S3 in its
+  deep-n-well p-well on VOUT, the n-well ring on VIN; S1 in an n-well on
+  VIN; a p+ ring on VSS round the row. The straps, estimated by hand from
+  cut counts (met3 and met4 0.047 ohm/sq; via1 4.5, via2 and via3 3.4 ohm a
+  cut): CT from S1 and S3 (240 and 150 via2 to a met3 island under ~1500
+  via3, met4 up into the stripes) 0.05 and 0.06 ohm; CB from S2 and S4 (240
+  and 45 via2, met3 up into the sheet) 0.06 and 0.12 ohm; VOUT from S2 and
+  S3 (115 and 75 via1, 76 and 48 via2, a met3 rail to the stub) 0.18 and
+  0.23 ohm. All under 1% of a switch's 42 ohm.
+- layout/gdrv.py: the driver, 51.3 x 21.1 um: a PMOS row over an NMOS row,
   one column a stage in signal order, each stage's PMOS over its NMOS, the
   nets on short met1 tracks between the rows; XG3N in its own deep n-well at
-  the left end; a p+ ring on VSS round it. It reads its devices (sizes,
-  nets) from spice/gdrv.sp, so that the schematic is the one place of the
-  driver's sizes; the power stage's four switches and twenty plates are
-  written in layout/sc_cell.py, and LVS holds the two alike.
-- layout/unit.py: the power stage over the driver; each block leaves its
-  nets as met2 stubs on the facing edge, and a channel of met3 tracks joins
-  them. The ports are labelled on metal in the top cell: VIN, VOUT, VSS on
-  their tracks, PH and RUN on the driver's stubs below it. The unit is
-  148.6 x 179.8 um.
+  the left end; a p+ ring on VSS round it. Placement alone: the table SLOTS
+  states each stage's PMOS and NMOS and the x of each (a device starts 0.9
+  um past the diffusion before it in its row; an inverter's PMOS stands
+  over its NMOS, so that their gate pads and drain risers share a column),
+  the table TRACKS each channel net's met1 track (five tracks 0.62 um
+  apart; nets whose spans lie apart share one), and the VSS and VIN stubs
+  their x. The script checks what it is given (no device overlaps the one
+  before it, nets on one track lie apart, where an NMOS and a PMOS riser
+  share a column the NMOS net's track lies below) and searches nothing:
+  it draws the same GDS that the search of the first release drew. It
+  reads its devices (sizes, nets) from spice/gdrv.sp, so that the schematic
+  is the one place of the driver's sizes; the power stage's four switches
+  and twenty plates are written in layout/sc_cell.py, and LVS holds the two
+  alike.
+- layout/unit.py: bottom to top, a channel of seven met3 tracks along the
+  bottom edge; over it, side by side, the switch row (left) and the driver
+  (right, drawn upside down, so that its stubs face the channel as the
+  row's do), 2 um apart; over both the MIM array in its ring, lifted 0.27 um
+  over its least height above the row so that PH's run clears it. Every
+  stub comes down from above onto its own track, so no two stubs cross
+  and the order is stated, top to bottom G1, G2, G3, G4, VIN, VOUT, VSS:
+  the gate tracks (0.6 um, met4) nearest the blocks and 1.5 um apart
+  (side coupling had set most of their wiring charge at 0.6 um apart),
+  the rails (3 um, met3) 0.6 um apart. The gate tracks are met4, further
+  from the substrate and from the met2 stubs that pass under them: 6.1 fF
+  less on the four gate nets than the same tracks in met3. PH and RUN leave the upturned driver on its
+  top edge, run right over it in met2 and down two met2 columns 1.5 um
+  apart beside it to the bottom edge. The ports are labelled on metal in
+  the top cell: VIN, VOUT, VSS on their tracks, PH and RUN at the bottom
+  of their columns. The unit is 149.86 x 162.51 um (24354 um2, signoff's
+  unit.area_um2), within the floorplan's 150 x 165 um; the first release's
+  was 148.6 x 179.8 um, a fifth of it empty beside the driver.
+- layout/ring_ties.py: the ring tie check (the review's R4-11), bench
+  ring_ties of signoff/unit.toml, row rings_tied (at most 0). Over the GDS,
+  with klayout.db's connectivity: n+ taps join their n-well, a deep n-well
+  the n-well over it, then contacts and metal up to met4 (a via3 on capm is
+  the top plate's, not met3's); nothing joins through diffusion, poly or
+  the substrate. Every n-well, deep n-well and p+ tap polygon must reach a
+  net labelled VIN, VOUT or VSS, each a port of the extracted netlist. On
+  the unit: 11 items (3 n-wells, 2 deep n-wells, 6 p+ taps and rings),
+  rings_untied = 0. Fault layout_nwell_ring_untied (the guard ring's met1
+  tie to S3's n+ ring left out) passes DRC and LVS and reads
+  rings_untied = 1, the guard's n-well named.
 
 Two choices that serve the extraction rather than the circuit:
 
