@@ -35,7 +35,7 @@ ftrig / (2 N) = 31.25 MHz.
 | startup | spice/startup.sp | PMOS precharge, trip detector and latches, RUN; EN low stops the detector and leaves RUN high, so that the units hold their phases |
 | dogtrot | spice/dogtrot.sp | the top |
 
-![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
+![The drawn unit, 149.86 x 162.51 um: the 4 x 5 MIM array in its p+ ring over the switch row and the upturned driver side by side, the channel's tracks along the bottom edge (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
 
 The design is in `docs/design.md` (conditions, blocks, ports, operation,
 budgets, bench conventions); the findings of its reviews, each with the test

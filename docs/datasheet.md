@@ -214,11 +214,13 @@ rms at tt and 715 uV at ff_hot (table below), about a sixth of the offset
 sigma: the two in quadrature are 3.47 mV at tt against 3.45 mV of offset
 alone.
 
-![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below](unit.png)
+![The drawn unit: the 4 x 5 MIM array in its p+ ring over the switch row and the driver, side by side](unit.png)
 
-The drawn unit, the driver and the 2:1 cell, 148.6 x 179.8 um (docs/unit.png,
-`make unit-png` from build/gds/unit.gds). It passes DRC and LVS (table
-below). Every bench that instantiates the unit simulates its extracted
+The drawn unit, the driver and the 2:1 cell, 149.86 x 162.51 um, 24354 um2
+(signoff's unit.area_um2; docs/unit.png, `make unit-png` from
+build/gds/unit.gds; the first release's was 148.6 x 179.8 um). Eight units
+take 0.195 mm2. It passes DRC and LVS (table below), and every well and
+tap ring reaches a supply port in metal (row rings_tied, signoff/unit.toml). Every bench that instantiates the unit simulates its extracted
 netlist.
 
 From the event-driven model (model/, `make model-plots`, at tt, with its

@@ -618,6 +618,15 @@ dead times were 145 and 173 ps at ff_hot and 246 and 369 ps at ss_cold.
 Every gdrv device is its own instance, so each mismatch sample draws every
 device.
 
+On the unit as redrawn in this round (the driver beside the switch row,
+"Layout", below; extracted, this branch, 2026-12-21, `signoff sim
+signoff/dogtrot.toml unit`): dead times 306.1 ps (A to B) and 377.0 ps (B
+to A) at ss_cold, 181.5 and 175.9 ps at ff_hot, against 301.7 and 374.3,
+179.0 and 172.4 ps on the unit as drawn before, the same circuit, the same
+day. Mismatch (30 samples): 301.5 to 309.5 and 371.5 to 382.9 ps at
+ss_cold, 179.0 to 183.3 and 173.8 to 179.0 ps at ff_hot. The longer gate
+tracks (below) cost 2 to 4 ps.
+
 ## 2:1 cell (spice/sc_cell.sp)
 
 Switch sizes are set at ss_cold (ss, 1.71 V, 0 C, VOUT 0.78 to 0.80 V) for at
@@ -986,6 +995,36 @@ at ss_cold is 62.5% (unit_eff), and the whole regulator's at 1.5 mA is
 At 1.71 V the units fire about 430 times a microsecond at 1.5 mA, each
 firing's packet is small (Cu times 0.11 V), and the driver's switching
 energy per firing is what the efficiency there turns on.
+
+### Wire loads of the unit as redrawn
+
+Extraction of the unit as redrawn (`make unit-net`, this branch,
+2026-12-21), against the unit as drawn before (the same circuit, the same
+day): each net's wiring capacitance to all other nets, in fF.
+
+| net | drawn before (148.6 x 179.8 um) | redrawn (149.86 x 162.51 um) |
+|---|---|---|
+| G1 | 23.5 | 27.5 |
+| G2 | 29.1 | 33.0 |
+| G3 | 27.8 | 26.3 |
+| G4 | 14.9 | 18.4 |
+| PH | 3.4 | 8.9 |
+| RUN | 3.3 | 7.0 |
+| the driver's inner nets, summed | 128.1 | 128.3 |
+| CB to VSS (bottom plate) | 247.8 | 268.1 |
+| CT to CB, beside the MIM | 485.6 | 485.6 |
+| all wiring of the unit | 1213.4 | 1253.5 |
+
+The driver's own wiring is the same (placement alone draws the same
+driver). What the redraw adds: the gate tracks run the width of the
+switch row to the driver beside it (about 60 um where they ran 2 to 25 um
+with the driver under the row), PH and RUN come down beside the driver
+to the bottom edge, and the array's p+ ring puts 18.5 fF on CB to VSS
+(the same layout without the ring reads 249.6 fF): Magic counts the
+sheet's edge fringe to the ring's li and met1 0.3 um away. Bench unit_eff
+(signoff/unit.toml, extracted, this branch, 2026-12-21), before and after:
+70.28 and 70.06% at tt, 62.46 and 62.02% at ss_cold, 70.89 and 70.72% at
+ff_hot (limit 52%).
 
 ### Wiring at cap high
 
