@@ -656,3 +656,22 @@ E5. **The operating point at full supply could take either state of the
     within 4.02 / 1.86 / 2.23 / 17.66% of the transistors' (row at most
     20%: thin at ss_1v89), its efficiency 11.06 points apart at ff_hot
     (pending).
+75. **The redrawn unit's gate tracks doubled their wiring** (this branch,
+    2026-12-21). To fit the floorplan's 150 x 165 um the driver moved
+    beside the switch row, both over one channel; the gate tracks then run
+    about 60 um where they ran 2 to 25 um, and in met3 0.6 um apart they
+    added 22 fF to G1, G2 and G4 (30.4, 37.2, 22.0 fF against 23.5,
+    29.1, 14.9) and took bench unit_eff at ss_cold from 62.46 to 61.74%
+    and the dead times there from 301.7 and 374.3 to 310.8 and 380.9 ps. Cause: side coupling between the tracks
+    and the gate energy of the longer wire. Fix: the gate tracks 1.5 um
+    apart, then in met4 (27.5, 33.0, 26.3, 18.4 fF for G1 to G4): unit_eff
+    62.02% and dead times 306.1 and 377.0 ps at ss_cold (extracted,
+    `signoff sim`, this branch). What is left of the cost is the length,
+    which side by side placement sets.
+76. **The array's p+ ring under the sheet's edge loaded the bottom plate**
+    (this branch, 2026-12-21): drawn under the met3 sheet's outer 0.5 um,
+    its li and met1 added 25 fF to CB's 248 fF to VSS in the extraction.
+    Fix: the ring 0.3 um outside the sheet (the unit 149.86 um wide): 18.5
+    fF remain (the same layout without the ring reads 249.6 fF), Magic's
+    fringe from the sheet's edge to the ring's metal; about 0.1 point of
+    unit efficiency at ss_cold, the ring's price.

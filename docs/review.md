@@ -60,15 +60,15 @@ the other blocks schematic and the interleaver as the flow routes it.
 | R4-6 | every step landed at the packet's peak, the best case for undershoot | two steps a bench in the CK period before the next natural trip (found from TRIG and CK in the bench's own run), beside the four at the peak | fixed: the trip steps give the worst undershoot, 22.7 against 19.2 mV at tt (reg_b) and 28.2 against 22.8 mV at ss_1v89 (reg), branch runs of 2026-12-20; the CI run's figures in the README |
 | R4-7 | S2 and S3 were sized at ss_cold, while their worst is hot (53.2 ohm for S3 at ss, 1.71 V, 100 C) | bench unit at that crossing on the extracted unit; the budget derived again from settling (docs/design.md, "Switch on-resistance at its worst corner") | closed on its figure: rout 91.7 ohm, rout Cu = 2.64 ns against 3.2 ns, S3 53.5 and S4 43.5 ohm (phase B's pair 97.1 ohm); rows ron_s1..s4 at the CI corners unchanged; widening S2 and S3 would cost about 1 of the 1.9 points of efficiency margin at ss_cold |
 | R4-8 | signoff simulates the nominal wiring at every corner; Magic's cap-high rules add about a third on met1 and met3 | a 'tool:' row in signoff/pending (wiring-cap-high); scripts/unit_cap_high.py, and benches reg and eff on its netlist at ss_1v89 and ff_hot | shown: docs/design.md, "Wiring at cap high" |
-| R4-9 | the driver's layout placed by search and routed by a channel router, the unit's track order searched | the redraw by placement alone | pending: the next part of the work (the controller drawn, every block placed by its script) |
+| R4-9 | the driver's layout placed by search and routed by a channel router, the unit's track order searched | the redraw by placement alone | fixed for the unit: layout/gdrv.py states each slot's x, each channel net's track and its stubs (the same GDS as the search drew), layout/unit.py its tracks' order; DRC zero in both decks and LVS match (`signoff run signoff/unit.toml`, this branch, 2026-12-21) |
 | R4-10 | `make unit-gds unit-pex` ran no DRC and no LVS | `make unit-pex` runs `signoff run signoff/unit.toml --only drc,lvs` before the regulator bench | fixed |
-| R4-11 | untying the unit's n-well guard ring passes DRC and LVS | a planted layout fault and a connectivity check of the rings over the GDS | pending: the next part of the work |
+| R4-11 | untying the unit's n-well guard ring passes DRC and LVS | a planted layout fault and a connectivity check of the rings over the GDS | fixed: layout/ring_ties.py (bench ring_ties, row rings_tied of signoff/unit.toml, at most 0): 11 wells and rings, 0 untied; fault layout_nwell_ring_untied reads 1 and fails the row |
 | R4-12 | VDDC had its own source in every bench | bench reg_b with VIN and VDDC on one source behind the rail's 1 ohm and 1 nF (rig parameter onerail); its rows at the binding limits | fixed: reg_b at tt on one rail, first firing 4.98 ns, undershoot 22.7 mV (branch run of 2026-12-20); the CI run at every corner |
 | R4-13 | the model's agreement on ripple alone could not tell a wrong model; unequal windows | equal windows (the model over the transistors' own firings); project rows model_fire_rate (at most 10%) and model_efficiency (at most 3 points); unit tests with unequal phase-A and phase-B values | fixed: at tt ripple 1.94%, fire rate 5.72%, efficiency 1.06 points apart (bench model, 2026-12-20); the CI run at every corner |
 | R4-14 | documents disagreed with their runs; missing integrator sections | the datasheet regenerated from its runs | in part: the figures this work moved are regenerated (EN, EN-low current, steps, start-up); absolute maximum ratings, area, CLK tolerance and pin capacitances are the next part of the work |
 | R4-15 | files under model/ and flow/ opened with summaries; documents did not address the reader; long pending rows | title-only openings, user-guide documents | pending: the next part of the work |
 | R4-16 | the comparator-tail fault claimed to move the model's comparator delay with no run showing it | the fault applied once and run through bench model at tt | shown: the model's comparator delay 0.358 -> 0.484 ns and the transistors' ripple 19.27 -> 24.31 mVpp; the model follows (its rows stay met), and the fault is caught by row cmp_delay_ff (scratch copy, 2026-12-20) |
-| R4-17 | a fifth of the unit empty, the IP's area stated nowhere, no tap ring round the MIM array | compacted unit with a tap ring, the area in the datasheet | pending: the next part of the work |
+| R4-17 | a fifth of the unit empty, the IP's area stated nowhere, no tap ring round the MIM array | compacted unit with a tap ring, the area in the datasheet | fixed: the driver beside the switch row, a p+ ring on VSS round the array; the unit 149.86 x 162.51 um, 24354 um2 (unit.area_um2), in docs/datasheet.md |
 
 ## Crossed corners
 
