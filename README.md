@@ -57,7 +57,11 @@ ss_1v89 (bench eff); TRIG to PH 0.731 ns at ss_1v89 (bench il_block); the
 figures of reg, reg_b, tie and cmp_block on it are in docs/design.md
 ("Interleaver flow") and docs/design-notes.md (73). EN low: 1.37 uA at tt
 (bench enlow); EN falling: at most 818 mV at no load and 819 mV at 2 mA at
-ff_hot (bench enfall). What is open is in signoff/pending (the pulse width
+ff_hot (bench enfall). The unit as redrawn to fit the floorplan's 150 x
+165 um (149.86 x 162.51 um with a p+ ring round its MIM array;
+docs/design.md, "Layout") costs about half a point at ss_cold: bench eff
+52.33% at ss_cold and 59.49% at tt; bench reg at ss_1v89 first firing 6.75
+ns, ripple 36.5 mVpp (`signoff sim`, extracted unit, 2026-12-21). What is open is in signoff/pending (the pulse width
 row of the flow, the model's efficiency at ff_hot, the grid not yet run
 again on this circuit, CI's time). The table below is the first release's.
 

@@ -1024,7 +1024,16 @@ to the bottom edge, and the array's p+ ring puts 18.5 fF on CB to VSS
 sheet's edge fringe to the ring's li and met1 0.3 um away. Bench unit_eff
 (signoff/unit.toml, extracted, this branch, 2026-12-21), before and after:
 70.28 and 70.06% at tt, 62.46 and 62.02% at ss_cold, 70.89 and 70.72% at
-ff_hot (limit 52%).
+ff_hot (limit 52%). The whole regulator on it (`signoff sim
+signoff/dogtrot.toml`, extracted unit, other blocks schematic, this
+branch, 2026-12-21): bench eff 52.33% at ss_cold and 59.49% at tt, against
+52.86% and 59.73% on the unit as drawn before (docs/design-notes.md, 73
+and 74): the efficiency row (at least 52%) holds at ss_cold with a third of
+a point to spare. Bench reg at ss_1v89: first firing 6.748 ns, undershoot
+28.9 mV, ripple 36.5 mVpp, mean VOUT 803.4 mV (6.75 ns and 37.4 mVpp
+before). Not run again on the redrawn unit: the other benches and
+corners, and the cap-high wiring's benches (signoff/pending,
+wiring-cap-high).
 
 ### Wiring at cap high
 
