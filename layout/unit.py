@@ -2,7 +2,7 @@
 #
 # Usage: $PYTHON_EXE layout/unit.py build/gds/unit.gds
 #
-# Floorplan, bottom to top: a channel of seven met3 tracks along the bottom
+# Floorplan, bottom to top: a channel of seven tracks along the bottom
 # edge; over it, side by side, the power stage's switch row (left) and the
 # gate driver (right, drawn upside down so that its stubs face the channel
 # too); over both, the MIM array in its p+ ring. Every stub comes down from
@@ -26,9 +26,9 @@ TRACKS = ["G1", "G2", "G3", "G4", "VIN", "VOUT", "VSS"]
 RAILS = ("VIN", "VOUT", "VSS")
 TRACK_W = {"G1": 0.6, "G2": 0.6, "G3": 0.6, "G4": 0.6,   # a gate's charge, ~0.1 pC in 50 ps
            "VIN": 3.0, "VOUT": 3.0, "VSS": 3.0}          # packet current, ~20 mA peaks
-# met3 space above each track (met3.2: 0.3): 0.6 under the blocks' edges
+# space above each track (met3.2 and met4.2: 0.3): 0.6 under the blocks' edges
 # and between the rails; 1.5 round the gate tracks, whose side coupling to
-# their neighbours (0.85 um thick met3) set most of their wiring charge
+# their neighbours had set most of their wiring charge at 0.6
 SPACE = {"G1": 0.6, "G2": 1.5, "G3": 1.5, "G4": 1.5, "VIN": 1.5, "VOUT": 0.6, "VSS": 0.6}
 BOTTOM = 0.6      # the lowest track to the bottom edge
 MARGIN = 0.2      # the cell boundary past the array ring's implant on three sides

@@ -907,7 +907,7 @@ configurations. docs/unit.png is the drawn unit (`make unit-png`).
   is the one place of the driver's sizes; the power stage's four switches
   and twenty plates are written in layout/sc_cell.py, and LVS holds the two
   alike.
-- layout/unit.py: bottom to top, a channel of seven met3 tracks along the
+- layout/unit.py: bottom to top, a channel of seven tracks along the
   bottom edge; over it, side by side, the switch row (left) and the driver
   (right, drawn upside down, so that its stubs face the channel as the
   row's do), 2 um apart; over both the MIM array in its ring, lifted 0.27 um
