@@ -35,7 +35,7 @@ ftrig / (2 N) = 31.25 MHz.
 | startup | spice/startup.sp | PMOS precharge, trip detector and latches, RUN; EN low stops the detector and leaves RUN high, so that the units hold their phases |
 | dogtrot | spice/dogtrot.sp | the top |
 
-![The drawn unit: the 4 x 5 MIM array over the switch row, the driver below (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
+![The drawn unit, 149.86 x 162.51 um: the 4 x 5 MIM array in its p+ ring over the switch row and the upturned driver side by side, the channel's tracks along the bottom edge (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
 
 The design is in `docs/design.md` (conditions, blocks, ports, operation,
 budgets, bench conventions); the findings of its reviews, each with the test
@@ -57,7 +57,11 @@ ss_1v89 (bench eff); TRIG to PH 0.731 ns at ss_1v89 (bench il_block); the
 figures of reg, reg_b, tie and cmp_block on it are in docs/design.md
 ("Interleaver flow") and docs/design-notes.md (73). EN low: 1.37 uA at tt
 (bench enlow); EN falling: at most 818 mV at no load and 819 mV at 2 mA at
-ff_hot (bench enfall). What is open is in signoff/pending (the pulse width
+ff_hot (bench enfall). The unit as redrawn to fit the floorplan's 150 x
+165 um (149.86 x 162.51 um with a p+ ring round its MIM array;
+docs/design.md, "Layout") costs about half a point at ss_cold: bench eff
+52.33% at ss_cold and 59.49% at tt; bench reg at ss_1v89 first firing 6.75
+ns, ripple 36.5 mVpp (`signoff sim`, extracted unit, 2026-12-21). What is open is in signoff/pending (the pulse width
 row of the flow, the model's efficiency at ff_hot, the grid not yet run
 again on this circuit, CI's time). The table below is the first release's.
 

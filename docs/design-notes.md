@@ -670,3 +670,21 @@ E5. **The operating point at full supply could take either state of the
     (`signoff sim`, 2026-12-21): efficiency_diff_points 1.61 / 0.14 / 0.71
     / 2.64 (tt, ss_cold, ff_hot, ss_1v89; row at most 3), ripple_error_pct
     4.02 / 13.25 / 2.23 / 17.23 (the windows moved with the direction).
+76. **The redrawn unit's gate tracks doubled their wiring** (2026-12-21). To fit the floorplan's 150 x 165 um the driver moved
+    beside the switch row, both over one channel; the gate tracks then run
+    about 60 um where they ran 2 to 25 um, and in met3 0.6 um apart they
+    added 22 fF to G1, G2 and G4 (30.4, 37.2, 22.0 fF against 23.5,
+    29.1, 14.9) and took bench unit_eff at ss_cold from 62.46 to 61.74%
+    and the dead times there from 301.7 and 374.3 to 310.8 and 380.9 ps. Cause: side coupling between the tracks
+    and the gate energy of the longer wire. Fix: the gate tracks 1.5 um
+    apart, then in met4 (27.5, 33.0, 26.3, 18.4 fF for G1 to G4): unit_eff
+    62.02% and dead times 306.1 and 377.0 ps at ss_cold (extracted,
+    `signoff sim`, 2026-12-21). What is left of the cost is the length,
+    which side by side placement sets.
+77. **The array's p+ ring under the sheet's edge loaded the bottom plate**
+    (2026-12-21): drawn under the met3 sheet's outer 0.5 um,
+    its li and met1 added 25 fF to CB's 248 fF to VSS in the extraction.
+    Fix: the ring 0.3 um outside the sheet (the unit 149.86 um wide): 18.5
+    fF remain (the same layout without the ring reads 249.6 fF), Magic's
+    fringe from the sheet's edge to the ring's metal; about 0.1 point of
+    unit efficiency at ss_cold, the ring's price.
