@@ -182,15 +182,4 @@ XMNn2 nr1  PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XMPo  RUN RUNB VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNo  RUN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* --- estimated wire loads (estimates, until the block is drawn) -----------------
-Cw_pg   PG   VSS 6f
-Cw_det0 DET0 VSS 2f
-Cw_pg0  PG0  VSS 1f
-Cw_q    Q    VSS 1f
-Cw_qb   QB   VSS 2f
-Cw_runb RUNB VSS 1f
-Cw_ft   FT   VSS 3f
-Cw_ed   ED   VSS 1f
-Cw_d1   D1   VSS 1f
-Cw_s    S    VSS 1f
 .ends startup
