@@ -26,6 +26,11 @@
 #                the drawn unit, then unit-net, then bench reg at tt with the
 #                extracted unit in every unit's place (the same run as make typ)
 #   make unit-png  docs/unit.png, the drawn unit rendered from its GDS
+#   make startup-gds, clktree-gds  the start-up block and the clock tree drawn
+#                by layout/startup.py and layout/clktree.py into
+#                build/gds/BLOCK.gds; make controller-gds draws all the
+#                controller's drawn blocks
+#   make startup-png, clktree-png  docs/startup_layout.png, docs/clktree.png
 #   make flow    the interleaver through the kit's stock OpenROAD flow
 #                (flow/run.sh, into build/flow/), its violations and slack
 SHELL := /bin/bash
@@ -52,7 +57,8 @@ UNIT_NET    := build/extracted/unit_merged.spice
 # the Python that has the klayout module
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png
+.PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png \
+  startup-gds clktree-gds controller-gds startup-png clktree-png
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -112,25 +118,51 @@ unit-pex: unit-gds
 unit-png: unit-gds
 	$(PYTHON_EXE) layout/render.py $(UNIT_GDS) docs/unit.png 900
 
-typ: routed unit-net
+# The controller's drawn blocks (the channel between the two rows of units)
+STARTUP_GDS := build/gds/startup.gds
+CLKTREE_GDS := build/gds/clktree.gds
+
+startup-gds: $(STARTUP_GDS)
+
+$(STARTUP_GDS): layout/startup.py layout/sky130.py spice/startup.sp | tools
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/startup.py $@
+
+clktree-gds: $(CLKTREE_GDS)
+
+$(CLKTREE_GDS): layout/clktree.py layout/sky130.py spice/clktree.sp | tools
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/clktree.py $@
+
+controller-gds: startup-gds clktree-gds
+
+# docs/startup.png is the datasheet's start-up plot: the drawn block is
+# docs/startup_layout.png
+startup-png: startup-gds
+	$(PYTHON_EXE) layout/render.py $(STARTUP_GDS) docs/startup_layout.png 1400
+
+clktree-png: clktree-gds
+	$(PYTHON_EXE) layout/render.py $(CLKTREE_GDS) docs/clktree.png 900
+
+typ: routed unit-net controller-gds
 	signoff sim signoff/dogtrot.toml reg --corner tt
 
-bench: routed unit-net
+bench: routed unit-net controller-gds
 	signoff sim signoff/dogtrot.toml $(B) --corner $(C)
 
 corners: JOBS ?= 8
-corners: routed unit-net
+corners: routed unit-net controller-gds
 	python3 scripts/corners.py grid --jobs $(JOBS)
 
 crossings: JOBS ?= 8
-crossings: routed unit-net
+crossings: routed unit-net controller-gds
 	python3 scripts/corners.py crossings --jobs $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl routed unit-net test-model test-datasheet
+test: rtl routed unit-net controller-gds test-model test-datasheet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
@@ -170,13 +202,13 @@ VENV_PY := build/venv/bin/python
 
 .PHONY: model model-plots test-model
 
-model: $(ROUTED_NET) $(UNIT_NET)
+model: $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS)
 	signoff sim signoff/dogtrot.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT)/$(CORNER)
 	python3 model/dogtrot_model.py $(call MODEL_PARAMS,$(CORNER)) --load $(LOAD)
 
 MODEL_BLOCKS := model/bench.py model/params.py model/decks.py model/measure.py \
   $(wildcard model/deck_*.sp) benches/unit.sp benches/rig.sp benches/load.sp benches/ic.sp
-$(call MODEL_PARAMS,tt): $(ROUTED_NET) $(UNIT_NET) $(MODEL_BLOCKS)
+$(call MODEL_PARAMS,tt): $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS) $(MODEL_BLOCKS)
 	signoff sim signoff/dogtrot.toml model --corner tt -j 1 --out $(MODEL_OUT)/tt
 
 $(VENV_PY):
@@ -207,7 +239,7 @@ DS_VENV   := build/venv/.datasheet-plots
 DS_STEP   := $(DS_OUT)/wave_step/spec/wave_step/tt
 DS_START  := $(DS_OUT)/wave_startup/spec/wave_startup/tt
 DS_OFFSET := $(DS_OUT)/cmp_offset/spec/cmp_offset
-DS_RIG    := $(ROUTED_NET) $(UNIT_NET) benches/rig.sp benches/load.sp spice/dogtrot.sp \
+DS_RIG    := $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS) benches/rig.sp benches/load.sp spice/dogtrot.sp \
              spice/clktree.sp spice/cmp.sp spice/startup.sp
 
 .PHONY: datasheet-plots datasheet-table test-datasheet

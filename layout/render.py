@@ -29,9 +29,12 @@ def render(gds, png, width=900):
             view.set_layer_properties(it, lp)
         it.next()
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    # the image takes the cell's own proportions (a wide channel block
+    # would otherwise sit in a square of empty canvas), with 2% of margin
+    box = view.cellview(0).cell.dbbox().enlarged(0.02 * view.cellview(0).cell.dbbox().width())
     height = int(width * box.height() / max(box.width(), 1e-9))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print(f"render: {png} ({width} x {height} px)")
 

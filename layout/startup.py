@@ -33,9 +33,11 @@ SCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "s
 VSS_RAIL = (0.3, 1.1)      # p+ tap and met1
 YN = 9.0                   # NMOS diffusions' top edge (the tallest is 5 um: MNd, MNr)
 YT0 = 11.0                 # first track's bottom: 1.4 above the 8 x 8 capm (capm.11 1.34)
-# the tracks, bottom first: rails' tracks, the ports, then the detector's,
-# the supply-good's and the logic's nets in the schematic's order
-TRACKS = ["VSS", "VIN", "VOUT", "EN", "RUN",
+# the tracks, bottom first: the ports and the rails' tracks (RUN between VSS
+# and VIN, away from EN: side by side to the left edge, EN's 100 ps fall
+# pulled RUN 74 mV down at tt), then the detector's, the supply-good's and
+# the logic's nets in the schematic's order
+TRACKS = ["EN", "VSS", "RUN", "VIN", "VOUT",
           "nd", "DET0", "nfd", "ns", "nfr", "FT", "FTB", "PB", "DETB", "DET",
           "g", "PG0", "nh1", "PGOOD", "ENQB", "ne1", "ENQ", "D1", "nu1", "ED", "EDB",
           "Q", "QB", "nq1", "nb1", "nf1", "ng1", "PG", "S", "SB", "ns1", "ns3", "RUNB", "nr1"]
@@ -53,8 +55,43 @@ CAPS = [("Cpg0", 1.5, 8), ("Cd", 12.0, 6), ("Cq", 20.5, 4), ("Cqb", 27.0, 4),
 ROWS_X = 48.5              # first diffusion of either row
 
 # ---- the rows: (name, w, l, nf), left to right ------------------------------
-# None: a dummy of the matched pair; "RR": the resistor; a name with "*n": a
-# chain of n devices in series in one diffusion (names NAME1..NAMEn).
+# First the logic, each gate's NMOS and PMOS at one x (PAIRS, in the
+# schematic's order, so that a gate's nets stay short and the latches sit by
+# their MIMs); then each row on its own from one x: the detector's 4:1 pair
+# under its mirror as five equal units in a common-centroid row (r1 r2 d r3
+# r4, dummies at both ends), its resistor as four equal segments, the
+# footers, the sink and clamps, the supply-good bias and pull-down chain; the
+# precharge device, the mirror, the detector's inverters, the bias chain and
+# the sense pair above. None: a dummy of the matched pair; "RR": the
+# resistor; "NAME*n": a chain of n devices in series in one diffusion (names
+# NAME1..NAMEn).
+PAIRS = [
+    (("MNp1", 0.42, 0.15, 1), ("MPp1", 0.84, 0.15, 1)),     # PB
+    (("MNp2", 0.42, 0.15, 1), ("MPp2", 0.84, 0.15, 1)),     # PGOOD
+    (("MNe1", 0.84, 0.15, 1), ("MPe1", 0.84, 0.15, 1)),     # ENQB = NAND(EN, PGOOD)
+    (("MNe2", 0.84, 0.15, 1), ("MPe2", 0.84, 0.15, 1)),
+    (("MNe3", 0.42, 0.15, 1), ("MPe3", 0.84, 0.15, 1)),     # ENQ
+    (("MNt1", 0.42, 4, 1), ("MPt1", 0.84, 0.15, 1)),        # D1 (Cd)
+    (("MNu1", 0.84, 0.15, 1), ("MPu1", 1.68, 0.15, 1)),     # ED = NOR(ENQB, D1)
+    (("MNu2", 0.42, 0.15, 1), ("MPu2", 1.68, 0.15, 1)),
+    (("MNv1", 0.42, 0.15, 1), ("MPv1", 0.84, 0.15, 1)),     # EDB
+    (("MNq1", 0.42, 0.15, 1), ("MPq1", 0.84, 0.15, 1)),     # Q = NOR(EDB, QB)
+    (("MNq2", 0.84, 0.15, 1), ("MPq2", 0.84, 0.15, 1)),
+    (("MNb1", 0.42, 0.15, 1), ("MPb1", 1.68, 0.15, 1)),     # QB = NOR(DET, Q)
+    (("MNb2", 0.42, 0.15, 1), ("MPb2", 1.68, 0.15, 1)),
+    (("MNf3", 0.84, 0.15, 1), ("MPf1", 1.68, 0.15, 1)),     # FT = NOR(ENQB, Q)
+    (("MNf4", 0.84, 0.15, 1), ("MPf2", 1.68, 0.15, 1)),
+    (("MNf5", 0.42, 0.15, 1), ("MPf5", 0.84, 0.15, 1)),     # FTB
+    (("MNg1", 2, 0.15, 1), ("MPg1", 2, 0.15, 1)),           # PG = NAND(ED, QB)
+    (("MNg2", 2, 0.15, 1), ("MPg2", 2, 0.15, 1)),
+    (("MNs1", 0.42, 0.15, 1), ("MPs1", 0.84, 0.15, 1)),     # S = NOR(PB, SB)
+    (("MNs2", 0.84, 0.15, 1), ("MPs2", 0.84, 0.15, 1)),
+    (("MNs3", 0.42, 0.15, 1), ("MPs3", 1.68, 0.15, 1)),     # SB = NOR(Q, S)
+    (("MNs4", 0.42, 0.15, 1), ("MPs4", 1.68, 0.15, 1)),
+    (("MNn1", 0.84, 0.15, 1), ("MPn1", 0.84, 0.15, 1)),     # RUNB = NAND(S, PG)
+    (("MNn2", 0.84, 0.15, 1), ("MPn2", 0.84, 0.15, 1)),
+    (("MNo", 1.5, 0.15, 1), ("MPo", 3, 0.15, 1)),           # RUN
+]
 NROW = [
     None, ("MNr1", 10, 1, 2), ("MNr2", 10, 1, 2), ("MNd", 10, 1, 2),
     ("MNr3", 10, 1, 2), ("MNr4", 10, 1, 2), None,   # common centroid, 4:1
@@ -63,34 +100,12 @@ NROW = [
     ("MNl", 0.42, 4, 1), ("MNz", 0.42, 0.15, 1), ("MNy", 0.42, 0.15, 1),
     ("MNd1", 0.42, 0.15, 1), ("MNd2", 0.42, 0.15, 1),
     ("MNk", 1, 1, 1), ("MNw*8", 0.42, 8, 1),
-    ("MNp1", 0.42, 0.15, 1), ("MNp2", 0.42, 0.15, 1),
-    ("MNe1", 0.84, 0.15, 1), ("MNe2", 0.84, 0.15, 1), ("MNe3", 0.42, 0.15, 1),
-    ("MNt1", 0.42, 4, 1), ("MNu1", 0.84, 0.15, 1), ("MNu2", 0.42, 0.15, 1),
-    ("MNv1", 0.42, 0.15, 1),
-    ("MNq1", 0.42, 0.15, 1), ("MNq2", 0.84, 0.15, 1), ("MNb1", 0.42, 0.15, 1),
-    ("MNb2", 0.42, 0.15, 1),
-    ("MNf3", 0.84, 0.15, 1), ("MNf4", 0.84, 0.15, 1), ("MNf5", 0.42, 0.15, 1),
-    ("MNg1", 2, 0.15, 1), ("MNg2", 2, 0.15, 1),
-    ("MNs1", 0.42, 0.15, 1), ("MNs2", 0.84, 0.15, 1), ("MNs3", 0.42, 0.15, 1),
-    ("MNs4", 0.42, 0.15, 1),
-    ("MNn1", 0.84, 0.15, 1), ("MNn2", 0.84, 0.15, 1), ("MNo", 1.5, 0.15, 1),
 ]
 PROW = [
     ("MPpre", 32, 0.15, 8),                         # precharge: 8 x 4 um, drain in met4
     ("MPm1", 4, 1, 1), ("MPm2", 4, 1, 1),           # mirror
     ("MPd1", 0.84, 0.15, 1), ("MPd2", 0.84, 0.15, 1),
     ("MPk*4", 0.42, 8, 1), ("MPs", 16, 1, 2), ("MPh1", 4, 0.15, 1), ("MPh2", 4, 1, 1),
-    ("MPp1", 0.84, 0.15, 1), ("MPp2", 0.84, 0.15, 1),
-    ("MPe1", 0.84, 0.15, 1), ("MPe2", 0.84, 0.15, 1), ("MPe3", 0.84, 0.15, 1),
-    ("MPt1", 0.84, 0.15, 1), ("MPu1", 1.68, 0.15, 1), ("MPu2", 1.68, 0.15, 1),
-    ("MPv1", 0.84, 0.15, 1),
-    ("MPq1", 0.84, 0.15, 1), ("MPq2", 0.84, 0.15, 1), ("MPb1", 1.68, 0.15, 1),
-    ("MPb2", 1.68, 0.15, 1),
-    ("MPf1", 1.68, 0.15, 1), ("MPf2", 1.68, 0.15, 1), ("MPf5", 0.84, 0.15, 1),
-    ("MPg1", 2, 0.15, 1), ("MPg2", 2, 0.15, 1),
-    ("MPs1", 0.84, 0.15, 1), ("MPs2", 0.84, 0.15, 1), ("MPs3", 1.68, 0.15, 1),
-    ("MPs4", 1.68, 0.15, 1),
-    ("MPn1", 0.84, 0.15, 1), ("MPn2", 0.84, 0.15, 1), ("MPo", 3, 0.15, 1),
 ]
 DUMMY = (10, 1, 2)          # the matched pair's unit
 RR = (1, 28, 4)             # res_high_po w, l, segments: 4 x 7 um
@@ -122,18 +137,15 @@ def draw(path):
     vin_rail = (snap(yp + PTALL + 1.4), snap(yp + PTALL + 2.2))
     placed = set()
 
-    # ---- NMOS row -------------------------------------------------------
-    x = ROWS_X
-    for item in NROW:
+    def one(item, x, upper):
+        """Draw one item of a row at x; return its diffusion's right edge."""
         if item is None:
-            kind = "nfet_lvt"
-            x = nmos_dummy(d, kind, *DUMMY, x, YN, VSS_RAIL[1]) + SLOT
-            continue
+            return nmos_dummy(d, "nfet_lvt", *DUMMY, x, YN, VSS_RAIL[1])
         if item == "RR":
-            x = _resistor(d, rows, devs, x)
             placed.add("RR")
-            continue
+            return _resistor(d, rows, devs, x)
         name, w, l, nf = item
+        n = 0
         if "*" in name:
             base, n = name.split("*")
             n = int(n)
@@ -142,36 +154,29 @@ def draw(path):
                 placed.add(f"{base}{i}")
             nets = _chain_nets(devs, base, n)
             kind = MODELS[devs[f"{base}1"]["model"]]
-            x = nmos_slot(d, rows, nets, kind, w, l, 1, x, YN, VSS_RAIL[1], chain_n=n) + SLOT
-            continue
-        check_size(devs, name, w, l, nf)
-        dv = devs[name]
-        kind = MODELS[dv["model"]]
-        assert kind.startswith("n"), name
-        x = nmos_slot(d, rows, dv["nets"][:3], kind, w, l, nf, x, YN, VSS_RAIL[1]) + SLOT
-        placed.add(name)
-    nx_end = x - SLOT
+        else:
+            check_size(devs, name, w, l, nf)
+            nets = devs[name]["nets"][:3]
+            kind = MODELS[devs[name]["model"]]
+            placed.add(name)
+        assert kind.startswith("p" if upper else "n"), name
+        if upper:
+            return pmos_slot(d, rows, nets, kind, w, l, nf, x, yp, vin_rail[0], "VIN",
+                             chain_n=n, wide_drain=(name == "MPpre"))
+        return nmos_slot(d, rows, nets, kind, w, l, nf, x, YN, VSS_RAIL[1], chain_n=n)
 
-    # ---- PMOS row -------------------------------------------------------
+    # ---- the logic: each pair at one x ---------------------------------------
     x = ROWS_X
-    for name, w, l, nf in PROW:
-        if "*" in name:
-            base, n = name.split("*")
-            n = int(n)
-            for i in range(1, n + 1):
-                check_size(devs, f"{base}{i}", w, l)
-                placed.add(f"{base}{i}")
-            nets = _chain_nets(devs, base, n)
-            kind = MODELS[devs[f"{base}1"]["model"]]
-            x = pmos_slot(d, rows, nets, kind, w, l, 1, x, yp, vin_rail[0], "VIN", chain_n=n) + SLOT
-            continue
-        check_size(devs, name, w, l, nf)
-        dv = devs[name]
-        kind = MODELS[dv["model"]]
-        assert kind.startswith("p"), name
-        x = pmos_slot(d, rows, dv["nets"][:3], kind, w, l, nf, x, yp, vin_rail[0], "VIN",
-                      wide_drain=(name == "MPpre")) + SLOT
-        placed.add(name)
+    for nitem, pitem in PAIRS:
+        x = max(one(nitem, x, False), one(pitem, x, True)) + SLOT
+    # ---- then each row on its own ------------------------------------------
+    x2 = x
+    for item in NROW:
+        x = one(item, x, False) + SLOT
+    nx_end = x - SLOT
+    x = x2
+    for item in PROW:
+        x = one(item, x, True) + SLOT
     px_end = x - SLOT
 
     # ---- MIM capacitors ---------------------------------------------------
@@ -260,7 +265,7 @@ def _resistor(d, rows, devs, x):
         d.box("met1", cx, hd[1], hd[2], hd[3])
         d.via("met1", "met2", cx, hd[1], cx + COL, hd[3])
         rows.column(net, cx, cx + COL, hd[1], "met2")
-    return snap(bx + seg + 2.1 + 2.3)
+    return snap(bx + seg + 2.1 + 0.1)
 
 
 if __name__ == "__main__":
