@@ -68,7 +68,4 @@ XMG2N GN ENL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 XMOP CK CKB VDDC VDDC sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ CK rise: sets comparator start
 XMON CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ CK fall: precharge start
 
-* ---- estimated wire loads (estimates, not extracted) ---------------------------
-Cw_clki CLKI VSS 1f   $ estimate: local clock wiring to latches and NAND
-Cw_ck CK VSS 5f       $ estimate: route from clktree to the comparator
 .ends clktree
