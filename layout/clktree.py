@@ -5,12 +5,14 @@
 #
 # Floor, bottom to top (um): the VSS rail (p+ tap, met1) at y 0.3 to 1.1;
 # the NMOS row, drawn mirrored, every diffusion's top at y 4.5; the channel
-# of met3 tracks from y 5.7, one track a net in the order of TRACKS; the
+# of met3 tracks from y 5.7 in the order of TRACKS; the
 # PMOS row, its diffusions' bottom 1.4 above the channel, in one n-well; the
 # VDDC rail (n+ tap, met1) above it. Left to right, each gate's NMOS and PMOS
-# at one x (PAIRS): the CLK input NAND and CEN's NAND, CLKI's inverter, the
-# EN Schmitt trigger, the master and the slave latch (the enable flip-flop)
-# and beside it the gating NAND, then the CK driver at the right edge, where
+# at one x (PAIRS): the EN Schmitt trigger, CEN's NAND, the CLK input NAND
+# and CLKI's inverter (CLKB and CLKI start here, as near their latches as
+# the input stage can be), the master and the slave latch (the enable
+# flip-flop) and beside it the gating NAND, then the CK driver at the right
+# edge, where
 # CK leaves the block toward the comparator on a short 0.8 um track. Each
 # device's columns and the rows' rules are those of layout/sky130.py (Rows,
 # nmos_slot, pmos_slot): every position is a stated constant or the previous
@@ -29,13 +31,19 @@ SCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "c
 VSS_RAIL = (0.3, 1.1)      # p+ tap and met1
 YN = 4.5                   # NMOS diffusions' top (the tallest is 2 um: MON)
 YT0 = 5.7                  # first track's bottom, 0.55 over the NMOS gate pads
-# the tracks, bottom first: the ports CLK and EN apart, with VSS between
-# them, VDDC; then the input stage's, the Schmitt's, the latches' and the
-# gate's nets; CK in the middle of the channel, where its driver's NMOS and
-# PMOS columns come equally far
-TRACKS = ["CLK", "VSS", "EN", "VDDC",
-          "CLKB", "CEN", "NI1", "NCE", "CLKI", "ENSB", "ESP", "ESN", "ENS", "CK",
-          "M", "MB", "MK1", "MK2", "S", "LK1", "LK2", "ENL", "CKB", "GN"]
+# the tracks, bottom first; nets on one line share a height, each in its own
+# stretch of x (the pairs' order below puts them there; Rows.finish checks
+# that they lie apart). EN and CLK from the left edge with VSS between them;
+# CLKB and CLKI apart. Seven heights for 24 nets: a channel of 24 tracks put
+# 26 fF of wire on CLKB, 21 fF on CLKI and 380 ps more between CLK and CK
+# at tt (extracted, against the schematic)
+TRACKS = [("EN", "CEN", "NI1", "M", "LK1", "GN", "CK"),
+          ("VSS", "ENS", "MB", "LK2", "CKB"),
+          ("CLK", "CLKI"),
+          ("VDDC", "NCE", "MK1", "ENL"),
+          ("ESN", "S"),
+          ("ESP", "CLKB"),
+          ("ENSB", "MK2")]
 WIDTHS = {"CK": 0.8, "VSS": 0.8, "VDDC": 0.8}
 PGAP = 1.4                 # channel top to the PMOS diffusions' bottom
 PTALL = 2.0                # tallest PMOS diffusion (MOP: 4 um in 2 fingers)
@@ -43,15 +51,15 @@ X0 = 3.0                   # first diffusion
 
 # (NMOS, PMOS) at one x, left to right: (name, w, l, nf)
 PAIRS = [
-    (("MI1N", 1, 0.15, 1), ("MI1P", 1, 0.15, 1)),           # CLKB = NAND(CLK, CEN)
-    (("MI1M", 1, 0.15, 1), ("MI1Q", 0.42, 0.15, 1)),
-    (("MCEN1", 0.84, 0.15, 1), ("MCEP1", 0.84, 0.15, 1)),   # CEN = NAND(ENSB, S)
-    (("MCEN2", 0.84, 0.15, 1), ("MCEP2", 0.84, 0.15, 1)),
-    (("MI2N", 0.5, 0.15, 1), ("MI2P", 1, 0.15, 1)),         # CLKI
-    (("MS1N", 0.42, 0.15, 1), ("MS1P", 0.84, 0.15, 1)),     # Schmitt
+    (("MS1N", 0.42, 0.15, 1), ("MS1P", 0.84, 0.15, 1)),     # Schmitt, EN in
     (("MS2N", 0.42, 0.15, 1), ("MS2P", 0.84, 0.15, 1)),
     (("MS3N", 0.42, 0.15, 1), ("MS3P", 0.42, 0.15, 1)),
     (("MS4N", 0.42, 0.15, 1), ("MS4P", 0.84, 0.15, 1)),     # ENS
+    (("MCEN1", 0.84, 0.15, 1), ("MCEP1", 0.84, 0.15, 1)),   # CEN = NAND(ENSB, S)
+    (("MCEN2", 0.84, 0.15, 1), ("MCEP2", 0.84, 0.15, 1)),
+    (("MI1M", 1, 0.15, 1), ("MI1Q", 0.42, 0.15, 1)),        # CLKB = NAND(CLK, CEN)
+    (("MI1N", 1, 0.15, 1), ("MI1P", 1, 0.15, 1)),
+    (("MI2N", 0.5, 0.15, 1), ("MI2P", 1, 0.15, 1)),         # CLKI
     (("MMTN", 0.42, 0.15, 1), ("MMTP", 0.42, 0.15, 1)),     # master latch
     (("MMIN", 0.42, 0.15, 1), ("MMIP", 0.84, 0.15, 1)),
     (("MMK4", 0.42, 0.15, 1), ("MMK1", 0.42, 0.15, 1)),
@@ -120,7 +128,7 @@ def draw(path):
     d.label("met3", "CK", W - 1.3, t1, W - 0.3, t2)
     d.box("prbnd", 0, 0, W, H)
     ly.write(path)
-    print(f"clktree: {W:.2f} x {H:.2f} um, {len(TRACKS)} tracks")
+    print(f"clktree: {W:.2f} x {H:.2f} um, {len(rows.ty)} nets on {len(TRACKS)} tracks")
 
 
 if __name__ == "__main__":

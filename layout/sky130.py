@@ -379,14 +379,20 @@ class Rows:
     """The columns of one block's two rows, and its tracks."""
 
     def __init__(self, d, tracks, y0, widths=None):
-        """tracks: the nets, bottom track first; y0: the first track's
-        bottom; widths: a track's width where it is not COL."""
+        """tracks: bottom first, each a net or a tuple of nets that share
+        one height (their spans must lie 0.5 apart: finish() checks it);
+        y0: the first track's bottom; widths: a net's track width where it
+        is not COL (a shared height takes the widest)."""
         self.d = d
         self.ty = {}
+        self.shared = []
         y = y0
-        for net in tracks:
-            w = (widths or {}).get(net, COL)
-            self.ty[net] = (snap(y), snap(y + w))
+        for item in tracks:
+            nets = item if isinstance(item, tuple) else (item,)
+            w = max((widths or {}).get(n, COL) for n in nets)
+            for net in nets:
+                self.ty[net] = (snap(y), snap(y + w))
+            self.shared.append(nets)
             y += w + TRACK_SP
         self.top = snap(y - TRACK_SP)
         self.cols = []          # (net, x1, x2, y_end, layer)
@@ -414,6 +420,12 @@ class Rows:
         for net, (a, b) in (extend or {}).items():
             c, e = span.get(net, (a, b))
             span[net] = (min(a, c), max(b, e))
+        for nets in self.shared:
+            got = sorted(span[n] + (n,) for n in nets if n in span)
+            for p, q in zip(got, got[1:]):
+                if q[0] < p[1] + 0.5:
+                    raise SystemExit(f"tracks {p[2]} and {q[2]} share a height and meet "
+                                     f"({p[0]}..{p[1]}, {q[0]}..{q[1]})")
         for net, (a, b) in span.items():
             d.box("met3", a, self.ty[net][0], b, self.ty[net][1])
         return span
