@@ -58,11 +58,19 @@ let ck_rise_ps = 1e12*(tr2 - tr1)
 let ck_fall_ps = 1e12*(tf2 - tf1)
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
-* CLK rising to CK rising (50% each), the same pulse
-meas tran tc when v(clk)=$&vh rise=2
-meas tran tk when v(ck)=$&vh rise=2
+* CLK to CK (50% each): CLK's third rise and fall to CK's next, and CK's
+* high time (a CK that falls later than it rises shortens the comparator's
+* precharge)
+meas tran tc when v(clk)=$&vh rise=3
+meas tran tk when v(ck)=$&vh rise=1 from=tc
+meas tran tcf when v(clk)=$&vh fall=1 from=tc
+meas tran tkf when v(ck)=$&vh fall=1 from=tk
 let clk_to_ck_ps = 1e12*(tk - tc)
+let clk_to_ck_fall_ps = 1e12*(tkf - tcf)
+let ck_high_ps = 1e12*(tkf - tk)
 echo "clk_to_ck_ps = $&clk_to_ck_ps"
+echo "clk_to_ck_fall_ps = $&clk_to_ck_fall_ps"
+echo "ck_high_ps = $&ck_high_ps"
 * runts while EN toggles: a CK pulse narrower than 400 ps, or one that
 * passes 10% and not 90% of VDDC (cmp_block's count)
 let sig = v(ck)

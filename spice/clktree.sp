@@ -21,7 +21,7 @@ XMCEP2 CEN S VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 XMCEN1 CEN ENSB NCE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ series pull-down
 XMCEN2 NCE S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ series pull-down
 XMI2P CLKI CLKB VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CLKI: NAND input and four latch clock gates
-XMI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ CLKI pull-down
+XMI2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ CLKI pull-down: as strong as the pull-up, for the drawn CLKI (17 fF of wire: at 0.5 um CK fell 160 ps later than it rose, tt)
 
 * ---- EN Schmitt trigger (inverting) -------------------------------------------
 * Minimum devices: EN is static; hysteresis set by the feedback pair.
@@ -58,8 +58,8 @@ XMLK3 S CLKI LK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 XMLK4 LK2 ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, minimum
 
 * ---- gate and output buffer: CKB = NAND(CLKI, ENL), CK = NOT CKB ---------------
-XMG1P CKB CLKI VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NAND PMOS, drives the CK inverter
-XMG2P CKB ENL VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ NAND PMOS
+XMG1P CKB CLKI VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ NAND PMOS, drives the CK inverter: 1.68 um so that CKB rises (CK falls) as fast as it falls through the series NMOS with the drawn wire
+XMG2P CKB ENL VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ NAND PMOS, as MG1P
 XMG1N CKB CLKI GN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NAND series NMOS: CKB falls fast (CK rise times the comparator)
 XMG2N GN ENL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ NAND series NMOS
 * CK driver: about 20 fF (comparator plus route); 4 um PMOS gives a CK edge
