@@ -656,3 +656,35 @@ E5. **The operating point at full supply could take either state of the
     within 4.02 / 1.86 / 2.23 / 17.66% of the transistors' (row at most
     20%: thin at ss_1v89), its efficiency 11.06 points apart at ff_hot
     (pending).
+75. **RUN pulled down by EN on the drawn start-up block** (layout/startup.py,
+    this branch 2026-12-21). The first drawing put EN's and RUN's tracks side
+    by side in the channel, both running on to the left edge (about 50 um
+    together); EN's 100 ps fall coupled into RUN, which dipped to 1.562 V at
+    tt (bench startup_block, extracted; 1.800 V on the schematic) and with
+    the logic still 100 um from its PMOS to 1.726 V: row
+    startup_en_low_holds (RUN above 90% of VIN) was 0 in the first run and
+    thin after. Fix: the logic's NMOS and PMOS at one x, and RUN's track
+    between VSS's and VIN's, away from EN's: 1.7985 V at tt, 1.709 V at
+    ss_cold, 1.889 V at ff_hot (rows met).
+76. **A track a net made the drawn clock tree slow** (layout/clktree.py, this
+    branch 2026-12-21). With one channel track for each of its 24 nets the
+    channel was 18 um tall and every column crossed it: CLKB carried 26 fF of
+    wire, CLKI 21 fF, and CLK to CK was 541 ps at tt (extracted) against
+    160 ps on the schematic. Fix: nets that lie in separate stretches of x
+    share a height (seven heights, listed in the script and checked by
+    Rows.finish), and the Schmitt trigger first, so that CLKB and CLKI start
+    by the latches: 403 ps. What is left is the wire of nets that span the
+    two latches, 17 to 20 fF each.
+77. **CK fell later than it rose on the drawn clock tree** (this branch
+    2026-12-21). CLKI's 0.5 um pull-down and the gating NAND's 0.84 um PMOS,
+    sized for 1 fF of estimated wire, drove 17 fF and 7 fF of drawn wire:
+    CK fell 163 ps later after CLK than it rose (tt), CK was high 1163 ps
+    and low 837 ps of 2 ns, and the comparator's precharge shrank. Bench
+    cmp_block on the extracted clock tree: at ss_cold 55 TRIGs from
+    comparisons 1 mV above the trip (row cmp_trig_above), TRIG's low time
+    0.435 ns; at ff_hot one comparison 1 mV below with no TRIG (row
+    cmp_trig_missing); both rows met on the schematic clock tree the same
+    day. Fix: MI2N 0.5 to 1 um and MG1P, MG2P 0.84 to 1.68 um (schematic
+    and layout script): CK high 992 ps at tt, 974 to 994 ps at the other
+    corners; cmp_block met every row at ss_cold and ff_hot (CK to TRIG at
+    1 mV 0.4199 and 0.2715 ns).

@@ -983,6 +983,131 @@ flying cap, and the extra bottom-plate and gate charge costs 0.6 points of
 efficiency at ss_1v89 and none that shows at ff_hot. Ripple and undershoot
 move by a few mV either way, as the step and firing phases shift.
 
+## Layout of the controller's blocks (layout/startup.py, layout/clktree.py)
+
+The start-up block and the clock tree are drawn by klayout.db scripts in the
+same manner as the unit, with no router and no placement search: each script
+lists its devices left to right with their sizes (checked against the
+schematic's, so that a slip in one and not the other stops the script), and
+every coordinate is a stated constant or the previous device's right edge
+plus a stated slot (layout/sky130.py: Rows, nmos_slot, pmos_slot). `make
+startup-gds`, `make clktree-gds` (both: `make controller-gds`) write
+build/gds/BLOCK.gds; signoff extracts each (Magic, capacitance only) and
+every bench that instantiates the block simulates the extracted netlist
+(signoff/dogtrot.toml gives each a [[cell]] with its layout). Each has a
+configuration of its own with one row on the block alone:
+signoff/startup.toml (row startup_trip, bench startup_block) and
+signoff/clktree.toml (row ck_runts, bench clktree_block). The estimated
+wire loads are out of both schematics.
+
+The scheme, common to both. Two rows face a channel of horizontal met3
+tracks: the NMOS row below, drawn mirrored (gate bar above the diffusion,
+source bus below, down to the VSS rail: a p+ tap in met1 along the bottom
+edge), the PMOS row above, upright (gate bar below, source bus up to the
+supply rail: an n+ tap in met1 in the row's one n-well). Every device has
+its own slot: its gate's column 0.8 to 0.4 um left of its diffusion, its
+drain's column over its first drain strip, its source's column 0.4 to 0.8 um
+right of it when the source is not the rail; 2.2 um from one diffusion to
+the next. NMOS columns rise in met2 and land on their net's track with via2;
+PMOS columns come down in met4 and land with via3; so no column of one net
+crosses another's on one layer, and a track crosses every column it does not
+land on. The track heights are listed in each script. The start-up block's
+long pull-down (MNw1..8, 0.42/8 each, gate VIN) and bias chain (MPk1..4,
+gate VSS) are each one diffusion with their gates over uncontacted
+diffusion (their inner nodes have no track). VIN and VDDC, VSS have tracks
+too (gates and sources tied to a rail of the other row), joined to their
+rails at the left edge.
+
+### Layout of startup
+
+277.1 x 53.9 um (docs/startup_layout.png; docs/startup.png is the
+datasheet's start-up plot). Left to right: the six MIM capacitors in a row
+over the VSS rail (x 1 to 45, capm 2.5 um apart, 1.4 um below the first
+track for Magic's capm.11), then the logic with each gate's NMOS under its
+PMOS at one x (the latches by their MIMs), then the NMOS row: the
+detector's 4:1 pair as five equal units (w 10, l 1, two fingers) in a
+common-centroid row r1 r2 d r3 r4 with a dummy at each end (gate, drain
+and source on VSS), RR as four equal segments of 7 um of
+res_high_po (w 1) one above the other, 2 um apart, in series at alternate
+ends under one rpm, psdm and npc, the footers, sink and clamps, the
+supply-good diode and its pull-down chain; and above it the PMOS row: the
+precharge device MPpre (8 fingers of 4 um; its drain sheet goes up to met4
+over its whole width and comes down 2.8 um wide onto a 1.2 um VOUT track),
+the mirror, the detector's inverters, the bias chain and the sense pair.
+39 nets, one track each, 0.4 um wide (VOUT 1.2, VIN and VSS 0.8) at 0.35 um
+spacing; EN, RUN and VOUT run on to the left edge, where they are labelled
+on met3; VIN and VSS are labelled on their rails. RUN's track lies between
+VSS's and VIN's, away from EN's (design note 75).
+
+Extracted against schematic (bench startup_block, `signoff sim
+signoff/dogtrot.toml startup_block --corner C`, this branch 2026-12-21, the
+extracted block; schematic: `signoff sim signoff/startup.toml startup_block
+--schematic`, the same day, tt only):
+
+| figure | schematic tt | extracted tt | extracted ss_cold | extracted ff_hot |
+|---|---|---|---|---|
+| trip, mV (row startup_trip, 400 to 600) | 512.5 | 518.9 | 572.0 | 444.6 |
+| trip, 30 mismatch samples, mV | | 505.7 to 529.2 | 558.7 to 582.4 | 431.5 to 454.9 |
+| precharge current at VOUT 0.2 V, mA | 5.74 | 5.74 | 4.16 | 7.43 |
+| static current, uA (row at most 5) | 1.24 | 1.24 | 0.98 | 2.40 |
+| td (EN to ED), ns | 6.12 | 9.14 | 10.71 | 9.38 |
+| detector's decision, ns | 2.13 | 3.79 | 4.62 | 3.35 |
+| td margin, ns (row at least 1) | 3.99 | 5.35 | 6.09 | 6.03 |
+| RUN's lowest with EN falling, V | 1.800 | 1.798 | 1.709 | 1.889 |
+
+Every row of bench startup_block is met at the three corners on the
+extracted block; at ss_1v89 the trip reads 500.5 mV (`signoff run
+signoff/startup.toml`, this branch 2026-12-21: DRC in both decks, LVS, 825 fF
+of extracted wiring, row startup_trip met at the four corners). td is 3 ns longer: D1 carries 25 fF of wire beside its
+MIM; the precharge's start after EN is later by as much, which no row
+run here measures (the whole-regulator start-up benches were not run on
+the drawn block). The extracted wiring: PG 23 fF, DET0 31, Q 48, QB 42,
+S 42, FT 34, ED 25, D1 25, RUNB 13, RUN 34 (to the left edge; the
+schematic's estimates were 1 to 6 fF).
+
+### Layout of clktree
+
+62.2 x 18.2 um (docs/clktree.png). Left to right, each gate's NMOS under
+its PMOS at one x: the EN Schmitt trigger, CEN's NAND, the CLK input NAND
+and CLKI's inverter, the master and the slave latch (the enable flip-flop)
+and beside it the gating NAND, then the CK driver (MOP, two fingers of 2 um,
+and MON) at the right edge, where CK leaves on a 0.8 um track 2 um long,
+labelled on met3, toward the comparator. CLK and EN enter on met3 at the
+left edge, with the VSS track between them. The 24 nets share seven track
+heights: nets on one height each lie in their own stretch of x (the
+script lists them; Rows.finish stops the script if two meet); with a height
+a net the channel was 18 um tall and CLKB, CLKI carried 26 and 21 fF of
+wire (design note 76).
+
+Extracted against schematic (bench clktree_block, `signoff sim
+signoff/clktree.toml clktree_block`, this branch 2026-12-21; the schematic
+with its final sizes and no wire load):
+
+| figure | schematic tt | extracted tt | ss_cold | ff_hot | ss_1v89 |
+|---|---|---|---|---|---|
+| CLK to CK rising, ps | 180 | 425 | 557 | 352 | 469 |
+| CLK to CK falling, ps | 178 | 418 | 551 | 340 | 443 |
+| CK high time (CLK 1000 ps), ps | 998 | 992 | 994 | 988 | 974 |
+| CK 10-90% rise / fall, ps | 53 / 39 | 75 / 56 | 86 / 64 | 72 / 54 | 83 / 65 |
+| CK runts while EN toggles (row ck_runts, 0) | 0 | 0 | 0 | 0 | 0 |
+
+CLK to CK is 250 ps longer than on the schematic: the clock path's nets
+carry 17 to 20 fF of wire each (CLKB 20, CLKI 17, S 18 fF), against the
+1 fF the schematic estimated; no row holds that latency (CLK is free
+running and every comparison waits for CK alike). CK's high time is what
+the comparator needs (design note 77).
+
+The comparator on the extracted clock tree (bench cmp_block, `signoff sim
+signoff/dogtrot.toml cmp_block --corner C`, this branch 2026-12-21,
+extracted clock tree, schematic comparator, routed interleaver): CK to TRIG
+at 1 mV 0.2715 ns at ff_hot and 0.4199 ns at ss_cold (rows cmp_delay_ff,
+at most 0.3, and cmp_delay_ss, at most 0.6: met; note 73 read 0.276 and
+0.446 ns on the schematic clock tree); no missing TRIG, no TRIG above, no
+runt, no CK runt at either corner; TRIG's shortest low time 0.832 and
+0.693 ns (0.574 ns at ss_cold on the schematic clock tree the same day;
+the cause of the difference was not examined, and the flow's pulse width
+row, pending, was not run again on it).
+
 ## Bottom plate below VSS
 
 As phase B starts, the packet current through S4 takes CB below VSS: -160 mV
