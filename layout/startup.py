@@ -229,6 +229,13 @@ def draw(path):
     for net in ("EN", "RUN", "VOUT"):
         t1, t2 = rows.ty[net]
         d.label("met3", net, 0.3, t1, 1.3, t2)
+    # VOUT also on the precharge's met4 drain strap, where the regulator's
+    # VOUT bus lands (its 4 to 7 mA then skip the 1.2 um track, about 5 ohm
+    # to the left edge)
+    pre = [c for c in rows.cols if c[0] == "VOUT" and c[4] == "met4" and c[2] - c[1] > 1.0]
+    assert len(pre) == 1, "VOUT: the precharge's drain strap"
+    _, a, b, yv, _ = pre[0]
+    d.label("met4", "VOUT", a, yv - 1.5, b, yv)
     d.box("prbnd", 0, 0, W, H)
     ly.write(path)
     print(f"startup: {W:.2f} x {H:.2f} um, {len(TRACKS)} tracks, NMOS row to x {nx_end:.2f}, "

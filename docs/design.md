@@ -1036,7 +1036,10 @@ over its whole width and comes down 2.8 um wide onto a 1.2 um VOUT track),
 the mirror, the detector's inverters, the bias chain and the sense pair.
 39 nets, one track each, 0.4 um wide (VOUT 1.2, VIN and VSS 0.8) at 0.35 um
 spacing; EN, RUN and VOUT run on to the left edge, where they are labelled
-on met3; VIN and VSS are labelled on their rails. RUN's track lies between
+on met3; VIN and VSS are labelled on their rails; VOUT is labelled on
+MPpre's met4 drain strap too, where the regulator's VOUT bus is to land
+(from there to the left edge the 1.2 um track is about 5 ohm, by hand at
+0.047 ohm/sq). The resistor's segments have no dummy segment beside them. RUN's track lies between
 VSS's and VIN's, away from EN's (design note 75).
 
 Extracted against schematic (bench startup_block, `signoff sim
@@ -1060,8 +1063,11 @@ extracted block; at ss_1v89 the trip reads 500.5 mV (`signoff run
 signoff/startup.toml`, this branch 2026-12-21: DRC in both decks, LVS, 825 fF
 of extracted wiring, row startup_trip met at the four corners). td is 3 ns longer: D1 carries 25 fF of wire beside its
 MIM; the precharge's start after EN is later by as much, which no row
-run here measures (the whole-regulator start-up benches were not run on
-the drawn block). The extracted wiring: PG 23 fF, DET0 31, Q 48, QB 42,
+this bench measures. The whole regulator on both drawn blocks (bench
+startup, `signoff sim signoff/dogtrot.toml startup --corner ss_cold`, this
+branch 2026-12-21: extracted unit, clock tree and start-up block): start-up
+at 1 mA 132.3 ns (121.0 ns on the schematic blocks, note 74), VOUT when RUN
+rises 637 mV, peak 806 mV (rows startup, startup_peak, startup_load: met). The extracted wiring: PG 23 fF, DET0 31, Q 48, QB 42,
 S 42, FT 34, ED 25, D1 25, RUNB 13, RUN 34 (to the left edge; the
 schematic's estimates were 1 to 6 fF).
 
