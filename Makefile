@@ -29,7 +29,8 @@
 #   make startup-gds, clktree-gds  the start-up block and the clock tree drawn
 #                by layout/startup.py and layout/clktree.py into
 #                build/gds/BLOCK.gds; make controller-gds draws all the
-#                controller's drawn blocks
+#                controller's drawn blocks, make controller-net extracts them
+#                (build/extracted/BLOCK.spice, for the model's own decks)
 #   make startup-png, clktree-png  docs/startup_layout.png, docs/clktree.png
 #   make flow    the interleaver through the kit's stock OpenROAD flow
 #                (flow/run.sh, into build/flow/), its violations and slack
@@ -58,7 +59,7 @@ UNIT_NET    := build/extracted/unit_merged.spice
 PYTHON_EXE  ?= /opt/eda/bin/python3
 
 .PHONY: typ rtl routed logic test bench tools pending clean corners crossings unit-gds unit-net unit-pex unit-png \
-  startup-gds clktree-gds controller-gds startup-png clktree-png
+  startup-gds clktree-gds controller-gds controller-net startup-png clktree-png
 
 # A missing tool or kit stops here with a plain message.
 tools:
@@ -136,6 +137,14 @@ $(CLKTREE_GDS): layout/clktree.py layout/sky130.py spice/clktree.sp | tools
 
 controller-gds: startup-gds clktree-gds
 
+# the drawn controller blocks extracted by signoff (Magic, capacitance), for
+# the model's own decks (model/decks.py), which include their blocks by file
+CONTROLLER_NET := build/extracted/clktree.spice build/extracted/startup.spice
+controller-net: $(CONTROLLER_NET)
+
+$(CONTROLLER_NET): $(STARTUP_GDS) $(CLKTREE_GDS) spice/startup.sp spice/clktree.sp
+	signoff extract signoff/dogtrot.toml clktree startup
+
 # docs/startup.png is the datasheet's start-up plot: the drawn block is
 # docs/startup_layout.png
 startup-png: startup-gds
@@ -162,7 +171,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: rtl routed unit-net controller-gds test-model test-datasheet
+test: rtl routed unit-net controller-gds controller-net test-model test-datasheet
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
@@ -202,13 +211,13 @@ VENV_PY := build/venv/bin/python
 
 .PHONY: model model-plots test-model
 
-model: $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS)
+model: $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS) $(CONTROLLER_NET)
 	signoff sim signoff/dogtrot.toml model --corner $(CORNER) -j 1 --out $(MODEL_OUT)/$(CORNER)
 	python3 model/dogtrot_model.py $(call MODEL_PARAMS,$(CORNER)) --load $(LOAD)
 
 MODEL_BLOCKS := model/bench.py model/params.py model/decks.py model/measure.py \
   $(wildcard model/deck_*.sp) benches/unit.sp benches/rig.sp benches/load.sp benches/ic.sp
-$(call MODEL_PARAMS,tt): $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS) $(MODEL_BLOCKS)
+$(call MODEL_PARAMS,tt): $(ROUTED_NET) $(UNIT_NET) $(STARTUP_GDS) $(CLKTREE_GDS) $(CONTROLLER_NET) $(MODEL_BLOCKS)
 	signoff sim signoff/dogtrot.toml model --corner tt -j 1 --out $(MODEL_OUT)/tt
 
 $(VENV_PY):

@@ -2,10 +2,11 @@
 """Decks for signoff's command bench: each opens with its title, then
 $SIGNOFF_HEADER (models, corner, temperature, vdd) and $SIGNOFF_NETLIST (the
 cells of the bench, here the extracted unit). The deck's own includes of the
-unit's schematic files are dropped (the netlist holds the unit), the bench
+unit's schematic files are dropped (the netlist holds the unit), the drawn
+controller blocks' schematic files give way to their extractions, the bench
 set-up files (benches/*.sp) are written in place, and every other include
-(the schematic blocks, the interleaver's gates) keeps its file, by its path
-from the project's root."""
+(the comparator's schematic, the interleaver's gates) keeps its file, by its
+path from the project's root."""
 
 import os
 import re
@@ -13,6 +14,11 @@ import subprocess
 
 # schematic files of the cell that $SIGNOFF_NETLIST holds
 NETLIST_CELLS = ("spice/unit.sp", "spice/gdrv.sp", "spice/sc_cell.sp")
+# the drawn controller blocks: their schematic's include becomes the block's
+# extraction (make controller-net, `signoff extract`), as the deck benches
+# simulate them
+EXTRACTED = {"spice/clktree.sp": "build/extracted/clktree.spice",
+             "spice/startup.sp": "build/extracted/startup.spice"}
 # the .spiceinit of signoff's own runs: the kit's models need hsa
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
              "set numdgt=10\nset ngbehavior=hsa\n")
@@ -39,6 +45,12 @@ def expand(path, root):
         inc = m.group(1)
         if inc in NETLIST_CELLS:
             out.append("* (%s: the cell comes from $SIGNOFF_NETLIST)" % inc)
+        elif inc in EXTRACTED:
+            full = os.path.join(root, EXTRACTED[inc])
+            if not os.path.isfile(full):
+                raise RunError("%s: the extracted %s is missing (make controller-net)"
+                               % (path, EXTRACTED[inc]))
+            out.append('.include "%s"' % full)
         elif inc.startswith("benches/"):
             out.append("* ---- %s" % inc)
             out.extend(expand(inc, root))
