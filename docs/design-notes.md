@@ -688,3 +688,25 @@ E5. **The operating point at full supply could take either state of the
     and layout script): CK high 992 ps at tt, 974 to 994 ps at the other
     corners; cmp_block met every row at ss_cold and ff_hot (CK to TRIG at
     1 mV 0.4199 and 0.2715 ns).
+78. **Open: bench tie fails on the drawn clock tree, and the ripple at tt
+    doubles** (this branch 2026-12-21, `signoff sim signoff/dogtrot.toml`,
+    extracted unit, clock tree and start-up block, schematic comparator).
+    Bench tie at ss_cold: 4 bad toggles, 4 order errors, 10 PH runts (row
+    tie_toggles, at most 0: **missed**), CK to TRIG at a tie at most
+    0.780 ns and TRIG to PH at most 5.2 ns; with the schematic clock tree
+    (this branch's sizes, no wire load) the same day 0 bad toggles, at most
+    0.634 ns. Cause, as far as traced: the drawn clock tree's slower CK
+    rise (86 ps 10-90% at ss_cold against about 60 ps), which makes a
+    decision near a tie later against CK falling. Bench reg at tt: ripple
+    46.9 mVpp and undershoot 51.2 mV on the drawn blocks against 23.1 mVpp
+    and 20.0 mV with both blocks schematic (rows met: at most 60 and 120);
+    with only the clock tree drawn 48.7 mVpp, so the clock tree's is the
+    change (CK to TRIG at the natural trip 0.380 against 0.341 ns). One
+    attempt, not kept: MG1N and MG2N 1.5 to 3 um and MOP 4 to 6 um (CK
+    rise 62 ps at ss_cold, CK to TRIG at 1 mV 0.2635 ns at ff_hot, every
+    cmp_block row met there) moved the comparator's trip to -0.82 mV and
+    CK's high time to 1065 ps, and bench tie at ss_cold stopped with "no
+    flip in the 1 uV ramp" (a run that gives no figure). Left: CK's edge and
+    its high time together (the driver and the NAND sized with the drawn
+    CKB and CK, or CKB kept off the channel), then ties at ss_cold and
+    ff_hot and reg at tt again.

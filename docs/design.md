@@ -1114,6 +1114,13 @@ runt, no CK runt at either corner; TRIG's shortest low time 0.832 and
 the cause of the difference was not examined, and the flow's pulse width
 row, pending, was not run again on it).
 
+**Open on the drawn clock tree** (design note 78): bench tie at ss_cold
+fails row tie_toggles (4 bad toggles; 0 on the schematic clock tree), and
+bench reg at tt reads 46.9 mVpp of ripple and 51.2 mV of undershoot against
+23.1 and 20.0 with both blocks schematic (rows met). The whole regulator on
+both drawn blocks, bench reg at tt (this branch 2026-12-21): first firing
+4.24 ns, mean VOUT 788.7 mV (797.7 with the blocks schematic).
+
 ## Bottom plate below VSS
 
 As phase B starts, the packet current through S4 takes CB below VSS: -160 mV
