@@ -1,4 +1,5 @@
-# config.mk: the interleaver in OpenROAD-flow-scripts on sky130hd (flow/run.sh passes it as DESIGN_CONFIG)
+# Interleaver flow configuration
+# The interleaver in OpenROAD-flow-scripts on sky130hd (flow/run.sh passes it as DESIGN_CONFIG).
 FLOW_DIR     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
 PDK_ROOT     ?= /opt/pdk

@@ -1,4 +1,5 @@
-# constraint.sdc: timing constraints of the interleaver (TRIG clock, RUN reset, PH into the unit drivers)
+# Interleaver constraints
+# Timing constraints of the interleaver (TRIG clock, RUN reset, PH into the unit drivers).
 current_design interleaver
 
 # TRIG, the comparator's output, is the clock: at most one rising edge per CK

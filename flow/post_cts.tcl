@@ -1,4 +1,5 @@
-# post_cts.tcl: timing repair once the clock tree is built (POST_CTS_TCL; SKIP_CTS_REPAIR_TIMING = 1)
+# Repair after CTS
+# Timing repair once the clock tree is built (POST_CTS_TCL; SKIP_CTS_REPAIR_TIMING = 1).
 set ::clock_tree_built 1
 read_sdc $::env(INTERLEAVER_SDC)
 estimate_parasitics -placement

@@ -1,4 +1,5 @@
-# pre_cts.tcl: no clock tree on TRIG (PRE_CTS_TCL): the clock is taken away for the CTS step alone
+# No clock tree on TRIG
+# No clock tree on TRIG (PRE_CTS_TCL): the clock is taken away for the CTS step alone.
 # TRIG is driven by the comparator's own TRIG driver, sized for the 22 clock
 # pins and the route (spice/cmp.sp), straight into the flops: a tree would
 # add its insertion delay (0.28 ns at tt, two clkbuf_8 levels) to every

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# Routed interleaver to SPICE
 """Write the routed interleaver (final Verilog and SPEF of make flow) as a SPICE subcircuit.
 
 Reads the structural Verilog that flow/write_routed.tcl writes from

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# run.sh: the interleaver through the stock OpenROAD flow on sky130hd, then its routed checks and timing
+# Interleaver flow
+# The interleaver through the stock OpenROAD flow on sky130hd, then its routed checks and timing.
 # From the project's root:  make flow   (or bash flow/run.sh)
 # Works in build/flow/ (emptied first); writes nothing under FLOW_HOME.
 # Prints violations = N (routing DRC plus antenna), setup_slack_ns,

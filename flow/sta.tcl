@@ -1,4 +1,5 @@
-# sta.tcl: the routed interleaver's worst setup, hold and minimum pulse width slack at one Liberty corner
+# Routed interleaver timing
+# The routed interleaver's worst setup, hold and minimum pulse width slack at one Liberty corner.
 # Run by flow/run.sh: openroad -no_init -exit flow/sta.tcl, with
 #   STA_CORNER  slow or fast          STA_LIB  that corner's Liberty
 #   STA_RCX     the kit's OpenRCX rules at the matching RC extreme (max or min)

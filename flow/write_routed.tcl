@@ -1,4 +1,5 @@
-# write_routed.tcl: the routed interleaver for simulation: its Verilog and its wire parasitics at nominal RC
+# Routed interleaver for simulation
+# The routed interleaver for simulation: its Verilog and its wire parasitics at nominal RC.
 # Run by flow/run.sh: openroad -no_init -exit flow/write_routed.tcl, with
 #   RT_LIB      a Liberty of the kit (tt: only the cells' pins are needed)
 #   RT_RCX      the kit's OpenRCX rules at nominal RC

@@ -1,4 +1,5 @@
-# dogtrot model bench: the model against the transistors at 2 mA
+# Model bench
+# The model against the transistors at 2 mA.
 """signoff's command bench `model` (signoff/dogtrot.toml), once a corner:
 
 1. the block runs of model/params.py give the model's parameters;

@@ -1,4 +1,5 @@
-dogtrot model block run: comparator trip and the controller's static power
+Model deck: comparator trip
+* Comparator trip and the controller's static power.
 * Clock tree, comparator and the interleaver's gates as in the regulator,
 * with no unit: each PH carries its 15 fF of wire and 21 fF for the unit's
 * PH pin (the driver's NAND, spice/gdrv.sp). Short by design: a coarse and a

@@ -1,4 +1,5 @@
-dogtrot model block run: comparator to firing, and the controller's power a firing
+Model deck: comparator to firing
+* Comparator to firing, and the controller's power a firing.
 * Clock tree, comparator, the interleaver's gates and eight units on their
 * PH pins (the extracted unit), wired as in spice/dogtrot.sp; VOUT held at
 * 0.80 V. INN sits vod below the comparator's trip (vtrip, from the run of

@@ -1,4 +1,5 @@
-dogtrot model block run: static VIN current of the start-up block, RUN high
+Model deck: start-up static current
+* Static VIN current of the start-up block, RUN high.
 * The start-up block as in benches/startup_block.sp, VOUT forced from 0 to
 * 0.80 V in 300 ns so that its detector trips and RUN latches high, then
 * held: the mean VIN current from 400 to 500 ns is what the block draws from

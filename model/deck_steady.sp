@@ -1,4 +1,5 @@
-dogtrot model transistor run: the whole regulator at 2 mA, steady state
+Model deck: steady state at 2 mA
+* The whole regulator at 2 mA, steady state.
 * The regulator's own benches' set-up (benches/rig.sp, load.sp, ic.sp, as
 * benches/reg.sp uses them): the load sized for 2 mA at 0.80 V at the corner,
 * every unit in phase B at vrel (the release lifts VOUT by one packet at most), then

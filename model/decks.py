@@ -1,4 +1,5 @@
-# dogtrot model: ngspice decks for a command bench, composed and run
+# Model decks
+# ngspice decks for a command bench, composed and run.
 """Decks for signoff's command bench: each opens with its title, then
 $SIGNOFF_HEADER (models, corner, temperature, vdd) and $SIGNOFF_NETLIST (the
 cells of the bench, here the extracted unit). The deck's own includes of the

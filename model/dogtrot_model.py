@@ -1,4 +1,5 @@
-# dogtrot model: the regulator as events on CK edges, read as its equations
+# dogtrot model
+# The regulator as events on CK edges, read as its equations.
 """Event-driven model of dogtrot (numpy only).
 
 Each unit k is its flying cap Cu behind its output resistance R_k (Rout_A

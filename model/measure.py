@@ -1,4 +1,5 @@
-# dogtrot model: measurements shared by the model and its transistor runs
+# Model measurements
+# Measurements shared by the model and its transistor runs.
 """Ripple, mean, spectrum, edge timing, efficiency and the fits of the
 model's parameters from block runs. numpy only. Every function fails
 (MeasureError) rather than return a number it could not measure."""

@@ -1,4 +1,5 @@
-# dogtrot model: its parameters from block runs at the corner
+# Model parameters
+# The model's parameters from block runs at the corner.
 """Runs the block decks on the corner's header and netlist (signoff's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and fits the model's parameters:
 

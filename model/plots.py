@@ -1,4 +1,5 @@
-# dogtrot model plots: efficiency against VOUT, ripple against load, ripple spectra
+# Model plots
+# Efficiency against VOUT, ripple against load, ripple spectra.
 """Generator of docs/model_efficiency.png, docs/model_ripple.png and
 docs/model_spectrum.png (`make model-plots`; matplotlib from build/venv).
 The model runs on the parameters that bench model wrote at tt

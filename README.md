@@ -32,7 +32,7 @@ ftrig / (2 N) = 31.25 MHz.
 | gdrv | spice/gdrv.sp | non-overlap driver on VIN, G3 level-shifted to VOUT..VIN, phase B while RUN is low |
 | sc_cell | spice/sc_cell.sp | series-parallel 2:1 cell, four switches, 32 pF of cap_mim_m3_1 |
 | unit | spice/unit.sp | gdrv and sc_cell: the core, drawn by `layout/unit.py` (docs/unit.png) |
-| startup | spice/startup.sp | PMOS precharge, trip detector and latches, RUN; EN low stops the detector and leaves RUN high, so that the units hold their phases |
+| startup | spice/startup.sp | PMOS precharge, trip detector and latches, RUN; EN low stops the detector and leaves RUN high, so that the units hold their phases; drawn by `layout/startup.py` (docs/startup_layout.png) |
 | dogtrot | spice/dogtrot.sp | the top |
 
 ![The drawn unit, 149.86 x 162.51 um: the 4 x 5 MIM array in its p+ ring over the switch row and the upturned driver side by side, the channel's tracks along the bottom edge (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
