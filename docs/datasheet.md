@@ -41,6 +41,29 @@ of each block.
 | CLK | digital in | 0 to VDDC, 500 MHz | A square wave with 50% duty and 100 ps edges. The comparator decides on each rising edge. |
 | EN | digital in | 0 to VDDC | High runs the IP and low stops it: the clock stops and every unit holds its phase. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. With EN low and VOUT held at 0.80 V by the domain, both pins together draw 1.37 uA at tt and 33.8 uA at ff_hot, leakage at 100 C (bench enlow). |
 
+**Capacitance at the signal pins** (bench pins, `signoff sim
+signoff/dogtrot.toml pins --corner tt`, 2026-12-21, the tree of commit dcce515;
+clock tree and comparator schematic, start-up block
+extracted): the charge of one edge over its swing, so what a driver of the
+pin must move. CLK 2.7 fF (a rising edge; every edge alike), EN 21.8 fF
+(the clock tree's Schmitt input and the start-up block's EN with its
+drawn wire), VREF 80.9 fF (a 10 mV step while the comparator precharges,
+the cycle's kickback taken out: the input pair's gate and its overlap with
+the nodes that swing). The kickback on VREF is above, in VREF's row. Only
+tt was run.
+
+**Absolute maximum ratings.** None is characterised. Every device is one
+of the kit's 1.8 V devices; nothing was simulated outside the operating
+conditions below, and the only overstress that a bench shows is the bottom
+plates' swing below VSS when CLK stops (CLK, below). Keep VIN and VDDC
+within 1.71 to 1.89 V and every signal pin between VSS and VDDC.
+
+**Area.** The unit, as drawn, is 149.86 x 162.51 um (24354 um2, signoff's
+unit.area_um2); eight take 0.195 mm2. The start-up block is drawn at 277.1
+x 53.9 um. The whole IP is not drawn yet: the floorplan (two rows of four
+units facing a 60 um channel that holds the controller) puts it at about
+600 x 400 um, 0.24 mm2, an estimate.
+
 ## Operating conditions
 
 | condition | range |
@@ -48,7 +71,7 @@ of each block.
 | VIN, VDDC | 1.71 / 1.80 / 1.89 V: one 1.8 V rail, brought in on two pins |
 | temperature | 0 to 100 C |
 | VREF | 0.80 V. The transistor figures are at 0.80 V only; the model also covers 0.70 to 0.85 V. |
-| CLK | 500 MHz, 100 ps edges |
+| CLK | 500 MHz, 50% duty, 100 ps edges: the only frequency, duty and edge simulated |
 | load | 0 to 2 mA at VOUT. The load-step figures are for steps from 0.2 to 2 mA. |
 | VOUT capacitance | the domain's own 200 pF, with no decoupling capacitor added |
 
