@@ -688,3 +688,58 @@ E5. **The operating point at full supply could take either state of the
     fF remain (the same layout without the ring reads 249.6 fF), Magic's
     fringe from the sheet's edge to the ring's metal; about 0.1 point of
     unit efficiency at ss_cold, the ring's price.
+78. **RUN pulled down by EN on the drawn start-up block** (layout/startup.py,
+    2026-12-21). The first drawing put EN's and RUN's tracks side
+    by side in the channel, both running on to the left edge (about 50 um
+    together); EN's 100 ps fall coupled into RUN, which dipped to 1.562 V at
+    tt (bench startup_block, extracted; 1.800 V on the schematic) and with
+    the logic still 100 um from its PMOS to 1.726 V: row
+    startup_en_low_holds (RUN above 90% of VIN) was 0 in the first run and
+    thin after. Fix: the logic's NMOS and PMOS at one x, and RUN's track
+    between VSS's and VIN's, away from EN's: 1.7985 V at tt, 1.709 V at
+    ss_cold, 1.889 V at ff_hot (rows met).
+79. **A track a net made the drawn clock tree slow** (layout/clktree.py, 2026-12-21). With one channel track for each of its 24 nets the
+    channel was 18 um tall and every column crossed it: CLKB carried 26 fF of
+    wire, CLKI 21 fF, and CLK to CK was 541 ps at tt (extracted) against
+    160 ps on the schematic. Fix: nets that lie in separate stretches of x
+    share a height (seven heights, listed in the script and checked by
+    Rows.finish), and the Schmitt trigger first, so that CLKB and CLKI start
+    by the latches: 403 ps. What is left is the wire of nets that span the
+    two latches, 17 to 20 fF each.
+80. **CK fell later than it rose on the drawn clock tree** (2026-12-21). CLKI's 0.5 um pull-down and the gating NAND's 0.84 um PMOS,
+    sized for 1 fF of estimated wire, drove 17 fF and 7 fF of drawn wire:
+    CK fell 163 ps later after CLK than it rose (tt), CK was high 1163 ps
+    and low 837 ps of 2 ns, and the comparator's precharge shrank. Bench
+    cmp_block on the extracted clock tree: at ss_cold 55 TRIGs from
+    comparisons 1 mV above the trip (row cmp_trig_above), TRIG's low time
+    0.435 ns; at ff_hot one comparison 1 mV below with no TRIG (row
+    cmp_trig_missing); both rows met on the schematic clock tree the same
+    day. Fix: MI2N 0.5 to 1 um and MG1P, MG2P 0.84 to 1.68 um (schematic
+    and layout script): CK high 992 ps at tt, 974 to 994 ps at the other
+    corners; cmp_block met every row at ss_cold and ff_hot (CK to TRIG at
+    1 mV 0.4199 and 0.2715 ns).
+81. **Open: bench tie fails on the drawn clock tree, and the ripple at tt
+    doubles** (2026-12-21, `signoff sim signoff/dogtrot.toml`,
+    extracted unit, clock tree and start-up block, schematic comparator).
+    Bench tie at ss_cold: 4 bad toggles, 4 order errors, 10 PH runts (row
+    tie_toggles, at most 0: **missed**), CK to TRIG at a tie at most
+    0.780 ns and TRIG to PH at most 5.2 ns; with the schematic clock tree
+    (the sizes of 80, no wire load) the same day 0 bad toggles, at most
+    0.634 ns. Cause, as far as traced: the drawn clock tree's slower CK
+    rise (86 ps 10-90% at ss_cold against about 60 ps), which makes a
+    decision near a tie later against CK falling. Bench reg at tt: ripple
+    46.9 mVpp and undershoot 51.2 mV on the drawn blocks against 23.1 mVpp
+    and 20.0 mV with both blocks schematic (rows met: at most 60 and 120);
+    with only the clock tree drawn 48.7 mVpp, so the clock tree's is the
+    change (CK to TRIG at the natural trip 0.380 against 0.341 ns). One
+    attempt, not kept: MG1N and MG2N 1.5 to 3 um and MOP 4 to 6 um (CK
+    rise 62 ps at ss_cold, CK to TRIG at 1 mV 0.2635 ns at ff_hot, every
+    cmp_block row met there) moved the comparator's trip to -0.82 mV and
+    CK's high time to 1065 ps, and bench tie at ss_cold stopped with "no
+    flip in the 1 uV ramp" (a run that gives no figure). Left: CK's edge and
+    its high time together (the driver and the NAND sized with the drawn
+    CKB and CK, or CKB kept off the channel), then ties at ss_cold and
+    ff_hot and reg at tt again.
+    For this the clock tree's drawing (79, 80) is not in the tree: the
+    regulator simulates the clock tree's schematic at its earlier sizes
+    with its estimated wire loads (signoff/pending, clktree-drawn).
