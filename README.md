@@ -45,25 +45,28 @@ with cause and fix, are in `docs/design-notes.md`.
 
 ## Results
 
-**The tree as it stands** (the interleaver routed with no clock tree and
-simulated as routed, PH from a gate on each stage; the start-up block that
-leaves RUN high when EN falls; the load-step benches with steps before the
-natural trip and reg_b on one rail; the model's power over whole events)
-has no whole CI run yet: a run of f04f36f (with a PH flop per stage) was
-stopped after it showed the efficiency row at 51.0% at ss_cold, and the
-repair was checked bench by bench with `signoff sim` (2026-12-21, extracted
-unit, other blocks schematic): efficiency 52.86% at ss_cold and 61.73% at
-ss_1v89 (bench eff); TRIG to PH 0.731 ns at ss_1v89 (bench il_block); the
-figures of reg, reg_b, tie and cmp_block on it are in docs/design.md
-("Interleaver flow") and docs/design-notes.md (73). EN low: 1.37 uA at tt
-(bench enlow); EN falling: at most 818 mV at no load and 819 mV at 2 mA at
-ff_hot (bench enfall). The unit as redrawn to fit the floorplan's 150 x
-165 um (149.86 x 162.51 um with a p+ ring round its MIM array;
-docs/design.md, "Layout") costs about half a point at ss_cold: bench eff
-52.33% at ss_cold and 59.49% at tt; bench reg at ss_1v89 first firing 6.75
-ns, ripple 36.5 mVpp (`signoff sim`, extracted unit, 2026-12-21). What is open is in signoff/pending (the pulse width
-row of the flow, the model's efficiency at ff_hot, the grid not yet run
-again on this circuit, CI's time). The table below is the first release's.
+**The tree as it stands** differs from the first release in this: the
+interleaver is routed with no clock tree and simulated as routed, with PH
+from a gate on each stage; the start-up block leaves RUN high when EN falls
+and is drawn (`layout/startup.py`, docs/startup_layout.png) and simulated
+extracted; the unit is redrawn by placement alone, 149.86 x 162.51 um with
+a p+ ring around its MIM array, and a check over its GDS shows every well
+and ring tied (row rings_tied); the load-step benches step before the
+natural trip too, and reg_b runs on one rail; the model's power is taken
+over the window itself. The comparator and the clock tree are still
+simulated as schematics: their first drawings were too slow for their rows
+(signoff/pending). Figures of this tree, one bench at one corner with
+`signoff sim` (2026-12-21): efficiency 52.33% at ss_cold and 59.49% at tt
+on the redrawn unit (bench eff); first firing 6.75 ns at ss_1v89 (bench
+reg); start-up 99.4 ns at tt and 162.8 ns at 2 mA at ss_cold on the drawn
+start-up block (benches startup, startup_load); EN low 1.39 uA at tt (bench
+enlow); EN falling at ff_hot at most 818 mV with no load (bench
+enfall_0ma); the model within 1.61, 0.14, 0.71 and 2.64 points of the
+transistors' efficiency (bench model, tt, ss_cold, ff_hot, ss_1v89, on the
+unit as drawn before). The 16-point grid ran on commit dcc8a7f (the unit as
+drawn before, the start-up block's schematic): every row met at every
+point, first firing at most 7.50 ns (docs/corners.md). What is open is in
+signoff/pending. The table below is the first release's.
 
 All figures below are from one run: `make test` (`signoff run` on
 signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
