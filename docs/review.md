@@ -65,8 +65,8 @@ the other blocks schematic and the interleaver as the flow routes it.
 | R4-11 | untying the unit's n-well guard ring passes DRC and LVS | a planted layout fault and a connectivity check of the rings over the GDS | fixed: layout/ring_ties.py (bench ring_ties, row rings_tied of signoff/unit.toml, at most 0): 11 wells and rings, 0 untied; fault layout_nwell_ring_untied reads 1 and fails the row |
 | R4-12 | VDDC had its own source in every bench | bench reg_b with VIN and VDDC on one source behind the rail's 1 ohm and 1 nF (rig parameter onerail); its rows at the binding limits | fixed: reg_b at tt on one rail, first firing 4.98 ns, undershoot 22.7 mV (branch run of 2026-12-20); the CI run at every corner |
 | R4-13 | the model's agreement on ripple alone could not tell a wrong model; unequal windows | equal windows (the model over the transistors' own firings); project rows model_fire_rate (at most 10%) and model_efficiency (at most 3 points); unit tests with unequal phase-A and phase-B values | fixed: VIN's charge over the window itself and the transistors' firing direction read from G1 low (docs/design-notes.md, 75); efficiency 1.61 / 0.14 / 0.71 / 2.64 points apart, fire rate 3.03 / 0.08 / 3.33 / 3.11%, ripple 4.02 / 13.25 / 2.23 / 17.23% (tt, ss_cold, ff_hot, ss_1v89; bench model, `signoff sim`, 2026-12-21); the CI run at every corner |
-| R4-14 | documents disagreed with their runs; missing integrator sections | the datasheet regenerated from its runs | in part: the figures this work moved are regenerated (EN, EN-low current, steps, start-up); absolute maximum ratings, area, CLK tolerance and pin capacitances are the next part of the work |
-| R4-15 | files under model/ and flow/ opened with summaries; documents did not address the reader; long pending rows | title-only openings, user-guide documents | pending: the next part of the work |
+| R4-14 | documents disagreed with their runs; missing integrator sections | the datasheet regenerated from its runs | in part: the figures this work moved are regenerated (EN, EN-low current, steps, start-up); the datasheet gives the capacitance at CLK, EN and VREF (bench pins at tt), the drawn unit's and start-up block's areas and the IP's floorplan estimate, says that no absolute maximum rating is characterised and that 500 MHz, 50% and 100 ps edges are the only CLK simulated; the results table is still the first release's |
+| R4-15 | files under model/ and flow/ opened with summaries; documents did not address the reader; long pending rows | title-only openings, user-guide documents | in part: every file under model/ and flow/ opens with a title a few words long; the README and the design document do not yet address the reader as "you" throughout |
 | R4-16 | the comparator-tail fault claimed to move the model's comparator delay with no run showing it | the fault applied once and run through bench model at tt | shown: the model's comparator delay 0.358 -> 0.484 ns and the transistors' ripple 19.27 -> 24.31 mVpp; the model follows (its rows stay met), and the fault is caught by row cmp_delay_ff (scratch copy, 2026-12-20) |
 | R4-17 | a fifth of the unit empty, the IP's area stated nowhere, no tap ring round the MIM array | compacted unit with a tap ring, the area in the datasheet | fixed: the driver beside the switch row, a p+ ring on VSS round the array; the unit 149.86 x 162.51 um, 24354 um2 (unit.area_um2), in docs/datasheet.md |
 
