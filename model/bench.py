@@ -16,9 +16,8 @@
    transistors x 100, fire_rate_error_pct (firings per CK: the windows'
    lengths compared), efficiency_diff_points (|model - transistors|, the
    transistors' from the power at the VIN and VDDC pins and into the load,
-   each side's power over whole events: from the quiet gap before the event
-   that holds its first firing to the gap before the one that holds its
-   last),
+   each side's power over its own window, firing to firing, the model's
+   VIN charge taken over the window itself),
    with the figures beside them and the parameters; and, for the record,
    the model's ripple over 1 us after 1 us of settling.
 
@@ -38,8 +37,6 @@ import measure          # noqa: E402
 import params           # noqa: E402
 
 ILOAD = 2e-3
-# firings less than two CK periods apart are one event (as in benches/reg_steps.sp)
-EVENT_GAP = 4e-9
 TSS = 120e-9     # the transistor run: settling, then about 70 ns of steady state
 TSET = 50e-9     # settled by then: within 0.3 mV of the steady mean at
                  # ss_cold, where full-rate firing settles slowest (15 ns)
@@ -84,11 +81,11 @@ def main():
         ripple_tran = measure.ripple_mvpp(tt, w["v(vout)"], ta, tb)
         mean_tran = measure.mean(tt, w["v(vout)"], ta, tb) * 1e3
         rate_tran = (i1 - i0) * dogtrot_model.TCK / (tb - ta)
-        # power over whole events: the edges in the quiet gaps before the
-        # events that hold firings i0 and i1, so that neither cuts a packet
-        # in flight (at 1.89 V the firings come in pairs 2 ns apart, and an
-        # edge on a pair's second firing took half the first's charge)
-        pa, pb = measure.event_edges(tf, i0, i1, EVENT_GAP)
+        # power over the same window, firing i0 to firing i1: the packet
+        # that firing i0 starts is inside it and firing i1's is not, on both
+        # sides (the model takes VIN's charge over the window itself, so a
+        # packet still in flight at an edge counts in part on both sides)
+        pa, pb = ta, tb
         p_vin = measure.mean(tt, w["v(vin)"] * w["i(vavin)"], pa, pb)
         p_vddc = measure.mean(tt, w["v(vddc)"] * w["i(vavddc)"], pa, pb)
         p_out = measure.mean(tt, w["v(vout)"] * w["iout"], pa, pb)
@@ -113,7 +110,7 @@ def main():
         ripple_model = measure.ripple_mvpp(twm, vwm, tam, tbm)
         mean_model = measure.mean(twm, vwm, tam, tbm) * 1e3
         rate_model = (i1 - i0) * dogtrot_model.TCK / (tbm - tam)
-        pam, pbm = measure.event_edges(run.tfire, j0, j1, EVENT_GAP)
+        pam, pbm = tam, tbm
         pm = run.power(pam, pbm, ILOAD)
         into_a_model = bool(run.into_a[j0])
         ms = dogtrot_model.steady(m, ILOAD)

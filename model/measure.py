@@ -70,31 +70,6 @@ def firing_window(tfire, t0, t1=np.inf):
     return tf[0], tf[-1]
 
 
-def event_edges(tfire, i0, i1, gap):
-    """Power window edges for firings i0 .. i1 (indices into tfire, sorted):
-    each edge at the middle of the quiet gap before the event (firings less
-    than gap apart) that holds that firing, so that no edge cuts an event's
-    packets in flight. Where the firings before an edge's firing have no
-    such gap (at full rate, a firing at every comparison), the edge is the
-    firing itself, and where both edges fall in one event the window is
-    firing i0 to firing i1: evenly spaced firings make whole periods there.
-    Indices outside the firings fail."""
-    tf = np.sort(np.asarray(tfire, float))
-    if not (0 <= i0 < i1 < tf.size):
-        raise MeasureError("firings %d..%d outside the %d found" % (i0, i1, tf.size))
-
-    def edge(i):
-        j = i
-        while j > 0 and tf[j] - tf[j - 1] < gap:
-            j -= 1
-        return tf[i] if j == 0 else 0.5 * (tf[j - 1] + tf[j])
-
-    ta, tb = edge(i0), edge(i1)
-    if tb <= ta:
-        return tf[i0], tf[i1]
-    return ta, tb
-
-
 def _within(t, v, ta, tb):
     """v on [ta, tb], with its values at ta and tb interpolated in."""
     t = np.asarray(t, float)

@@ -52,38 +52,6 @@ class Window(unittest.TestCase):
             measure.firing_window([1.0, 3.0, 9.0], 2.0, 8.0)
 
 
-class EventEdges(unittest.TestCase):
-    # firings in events: (1.0), (5.0, 5.8), (10.0, 10.9, 11.5), (16.0)
-    TF = [10.9, 1.0, 5.8, 16.0, 5.0, 11.5, 10.0]
-
-    def test_edges_in_the_gaps_before_the_events(self):
-        # firing 2 (5.8) is in the event from 5.0: edge between 1.0 and 5.0;
-        # firing 5 (11.5) in the event from 10.0: edge between 5.8 and 10.0
-        self.assertEqual(measure.event_edges(self.TF, 2, 5, gap=2.0), (3.0, 7.9))
-
-    def test_first_firing_of_an_event_takes_its_own_gap(self):
-        self.assertEqual(measure.event_edges(self.TF, 1, 6, gap=2.0), (3.0, 13.75))
-
-    def test_a_larger_gap_joins_events(self):
-        # at 4.1 the 4.0 gap from 1.0 joins 5.8's event to the first, which
-        # has no gap before it: that edge is the firing itself
-        self.assertEqual(measure.event_edges(self.TF, 2, 6, gap=4.1), (5.8, 13.75))
-        self.assertEqual(measure.event_edges(self.TF, 3, 6, gap=4.1), (7.9, 13.75))
-
-    def test_full_rate_is_firing_to_firing(self):
-        tf = [2.0 * k + 0.3 for k in range(12)]
-        self.assertEqual(measure.event_edges(tf, 3, 9, gap=4.0), (6.3, 18.3))
-
-    def test_both_edges_in_one_event_is_firing_to_firing(self):
-        self.assertEqual(measure.event_edges(self.TF, 4, 5, gap=2.0), (10.9, 11.5))
-
-    def test_indices_outside_fail(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.event_edges(self.TF, 2, 7, gap=2.0)
-        with self.assertRaises(measure.MeasureError):
-            measure.event_edges(self.TF, 3, 3, gap=2.0)
-
-
 class RippleAndMean(unittest.TestCase):
     def test_sine_peak_to_peak_in_mv(self):
         t, v = sine(0.010, 100e6, offset=0.8)

@@ -802,17 +802,21 @@ most 20%), fire_rate_error_pct (firings per CK, so the windows' lengths
 compared; row model_fire_rate, at most 10%) and efficiency_diff_points
 (the transistors' efficiency from the power at the VIN and VDDC pins and
 into the load, the model's from its power terms, each side's power over
-whole events: from the quiet gap before the event that holds the window's
-first firing to the gap before the one that holds its last, since at 1.89 V
-the firings come in pairs 2 ns apart and an edge on a firing cuts a packet
-in flight; row model_efficiency, at most 3 points), with both sides'
+its own window, firing to firing; row model_efficiency, at most 3 points),
+with both sides'
 figures and every parameter, and for the
 record the model's ripple over 1 us after 1 us of settling (before R4-13
 the ripple row compared that against the transistors' 70 ns). Benches share no results; the bench fails
 when a run fails or a figure is missing. `make model LOAD=2m [CORNER=tt]`
 runs the bench at the corner and then the model at the load.
 
-The model's VIN charge is taken over the power window itself: in phase A
+The power windows were once widened to the quiet gaps around the events
+that hold their first and last firings (at 1.89 V firings come in pairs 2 ns
+apart, and with VIN's charge booked at the end of each phase A an edge on a
+pair cut a packet); at tt on the redrawn unit, where firings come 2 to 4 ns
+apart, that chained back 15 ns into the settling and read the transistors'
+efficiency 8 points low, so each side's power is now taken firing to
+firing, and the model's VIN charge is taken over the power window itself: in phase A
 a unit's cap sits in series between VIN and VOUT, so VIN's charge through
 it is Cu times the fall of the cap's voltage over the part of each phase A
 that lies inside the window (`Run.q_vin`); a phase A cut by a window's
@@ -1307,7 +1311,7 @@ supplies the models, corner, temperature, seed and cells.
 | enfall, enfall_0ma | one body, benches/enfall_body.sp: the reg rig at 2 mA (enfall) or at no load (enfall_0ma, a segment sized for 1 uA), two benches so that the loads run side by side; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
 | enlow | the reg rig, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running; EN high from 0.5 ns (VOUT from 0.78 V, so units fire) to 80 ns: i_enlow_ua (VIN and VDDC pins together, mean from 200 to 400 ns), i_vin_ua, i_vddc_ua, i_hold_ua, vout_mv, run_held (RUN high and CK low while EN is low) |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
-| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, each side over whole events, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
+| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, each side firing to firing, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
 | flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
