@@ -743,3 +743,12 @@ E5. **The operating point at full supply could take either state of the
     For this the clock tree's drawing (79, 80) is not in the tree: the
     regulator simulates the clock tree's schematic at its earlier sizes
     with its estimated wire loads (signoff/pending, clktree-drawn).
+82. **Each drawn block takes from the efficiency margin at ss_cold.** Bench
+    eff at ss_cold (`signoff sim`, 2026-12-21): 52.86% with the unit as
+    first drawn and every other block schematic, 52.33% on the unit redrawn
+    by placement (its gate tracks and PH and RUN longer, 76), 52.09% with
+    the start-up block drawn as well, against the 52% row. A drawn
+    comparator or clock tree adds wire on CK and on the nodes it switches
+    every cycle, where VDDC's power at 1.71 V is already a fifth of the
+    losses: each must come with bench eff at ss_cold.
+
