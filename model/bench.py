@@ -3,9 +3,9 @@
 """signoff's command bench `model` (signoff/dogtrot.toml), once a corner:
 
 1. the block runs of model/params.py give the model's parameters;
-2. the whole regulator on transistors (model/deck_steady.sp: the extracted
-   unit, the other blocks schematic) runs 2 mA from the benches' initial
-   state (VOUT and every cap at VREL, every unit in phase B) for TSS; its
+2. the whole regulator on transistors (model/deck_steady.sp) runs 2 mA
+   from the benches' initial state (VOUT and every cap at VREL, every unit
+   in phase B) for TSS; its
    window runs from the first firing after TSET (the run's firing i0) to
    the last (firing i1): whole firing periods;
 3. the model runs 2 mA from the same initial state, and its window runs
@@ -37,9 +37,11 @@ import measure          # noqa: E402
 import params           # noqa: E402
 
 ILOAD = 2e-3
-TSS = 120e-9     # the transistor run: settling, then about 70 ns of steady state
-TSET = 50e-9     # settled by then: within 0.3 mV of the steady mean at
-                 # ss_cold, where full-rate firing settles slowest (15 ns)
+TSS = 160e-9     # the transistor run: settling, then about 70 ns of steady state
+TSET = 90e-9     # settled by then: at ss_cold, where full-rate firing settles
+                 # slowest, the drawn start-up block's release puts the first
+                 # firing at 24.7 ns and the 10 ns mean reaches 785.4 of
+                 # 786.8 mV at 80 to 90 ns (bench model, 2026-12-21)
 VREL = 0.79      # VOUT and every cap at the start (benches/ic.sp), in both
 STEADY_COLUMNS = ("v(vout)", "f", "na", "iout", "v(vin)", "i(vavin)", "v(vddc)",
                   "i(vavddc)")

@@ -791,10 +791,10 @@ offset (model/deck_cmp.sp); the controller firing eight extracted units for
 the TRIG-to-gate delays and the VDDC energy, timed over the ring's second
 turn, where every TRIG toggles a PH (model/deck_fire.sp, 46 ns); the
 start-up block's static current (model/deck_static.sp). The same bench then
-runs the whole regulator at 2 mA for 120 ns (model/deck_steady.sp) and the
+runs the whole regulator at 2 mA for 160 ns (model/deck_steady.sp) and the
 model at 2 mA, both from the benches' initial state (VOUT and every cap at
 0.79 V, every unit in phase B), and compares them over equal windows
-(R4-13): the transistors' from their first firing after 50 ns to their
+(R4-13): the transistors' from their first firing after 90 ns to their
 last, the model's over as many of its own firings, from the one nearest
 the transistors' first that goes the same way (into A or into B). Over
 those windows it prints ripple_error_pct (row model_agreement, locked, at
@@ -1311,7 +1311,7 @@ supplies the models, corner, temperature, seed and cells.
 | enfall, enfall_0ma | one body, benches/enfall_body.sp: the reg rig at 2 mA (enfall) or at no load (enfall_0ma, a segment sized for 1 uA), two benches so that the loads run side by side; EN falls at one of four points across a firing period (edge from 101, 102.1, 103.2, 104.3 ns) and rises again 100 ns later (50% to 50%); each run ends 200 ns after that: vout_peak_mv_0ma and _2ma (highest VOUT from EN falling to the end, worst of four), kick_mv_* (highest VOUT while EN is low less the mean of the 20 ns before), vout_rise_mv_* (VOUT as EN rises again, lowest of four), t78_ns_* (EN rising again to VOUT at 0.78 V, 0 when it is there already; worst of four), run_en_low_min_v_*, cb_min_mv, one line per run |
 | enlow | the reg rig, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running; EN high from 0.5 ns (VOUT from 0.78 V, so units fire) to 80 ns: i_enlow_ua (VIN and VDDC pins together, mean from 200 to 400 ns), i_vin_ua, i_vddc_ua, i_hold_ua, vout_mv, run_held (RUN high and CK low while EN is low) |
 | cmp_noise | the clock tree and a free comparator at a tie, then a second comparator frozen in evaluation (section "Comparator"): noise_est_uv_rms, an estimate from .noise, with t_int and the parts of the noise |
-| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 120 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 50 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, each side firing to firing, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
+| model | command (model/bench.py): the unit, comparator and controller block runs and the start-up block's static current at the corner; the whole regulator at 2 mA for 160 ns from the benches' initial state (vrel 0.79 V), its window from its first firing after 90 ns to its last; the model at 2 mA from the same state, over as many of its own firings from the one nearest the transistors' first that goes the same way (into A or into B): ripple_error_pct (row model_agreement, at most 20%), fire_rate_error_pct (firings per CK, row model_fire_rate, at most 10%), efficiency_diff_points (the transistors' from the power at the VIN and VDDC pins and into the load, each side firing to firing, row model_efficiency, at most 3 points), both sides' figures, the windows, the model's ripple over 1 us after 1 us, every parameter (section "Model") |
 | flow | command (make flow, flow/run.sh): the stock OpenROAD flow of the interleaver, then OpenSTA at the slow and fast Liberty corners: violations, setup_slack_ns, hold_slack_ns (section "Interleaver flow") |
 | wave_step, wave_startup | no row: one load step at 2 mA and start-up at 1 mA on the reg and startup rigs, written with wrdata into the run folder for the datasheet's plots (make datasheet-plots) |
 
