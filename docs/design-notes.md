@@ -751,4 +751,18 @@ E5. **The operating point at full supply could take either state of the
     comparator or clock tree adds wire on CK and on the nodes it switches
     every cycle, where VDDC's power at 1.71 V is already a fifth of the
     losses: each must come with bench eff at ss_cold.
+83. **The model bench's windows on the drawn start-up block.** With the
+    start-up block drawn, the regulator's first firing comes 8 ns later
+    (td 6 to 9 ns, the detector's wire), and at ss_cold VOUT was still
+    rising through the window that started at 50 ns: 39.1 mVpp of
+    "ripple" against the model's 26.3 (row model_agreement, 32.6%). And at
+    tt the power window, widened to the quiet gaps around its events,
+    chained back into the settling where firings come 2 to 4 ns apart:
+    the transistors' efficiency read 51.4% (8.1 points from the model's).
+    Fix: the transistor run 160 ns and its window from the first firing
+    after 90 ns (the 10 ns mean at ss_cold is then within 1.4 mV of its
+    end), and each side's power firing to firing (the model's VIN charge is
+    taken over its window, 75). Bench model (`signoff sim`, 2026-12-21):
+    ripple within 2.3 / 17.2 / 6.3 / 17.0%, efficiency within 0.23 / 0.01 /
+    0.70 / 1.57 points (tt, ss_cold, ff_hot, ss_1v89).
 

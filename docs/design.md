@@ -821,18 +821,22 @@ a unit's cap sits in series between VIN and VOUT, so VIN's charge through
 it is Cu times the fall of the cap's voltage over the part of each phase A
 that lies inside the window (`Run.q_vin`); a phase A cut by a window's
 edge counts only in part. The transistors' firing direction is read from
-the units in phase A, those whose S1 (a PMOS from VIN) is on, G1 low. On
-the final circuit (`signoff sim signoff/dogtrot.toml model --corner C`,
-2026-12-21, extracted unit, other blocks schematic):
+the units in phase A, those whose S1 (a PMOS from VIN) is on, G1 low. On the tree with the unit redrawn and the start-up block drawn, each
+side's power firing to firing, the transistors' window from their first
+firing after 90 ns (`signoff sim signoff/dogtrot.toml model --corner C`,
+2026-12-21; extracted unit and start-up block, comparator and clock tree
+schematic, routed interleaver):
 
 | corner | tt | ss_cold | ff_hot | ss_1v89 |
 |---|---|---|---|---|
-| efficiency at 2 mA, model, % | 58.33 | 54.47 | 57.63 | 62.08 |
-| efficiency at 2 mA, transistors, % | 59.93 | 54.33 | 58.34 | 59.44 |
-| efficiency_diff_points (row model_efficiency, at most 3) | 1.61 | 0.14 | 0.71 | 2.64 |
-| ripple at 2 mA, model / transistors, mVpp | 22.24 / 23.18 | 14.63 / 16.86 | 27.36 / 26.77 | 30.37 / 36.70 |
-| ripple_error_pct (row model_agreement, at most 20) | 4.02 | 13.25 | 2.23 | 17.23 |
-| fire_rate_error_pct (row model_fire_rate, at most 10) | 3.03 | 0.08 | 3.33 | 3.11 |
+| efficiency at 2 mA, model, % | 60.41 | 54.72 | 66.26 | 62.13 |
+| efficiency at 2 mA, transistors, % | 60.18 | 54.73 | 65.56 | 63.69 |
+| efficiency_diff_points (row model_efficiency, at most 3) | 0.23 | 0.01 | 0.70 | 1.57 |
+| ripple at 2 mA, model / transistors, mVpp | 22.40 / 21.90 | 4.18 / 5.05 | 27.30 / 29.14 | 30.33 / 36.55 |
+| ripple_error_pct (row model_agreement, at most 20) | 2.29 | 17.24 | 6.30 | 17.01 |
+| fire_rate_error_pct (row model_fire_rate, at most 10) | 0.06 | 0.08 | 0.06 | 2.91 |
+
+The first release's figures, before the windows were equalised:
 
 | corner | tt | ss_cold | ff_hot | ss_1v89 |
 |---|---|---|---|---|
