@@ -254,11 +254,12 @@ parameters taken from block runs of bench model):
 At 0.80 V and 1.5 mA the model gives 59.5% at tt, against 59.73% from the
 transistors (bench eff, `signoff sim signoff/dogtrot.toml eff --corner tt`,
 2026-12-21, commit 3c2e834, extracted unit): the model reads 0.2 points low
-there. At 2 mA its efficiency is within 1.61 (tt), 0.14 (ss_cold), 0.71
-(ff_hot) and 2.64 points (ss_1v89) of the transistors' over the same
-firings, and its ripple within 4.0%, 13.2%, 2.2% and 17.2% (rows
+there. At 2 mA its efficiency is within 0.23 (tt), 0.01 (ss_cold), 0.70
+(ff_hot) and 1.57 points (ss_1v89) of the transistors' over the same
+firings, and its ripple within 2.3%, 17.2%, 6.3% and 17.0% (rows
 model_efficiency, at most 3 points, and model_agreement, at most 20%;
-bench model, `signoff sim`, 2026-12-21).
+bench model, `signoff sim`, 2026-12-21, on the redrawn unit and the drawn
+start-up block).
 
 ![Ripple against load, model at tt](model_ripple.png)
 

@@ -64,7 +64,7 @@ the other blocks schematic and the interleaver as the flow routes it.
 | R4-10 | `make unit-gds unit-pex` ran no DRC and no LVS | `make unit-pex` runs `signoff run signoff/unit.toml --only drc,lvs` before the regulator bench | fixed |
 | R4-11 | untying the unit's n-well guard ring passes DRC and LVS | a planted layout fault and a connectivity check of the rings over the GDS | fixed: layout/ring_ties.py (bench ring_ties, row rings_tied of signoff/unit.toml, at most 0): 11 wells and rings, 0 untied; fault layout_nwell_ring_untied reads 1 and fails the row |
 | R4-12 | VDDC had its own source in every bench | bench reg_b with VIN and VDDC on one source behind the rail's 1 ohm and 1 nF (rig parameter onerail); its rows at the binding limits | fixed: reg_b at tt on one rail, first firing 4.98 ns, undershoot 22.7 mV (branch run of 2026-12-20); the CI run at every corner |
-| R4-13 | the model's agreement on ripple alone could not tell a wrong model; unequal windows | equal windows (the model over the transistors' own firings); project rows model_fire_rate (at most 10%) and model_efficiency (at most 3 points); unit tests with unequal phase-A and phase-B values | fixed: VIN's charge over the window itself and the transistors' firing direction read from G1 low (docs/design-notes.md, 75); efficiency 1.61 / 0.14 / 0.71 / 2.64 points apart, fire rate 3.03 / 0.08 / 3.33 / 3.11%, ripple 4.02 / 13.25 / 2.23 / 17.23% (tt, ss_cold, ff_hot, ss_1v89; bench model, `signoff sim`, 2026-12-21); the CI run at every corner |
+| R4-13 | the model's agreement on ripple alone could not tell a wrong model; unequal windows | equal windows (the model over the transistors' own firings); project rows model_fire_rate (at most 10%) and model_efficiency (at most 3 points); unit tests with unequal phase-A and phase-B values | fixed: VIN's charge over the window itself, the transistors' firing direction read from G1 low, each side's power firing to firing and the window after 90 ns (docs/design-notes.md, 75 and 83); efficiency 0.23 / 0.01 / 0.70 / 1.57 points apart, fire rate 0.06 / 0.08 / 0.06 / 2.91%, ripple 2.29 / 17.24 / 6.30 / 17.01% (tt, ss_cold, ff_hot, ss_1v89; bench model, `signoff sim`, 2026-12-21, unit redrawn, start-up block drawn); the CI run at every corner |
 | R4-14 | documents disagreed with their runs; missing integrator sections | the datasheet regenerated from its runs | in part: the figures this work moved are regenerated (EN, EN-low current, steps, start-up); the datasheet gives the capacitance at CLK, EN and VREF (bench pins at tt), the drawn unit's and start-up block's areas and the IP's floorplan estimate, says that no absolute maximum rating is characterised and that 500 MHz, 50% and 100 ps edges are the only CLK simulated; the results table is still the first release's |
 | R4-15 | files under model/ and flow/ opened with summaries; documents did not address the reader; long pending rows | title-only openings, user-guide documents | in part: every file under model/ and flow/ opens with a title a few words long; the README and the design document do not yet address the reader as "you" throughout |
 | R4-16 | the comparator-tail fault claimed to move the model's comparator delay with no run showing it | the fault applied once and run through bench model at tt | shown: the model's comparator delay 0.358 -> 0.484 ns and the transistors' ripple 19.27 -> 24.31 mVpp; the model follows (its rows stay met), and the fault is caught by row cmp_delay_ff (scratch copy, 2026-12-20) |
