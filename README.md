@@ -56,14 +56,14 @@ natural trip too, and reg_b runs on one rail; the model's power is taken
 over the window itself. The comparator and the clock tree are still
 simulated as schematics: their first drawings were too slow for their rows
 (signoff/pending). Figures of this tree, one bench at one corner with
-`signoff sim` (2026-12-21): efficiency 52.33% at ss_cold and 59.49% at tt
-on the redrawn unit (bench eff); first firing 6.75 ns at ss_1v89 (bench
+`signoff sim` (2026-12-21): efficiency 52.09% at ss_cold (bench eff; the
+row's 52% leaves 0.09 points, docs/design-notes.md 82); first firing 6.75 ns at ss_1v89 (bench
 reg); start-up 99.4 ns at tt and 162.8 ns at 2 mA at ss_cold on the drawn
 start-up block (benches startup, startup_load); EN low 1.39 uA at tt (bench
 enlow); EN falling at ff_hot at most 818 mV with no load (bench
-enfall_0ma); the model within 1.61, 0.14, 0.71 and 2.64 points of the
-transistors' efficiency (bench model, tt, ss_cold, ff_hot, ss_1v89, on the
-unit as drawn before). The 16-point grid ran on commit dcc8a7f (the unit as
+enfall_0ma); the model within 0.23, 0.01, 0.70 and 1.57 points of the
+transistors' efficiency and within 2.3, 17.2, 6.3 and 17.0% of their
+ripple (bench model, tt, ss_cold, ff_hot, ss_1v89). The 16-point grid ran on commit dcc8a7f (the unit as
 drawn before, the start-up block's schematic): every row met at every
 point, first firing at most 7.50 ns (docs/corners.md). What is open is in
 signoff/pending. The table below is the first release's.
