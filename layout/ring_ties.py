@@ -28,7 +28,9 @@ L = {"nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "nsdm": (93, 44),
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 
-def check(gds, supplies):
+def read_top(gds):
+    """The layout of gds and its top cell; a file that can't be read, or
+    that holds no cell, stops the check."""
     ly = db.Layout()
     try:
         ly.read(gds)
@@ -36,7 +38,11 @@ def check(gds, supplies):
         raise SystemExit(f"ring_ties: can't read {gds}: {e}")
     if not ly.top_cells():
         raise SystemExit(f"ring_ties: {gds} has no cell")
-    top = ly.top_cells()[0]
+    return ly, ly.top_cells()[0]
+
+
+def check(gds, supplies):
+    ly, top = read_top(gds)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     r = {k: l2n.make_layer(ly.layer(*v), k) for k, v in L.items()}
     # derived layers: n+ and p+ taps; via3 to met3 and to the MIM's top plate
@@ -124,14 +130,8 @@ if __name__ == "__main__":
         args = args[2:]
     supplies = set(args) or {"VIN", "VOUT", "VSS"}
     if netlist:
-        ly = db.Layout()
-        try:
-            ly.read(gds)
-        except RuntimeError as e:
-            raise SystemExit(f"ring_ties: can't read {gds}: {e}")
-        if not ly.top_cells():
-            raise SystemExit(f"ring_ties: {gds} has no cell")
-        missing = supplies - ports(netlist, ly.top_cells()[0].name)
+        ly, top = read_top(gds)
+        missing = supplies - ports(netlist, top.name)
         if missing:
             raise SystemExit(f"ring_ties: {sorted(missing)} not ports of the netlist {netlist}")
     check(gds, supplies)
