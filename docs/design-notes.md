@@ -765,4 +765,17 @@ E5. **The operating point at full supply could take either state of the
     taken over its window, 75). Bench model (`signoff sim`, 2026-12-21):
     ripple within 2.3 / 17.2 / 6.3 / 17.0%, efficiency within 0.23 / 0.01 /
     0.70 / 1.57 points (tt, ss_cold, ff_hot, ss_1v89).
+84. **Open: a comparison decided wrong between coarse time steps.** With
+    the clock tree drawn (a first drawing, resized for its wire, not in this
+    tree), bench reg at tt found no settled light-load period. Tracing the
+    deck that `signoff sim` wrote, run alone with every node saved: at
+    `tran 20p ... 200p` ngspice crossed CK's rise and the decision in steps
+    of about 65 ps, and the comparison at 70.59 ns decided "below" while
+    VOUT stayed 4 to 7 mV above VREF's node through the whole decision (two
+    comparisons earlier, 1 to 3 mV above had given "above"). So a trip
+    fired twice and the 2 mA ripple read 47 mVpp; with a 25 ps cap the same
+    deck fires once at each trip and reads 23.03 mVpp (23 minutes on one
+    core against about 13). Which trips go wrong depends on where the time
+    points land on CK's edge, so any change to CK moves them; the double
+    firings seen at ss_1v89 may be the same (signoff/pending, reg-step-cap).
 
