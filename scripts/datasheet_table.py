@@ -24,11 +24,12 @@ import tomllib
 BEGIN = "<!-- datasheet-table: begin -->"
 END = "<!-- datasheet-table: end -->"
 
-EXTRACTED = "extracted unit, other blocks schematic"
+EXTRACTED = "extracted unit and start-up block, other blocks schematic"
+STARTUP = "extracted start-up block"
 # Which netlist each bench simulates. signoff's table says "on the schematic"
 # for every row of a models configuration, but every bench that instantiates
-# the unit simulates its extracted netlist ([[cell]] unit in
-# signoff/dogtrot.toml); the other analog blocks are schematic.
+# a drawn block simulates its extracted netlist ([[cell]] unit and startup in
+# signoff/dogtrot.toml); the comparator and the clock tree are schematic.
 SOURCE = {
     "reg": EXTRACTED,
     "reg_b": EXTRACTED,
@@ -37,17 +38,21 @@ SOURCE = {
     "startup_vin": EXTRACTED,
     "startup_load": EXTRACTED,
     "idle": EXTRACTED,
-    "unit": EXTRACTED,
+    "enlow": EXTRACTED,
+    "enfall": EXTRACTED,
+    "enfall_0ma": EXTRACTED,
+    "unit": "extracted unit",
     "model": "model against transistors (" + EXTRACTED + ")",
     "cmp_block": "schematic",
     "cmp_offset": "schematic",
     "cmp_noise": "schematic",
-    "tie": "schematic",
-    "startup_block": "schematic",
-    "startup_ramp": "schematic",
+    "tie": "schematic (comparator, clock tree, drivers), routed interleaver",
+    "startup_block": STARTUP,
+    "startup_ramp": STARTUP,
     "logic": "Icarus",
     "flow": "routed layout (OpenROAD)",
     "unit_eff": "extracted unit",
+    "ring_ties": "drawn unit (GDS)",
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

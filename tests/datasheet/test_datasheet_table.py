@@ -83,10 +83,12 @@ class Worst(Run):
 class Cells(Run):
     def test_netlist_from_the_bench(self):
         r = self.rows()
-        self.assertEqual(r["ripple"]["source"], "extracted unit, other blocks schematic")
-        self.assertEqual(r["dead_ab"]["source"], "extracted unit, other blocks schematic")
+        self.assertEqual(r["ripple"]["source"],
+                         "extracted unit and start-up block, other blocks schematic")
+        self.assertEqual(r["dead_ab"]["source"], "extracted unit")
         self.assertEqual(r["offset_sigma"]["source"], "schematic")
-        self.assertEqual(r["tie_toggles"]["source"], "schematic")
+        self.assertEqual(r["tie_toggles"]["source"],
+                         "schematic (comparator, clock tree, drivers), routed interleaver")
         self.assertEqual(r["logic_bench"]["source"], "Icarus")
 
     def test_unknown_bench_fails(self):

@@ -45,93 +45,70 @@ with cause and fix, are in `docs/design-notes.md`.
 
 ## Results
 
-**The tree as it stands** differs from the first release in this: the
-interleaver is routed with no clock tree and simulated as routed, with PH
-from a gate on each stage; the start-up block leaves RUN high when EN falls
-and is drawn (`layout/startup.py`, docs/startup_layout.png) and simulated
-extracted; the unit is redrawn by placement alone, 149.86 x 162.51 um with
-a p+ ring around its MIM array, and a check over its GDS shows every well
-and ring tied (row rings_tied); the load-step benches step before the
-natural trip too, and reg_b runs on one rail; the model's power is taken
-over the window itself. The comparator and the clock tree are still
-simulated as schematics: their first drawings were too slow for their rows
-(signoff/pending). Figures of this tree, one bench at one corner with
-`signoff sim` (2026-12-21): efficiency 52.09% at ss_cold (bench eff; the
-row's 52% leaves 0.09 points, docs/design-notes.md 82); first firing 6.75 ns at ss_1v89 (bench
-reg); start-up 99.4 ns at tt and 162.8 ns at 2 mA at ss_cold on the drawn
-start-up block (benches startup, startup_load); EN low 1.39 uA at tt (bench
-enlow); EN falling at ff_hot at most 818 mV with no load (bench
-enfall_0ma); the model within 0.23, 0.01, 0.70 and 1.57 points of the
-transistors' efficiency and within 2.3, 17.2, 6.3 and 17.0% of their
-ripple (bench model, tt, ss_cold, ff_hot, ss_1v89). The 16-point grid ran on commit dcc8a7f (the unit as
-drawn before, the start-up block's schematic): every row met at every
-point, first firing at most 7.50 ns (docs/corners.md). What is open is in
-signoff/pending. The table below is the first release's.
+All figures below are from one run: `make test` (`.ci/run`: `signoff run`
+on signoff/dogtrot.toml, signoff/startup.toml and signoff/unit.toml) on a
+clean clone of commit af7a69b with an empty HOME, 2026-12-21, 63 minutes on
+8 cores, exit 0. **SIGNOFF PASS** on signoff/unit.toml and
+signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 70 of its 71
+rows met, and the one that is not, the routed interleaver's minimum pulse
+width (-0.128 ns at the kit's slow Liberty), stands in `signoff/pending`
+with its three attempts. So the regulator is not signed off.
 
-All figures below are from one run: `make test` (`signoff run` on
-signoff/dogtrot.toml and signoff/unit.toml) on a clean clone of commit
-17736a2, 2026-12-20, 39 minutes on 8 cores, exit 0: **SIGNOFF PASS** on
-both configurations (an earlier run of f6957d1 gave the same figures). The unit (driver and 2:1 cell) is drawn
-(layout/unit.py, docs/unit.png), passes DRC in the kit's KLayout deck and in
-Magic and matches its schematic in LVS, and every bench that instantiates it
-simulates its **extracted** netlist (Magic, capacitance only, fingers merged
-into devices); the comparator, clock tree, interleaver and start-up block
-are **schematic** (SPICE with junction areas). So each whole-regulator
-figure below is "extracted unit, other blocks schematic"; the logic rows
-come from Icarus, the flow rows from OpenROAD on the routed interleaver, and
-the model row from the numpy model against the transistors. Corners: tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff,
-1.89 V, 100 C, res and cap high) and the project's ss_1v89 (ss, 1.89 V,
-100 C, res and cap high). The datasheet, `docs/datasheet.md`, has every row
-with its figures and its plots.
+What is drawn: the unit (driver and 2:1 cell, `layout/unit.py`, placed by
+the script alone, 149.86 x 162.51 um, with a p+ ring around its MIM array)
+and the start-up block (`layout/startup.py`, 277.1 x 53.9 um). Each passes
+DRC in the kit's KLayout deck and in Magic and matches its schematic in LVS,
+and every bench that instantiates it simulates its **extracted** netlist
+(Magic, capacitance only). The comparator and the clock tree are
+**schematic** (SPICE with junction areas and estimated wire loads): their
+first drawings missed their rows (signoff/pending). The interleaver is the
+routed block from the kit's stock OpenROAD flow, simulated as routed. The
+logic rows come from Icarus, the flow rows from OpenROAD, and the model rows
+from the numpy model against the transistors. Corners: tt (1.80 V, 27 C),
+ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res
+and cap high) and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap
+high). The datasheet, `docs/datasheet.md`, has every row with its figures
+and its plots.
 
 | row | limit | tt | worst (corner) | netlist | state |
 |---|---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 19.2 | 28.5 (ss_1v89) | extracted unit | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge (even step phases; odd phases, project row) | at most 120 mV | 18.3; 19.3 | 29.8; 30.1 (ss_1v89) | extracted unit | met |
-| first unit firing after that step (even step phases; odd phases, project row) | at most 8 ns | 4.76; 5.02 | 6.90; 7.15 (ss_1v89) | extracted unit | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 60.4 | 53.9 (ss_cold) | extracted unit | met |
-| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 61.5 | 90.1 (ss_cold) | extracted unit | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 3.45 | 3.52 (ff_hot, project row) | schematic | met |
-| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.170 | (tt only) | schematic | met |
-| mean VOUT at 2 mA (main function), tt alone | 760 to 840 mV | 798.5 | (tt only) | extracted unit | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.5 | 787.0 (ss_cold) | extracted unit | met |
-| model against transistors, ripple at 2 mA | at most 20% | 2.4 | 8.7 (ss_1v89) | model and extracted unit | met |
-| efficiency, stretch | at least 66% | 60.4 | (tt only) | extracted unit | missed (stretch, gates nothing) |
-| first firing, stretch | at most 4 ns | 4.76 | (tt only) | extracted unit | missed (stretch, gates nothing) |
-| interleaver bench failures (RTL and gates) | 0 | 0 | | Icarus | met |
-| interleaver reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| ripple at 2 mA | at most 60 mVpp | 21.6 | 35.9 (ss_1v89) | extracted unit and start-up block | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 23.0; 21.2 | 29.8; 28.3 (ss_cold) | extracted unit and start-up block | met |
+| first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 5.50; 5.26 | 7.24; 6.99 (ss_1v89) | extracted unit and start-up block | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 59.5 | 52.09 (ss_cold) | extracted unit and start-up block | met, thin |
+| start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 99.4 | 132 (ss_cold) | extracted unit and start-up block | met |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.05 | (tt only) | schematic | met |
+| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.173 | (tt only) | schematic blocks, routed interleaver | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.6 | 786.9 (ss_cold) | extracted unit and start-up block | met |
+| model against transistors: ripple; firing rate; efficiency at 2 mA | at most 20%; 10%; 3 points | 2.3; 0.06; 0.23 | 17.2 (ss_cold); 2.9; 1.57 (ss_1v89) | model and transistors | met |
+| efficiency, stretch | at least 66% | 59.5 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 5.50 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
+| interleaver bench failures (RTL and gates); reset test, unknown outputs | 0; 0 | 0; 0 | | Icarus | met |
 | routed interleaver: routing DRC and antenna violations | 0 | 0 | | OpenROAD | met |
-| routed interleaver: worst setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.012 / +0.022 | | OpenROAD | met, thin |
+| routed interleaver: worst setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.150 / +0.069 | | OpenROAD | met |
+| routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.128 | | OpenROAD | **missed** (pending) |
+| EN low, VOUT held at 0.80 V: VIN and VDDC current (project row) | at most 5 uA | 1.39 | (tt only) | extracted unit and start-up block | met |
+| highest VOUT after EN falls, no load; 2 mA (project rows) | at most 880 mV | 805; 823 | 818 (ff_hot); 827 (ss_1v89) | extracted unit and start-up block | met |
+| dead times A to B, B to A (project rows; 30 mismatch samples) | 100 to 400 ps | 228; 230 | 181.5 (ff_hot); 377 (ss_cold); samples at least 173.8 | extracted unit | met |
 | comparator input noise, an estimate from .noise (project row) | at most 1000 uV rms | 547 | 715 (ff_hot) | schematic | met |
-| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 70.3 | 62.5 (ss_cold) | extracted unit | met |
-| unit: DRC (KLayout deck and Magic), LVS (signoff/unit.toml) | zero errors; match | | | layout | met; unit 148.6 x 179.8 um |
+| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 70.1 | 62.0 (ss_cold) | extracted unit | met |
+| unit: DRC (KLayout deck and Magic), LVS; wells and rings tied (signoff/unit.toml) | zero errors; match; 0 untied | | | layout | met |
+| start-up block: DRC, LVS, trip (signoff/startup.toml) | zero errors; match; 400 to 600 mV | | | extracted start-up block | met |
 
-The load step's eight phases run as two benches side by side: reg (the
-even phases and the 2 mA steady state; the locked rows) and reg_b (the odd
-phases; the project's rows first_fire_odd and undershoot_odd, at the same
-limits). The efficiency fell from 57.3% (ss_cold, schematic with estimated
-wire loads) to 53.9% once the unit was drawn: the drawn gate and driver nets
-carry two to three times their estimates, and at 1.71 V the driver's
-switching energy per firing is the largest loss (docs/design.md, "Layout").
-Planted faults caught in the same run: two in circuits (the comparator's
-tail drawn long, caught by the comparator's delay row; the start-up mirror
-drawn narrow, caught by the start-up trip row), the logic fault (by the
-logic bench) and the layout fault (by LVS).
+Planted faults caught in the same run: the comparator's tail drawn long
+(row cmp_delay_ff), the start-up mirror drawn narrow in the schematic and
+the layout (row startup_trip), the plain-Johnson feedback (the logic
+bench), the G3 pull-down without its deep n-well (LVS) and the unit's
+n-well guard ring untied from VIN (row rings_tied).
 
-The project's own rows (load sizing, switch on-resistance, dead times and
-their mismatch, the start-up detector and its mismatch, start-up under
-supply ramps and at 0 and 2 mA, the comparator's delay, runts and noise
-estimate, offset sigma at ss_cold and ff_hot, the tie run, the odd step
-phases) are in `signoff/dogtrot.toml`; all were met in the same run, those
-on the unit on its extracted netlist (dead times 172 to 374 ps, 169.2 ps the
-lowest of 30 mismatch samples at ff_hot; on-resistance at most 43.0 ohm).
 Beyond the CI corners, `make corners` ran benches reg and reg_b at the 16
-points of the specification's range on the extracted unit (commit 5c9226a,
-2026-12-20, 57 minutes on 8 cores): every row met at every point, first
-firing at most 7.34 ns (fs, 1.89 V, 0 C), ripple at most 30.8 mVpp, mean
-VOUT 787.0 to 803.7 mV (docs/corners.md). What is still open (CI time over
-its 30-minute aim, and design findings) is in `signoff/pending`.
+points of the specification's range (commit dcc8a7f, 2026-12-21: the unit
+as drawn before its redraw, the start-up block's schematic): every row met
+at every point, first firing at most 7.50 ns (fs, 1.89 V, 0 C), ripple at
+most 37.4 mVpp (docs/corners.md); it was not run again on this tree. What
+is still open (the pulse width row, CI time over its 30-minute aim, the
+comparator's and clock tree's drawings, and design findings) is in
+`signoff/pending`.
 
 ## Commands
 
