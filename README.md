@@ -119,6 +119,11 @@ comparator's and clock tree's drawings, and design findings) is in
                  # DRC and LVS on it, extracted, and bench reg at tt with the
                  # extracted unit in every unit's place
     make unit-png  # docs/unit.png, the drawn unit rendered from its GDS
+    make unit-ties # the ring tie check over the drawn unit's GDS
+    make startup-gds startup-png  # the start-up block drawn by layout/startup.py
+                 # (build/gds/startup.gds) and rendered (docs/startup_layout.png)
+    make controller-gds controller-net  # the controller's drawn blocks (the
+                 # start-up block so far) and their extractions for the model
     make model LOAD=2m [CORNER=tt]  # the model's block runs at the corner, then
                  # the numpy model at LOAD: ripple, mean VOUT, first firing, efficiency
     make model-plots  # the model's records at tt: docs/model_*.png
@@ -133,8 +138,8 @@ comparator's and clock tree's drawings, and design findings) is in
     make test    # builds everything from source, runs `signoff run` on each
                  # configuration in signoff/, then prints signoff/pending
 
-`make test` is the project's test command; `.ci/run` calls it. While
-designing, `make bench B=eff C=ss_cold` runs one bench at one corner.
+`make test` is the project's test command; `.ci/run` calls it. While you
+design, `make bench B=eff C=ss_cold` runs one bench at one corner.
 
 ## Tools
 
@@ -156,16 +161,18 @@ failed is listed in `signoff/pending`, which `make test` prints.
   `merge_fingers.py` (the extracted unit's fingers merged into devices,
   build/extracted/, not committed) and `corners.py`, which runs `make
   corners` and `make crossings` and writes `docs/corners.md`.
-- `layout/` the unit's klayout.db scripts: `sky130.py` (primitives),
-  `sc_cell.py` (switches and MIM array), `gdrv.py` (driver), `unit.py` (the
-  two joined; `make unit-gds`) and `render.py` (docs/unit.png). GDS and
-  extraction output are built, never committed.
+- `layout/` the klayout.db scripts, each placing every device and wire at
+  coordinates it states: `sky130.py` (primitives), `sc_cell.py` (switches
+  and MIM array), `gdrv.py` (driver), `unit.py` (the two joined; `make
+  unit-gds`), `startup.py` (the start-up block), `ring_ties.py` (the check
+  that every well and ring reaches a supply) and `render.py` (the PNGs). GDS
+  and extraction output are built, never committed.
 - `benches/` plain ngspice decks: reg and reg_b (one body,
   `reg_steps.sp`), eff, startup, startup_vin, startup_load, idle, clkstop,
-  enfall, wave_step and wave_startup (the whole regulator; `rig.sp`,
+  enlow, enfall, enfall_0ma, wave_step and wave_startup (the whole regulator; `rig.sp`,
   `load.sp` and `ic.sp` are their shared set-up), cmp_offset, cmp_noise, tie
   and the block benches unit, unit_eff, startup_block, startup_ramp,
-  cmp_block and il_block (docs/design.md, "Bench conventions").
+  cmp_block, il_block and pins (docs/design.md, "Bench conventions").
 - `scripts/datasheet_table.py` writes the datasheet's table from a run's
   signoff results; `scripts/plot_datasheet.py` its transistor plots.
 - `model/` the event-driven numpy model (`dogtrot_model.py`), its
@@ -175,7 +182,7 @@ failed is listed in `signoff/pending`, which `make test` prints.
 - `flow/` the interleaver's OpenROAD script (`run.sh`), its configuration
   and constraints.
 - `signoff/` the sign-off configurations (dogtrot.toml for the regulator,
-  unit.toml for the unit alone), the locked limits (unchanged copies of the
+  unit.toml for the unit alone, startup.toml for the start-up block alone), the locked limits (unchanged copies of the
   specification's lock) and `pending`, the open items.
 - `docs/` the design document, the datasheet and its plots, the review
   table, the corners and the design notes.
@@ -186,7 +193,8 @@ failed is listed in `signoff/pending`, which `make test` prints.
   that signoff applies to a copy: two in circuits (the comparator's tail
   switch drawn at 0.5 um, which moves the model's comparator delay and fails
   the comparator's delay row at ff_hot; the start-up mirror's diode drawn at
-  the minimum width, which moves the start-up trip below 400 mV), the logic
+  the minimum width in the schematic and the layout, which moves the start-up trip below 400 mV), the logic
   fault (a plain Johnson feedback with no self-correction, which the logic
-  bench must catch) and the layout fault (the driver's G3 pull-down drawn
-  without its deep n-well, which LVS must catch).
+  bench must catch) and two layout faults (the driver's G3 pull-down drawn
+  without its deep n-well, which LVS must catch; the unit's n-well guard
+  ring untied from VIN, which row rings_tied must catch).
