@@ -39,7 +39,7 @@ of each block.
 | VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA. The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
 | VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
 | CLK | digital in | 0 to VDDC, 500 MHz | A square wave with 50% duty and 100 ps edges. The comparator decides on each rising edge. |
-| EN | digital in | 0 to VDDC | High runs the IP and low stops it: the clock stops and every unit holds its phase. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. With EN low and VOUT held at 0.80 V by the domain, both pins together draw 1.37 uA at tt and 33.8 uA at ff_hot, leakage at 100 C (bench enlow). |
+| EN | digital in | 0 to VDDC | High runs the IP and low stops it: the clock stops and every unit holds its phase. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. With EN low and VOUT held at 0.80 V by the domain, both pins together draw 1.39 uA at tt and 34.0 uA at ff_hot, leakage at 100 C (bench enlow in the CI run of af7a69b, 2026-12-21). |
 
 **Capacitance at the signal pins** (bench pins, `signoff sim
 signoff/dogtrot.toml pins --corner tt`, 2026-12-21, the tree of commit dcce515;
@@ -130,8 +130,8 @@ VOUT. VOUT then holds with no load, or discharges through the load. At
 ff_hot the highest VOUT after EN falls is 818 mV with no load and 819 mV at
 2 mA (bench enfall; the first release forced four units into phase B and
 reached 878 mV). While EN is low, the clock tree's input stops toggling
-with CLK, the start-up detector is off, and the IP draws 1.37 uA from VIN
-and VDDC together at tt with VOUT held at 0.80 V (33.8 uA at ff_hot, where
+with CLK, the start-up detector is off, and the IP draws 1.39 uA from VIN
+and VDDC together at tt with VOUT held at 0.80 V (34.0 uA at ff_hot, where
 leakage at 100 C dominates; bench enlow). You may leave CLK running.
 
 When EN rises again, the start-up detector looks at VOUT first, for about
