@@ -126,10 +126,10 @@ to VIN during a 1 us ramp of both supplies.
 
 When EN falls, CK stops and nothing else moves: every unit keeps the phase
 it is in and the interleaver keeps its state, so no charge is dumped into
-VOUT. VOUT then holds with no load, or discharges through the load. At
-ff_hot the highest VOUT after EN falls is 818 mV with no load and 819 mV at
-2 mA (bench enfall; the first release forced four units into phase B and
-reached 878 mV). While EN is low, the clock tree's input stops toggling
+VOUT. VOUT then holds with no load, or discharges through the load. The
+highest VOUT after EN falls is 818 mV with no load (ff_hot) and 827 mV at
+2 mA (ss_1v89) (benches enfall_0ma and enfall in the CI run of af7a69b; the
+first release forced four units into phase B and reached 878 mV). While EN is low, the clock tree's input stops toggling
 with CLK, the start-up detector is off, and the IP draws 1.39 uA from VIN
 and VDDC together at tt with VOUT held at 0.80 V (34.0 uA at ff_hot, where
 leakage at 100 C dominates; bench enlow). You may leave CLK running.
@@ -140,8 +140,9 @@ resumes: CK restarts and the units go on from the phases they held. If the
 load has pulled VOUT below the trip, the IP starts up again as from 0 V:
 every unit goes to phase B, the precharge runs, and the units are released
 one a trigger at the trip. At 2 mA, 100 ns of EN low takes VOUT to about
-0.45 to 0.48 V, and after EN rises VOUT is back at 0.78 V in 16 ns (ff_hot),
-34 ns (tt) and 62 ns (ss_cold) (bench enfall). The table below has these
+0.45 to 0.48 V, and after EN rises VOUT is back at 0.78 V in 16.5 ns (ff_hot
+and ss_1v89), 12.6 ns (tt) and 64.0 ns (ss_cold) (bench enfall in the same
+run). The table below has these
 rows at every corner.
 
 **VOUT.** Give VOUT the domain's own 200 pF and a load of 0 to 2 mA, and
