@@ -37,11 +37,12 @@ ftrig / (2 N) = 31.25 MHz.
 
 ![The drawn unit, 149.86 x 162.51 um: the 4 x 5 MIM array in its p+ ring over the switch row and the upturned driver side by side, the channel's tracks along the bottom edge (docs/unit.png, made by `make unit-png` from build/gds/unit.gds)](docs/unit.png)
 
-The design is in `docs/design.md` (conditions, blocks, ports, operation,
-budgets, bench conventions); the findings of its reviews, each with the test
-or run that shows it, are in `docs/review.md`; the corners grid and the
-crossed corners are in `docs/corners.md`; design failures met on the way,
-with cause and fix, are in `docs/design-notes.md`.
+You will find the design in `docs/design.md` (conditions, blocks, ports,
+operation, budgets, bench conventions), what you need to integrate the IP
+in `docs/datasheet.md`, the findings of its reviews, each with the test or
+run that shows it, in `docs/review.md`, the corners grid and the crossed
+corners in `docs/corners.md`, and the design failures met on the way, with
+cause and fix, in `docs/design-notes.md`.
 
 ## Results
 
