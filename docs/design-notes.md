@@ -776,6 +776,13 @@ E5. **The operating point at full supply could take either state of the
     fired twice and the 2 mA ripple read 47 mVpp; with a 25 ps cap the same
     deck fires once at each trip and reads 23.03 mVpp (23 minutes on one
     core against about 13). Which trips go wrong depends on where the time
-    points land on CK's edge, so any change to CK moves them; the double
-    firings seen at ss_1v89 may be the same (signoff/pending, reg-step-cap).
+    points land on CK's edge, so any change to CK moves them. At ss_1v89 on
+    this tree (the deck that the CI run of af7a69b simulated for bench reg,
+    run again alone with both `tran` caps at 25 ps, 2026-12-21, about 16
+    minutes on one core): ripple 29.37 mVpp against 35.89, worst first
+    firing 6.73 ns against 7.24 (the step two phases after the packet's
+    peak: 5.27 against 7.24 ns, one CK period), undershoot 29.19 against
+    28.86 mV, mean VOUT 802.3 mV. So at 200 ps the benches' ripple and
+    first firing there read high by a packet and a CK period; which way the
+    cap errs elsewhere is not known (signoff/pending, reg-step-cap).
 
