@@ -782,7 +782,12 @@ E5. **The operating point at full supply could take either state of the
     minutes on one core): ripple 29.37 mVpp against 35.89, worst first
     firing 6.73 ns against 7.24 (the step two phases after the packet's
     peak: 5.27 against 7.24 ns, one CK period), undershoot 29.19 against
-    28.86 mV, mean VOUT 802.3 mV. So at 200 ps the benches' ripple and
-    first firing there read high by a packet and a CK period; which way the
-    cap errs elsewhere is not known (signoff/pending, reg-step-cap).
+    28.86 mV, mean VOUT 802.3 mV. The same at tt: ripple 24.89 against
+    21.55 mVpp, first firing 5.04 against 5.49 ns, undershoot 23.48
+    against 23.04 mV; at ss_cold (full rate) 4.96 against 4.90 mVpp, 5.48
+    against 5.44 ns, 29.69 against 29.83 mV. So the 200 ps cap errs both
+    ways: high at ss_1v89, low by 3.3 mVpp of ripple and 0.4 mV of
+    undershoot at tt (the ff_hot run was not finished at the session's
+    end). Every row still holds at 25 ps at these three corners
+    (signoff/pending, reg-step-cap).
 
