@@ -49,7 +49,7 @@ STEADY_COLUMNS = ("v(vout)", "f", "na", "iout", "v(vin)", "i(vavin)", "v(vddc)",
 
 def firing_into_a(w, tf, i):
     """Whether the transistors' firing i toggled into phase A: the count of
-    units in phase A (the units' G1 over VIN) 0.3 ns after it against
+    units in phase A (column na: those with G1 low) 0.3 ns after it against
     0.8 ns before it, the toggle's dead time between (100 to 400 ps)."""
     na = np.interp([tf[i] - 0.8e-9, tf[i] + 0.3e-9], w["time"], w["na"])
     if abs(abs(na[1] - na[0]) - 1) > 0.25:
@@ -87,10 +87,9 @@ def main():
         # that firing i0 starts is inside it and firing i1's is not, on both
         # sides (the model takes VIN's charge over the window itself, so a
         # packet still in flight at an edge counts in part on both sides)
-        pa, pb = ta, tb
-        p_vin = measure.mean(tt, w["v(vin)"] * w["i(vavin)"], pa, pb)
-        p_vddc = measure.mean(tt, w["v(vddc)"] * w["i(vavddc)"], pa, pb)
-        p_out = measure.mean(tt, w["v(vout)"] * w["iout"], pa, pb)
+        p_vin = measure.mean(tt, w["v(vin)"] * w["i(vavin)"], ta, tb)
+        p_vddc = measure.mean(tt, w["v(vddc)"] * w["i(vavddc)"], ta, tb)
+        p_out = measure.mean(tt, w["v(vout)"] * w["iout"], ta, tb)
         eff_tran = measure.efficiency_pct(p_out, p_vin, p_vddc)
 
         m = dogtrot_model.Model(p)
@@ -112,8 +111,7 @@ def main():
         ripple_model = measure.ripple_mvpp(twm, vwm, tam, tbm)
         mean_model = measure.mean(twm, vwm, tam, tbm) * 1e3
         rate_model = (i1 - i0) * dogtrot_model.TCK / (tbm - tam)
-        pam, pbm = tam, tbm
-        pm = run.power(pam, pbm, ILOAD)
+        pm = run.power(tam, tbm, ILOAD)
         into_a_model = bool(run.into_a[j0])
         ms = dogtrot_model.steady(m, ILOAD)
     except (decks.RunError, measure.MeasureError) as e:
@@ -163,8 +161,6 @@ def main():
         ("window_first_into_a_tran", float(into_a_tran)),
         ("window_model_ns", (tbm - tam) * 1e9),
         ("window_tran_ns", (tb - ta) * 1e9),
-        ("power_window_model_ns", (pbm - pam) * 1e9),
-        ("power_window_tran_ns", (pb - pa) * 1e9),
         ("ripple_model_1us_mvpp", ms["ripple_mvpp"]),
         ("load_error_pct", s["load_error_pct"]),
     ]

@@ -259,13 +259,14 @@ class Run:
         sits between VIN and VOUT, so VIN's charge through it is Cu times
         the fall of the cap's voltage over the part of the span inside the
         window (at the window's edges, the cap's voltage there)."""
+        xa, xb = self.state(ta), self.state(tb)
         q = 0.0
         for k, t0, c0, t1, c1 in self.spans_a:
             if t1 <= ta or t0 >= tb:
                 continue
             k = int(k)
-            a = c0 if t0 >= ta else self.state(ta)[1 + k]
-            b = c1 if t1 <= tb else self.state(tb)[1 + k]
+            a = c0 if t0 >= ta else xa[1 + k]
+            b = c1 if t1 <= tb else xb[1 + k]
             q += self.m.cu * (a - b)
         return q
 
