@@ -41,8 +41,7 @@ def read_top(gds):
     return ly, ly.top_cells()[0]
 
 
-def check(gds, supplies):
-    ly, top = read_top(gds)
+def check(ly, top, gds, supplies):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     r = {k: l2n.make_layer(ly.layer(*v), k) for k, v in L.items()}
     # derived layers: n+ and p+ taps; via3 to met3 and to the MIM's top plate
@@ -129,9 +128,9 @@ if __name__ == "__main__":
         netlist = args[1]
         args = args[2:]
     supplies = set(args) or {"VIN", "VOUT", "VSS"}
+    ly, top = read_top(gds)
     if netlist:
-        ly, top = read_top(gds)
         missing = supplies - ports(netlist, top.name)
         if missing:
             raise SystemExit(f"ring_ties: {sorted(missing)} not ports of the netlist {netlist}")
-    check(gds, supplies)
+    check(ly, top, gds, supplies)
