@@ -36,7 +36,7 @@ of each block.
 | VIN | power in | 1.71 to 1.89 V | The power stage's supply: the eight units and the start-up block. It takes about 1 mA on average at 1.5 mA out (1.70 mW at tt, 1.87 mW at ss_cold; bench eff). It delivers that current as packets of 6.4 pC at tt, up to 10.4 pC at 1.89 V, each in a few nanoseconds. With no load it draws 1.3 uA (tt, bench idle). |
 | VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.17 mW with no load (tt, bench idle) and 0.27 to 0.33 mW at 1.5 mA (bench eff). |
 | VSS | ground | 0 V | The return of both supplies and of the load. The units' bottom plates swing about 0.1 to 0.2 V below it for a moment at the start of each phase B. |
-| VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA. The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
+| VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA; at ff_hot at least the IP's own leakage into VOUT (see No load). The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
 | VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
 | CLK | digital in | 0 to VDDC, 500 MHz | A square wave with 50% duty and 100 ps edges. The comparator decides on each rising edge. |
 | EN | digital in | 0 to VDDC | High runs the IP and low stops it: the clock stops and every unit holds its phase. Edges from 100 ps to 50 ns are verified, and so is EN tied to VIN (VDDC) during a supply ramp. With EN low and VOUT held at 0.80 V by the domain, both pins together draw 1.39 uA at tt and 34.0 uA at ff_hot, leakage at 100 C (bench enlow in the CI run of af7a69b, 2026-12-21). |
@@ -72,7 +72,7 @@ units facing a 60 um channel that holds the controller) puts it at about
 | temperature | 0 to 100 C |
 | VREF | 0.80 V. The transistor figures are at 0.80 V only; the model also covers 0.70 to 0.85 V. |
 | CLK | 500 MHz, 50% duty, 100 ps edges: the only frequency, duty and edge simulated |
-| load | 0 to 2 mA at VOUT. The load-step figures are for steps from 0.2 to 2 mA. |
+| load | 0 to 2 mA at VOUT; at ff_hot at least the IP's own leakage into VOUT (see No load). The load-step figures are for steps from 0.2 to 2 mA. |
 | VOUT capacitance | the domain's own 200 pF, with no decoupling capacitor added |
 
 The corners that the rows are signed off at:
@@ -135,11 +135,14 @@ and VDDC together at tt with VOUT held at 0.80 V (34.0 uA at ff_hot, where
 leakage at 100 C dominates; bench enlow). You may leave CLK running.
 
 When EN rises again, the start-up detector looks at VOUT first, for about
-6 to 7 ns. If VOUT is still above the trip (about 0.5 V), the IP simply
-resumes: CK restarts and the units go on from the phases they held. If the
-load has pulled VOUT below the trip, the IP starts up again as from 0 V:
-every unit goes to phase B, the precharge runs, and the units are released
-one a trigger at the trip. At 2 mA, 100 ns of EN low takes VOUT to about
+6 to 7 ns. If VOUT is well above the trip (about 0.5 V), the IP resumes: CK
+restarts and the units go on from the phases they held. Near the trip, as
+below it, the IP starts up again: every unit goes to phase B, the precharge
+runs, and the units are released one a trigger at the trip. "Near" reaches
+tens of mV above the trip: there RUN has been seen to fall after EN rose
+(on the start-up block alone at tt, and on the whole regulator at tt and
+2 mA), so plan for a fresh start-up whenever EN rises with VOUT near the
+trip. At 2 mA, 100 ns of EN low takes VOUT to about
 0.45 to 0.48 V, and after EN rises VOUT is back at 0.78 V in 16.5 ns (ff_hot
 and ss_1v89), 12.6 ns (tt) and 64.0 ns (ss_cold) (bench enfall in the same
 run). The table below has these
@@ -162,9 +165,8 @@ during this time, so none of them pulls charge from VIN. A detector trips
 when VOUT reaches a device threshold, 0.44 to 0.57 V over the corners (0.42
 to 0.58 V over mismatch). A latch then sets RUN. RUN turns off the precharge
 and releases the interleaver, and the units step to phase A one a
-trigger. VOUT reaches 0.78 V 74 to 119 ns after EN at 1 mA (bench startup
-in a clean-clone CI run of f04f36f, stopped before its end, with a PH flop
-per stage in the interleaver). It overshoots to no more than about 827 mV,
+trigger. VOUT reaches 0.78 V 99.4 ns after EN at 1 mA at tt and at most
+132 ns (ss_cold) (row startup, bench startup in the CI run of af7a69b). It overshoots to no more than about 827 mV,
 against the project's bound of 880 mV. The supply-good gate holds the
 precharge off until VIN is high enough for the detector to read correctly:
 1.0 to 1.5 V of VIN, depending on the corner. So with EN tied to VIN, a
@@ -175,9 +177,12 @@ the sequence. RUN stays high once it is set, whatever VOUT does later, and
 EN low leaves it high. Only VIN falling below its good level clears it, or
 EN rising again with VOUT below the trip, which starts the IP up again.
 
-**No load.** The loop can only add charge to VOUT. With no load, only
-leakage takes charge away, so VOUT rests above VREF, near the top of its
-last packet: 806 mV on average in bench idle at tt. The controller still
+**No load.** The loop can only add charge to VOUT; it cannot take any
+away. With no load at tt, only leakage takes charge away, so VOUT rests
+above VREF, near the top of its last packet: 806 mV on average in bench
+idle at tt. At ff_hot the IP's own leakage pushes about 7.9 uA into VOUT
+(bench enlow), so with a smaller load VOUT rises above VREF and keeps
+rising. The controller still
 makes a decision every 2 ns, so VDDC still takes 0.17 mW (row ctrl_power),
 and VIN takes 1.3 uA, most of it the supply-good stage. If something outside
 lifts VOUT above VREF, VOUT stays there until the load pulls it down. The

@@ -17,7 +17,7 @@ unit was drawn, its run says so.
 | VIN, VDDC | 1.71 / 1.80 / 1.89 V, one 1.8 V rail brought in on two pins |
 | VREF | 0.80 V (0.70 to 0.85 V in the model) |
 | CLK | 500 MHz from outside, 100 ps edges |
-| load | 0 to 2 mA at VOUT, on 200 pF that is the domain's own |
+| load | 0 to 2 mA at VOUT, on 200 pF that is the domain's own; at ff_hot at least the IP's own leakage into VOUT (about 7.9 uA, bench enlow), since the loop cannot take charge away |
 | temperature | 0 to 100 C |
 | CI corners | tt 1.80 V 27 C; ss_cold ss 1.71 V 0 C, res and cap low; ff_hot ff 1.89 V 100 C, res and cap high; ss_1v89 ss 1.89 V 100 C, res and cap high (the project's own) |
 
@@ -687,10 +687,13 @@ was low and drew 150 uA from VIN with EN low and VOUT held at 0.80 V).
   4 Cu (VIN - 2 VOUT) / 456 pF, less than the trip less VOUT's level there.
   For the few ns of td, RUN is still high and CK runs, so units fire
   normally before the hold.
-- The race at ED rising: with VOUT within a few mV of the trip, DET may
-  settle as ED rises, and PG and RUN may then fall briefly. A short RUN low
-  resets the interleaver (its release is synchronised to TRIG) and sends
-  units to phase B; it is as a start-up from that level. Not simulated.
+- The race at ED rising: with VOUT up to tens of mV above the trip, DET
+  may settle as ED rises, and PG and RUN then fall. It has been seen
+  failing so: RUN fell after EN rose on the start-up block alone at tt with
+  VOUT held above the trip, and on the whole regulator at tt and 2 mA. A
+  RUN low resets the interleaver (its release is synchronised to TRIG) and
+  sends every unit to phase B; the IP then starts up again as from below
+  the trip.
 
 td is D1's fall: a 0.84 um PMOS lifts D1 at once when E falls (so a short
 EN low pulse cannot leave D1 low), a 0.42/4 NMOS discharges it and 36 um2 of
