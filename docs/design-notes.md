@@ -791,3 +791,31 @@ E5. **The operating point at full supply could take either state of the
     end). Every row still holds at 25 ps at these three corners
     (signoff/pending, reg-step-cap).
 
+90. **Efficiency at 1.71 V and 100 C under 52%; bench eff's window
+    lopsided.** At 1.71 V each firing moves only Cu x 0.11 V, so at 1.5 mA
+    the units fire about 440 times a microsecond and every firing pays the
+    driver's gate energy, the bottom plate's charge and the controller's
+    energy a firing; hot, the off switches leak, and the fast corner's gate
+    energy is the largest. Bench eff ran only at the CI corners, and its
+    window (the 20th to the 120th firing, 6.25 turns of the ring at ss_cold)
+    ended with the units in another state than it began and VOUT 3.1 mV
+    lower. Fix of the bench: the window is 8 whole turns of the ring (PH0
+    rising to PH0 rising, 128 firings) from PH0's first rise after 150 ns,
+    the energy that VOUT's 456 pF gave up over it taken out of the output's,
+    and a 20 ps step cap (the 200 ps cap can decide a comparison wrong, 84).
+    New rows: a project corner ff_1v71_100c (ff, 1.71 V, 100 C, low
+    passives), where every row runs, and row efficiency_ss_hot (ss_cold at
+    100 C). On the circuit of 4cbcd12 (`signoff sim` of bench eff,
+    2026-12-21, about 18 minutes a corner on one core): 49.16% at
+    ff_1v71_100c (VIN 1.978, VDDC 0.445 mW, 438 firings a microsecond),
+    51.03% at ss_cold and 100 C (VIN 1.913, VDDC 0.417 mW), 51.70% at
+    ss_cold (VIN 1.903, VDDC 0.404 mW), against 52%. The driver's energy a
+    toggle (its VIN pins split by stage in a copy of the extracted unit,
+    bench unit's cycle) is 1.48 pJ at ff_1v71_100c and 1.29 pJ at ss_cold:
+    the finals of G1 and G2 0.25 and 0.23 pJ, G3 and G4 0.13 and 0.10 pJ,
+    the inner stages BRN, ARN, NP, G3S, A1 0.16, 0.14, 0.14, 0.12, 0.08 pJ
+    and the sensing inverters 0.14 pJ together; each near its nodes'
+    capacitance times VIN squared, with little crowbar. Leakage is small
+    beside it (the whole IP's VIN current at the operating point 23 uA at
+    ff_1v71_100c), and the bottom plate's charge costs about 4% of the
+    output's charge at every corner.
