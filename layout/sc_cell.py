@@ -4,7 +4,10 @@ import klayout.db as db
 from sky130 import Drawer, mos, mos_size, ring, snap
 
 L = 0.15          # every switch at the kit's minimum length
-FW = 6.0          # finger width of every switch: 96/16, 60/10, 24/4 um
+# the switches (w, nf), as spice/sc_cell.sp sizes them
+S1_W, S2_W, S3_W, S4_W = (84.0, 16), (90.0, 16), (54.0, 10), (22.5, 4)
+FW = 6.0          # the row's finger width, the widest switch's at most:
+                  # 84/16 = 5.25, 90/16 = 5.625, 54/10 = 5.4, 22.5/4 = 5.625 um
 SB = 2.0          # source bus height: 5 rows of via1, 4 of via2 (~20 mA peaks)
 GS = 0.45         # gate met2 strip reaches this far above the 0.35 um gate bus
 E_BOT = -0.4 - SB             # device envelope below the diffusion (source bus)
@@ -57,8 +60,11 @@ class _Flip:
 
 def _switch(d, kind, w, nf, x, riser):
     """One switch with its diffusion's lower-left at (x, 0); its gate bus is
-    joined by a row of via1 to a met2 strip running left to the gate riser."""
-    t = mos(_Flip(d, FW / 2), kind, w, L, nf, x, 0.0, src_bus=SB, nwell=False)
+    joined by a row of via1 to a met2 strip running left to the gate riser.
+    Mirrored about its own fingers' middle, so that every switch's diffusion
+    starts at y = 0 whatever its finger width."""
+    assert w / nf <= FW, "a switch's finger is within the row's"
+    t = mos(_Flip(d, snap(w / nf) / 2), kind, w, L, nf, x, 0.0, src_bus=SB, nwell=False)
     g = t["gate"]
     d.cuts("via", g[0] + 0.085, g[1] + 0.1, g[2] - 0.085, g[3] - 0.1)
     d.box("met2", riser, g[1], g[2], g[3] + GS)
@@ -87,9 +93,10 @@ def _grow(b, g):
 def _draw(d, rise):
     """The block in its own frame (switch diffusions at y = 0); returns the
     stubs (name: x1, x2, top) and the CT/CB label boxes."""
-    w2, _ = mos_size(96, L, 16)
-    w3, _ = mos_size(60, L, 10)
-    w4, _ = mos_size(24, L, 4)
+    w1, _ = mos_size(S1_W[0], L, S1_W[1])
+    w2, _ = mos_size(S2_W[0], L, S2_W[1])
+    w3, _ = mos_size(S3_W[0], L, S3_W[1])
+    w4, _ = mos_size(S4_W[0], L, S4_W[1])
     ry1, ry2 = E_BOT - CL - TW, E_TOP + CL + TW   # tap rings round the devices
     stubs = {}
 
@@ -99,8 +106,8 @@ def _draw(d, rise):
     x4 = vss + SW / 2 - w4 / 2                   # S4 over the VSS stub
     g2 = vss + SW + SP
     x2 = g2 + RW + 1.0
-    s4 = _switch(d, "nfet", 24, 4, x4, g4)
-    s2 = _switch(d, "nfet_lvt", 96, 16, x2, g2)
+    s4 = _switch(d, "nfet", *S4_W, x4, g4)
+    s2 = _switch(d, "nfet_lvt", *S2_W, x2, g2)
     pa = (0.0, ry1, x2 + w2 + 0.13 + CL + TW, ry2)
     ring(d, "p", *pa, TW)
     # guard: n-well ring to VIN round it (their CB junctions inject 0.54 mA
@@ -118,7 +125,7 @@ def _draw(d, rise):
     pb1 = xb + NB + HO
     g3 = pb1 + TW + CL
     x3 = g3 + RW + 1.0
-    s3 = _switch(d, "nfet_lvt", 60, 10, x3, g3)
+    s3 = _switch(d, "nfet_lvt", *S3_W, x3, g3)
     pb = (pb1, ry1, x3 + w3 + 0.13 + CL + TW, ry2)
     ring(d, "p", *pb, TW)
     hb = _grow(pb, HO)
@@ -132,13 +139,13 @@ def _draw(d, rise):
     pc1 = hb[2] + NB
     g1 = pc1 + TW + CL
     x1 = g1 + RW + 1.0
-    s1 = _switch(d, "pfet", 96, 16, x1, g1)
-    pc = (pc1, ry1, x1 + w2 + 0.13 + CL + TW, ry2)
+    s1 = _switch(d, "pfet", *S1_W, x1, g1)
+    pc = (pc1, ry1, x1 + w1 + 0.13 + CL + TW, ry2)
     ring(d, "n", *pc, TW)
     nw_r = pc[2] + 0.75
     d.box("nwell", pc1, hb[1] - NB, nw_r, hb[3] + NB)
     stubs["G1"] = (g1, g1 + RW, s1["gate"][3] + GS)
-    vin = x1 + w2 / 2 - SW / 2
+    vin = x1 + w1 / 2 - SW / 2
     d.box("met1", s1["src"][0], ry1, s1["src"][2], s1["src"][1])
     d.via("met1", "met2", vin, ry1, vin + SW, s1["sv"][3])
     stubs["VIN"] = (vin, vin + SW, s1["sv"][3])

@@ -1,23 +1,27 @@
 * sc_cell: series-parallel 2:1 cell
 
-* switches: at most 50 ohm each at ss_cold (docs/design.md, "2:1 cell");
-* drains (inner strips, nf even) on CT and CB
+* switches: at most 50 ohm each at the corners (docs/design.md, "2:1 cell"),
+* and no wider: each switch's gate is charged at every firing, about 440
+* times a microsecond at 1.71 V and 1.5 mA; drains (inner strips, nf even)
+* on CT and CB
 
 .subckt sc_cell VIN VOUT VSS G1 G2 G3 G4 CT CB
 
-* S1: pfet, n-well on VIN; 4050 ohm um at ss_cold -> 96 um, 6 um fingers
-XS1 CT G1 VIN VIN sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
+* S1: pfet, n-well on VIN; 3900 ohm um at ss_cold -> 84 um (46 ohm),
+* 5.25 um fingers
+XS1 CT G1 VIN VIN sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=16 ad=12.18 as=13.7025 pd=88.64 ps=99.72
 
 * S2: body on VSS, never above a terminal; Vgs only VIN - VOUT with 0.8 V of
-* body bias, so low-Vt: 3950 ohm um -> 96 um
-XS2 CB G2 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
+* body bias, so low-Vt: 4200 ohm um at ss_cold -> 90 um (47 ohm)
+XS2 CB G2 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=16 ad=13.05 as=14.6812 pd=94.64 ps=106.47
 
 * S3: body a deep-n-well p-well on VOUT (never above CT), deep n-well on VIN;
-* Vgs VIN - VOUT, low-Vt: 2550 ohm um -> 60 um
-XS3 CT G3 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.4 pd=62.9 ps=75.5
+* Vgs VIN - VOUT, low-Vt: 2600 ohm um at ss_cold -> 54 um (48 ohm)
+XS3 CT G3 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=10 ad=7.83 as=9.396 pd=56.9 ps=68.28
 
-* S4: full VIN of drive, 830 ohm um -> 24 um; small, cheap to drive
-XS4 CB G4 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+* S4: full VIN of drive; worst at ff (the largest packet current): 955 ohm
+* um at ff_hot -> 22.5 um (42 ohm; 45 ohm at ff, 1.71 V, 100 C)
+XS4 CB G4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=4 ad=3.2625 as=4.8937 pd=23.66 ps=35.49
 
 * Cu = 32.0 pF: 20 x cap_mim_m3_1 28.12 x 28.12 um (4 x 5 array, each under
 * 30 um a side), 1.600 pF each at tt (28.5 pF cap low, 35.8 pF cap high).

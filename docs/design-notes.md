@@ -819,3 +819,43 @@ E5. **The operating point at full supply could take either state of the
     beside it (the whole IP's VIN current at the operating point 23 uA at
     ff_1v71_100c), and the bottom plate's charge costs about 4% of the
     output's charge at every corner.
+91. **Efficiency at 1.71 V, attempt 1 (kept): the driver's off-path stages
+    and the switches trimmed to the rows' margins.** A scan of bench unit on
+    copies of the extracted unit with one stage at a time at 0.7 of its
+    width (ff_1v71_100c, ss_cold, ff_hot, ss_1v89) found no stage that buys
+    more than 0.026 pJ a toggle of the 1.54 pJ at ff_1v71_100c, and every
+    stage on the path from PH to the first switch of the new phase, or on
+    the B-to-A dead time (377 of 400 ps at ss_cold), costs time there. Kept
+    are the stages off both: G1's final 20/6 to 14/4.2 um (S2 turns on
+    before S1, and S1's turn-off is not the A-to-B path's end), G3's final
+    10/16.8 um (G3N 24 to 16 um with its 4 um fingers, the height of its
+    slot; 16.8 um with 2.8 um fingers put G3N's source bus into the VOUT
+    riser's via field, DRC via.1a_b and via.2), the sensing inverters G1S,
+    G1D, G2S at 0.7, and the switches to about 47 ohm at their worst
+    corner: S1 84, S2 90, S3 54, S4 22.5 um (each switch's diffusion now
+    starts at the row's bottom whatever its finger width, layout/sc_cell.py).
+    On the scaled copy: 1.43 pJ a toggle at ff_1v71_100c, 1.23 at ss_cold;
+    dead times 309.5 / 386.1 ps at ss_cold, 183.5 / 172.7 ps at ff_hot;
+    PH to the first switch at ss_1v89 0.668 / 0.599 ns (0.670 / 0.609
+    before); bench eff (the decks of note 90 with the copy in the unit's
+    place, run alone): 49.83% at ff_1v71_100c, 51.68% at ss_cold and 100 C,
+    52.51% at ss_cold.
+92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
+    91, S1 80, S2 85, S3 47, S4 19.7 um and G2's and G4's finals at 0.875:
+    1.39 pJ a toggle at ff_1v71_100c; bench eff (scaled copy, run alone)
+    50.19% at ff_1v71_100c and 51.98% at ss_cold and 100 C. S1 and S2 then
+    sit at 50 ohm at ss_cold (50.3 and 50.9 ohm at 0.81 and 0.875 of their
+    width), with no margin for the drawn wiring: not kept.
+93. **Attempt 3 (not kept): every stage of the driver at 0.8 as well**, the
+    ceiling of sizing within this driver: 1.30 pJ a toggle at
+    ff_1v71_100c, but the B-to-A dead time 413 ps at ss_cold (limit 400)
+    and PH to the first switch at ss_1v89 0.702 / 0.643 ns (slower); bench
+    eff (scaled copy, run alone) 51.02% at ff_1v71_100c, still under 52%.
+    So sizes alone do not bring ff_1v71_100c to 52%. What is left there:
+    VDDC's energy a firing (0.445 mW at 438 firings a microsecond against
+    0.17 mW at rest, about 0.62 pJ a firing, in the comparator, clock tree
+    and interleaver), the driver's own gate charge (a driver that returns
+    part of it to VOUT, as G3's final does), and the bottom plate's charge
+    (about 4% of the output's). Attempts 1 to 3 leave the interleaver's
+    TRIG and its pulse width slack (-0.128 ns) as they were: none touches
+    the comparator, the clock tree or the interleaver.

@@ -1296,7 +1296,7 @@ supplies the models, corner, temperature, seed and cells.
 | bench | what it runs and prints |
 |---|---|
 | reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA from the burst start above (130 ns); firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; the chosen period is the longest that follows another, starts at the fifth firing or later and ends with a whole event. Twelve steps to 2 mA, each a run of its own from the start, the times found in the bench's own light-load run. Eight at the packet's peak (first firing latest): the last firing of the event that ends the period plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), printed as stepK. Four just before the next natural trip (undershoot largest, R4-6): the CK edge whose comparison fired the event that ends the period (tnat: the last CK rise before the last TRIG rise before that firing) less 2 ns, plus 0.05 + j x 0.5 ns (j = 0..3): the comparison before saw VOUT above the trip, the step lands after it, and the firing waits for tnat; printed as tripJ. Bench reg takes the even k and j and goes on, from its last step (j = 2), 150 ns into the 2 mA steady state; bench reg_b takes the odd k and j with VIN and VDDC on one rail, so that the two run side by side and each spreads its steps over both CK periods. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the bench's six steps of the mean VOUT over the light-load period (vout_light_mv, from the light-load run) less the lowest VOUT in the 40 ns after the step (a step's lowest point may be a 2 mA ripple trough late in the 40 ns: low_at_ns, printed); first_fire_ns, the worst over the six steps from the step (50% of its 100 ps edge) to the first firing; each step's delay_ns (from the last firing, or from tnat), first_fire_ns, undershoot_mv and low_at_ns beside the worst; trip_ck_to_trig_ns and trip_trig_to_fire_ns of the natural trip; the load current |
-| eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
+| eff | 1.5 mA steady (a 533 ohm load, sized at the corner), 20 ps step cap; efficiency_pct over 8 whole turns of the ring (PH0 rising to PH0 rising, 128 firings, every unit in the same state at both ends) from PH0's first rise after 150 ns: the energy into the load plus the change of the energy on VOUT's 456 pF between the window's ends (1/2 C V^2 at each end), over the energy at VIN and VDDC; turns, window_ns, p_vin_mw, p_vddc_mw, p_out_mw, e_vout_pj, vout_mean_mv, firings_per_us, the load current. Deck parameter ilc adds a current load for a check by hand (ilc = 1.5m with ibase = 1n) |
 | startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv (the highest VOUT up to 200 ns after VOUT first passes 0.78 V: the start-up's overshoot and six or more firing periods after it; the run ends there), cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
 | unit_eff | one unit alone: VIN from {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V behind 1 ohm onto 200 pF, PH a 31.25 MHz square wave with 100 ps edges through a kit inverter, RUN high: efficiency_pct, power into VOUT over power from VIN (gate drive included), over four PH periods after six |
