@@ -841,11 +841,11 @@ E5. **The operating point at full supply could take either state of the
     place, run alone): 49.83% at ff_1v71_100c, 51.68% at ss_cold and 100 C,
     52.51% at ss_cold.
 92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
-    91, S1 80, S2 85, S3 47, S4 19.7 um and G2's and G4's finals at 0.875:
-    1.39 pJ a toggle at ff_1v71_100c; bench eff (scaled copy, run alone)
-    50.19% at ff_1v71_100c and 51.98% at ss_cold and 100 C. S1 and S2 then
-    sit at 50 ohm at ss_cold (50.3 and 50.9 ohm at 0.81 and 0.875 of their
-    width), with no margin for the drawn wiring: not kept.
+    91, S1 80, S2 85, S3 52.5, S4 21 um and G2's and G4's finals at 0.875
+    of their width: about 1.39 pJ a toggle at ff_1v71_100c; bench eff
+    (scaled copy, run alone) 50.19% at ff_1v71_100c and 51.98% at ss_cold
+    and 100 C. S1 and S2 then sit at about 50 ohm at ss_cold (50.3 and 50.9
+    ohm at 78 and 84 um), with no margin for the drawn wiring: not kept.
 93. **Attempt 3 (not kept): every stage of the driver at 0.8 as well**, the
     ceiling of sizing within this driver: 1.30 pJ a toggle at
     ff_1v71_100c, but the B-to-A dead time 413 ps at ss_cold (limit 400)
