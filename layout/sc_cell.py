@@ -5,9 +5,9 @@ from sky130 import Drawer, mos, mos_size, ring, snap
 
 L = 0.15          # every switch at the kit's minimum length
 # the switches (w, nf), as spice/sc_cell.sp sizes them
-S1_W, S2_W, S3_W, S4_W = (84.0, 16), (90.0, 16), (54.0, 10), (22.5, 4)
+S1_W, S2_W, S3_W, S4_W = (84.0, 16), (96.0, 16), (60.0, 10), (22.5, 4)
 FW = 6.0          # the row's finger width, the widest switch's at most:
-                  # 84/16 = 5.25, 90/16 = 5.625, 54/10 = 5.4, 22.5/4 = 5.625 um
+                  # 84/16 = 5.25, 96/16 = 6, 60/10 = 6, 22.5/4 = 5.625 um
 SB = 2.0          # source bus height: 5 rows of via1, 4 of via2 (~20 mA peaks)
 GS = 0.45         # gate met2 strip reaches this far above the 0.35 um gate bus
 E_BOT = -0.4 - SB             # device envelope below the diffusion (source bus)

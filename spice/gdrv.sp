@@ -31,8 +31,8 @@ XBRN3 BRX2 NP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 XG4P G4 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XG4N G4 BRN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- G3 = not BRN, on VIN..VOUT: S3 (54 um lvt, ~95 fF)
-* PMOS from VIN: 7 um lifts S3's gate (54 um) past VOUT + Vt; it turns S3
+* ---- G3 = not BRN, on VIN..VOUT: S3 (60 um lvt, ~105 fF)
+* PMOS from VIN: 7 um lifts S3's gate (60 um) past VOUT + Vt; it turns S3
 * on after S4 (G4's stage is faster), so it sets no dead time
 XG3P G3 BRN VIN VIN sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * NMOS to VOUT: only VIN - VOUT (0.91 V at ss_cold) of drive, so low-Vt in
@@ -76,7 +76,7 @@ XARP2 ARN G4S VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 p
 XARN1 ARN G3S ARX VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XARN2 ARX G4S VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* ---- G2 = not ARN: S2 (90 um lvt, ~160 fF with its strap)
+* ---- G2 = not ARN: S2 (96 um lvt, ~170 fF with its strap)
 * 28 um PMOS lifts S2's gate past VOUT + Vt (1.52 V of 1.71 at ss_cold, into
 * 32 fF of wiring beside the gate: 16 um took 134 ps); 10 um NMOS turns S2 off fast,
 * as S2's turn-off heads the A-to-B path

@@ -1,9 +1,9 @@
 * sc_cell: series-parallel 2:1 cell
 
-* switches: at most 50 ohm each at the corners (docs/design.md, "2:1 cell"),
-* and no wider: each switch's gate is charged at every firing, about 440
-* times a microsecond at 1.71 V and 1.5 mA; drains (inner strips, nf even)
-* on CT and CB
+* switches: at most 50 ohm each at the corners (docs/design.md, "2:1 cell");
+* S1 and S4 no wider, since each switch's gate is charged at every firing,
+* about 440 times a microsecond at 1.71 V and 1.5 mA; drains (inner strips,
+* nf even) on CT and CB
 
 .subckt sc_cell VIN VOUT VSS G1 G2 G3 G4 CT CB
 
@@ -12,12 +12,14 @@
 XS1 CT G1 VIN VIN sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=16 ad=12.18 as=13.7025 pd=88.64 ps=99.72
 
 * S2: body on VSS, never above a terminal; Vgs only VIN - VOUT with 0.8 V of
-* body bias, so low-Vt: 4200 ohm um at ss_cold -> 90 um (47 ohm)
-XS2 CB G2 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=16 ad=13.05 as=14.6812 pd=94.64 ps=106.47
+* body bias, so low-Vt: 3950 ohm um at ss_cold -> 96 um (43 ohm), kept that
+* wide for its worst point, slow at 1.71 V and 100 C (48 ohm)
+XS2 CB G2 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.9 as=15.7 pd=101 ps=113
 
 * S3: body a deep-n-well p-well on VOUT (never above CT), deep n-well on VIN;
-* Vgs VIN - VOUT, low-Vt: 2600 ohm um at ss_cold -> 54 um (48 ohm)
-XS3 CT G3 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=54 l=0.15 nf=10 ad=7.83 as=9.396 pd=56.9 ps=68.28
+* Vgs VIN - VOUT, low-Vt: 2550 ohm um at ss_cold -> 60 um (43 ohm), kept
+* that wide for its worst point, slow at 1.71 V and 100 C (54 ohm)
+XS3 CT G3 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.4 pd=62.9 ps=75.5
 
 * S4: full VIN of drive; worst at ff (the largest packet current): 955 ohm
 * um at ff_hot -> 22.5 um (42 ohm; 45 ohm at ff, 1.71 V, 100 C)

@@ -831,10 +831,13 @@ E5. **The operating point at full supply could take either state of the
     10/16.8 um (G3N 24 to 16 um with its 4 um fingers, the height of its
     slot; 16.8 um with 2.8 um fingers put G3N's source bus into the VOUT
     riser's via field, DRC via.1a_b and via.2), the sensing inverters G1S,
-    G1D, G2S at 0.7, and the switches to about 47 ohm at their worst
-    corner: S1 84, S2 90, S3 54, S4 22.5 um (each switch's diffusion now
-    starts at the row's bottom whatever its finger width, layout/sc_cell.py).
-    On the scaled copy: 1.43 pJ a toggle at ff_1v71_100c, 1.23 at ss_cold;
+    G1D, G2S at 0.7, and S1 and S4 to about 46 ohm at their worst corner,
+    84 and 22.5 um (each switch's diffusion now starts at the row's bottom
+    whatever its finger width, layout/sc_cell.py). S2 and S3 stay at 96 and
+    60 um: at 90 and 54 um (drawn, extracted, bench unit) they read 50.9 and
+    59.3 ohm at ss, 1.71 V, 100 C, their worst point (47.6 and 53.5 ohm at
+    96 and 60 um), for about 0.1 point of efficiency. On a scaled copy with
+    S2 and S3 narrowed too: 1.43 pJ a toggle at ff_1v71_100c, 1.23 at ss_cold;
     dead times 309.5 / 386.1 ps at ss_cold, 183.5 / 172.7 ps at ff_hot;
     PH to the first switch at ss_1v89 0.668 / 0.599 ns (0.670 / 0.609
     before); bench eff (the decks of note 90 with the copy in the unit's
