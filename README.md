@@ -55,6 +55,16 @@ rows met, and the one that is not, the routed interleaver's minimum pulse
 width (-0.128 ns at the kit's slow Liberty), stands in `signoff/pending`
 with its three attempts. So the regulator is not signed off.
 
+**Efficiency fails at 1.71 V.** Since that run, bench eff takes its power
+over whole turns of the ring and runs at the range's two hot 1.71 V points
+too (project corner ff_1v71_100c, row efficiency_ss_hot), and the unit's
+driver and S1, S4 were trimmed for the energy a firing (commit 05c3ae9).
+On that circuit (`signoff sim`, 2026-12-21) the efficiency at 0.80 V and
+1.5 mA is 49.85% at ff, 1.71 V, 100 C and 51.97% at ss, 1.71 V, 100 C,
+against the 52% row: both missed and in `signoff/pending`, with three
+attempts (docs/design-notes.md, 90 to 93). At ss_cold it is 52.54%. The
+rows marked 05c3ae9 below are from these runs; the others are af7a69b's.
+
 What is drawn: the unit (driver and 2:1 cell, `layout/unit.py`, placed by
 the script alone, 149.86 x 162.51 um, with a p+ ring around its MIM array)
 and the start-up block (`layout/startup.py`, 277.1 x 53.9 um). Each passes
@@ -76,7 +86,7 @@ and its plots.
 | ripple at 2 mA | at most 60 mVpp | 21.6 | 35.9 (ss_1v89) | extracted unit and start-up block | met |
 | undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 23.0; 21.2 | 29.8; 28.3 (ss_cold) | extracted unit and start-up block | met |
 | first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 5.50; 5.26 | 7.24; 6.99 (ss_1v89) | extracted unit and start-up block | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 59.5 | 52.09 (ss_cold) | extracted unit and start-up block | met, thin |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC (05c3ae9) | at least 52% | not run | 49.85 (ff_1v71_100c); 51.97 (ss, 1.71 V, 100 C); 52.54 (ss_cold) | extracted unit and start-up block | **missed** at 1.71 V, 100 C (pending) |
 | start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 99.4 | 132 (ss_cold) | extracted unit and start-up block | met |
 | comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.05 | (tt only) | schematic | met |
 | comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.173 | (tt only) | schematic blocks, routed interleaver | met |
@@ -90,9 +100,9 @@ and its plots.
 | routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.128 | | OpenROAD | **missed** (pending) |
 | EN low, VOUT held at 0.80 V: VIN and VDDC current (project row) | at most 5 uA | 1.39 | (tt only) | extracted unit and start-up block | met |
 | highest VOUT after EN falls, no load; 2 mA (project rows) | at most 880 mV | 805; 823 | 818 (ff_hot); 827 (ss_1v89) | extracted unit and start-up block | met |
-| dead times A to B, B to A (project rows; 30 mismatch samples) | 100 to 400 ps | 228; 230 | 181.5 (ff_hot); 377 (ss_cold); samples at least 173.8 | extracted unit | met |
+| dead times A to B, B to A (project rows; 30 mismatch samples) (05c3ae9) | 100 to 400 ps | 226.3; 232.2 | 180.7 (ff_hot); 387.6 (ss_cold); samples SAMPLES | extracted unit | met |
 | comparator input noise, an estimate from .noise (project row) | at most 1000 uV rms | 547 | 715 (ff_hot) | schematic | met |
-| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) | at least 52% | 70.1 | 62.0 (ss_cold) | extracted unit | met |
+| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) (05c3ae9) | at least 52% | 71.0 | 63.3 (ss_cold) | extracted unit | met |
 | unit: DRC (KLayout deck and Magic), LVS; wells and rings tied (signoff/unit.toml) | zero errors; match; 0 untied | | | layout | met |
 | start-up block: DRC, LVS, trip (signoff/startup.toml) | zero errors; match; 400 to 600 mV | | | extracted start-up block | met |
 

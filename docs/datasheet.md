@@ -33,8 +33,8 @@ of each block.
 
 | pin | direction | range | what it needs |
 |---|---|---|---|
-| VIN | power in | 1.71 to 1.89 V | The power stage's supply: the eight units and the start-up block. It takes about 1 mA on average at 1.5 mA out (1.70 mW at tt, 1.87 mW at ss_cold; bench eff). It delivers that current as packets of 6.4 pC at tt, up to 10.4 pC at 1.89 V, each in a few nanoseconds. With no load it draws 1.3 uA (tt, bench idle). |
-| VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.17 mW with no load (tt, bench idle) and 0.27 to 0.33 mW at 1.5 mA (bench eff). |
+| VIN | power in | 1.71 to 1.89 V | The power stage's supply: the eight units and the start-up block. It takes about 1.1 mA on average at 1.5 mA out at 1.71 V (1.86 to 1.94 mW at ss_cold, at ss and 100 C and at ff and 100 C; bench eff, `signoff sim` on 05c3ae9, 2026-12-21). It delivers that current as packets of 6.4 pC at tt, up to 10.4 pC at 1.89 V, each in a few nanoseconds. With no load it draws 1.3 uA (tt, bench idle). |
+| VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.17 mW with no load (tt, bench idle) and 0.40 to 0.45 mW at 1.5 mA at 1.71 V (ss_cold, ss and 100 C, ff and 100 C; bench eff, `signoff sim` on 05c3ae9, 2026-12-21): the comparator's decision, TRIG and the interleaver cost about 0.6 pJ a firing, and the units fire about 440 times a microsecond there. |
 | VSS | ground | 0 V | The return of both supplies and of the load. The units' bottom plates swing about 0.1 to 0.2 V below it for a moment at the start of each phase B. |
 | VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA. The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
 | VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
@@ -183,11 +183,15 @@ and VIN takes 1.3 uA, most of it the supply-good stage. If something outside
 lifts VOUT above VREF, VOUT stays there until the load pulls it down. The
 load-step rows start from 0.2 mA; a step from no load is not a row.
 
-**Efficiency.** The efficiency counts all power from both pins. It is 60.4%
-at tt and 53.9% at ss_cold (1.5 mA, 0.80 V). It is lowest at 1.71 V. There
-each firing moves only a small packet, Cu x 0.11 V, so the units fire about
-430 times a microsecond at 1.5 mA. The driver's switching energy, paid at
-every firing, is then the largest loss.
+**Efficiency.** The efficiency counts all power from both pins. It fails
+the 52% row at 1.71 V and 100 C: at 0.80 V and 1.5 mA it is 49.85% with
+fast transistors and 51.97% with slow ones, and 52.54% at ss_cold (bench
+eff over 8 whole turns of the ring, a 533 ohm load, `signoff sim` on
+05c3ae9, 2026-12-21; tt and ff_hot were not run on this circuit). It is
+lowest at 1.71 V. There each firing moves only a small packet, Cu x 0.11
+V, so the units fire about 440 times a microsecond at 1.5 mA. The driver's
+switching energy (1.2 to 1.4 pJ a firing) and the controller's (about 0.6
+pJ a firing from VDDC), paid at every firing, are then the largest losses.
 
 ## Curves
 
@@ -265,6 +269,14 @@ start-up block).
 ![Ripple against load, model at tt](model_ripple.png)
 
 ![The ripple's spectrum, model at tt](model_spectrum.png)
+
+The table below is signoff's record of the run of af7a69b, before bench eff
+took its power over whole turns of the ring and before the unit's trim: its
+efficiency row reads 52.09% at ss_cold, met. On the circuit of 05c3ae9 the
+efficiency misses at 1.71 V and 100 C (49.85% with fast transistors, 51.97%
+with slow ones; rows efficiency and efficiency_ss_hot, both in
+signoff/pending), and the unit's dead times read 305.0 / 387.6 ps at
+ss_cold and 180.7 / 171.6 ps at ff_hot (`signoff sim`, 2026-12-21).
 
 ## Figures
 

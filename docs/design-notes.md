@@ -842,7 +842,14 @@ E5. **The operating point at full supply could take either state of the
     PH to the first switch at ss_1v89 0.668 / 0.599 ns (0.670 / 0.609
     before); bench eff (the decks of note 90 with the copy in the unit's
     place, run alone): 49.83% at ff_1v71_100c, 51.68% at ss_cold and 100 C,
-    52.51% at ss_cold.
+    52.51% at ss_cold. Drawn and extracted as kept (05c3ae9, `signoff sim`,
+    2026-12-21): bench unit 1.43 pJ a toggle at ff_1v71_100c (1.54), 1.23
+    at ss_cold (1.32), 1.44 at tt, 1.85 at ff_hot; dead times 305.0 / 387.6
+    ps at ss_cold, 180.7 / 171.6 ps at ff_hot; PH to the first switch at
+    ss_1v89 0.665 / 0.600 ns; bench eff 49.85% at ff_1v71_100c (VIN 1.943,
+    VDDC 0.449 mW), 51.97% at ss_cold and 100 C (VIN 1.893, VDDC 0.421 mW),
+    52.54% at ss_cold (VIN 1.864, VDDC 0.404 mW). The rows efficiency (at
+    ff_1v71_100c) and efficiency_ss_hot stay missed (signoff/pending).
 92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
     91, S1 80, S2 85, S3 52.5, S4 21 um and G2's and G4's finals at 0.875
     of their width: about 1.39 pJ a toggle at ff_1v71_100c; bench eff

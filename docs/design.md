@@ -176,22 +176,31 @@ firing is well inside it (below). The stretch of 4 ns at typical is out of
 reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 3.1 ns there.
 
-| power at 1.5 mA, VOUT 0.80 V | tt | ss_cold | ff_hot |
+| power at 1.5 mA, VOUT 0.80 V, 1.71 V | ss_cold | ss, 100 C | ff_1v71_100c |
 |---|---|---|---|
-| ideal 2:1 input, VIN x Iout / 2 (mW, estimate) | 1.35 | 1.28 | 1.42 |
-| toggles a second, estimate Iout / q (at most 500 M) | 234 M | 500 M (full rate) | 145 M |
-| toggles a second, measured (bench eff, firings_per_us) | 222 M | 431 M | 139 M |
-| gate energy a toggle (bench unit, egate_pj) | 1.52 pJ | 1.30 pJ | 1.95 pJ |
-| VIN power, measured (bench eff, p_vin_mw) | 1.70 mW | 1.87 mW | 1.73 mW |
-| VDDC power, measured (bench eff, p_vddc_mw): comparator, clock tree, interleaver | 0.28 mW | 0.33 mW | 0.30 mW |
-| efficiency, measured (bench eff; limit 52%, stretch 66% at tt) | 60.4% | 53.9% | 59.2% |
+| ideal 2:1 input, VIN x Iout / 2 (mW, estimate) | 1.28 | 1.28 | 1.28 |
+| toggles a second, estimate Iout / q, q = Cu (VIN - 2 VOUT) (at most 500 M) | 470 M (cap low) | 470 M | 470 M |
+| toggles a second, measured (bench eff, firings_per_us) | 445 M | 441 M | 444 M |
+| gate energy a toggle (bench unit, egate_pj) | 1.23 pJ | 1.31 pJ | 1.43 pJ |
+| VIN power, measured (bench eff, p_vin_mw) | 1.864 mW | 1.893 mW | 1.943 mW |
+| VDDC power, measured (bench eff, p_vddc_mw): comparator, clock tree, interleaver | 0.404 mW | 0.421 mW | 0.449 mW |
+| efficiency, measured (bench eff; limit 52%) | 52.54% | **51.97%** | **49.85%** |
 
-Measured figures: `make test` on a clean clone of commit 87ec7ae,
-2026-12-20, with the unit extracted (the other blocks schematic); on the
-schematic with estimated wire loads (3028d2a) the gate energy was 1.04,
-0.88 and 1.33 pJ and the efficiency 63.0, 57.3 and 61.5%. The VDDC power under load is above its no-load
-0.171 mW (bench idle, tt): the comparator's decision and TRIG cost charge on
-every "below", and the interleaver switches with each firing.
+Measured figures: `signoff sim` of benches eff and unit on commit 05c3ae9,
+2026-12-21, the unit and the start-up block extracted, the other blocks
+schematic; bench eff over 8 whole turns of the ring with a 533 ohm load
+(about 18 minutes a corner on one core). tt, ff_hot and ss_1v89 were not
+run with this window on this circuit (59.5, 59.1 and 61.7% with the
+earlier window and the untrimmed unit, CI run of af7a69b). With a 1.5 mA
+current source in place of the resistor (deck parameter ilc, run once by
+hand at ff_1v71_100c): CURRENTLOAD. The efficiency misses its row at both
+hot 1.71 V points (signoff/pending). At 1.71 V the losses are, a firing:
+the driver's gate energy (1.2 to 1.4 pJ from VIN; its split by stage is in
+"Gate driver" below), VDDC's energy above its no-load 0.17 mW (about 0.6
+pJ: the comparator's decision and TRIG on every "below", the interleaver
+on every firing), and the bottom plate's charge (about 4% of the output's
+charge); the off switches' leakage hot is small beside them (the whole
+IP's VIN current at its operating point 23 uA at ff_1v71_100c).
 
 | other budgets | value |
 |---|---|
@@ -214,28 +223,27 @@ switches in series (S1 and S2 in phase A, S3 and S4 in phase B) into Cu.
 Five time constants in 16 ns leave e^-5 = 0.7% of the packet unsettled, so
 the budget is rout Cu at most 3.2 ns, where rout is the series pair's
 resistance; 50 ohm a switch with the 32 pF Cu gives 3.2 ns. The per-switch
-figure is what the rows ron_s1 to ron_s4 hold at the CI corners, where S1
-and S4 are worst (ss_cold: the least gate drive for S1, the largest packet
-current at the slow corner for S4).
+figure is what the rows ron_s1 to ron_s4 hold at every corner. S1 is worst
+at ss_cold (the least gate drive), S4 with fast transistors (the largest
+packet current): both are as narrow as about 46 ohm at that corner allows
+(84 and 22.5 um), since every um of a switch is charged at every firing,
+about 440 times a microsecond at 1.71 V and 1.5 mA.
 
 S2 and S3 have only VIN - VOUT of gate drive, and their mobility falls with
 heat, so their worst is slow, 1.71 V and 100 C, outside the CI corners. Bench
-unit at that crossing on the extracted unit (`signoff sim` of bench unit at
-ss, 1.71 V, 100 C, res and cap low, commit 36e2d3e, 2026-12-20): S1 40.7,
-S2 47.6, S3 53.5, S4 43.5 ohm; rout 91.7 ohm, the settling time constant
-over Cu (both phases together); dead times 298 and 319 ps. S3 alone is
-above 50 ohm, but phase B's pair (S3 and S4) is 97.1 ohm, phase A's 88.3
-ohm, and rout Cu = 91.7 ohm x 28.8 pF (cap low) = 2.64 ns: 6.1 time
-constants in the half period, 0.2% of the packet unsettled, inside the
-budget. S2 and S3 were therefore not widened: 20% more width in both would
-bring S3 to about 45 ohm there at the cost of about 0.1 pJ a toggle of gate
-energy (an estimate: 55 fF more on G2 and G3, about 170 and 105 fF now,
-swung over 1.71 V, with their final stages scaled alike), which at ss_cold,
-where the units toggle 431 times a microsecond at 1.5 mA, is 0.043 mW on
-2.23 mW drawn: about 1.0 of the efficiency's 1.9 points of margin, for no
-figure that a row holds. The
-whole regulator meets every row at that point (make corners, the grid's
-ss, 1.71 V, 100 C).
+unit at that point on the extracted unit (`signoff sim` of bench unit at
+ss_cold with temp = 100, commit 05c3ae9, 2026-12-21): S1 47.0, S2 47.6, S3
+53.6, S4 46.4 ohm; rout 96.2 ohm, the settling time constant over Cu (both
+phases together); dead times 298 and 329 ps. S3 alone is above 50 ohm
+there (no row holds that point), and rout Cu = 96.2 ohm x 30.2 pF = 2.90 ns:
+5.5 time constants in the half period, 0.4% of the packet unsettled, inside
+the budget. S2 and S3 stay at 96 and 60 um: narrower, they cost this
+point's resistance for little energy (at 90 and 54 um, 50.9 and 59.3 ohm
+for about 0.1 point of efficiency), and wider, their gates cost energy at
+every firing (20% more width in both would bring S3 to about 45 ohm there
+for about 0.1 pJ a toggle, a third of a point of efficiency at 1.71 V). The
+whole regulator's rows at that point other than efficiency were met on the
+unit before its trim (make corners, the grid's ss, 1.71 V, 100 C).
 
 ## Capacity at 1.71 V
 
@@ -609,37 +617,50 @@ delay of the sensing gate, the request gate and the final stage; PH to the
 first switch of the new phase is 6 to 7 stages. Bodies: NMOS on VSS, PMOS on
 VIN, except G3's pull-down in S3's deep-n-well p-well on VOUT.
 
-Measured with bench unit on the drawn unit of 9e8671c (extracted,
-2026-12-20): dead times 302 ps (A to B) and 374 ps (B to A) at ss_cold, 179
-and 172 ps at ff_hot; PH to the first gate edge at most 0.51 ns at ff_hot
-and 0.87 ns at ss_cold. The sizes were set against the drawn wiring
-("Layout", below); on the schematic with the first estimated wire loads the
-dead times were 145 and 173 ps at ff_hot and 246 and 369 ps at ss_cold.
-Every gdrv device is its own instance, so each mismatch sample draws every
-device.
+Measured with bench unit on the drawn unit as it stands (extracted,
+`signoff sim signoff/dogtrot.toml unit`, commit 05c3ae9, 2026-12-21): dead
+times 305.0 ps (A to B) and 387.6 ps (B to A) at ss_cold, 180.7 and 171.6
+ps at ff_hot, 240.1 and 235.5 ps at ss_1v89, 226.3 and 232.2 ps at tt;
+mismatch (30 samples at ff_hot): MISMATCH. PH to the first switch of the
+new phase: 0.665 ns (A to B) and 0.600 ns (B to A) at ss_1v89, 0.780 and
+0.879 ns at ss_cold, 0.525 and 0.454 ns at ff_hot. The sizes were set
+against the drawn wiring ("Layout", below). Every gdrv device is its own
+instance, so each mismatch sample draws every device.
 
-On the unit as redrawn in this round (the driver beside the switch row,
-"Layout", below; extracted, this branch, 2026-12-21, `signoff sim
-signoff/dogtrot.toml unit`): dead times 306.1 ps (A to B) and 377.0 ps (B
-to A) at ss_cold, 181.5 and 175.9 ps at ff_hot, against 301.7 and 374.3,
-179.0 and 172.4 ps on the unit as drawn before, the same circuit, the same
-day. Mismatch (30 samples): 301.5 to 309.5 and 371.5 to 382.9 ps at
-ss_cold, 179.0 to 183.3 and 173.8 to 179.0 ps at ff_hot. The longer gate
-tracks (below) cost 2 to 4 ps.
+Energy. The driver is charged from VIN at every firing, about 440 times a
+microsecond at 1.71 V and 1.5 mA, so its energy a toggle is a loss of the
+efficiency there (bench unit's egate_pj: 1.43 pJ at ff, 1.71 V, 100 C, 1.23
+at ss_cold, 1.44 at tt, 1.85 at ff_hot). Split by stage (each stage's VIN
+terminals on a source of their own, in a copy of the extracted unit, bench
+unit's cycle, ff, 1.71 V, 100 C, before the trim below): G1's and G2's
+finals 0.25 and 0.23 pJ, G3's and G4's 0.13 and 0.10 pJ, the inner stages
+BRN, ARN, NP, G3S and A1 0.16, 0.14, 0.14, 0.12 and 0.08 pJ, the sensing
+inverters 0.14 pJ together; each stage takes about its nodes' capacitance
+times VIN squared, with little crowbar. The stages on the path from PH to
+the first switch of the new phase, and those on the B-to-A dead time (388
+of 400 ps at ss_cold), keep their sizes; the stages off both are at the
+least size that their wiring allows: G1's final 14/4.2 um (S2 turns on
+before S1, and S1's turn-off does not end the A-to-B dead time), G3's
+final 7/16 um, the sensing inverters G1S, G1D 2.8/1.4 um and G2S 2.8/0.7
+um. Each stage at 0.7 of its width saves at most 0.026 pJ a toggle; every
+stage at 0.8, beyond these, would save 0.13 pJ but takes the B-to-A dead
+time to 413 ps at ss_cold and slows PH to the first switch
+(docs/design-notes.md, 91 to 93).
 
 ## 2:1 cell (spice/sc_cell.sp)
 
-Switch sizes are set at ss_cold (ss, 1.71 V, 0 C, VOUT 0.78 to 0.80 V) for at
-most 50 ohm each. On-resistance per um at ss_cold from a 10 mV Vds point at
+Switch sizes are set for at most 50 ohm each at every corner, S1, S2 and S3
+at ss_cold (ss, 1.71 V, 0 C, VOUT 0.78 to 0.80 V), S4 with fast transistors
+at 1.71 V and 100 C, where its packet current is largest. On-resistance per um at ss_cold from a 10 mV Vds point at
 the switches' terminal voltages:
 
 | device, terminals | ohm um | switch |
 |---|---|---|
-| pfet_01v8, Vsg 1.71 V | 4050 | S1, 96 um |
+| pfet_01v8, Vsg 1.71 V | 4050 | S1, 84 um (bench unit: 46.4 ohm at ss_cold) |
 | nfet_01v8_lvt, source VOUT, body VSS, Vgs 0.91 V | 3950 | S2, 96 um |
 | nfet_01v8, same | 11200 | (hence low-Vt for S2) |
 | nfet_01v8_lvt, source VOUT, body VOUT | 2550 | S3, 60 um |
-| nfet_01v8, source VSS, Vgs 1.71 V | 830 | S4, 24 um |
+| nfet_01v8, source VSS, Vgs 1.71 V | 830 | S4, 22.5 um, sized with fast transistors at 1.71 V and 100 C (bench unit: 44.6 ohm there, 35.8 at ss_cold) |
 
 Drains (the shared inner strips, nf even) face CT and CB to keep the junction
 charge that swings with the flying cap small. The kit's MIM model has no
