@@ -100,7 +100,7 @@ and its plots.
 | routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.128 | | OpenROAD | **missed** (pending) |
 | EN low, VOUT held at 0.80 V: VIN and VDDC current (project row) | at most 5 uA | 1.39 | (tt only) | extracted unit and start-up block | met |
 | highest VOUT after EN falls, no load; 2 mA (project rows) | at most 880 mV | 805; 823 | 818 (ff_hot); 827 (ss_1v89) | extracted unit and start-up block | met |
-| dead times A to B, B to A (project rows; 30 mismatch samples) (05c3ae9) | 100 to 400 ps | 226.3; 232.2 | 180.7 (ff_hot); 387.6 (ss_cold); samples SAMPLES | extracted unit | met |
+| dead times A to B, B to A (project rows; 30 mismatch samples) (05c3ae9) | 100 to 400 ps | 226.3; 232.2 | 180.7 (ff_hot); 387.6 (ss_cold); samples at least 169.7 (ff_hot) | extracted unit | met |
 | comparator input noise, an estimate from .noise (project row) | at most 1000 uV rms | 547 | 715 (ff_hot) | schematic | met |
 | unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) (05c3ae9) | at least 52% | 71.0 | 63.3 (ss_cold) | extracted unit | met |
 | unit: DRC (KLayout deck and Magic), LVS; wells and rings tied (signoff/unit.toml) | zero errors; match; 0 untied | | | layout | met |

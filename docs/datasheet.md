@@ -276,7 +276,8 @@ efficiency row reads 52.09% at ss_cold, met. On the circuit of 05c3ae9 the
 efficiency misses at 1.71 V and 100 C (49.85% with fast transistors, 51.97%
 with slow ones; rows efficiency and efficiency_ss_hot, both in
 signoff/pending), and the unit's dead times read 305.0 / 387.6 ps at
-ss_cold and 180.7 / 171.6 ps at ff_hot (`signoff sim`, 2026-12-21).
+ss_cold and 180.7 / 171.6 ps at ff_hot, at least 179.0 / 169.7 ps over 30
+mismatch samples there (`signoff sim`, 2026-12-21).
 
 ## Figures
 

@@ -621,7 +621,7 @@ Measured with bench unit on the drawn unit as it stands (extracted,
 `signoff sim signoff/dogtrot.toml unit`, commit 05c3ae9, 2026-12-21): dead
 times 305.0 ps (A to B) and 387.6 ps (B to A) at ss_cold, 180.7 and 171.6
 ps at ff_hot, 240.1 and 235.5 ps at ss_1v89, 226.3 and 232.2 ps at tt;
-mismatch (30 samples at ff_hot): MISMATCH. PH to the first switch of the
+mismatch (30 samples at ff_hot): 179.0 to 183.0 and 169.7 to 174.1 ps. PH to the first switch of the
 new phase: 0.665 ns (A to B) and 0.600 ns (B to A) at ss_1v89, 0.780 and
 0.879 ns at ss_cold, 0.525 and 0.454 ns at ff_hot. The sizes were set
 against the drawn wiring ("Layout", below). Every gdrv device is its own
