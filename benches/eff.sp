@@ -14,8 +14,9 @@ dogtrot eff: efficiency at 1.5 mA and 0.80 V
 .param nturns = 8
 .param tset = 150n
 * VOUT's capacitance: the domain's 200 pF and the eight flying caps
-* (docs/design.md, "Operation"); its stored energy at the window's ends is
-* taken out of the output's energy
+* (docs/design.md, "Operation"); the change of its stored energy, 1/2 C V^2,
+* between the window's ends counts with the load's energy (what it gave up
+* to the load is taken out)
 .param cvout = 456p
 * run length, a bound: tset and 16 nturns + 40 firings of the largest
 * packet, Cu (VIN - 1.6 V) with Cu at 36 pF (cap high is 35.8 pF), at 1.5 mA
