@@ -848,8 +848,12 @@ E5. **The operating point at full supply could take either state of the
     ps at ss_cold, 180.7 / 171.6 ps at ff_hot; PH to the first switch at
     ss_1v89 0.665 / 0.600 ns; bench eff 49.85% at ff_1v71_100c (VIN 1.943,
     VDDC 0.449 mW), 51.97% at ss_cold and 100 C (VIN 1.893, VDDC 0.421 mW),
-    52.54% at ss_cold (VIN 1.864, VDDC 0.404 mW). The rows efficiency (at
-    ff_1v71_100c) and efficiency_ss_hot stay missed (signoff/pending).
+    52.54% at ss_cold (VIN 1.864, VDDC 0.404 mW); with a 1.5 mA current
+    source in place of the resistor 49.91% at ff_1v71_100c. Bench reg at
+    ss_cold: mean VOUT at 2 mA 786.7 mV (786.9 in the CI run of af7a69b),
+    undershoot 30.6 mV, first firing 4.93 ns, ripple 4.5 mVpp. The rows
+    efficiency (at ff_1v71_100c) and efficiency_ss_hot stay missed
+    (signoff/pending).
 92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
     91, S1 80, S2 85, S3 52.5, S4 21 um and G2's and G4's finals at 0.875
     of their width: about 1.39 pJ a toggle at ff_1v71_100c; bench eff

@@ -193,7 +193,7 @@ schematic; bench eff over 8 whole turns of the ring with a 533 ohm load
 run with this window on this circuit (59.5, 59.1 and 61.7% with the
 earlier window and the untrimmed unit, CI run of af7a69b). With a 1.5 mA
 current source in place of the resistor (deck parameter ilc, run once by
-hand at ff_1v71_100c): CURRENTLOAD. The efficiency misses its row at both
+hand at ff_1v71_100c): 49.91%, against 49.85% with the resistor. The efficiency misses its row at both
 hot 1.71 V points (signoff/pending). At 1.71 V the losses are, a firing:
 the driver's gate energy (1.2 to 1.4 pJ from VIN; its split by stage is in
 "Gate driver" below), VDDC's energy above its no-load 0.17 mW (about 0.6
