@@ -851,7 +851,9 @@ E5. **The operating point at full supply could take either state of the
     52.54% at ss_cold (VIN 1.864, VDDC 0.404 mW); with a 1.5 mA current
     source in place of the resistor 49.91% at ff_1v71_100c. Bench reg at
     ss_cold: mean VOUT at 2 mA 786.7 mV (786.9 in the CI run of af7a69b),
-    undershoot 30.6 mV, first firing 4.93 ns, ripple 4.5 mVpp. The rows
+    undershoot 30.6 mV, first firing 4.93 ns, ripple 4.5 mVpp; at ss_1v89
+    first firing 6.77 ns (7.24 in the CI run of af7a69b), ripple 29.5 mVpp,
+    undershoot 29.0 mV, mean VOUT 801.9 mV (bench reg's 200 ps cap). The rows
     efficiency (at ff_1v71_100c) and efficiency_ss_hot stay missed
     (signoff/pending).
 92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
