@@ -791,3 +791,87 @@ E5. **The operating point at full supply could take either state of the
     end). Every row still holds at 25 ps at these three corners
     (signoff/pending, reg-step-cap).
 
+90. **Efficiency at 1.71 V and 100 C under 52%; bench eff's window
+    lopsided.** At 1.71 V each firing moves only Cu x 0.11 V, so at 1.5 mA
+    the units fire about 440 times a microsecond and every firing pays the
+    driver's gate energy, the bottom plate's charge and the controller's
+    energy a firing; hot, the off switches leak, and the fast corner's gate
+    energy is the largest. Bench eff ran only at the CI corners, and its
+    window (the 20th to the 120th firing, 6.25 turns of the ring at ss_cold)
+    ended with the units in another state than it began and VOUT 3.1 mV
+    lower. Fix of the bench: the window is 8 whole turns of the ring (PH0
+    rising to PH0 rising, 128 firings) from PH0's first rise after 150 ns,
+    the energy that VOUT's 456 pF gave up over it taken out of the output's,
+    and a 20 ps step cap (the 200 ps cap can decide a comparison wrong, 84).
+    New rows: a project corner ff_1v71_100c (ff, 1.71 V, 100 C, low
+    passives), where every row runs, and row efficiency_ss_hot (ss_cold at
+    100 C). On the circuit of 4cbcd12 (`signoff sim` of bench eff,
+    2026-12-21, about 18 minutes a corner on one core): 49.16% at
+    ff_1v71_100c (VIN 1.978, VDDC 0.445 mW, 438 firings a microsecond),
+    51.03% at ss_cold and 100 C (VIN 1.913, VDDC 0.417 mW), 51.70% at
+    ss_cold (VIN 1.903, VDDC 0.404 mW), against 52%. The driver's energy a
+    toggle (its VIN pins split by stage in a copy of the extracted unit,
+    bench unit's cycle) is 1.48 pJ at ff_1v71_100c and 1.29 pJ at ss_cold:
+    the finals of G1 and G2 0.25 and 0.23 pJ, G3 and G4 0.13 and 0.10 pJ,
+    the inner stages BRN, ARN, NP, G3S, A1 0.16, 0.14, 0.14, 0.12, 0.08 pJ
+    and the sensing inverters 0.14 pJ together; each near its nodes'
+    capacitance times VIN squared, with little crowbar. Leakage is small
+    beside it (the whole IP's VIN current at the operating point 23 uA at
+    ff_1v71_100c), and the bottom plate's charge costs about 4% of the
+    output's charge at every corner.
+91. **Efficiency at 1.71 V, attempt 1 (kept): the driver's off-path stages
+    and the switches trimmed to the rows' margins.** A scan of bench unit on
+    copies of the extracted unit with one stage at a time at 0.7 of its
+    width (ff_1v71_100c, ss_cold, ff_hot, ss_1v89) found no stage that buys
+    more than 0.026 pJ a toggle of the 1.54 pJ at ff_1v71_100c, and every
+    stage on the path from PH to the first switch of the new phase, or on
+    the B-to-A dead time (377 of 400 ps at ss_cold), costs time there. Kept
+    are the stages off both: G1's final 20/6 to 14/4.2 um (S2 turns on
+    before S1, and S1's turn-off is not the A-to-B path's end), G3's final
+    10/16.8 um (G3N 24 to 16 um with its 4 um fingers, the height of its
+    slot; 16.8 um with 2.8 um fingers put G3N's source bus into the VOUT
+    riser's via field, DRC via.1a_b and via.2), the sensing inverters G1S,
+    G1D, G2S at 0.7, and S1 and S4 to about 46 ohm at their worst corner,
+    84 and 22.5 um (each switch's diffusion now starts at the row's bottom
+    whatever its finger width, layout/sc_cell.py). S2 and S3 stay at 96 and
+    60 um: at 90 and 54 um (drawn, extracted, bench unit) they read 50.9 and
+    59.3 ohm at ss, 1.71 V, 100 C, their worst point (47.6 and 53.5 ohm at
+    96 and 60 um), for about 0.1 point of efficiency. On a scaled copy with
+    S2 and S3 narrowed too: 1.43 pJ a toggle at ff_1v71_100c, 1.23 at ss_cold;
+    dead times 309.5 / 386.1 ps at ss_cold, 183.5 / 172.7 ps at ff_hot;
+    PH to the first switch at ss_1v89 0.668 / 0.599 ns (0.670 / 0.609
+    before); bench eff (the decks of note 90 with the copy in the unit's
+    place, run alone): 49.83% at ff_1v71_100c, 51.68% at ss_cold and 100 C,
+    52.51% at ss_cold. Drawn and extracted as kept (05c3ae9, `signoff sim`,
+    2026-12-21): bench unit 1.43 pJ a toggle at ff_1v71_100c (1.54), 1.23
+    at ss_cold (1.32), 1.44 at tt, 1.85 at ff_hot; dead times 305.0 / 387.6
+    ps at ss_cold, 180.7 / 171.6 ps at ff_hot; PH to the first switch at
+    ss_1v89 0.665 / 0.600 ns; bench eff 49.85% at ff_1v71_100c (VIN 1.943,
+    VDDC 0.449 mW), 51.97% at ss_cold and 100 C (VIN 1.893, VDDC 0.421 mW),
+    52.54% at ss_cold (VIN 1.864, VDDC 0.404 mW); with a 1.5 mA current
+    source in place of the resistor 49.91% at ff_1v71_100c. Bench reg at
+    ss_cold: mean VOUT at 2 mA 786.7 mV (786.9 in the CI run of af7a69b),
+    undershoot 30.6 mV, first firing 4.93 ns, ripple 4.5 mVpp; at ss_1v89
+    first firing 6.77 ns (7.24 in the CI run of af7a69b), ripple 29.5 mVpp,
+    undershoot 29.0 mV, mean VOUT 801.9 mV (bench reg's 200 ps cap). The rows
+    efficiency (at ff_1v71_100c) and efficiency_ss_hot stay missed
+    (signoff/pending).
+92. **Attempt 2 (not kept): the switches to the ron rows' limit.** On top of
+    91, S1 80, S2 85, S3 52.5, S4 21 um and G2's and G4's finals at 0.875
+    of their width: about 1.39 pJ a toggle at ff_1v71_100c; bench eff
+    (scaled copy, run alone) 50.19% at ff_1v71_100c and 51.98% at ss_cold
+    and 100 C. S1 and S2 then sit at about 50 ohm at ss_cold (50.3 and 50.9
+    ohm at 78 and 84 um), with no margin for the drawn wiring: not kept.
+93. **Attempt 3 (not kept): every stage of the driver at 0.8 as well**, the
+    ceiling of sizing within this driver: 1.30 pJ a toggle at
+    ff_1v71_100c, but the B-to-A dead time 413 ps at ss_cold (limit 400)
+    and PH to the first switch at ss_1v89 0.702 / 0.643 ns (slower); bench
+    eff (scaled copy, run alone) 51.02% at ff_1v71_100c, still under 52%.
+    So sizes alone do not bring ff_1v71_100c to 52%. What is left there:
+    VDDC's energy a firing (0.445 mW at 438 firings a microsecond against
+    0.17 mW at rest, about 0.62 pJ a firing, in the comparator, clock tree
+    and interleaver), the driver's own gate charge (a driver that returns
+    part of it to VOUT, as G3's final does), and the bottom plate's charge
+    (about 4% of the output's). Attempts 1 to 3 leave the interleaver's
+    TRIG and its pulse width slack (-0.128 ns) as they were: none touches
+    the comparator, the clock tree or the interleaver.
