@@ -10,8 +10,11 @@ dogtrot eff: efficiency at 1.5 mA and 0.80 V
 * the window: nturns whole turns of the ring (PH0 rising to PH0 rising, a
 * turn is 16 firings, each unit toggled twice, so every unit's state is alike
 * at both ends), an even number, since the figure alternates from one turn
-* to the next; it starts at PH0's first rise after tset
-.param nturns = 8
+* to the next; it starts at PH0's first rise after tset. The turns follow
+* packet, Cu (VIN - 1.6 V), and with it the firing rate, so that the window
+* is 220 to 280 ns long at every supply: 8 turns at 1.71 V, 4 at 1.80 V, 2
+* at 1.89 V (estimates from the firing rates at 1.5 mA)
+.param nturns = {2*max(1, floor(0.44/max(vdd - 1.6, 0.05)))}
 .param tset = 150n
 * VOUT's capacitance: the domain's 200 pF and the eight flying caps
 * (docs/design.md, "Operation"); the change of its stored energy, 1/2 C V^2,
