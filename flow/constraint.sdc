@@ -5,13 +5,13 @@ current_design interleaver
 # TRIG, the comparator's output, is the clock: at most one rising edge per CK
 # period of 2 ns (500 MHz), one pulse for each comparison that finds VOUT
 # low. Its shortest low time, between two pulses of the earliest decisions
-# (40 mV below, ss_cold: 0.580 ns; 0.770 ns at ff_hot), and its narrowest
-# pulse, from a decision near a tie (ss_cold: 1.083 ns), both from bench
-# cmp_block (this branch 2026-12-20; docs/design.md, "Interleaver flow"),
+# (40 mV below, ss_cold: 0.576 ns; 0.771 ns at ff_hot, 2026-12-21), and its
+# narrowest pulse, from a decision near a tie (ss_cold: 1.083 ns,
+# 2026-12-20), both from bench cmp_block (docs/design.md, "Interleaver flow"),
 # held as globals for sta.tcl's minimum pulse width checks. The
 # clock's waveform carries the low time; sta.tcl checks the narrow pulse
 # with a second waveform.
-set ::trig_low_ns 0.58
+set ::trig_low_ns 0.576
 set ::trig_high_min_ns 1.08
 create_clock -name trig -period 2.0 -waveform [list 0 [expr {2.0 - $::trig_low_ns}]] [get_ports trig]
 # Once the tree is built (post_cts.tcl and the routed timing set

@@ -6,8 +6,15 @@
 * Input pair: separate instances (independent mismatch draws); LVT, W L =
 * 4.9 um2 for offset (Pelgrom, docs/design.md); L = 0.35 for gm per area
 * (speed); two fingers halve the drain area on X/Y (speed, kickback).
-XM1 X INP T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INP side; offset-sized
-XM2 Y INN T VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16   $ input, INN side; matched to XM1
+XM1 X INP T VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.35 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16   $ input, INP side; offset-sized with XM1S
+XM2 Y INN T VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.35 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16   $ input, INN side; matched to XM1
+* The last 1 um of each side, on the tail through a switch: HOLDB opens
+* the INP side's for the comparison after a lone trip (below, "threshold
+* shift"); the INN side's switch is always on, so the two sides match.
+XM1S X INP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ INP side's slice: 7% of the side, sets the shift
+XM2S Y INN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ INN side's slice, matched to XM1S
+XMS1 S1 HOLDB T VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ slice switch, off while HOLD; 1 um: little degeneration
+XMS2 S2 VDDC T VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ always on, matched to XMS1
 * Tail: minimum length for a fast start; 4 um pulls T to ground within the
 * CK edge (with the 4 um CK driver and TRIG driver it took the ff_hot delay
 * at 1 mV from 0.30 to 0.28 ns).
@@ -93,6 +100,46 @@ XMTB4 TQ TQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 * and the flops' clock slew) is no slower than the rise was at 30 fF.
 XMTP TRIG TQB VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   $ drives about 60 fF rising (delay)
 XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ falling edge: low time, clock slew
+
+* ---- threshold shift in a run that follows a light-load trip -------------
+* A "below" that follows two or more "above"s (a light-load trip) fires a
+* unit whose packet reaches VOUT only after the next CK edge; at light load
+* that comparison sees VOUT lower still (0.9 mV a comparison at 0.2 mA) and
+* fired a second unit, two packets above VREF (docs/design-notes.md, 85 to
+* 88). From that trip's decision until the next "above", HOLDB cuts a 1 um
+* slice of the INP side's 14 um input device off the tail: "below" needs
+* VOUT 4.0 mV lower (ss_1v89), which a 2 mA step's 9 mV a comparison gives
+* and a light-load drift does not. A trip after a single "above" (1.5 mA
+* at 1.71 V) and a steady input keep the plain trip.
+*   A1  sets once BELOW is low and an "above"'s SAB has ended; clears
+*       while BELOW is high
+*   AA  ("the last two decisions were above") sets at an SAB with A1 high,
+*       clears at an SAB with A1 low
+*   HOLDB = NAND(BELOW, AA): low from a trip after two "above"s to the
+*       next "above"
+* A1's set needs SAB low and AA's SAB high, so one SAB cannot both arm and
+* set. Three minimum gates on SAB switch at each "above"; the rest only at
+* a trip and the "above" after it. Sets are ratioed: two minimum devices in
+* series against 0.42 / 0.5 to 0.42 / 2 keepers.
+XMP1 A1 SAB A1M VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 set: SAB low; minimum (SAB's load)
+XMP2 A1M BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 set: BELOW low
+XMP3 A1 BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 clear while BELOW is high
+XMP4 A1 A1B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak keeper high
+XMP5 A1 A1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weaker keeper low: the series PMOS set wins
+XMP6 A1B A1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ inverter, minimum
+XMP7 A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ inverter, minimum
+XMQ1 AAB A1 AAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA set: A1 high
+XMQ2 AAN SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA set: SAB; minimum (SAB's load)
+XMQ3 AA A1B ACN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA clear: A1 low
+XMQ4 ACN SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA clear: SAB; minimum (SAB's load)
+XMQ5 AA AAB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper, weak high: a set wins 4 to 1
+XMQ6 AA AAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper low
+XMQ7 AAB AA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper, weak high
+XMQ8 AAB AA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper low
+XMN1 HOLDB BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 PMOS
+XMN2 HOLDB AA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 PMOS
+XMN3 HOLDB BELOW HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 series NMOS
+XMN4 HN AA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 series NMOS
 
 * ---- estimated wire loads (estimates, not extracted) -----------------------
 Cw_oa OA VSS 0.5f     $ estimate: latch-to-gate wiring, A side

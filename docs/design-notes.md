@@ -791,3 +791,76 @@ E5. **The operating point at full supply could take either state of the
     end). Every row still holds at 25 ps at these three corners
     (signoff/pending, reg-step-cap).
 
+85. **First firing after a light-load pair: 11.69 ns at ss_1v89** (bench
+    reg_pair, `signoff sim signoff/dogtrot.toml reg_pair --corner ss_1v89`
+    on commit fc7b58d, 2026-12-21; row first_fire_pair, at most 8 ns).
+    At 0.2 mA VOUT falls about 0.9 mV a comparison and most trips fire one
+    unit. When a trip's comparison has almost no overdrive its decision
+    comes late, the packet has not reached VOUT by the next CK rise, and
+    that comparison, seeing VOUT lower still, fires a second unit one CK
+    period after the first: VOUT then peaks two packets up (822 to 832 mV)
+    and a step waits about 8.5 ns for 2 mA to bring it back to VREF, then
+    the comparator, the next CK edge, the interleaver and the driver. The
+    budget's first term assumed one packet. Benches reg and reg_b step
+    after the event that ends their longest light-load period of 130 ns,
+    at ss_1v89 one firing, and at a 200 ps step cap (84). Bench reg_pair
+    runs 0.2 mA at a 25 ps cap until the first pair (at most 1000 ns) and
+    steps 1.6 and 2.6 ns after its second TRIG. On the circuit of fc7b58d
+    the run found a pair at 794.9 and 796.9 ns (16 events), and the step
+    1.6 ns after it: VOUT 822.2 mV at the step, back at 0.80 V 8.61 ns
+    later, first TRIG at 10.38 ns, first PH edge at 11.03 ns, first firing
+    11.69 ns. The run was stopped by the bench's 45 minute time-out
+    during the 2.6 ns step (the run is about 52 minutes with a pair at
+    800 ns: the bench's time-out is now 75 minutes).
+86. **Note 85, attempt 1: a threshold shift for the comparison after a lone
+    trip, clocked; efficiency at ss_cold 51.79%.** A comparison right after
+    a "below" that followed an "above" (a lone trip) comes before that
+    trip's packet reaches VOUT; it should fire for a 2 mA step (VOUT falls
+    about 9 mV a comparison) but not for a light-load drift (0.9 mV). A
+    bench of the comparator alone (decisions after a lone trip against
+    after "above"s, 0.5 mV steps, ss_1v89) measured the shift. A 0.42 /
+    0.35 um slice of the INN side's device switched onto the tail gave
+    2.0 mV (with the switch on Y's side, not the tail's, the sign turned:
+    the switched node added load to Y); 1 / 0.35 um gave 3.0 mV at ss_1v89,
+    2.5 at ss_cold, 4.5 at ff_hot. HOLD came from three set-reset stages
+    clocked by RST, CK and RST (a trip's low phase, the next high phase,
+    the low phase after). Bench eff at ss_cold (`signoff sim`, 2026-12-21):
+    51.79% against 52.09% on the same day's circuit without it (VDDC 0.415
+    against 0.403 mW, VIN 1.890 against 1.885 mW, mean VOUT 797.7 against
+    797.1 mV): the clocked stages, the slices on X and Y and a slice's
+    gate on VREF's pin (kickback, the mean up 0.5 mV and with it the
+    firings 1% more) cost the row. Not kept.
+87. **Note 85, attempt 2: the INP side's slice cut off instead, sequenced
+    from TQB; a steady input near the trip fired every other comparison.**
+    To take the slices' load off X and Y and VREF's pin, the last 1 um of
+    each side's 14 um input device went on the tail through a switch, the
+    INP side's opened for the comparison after a lone trip (4.0 mV at
+    ss_1v89, the comparator bench of 86), and HOLD came from two stages set
+    from TQB's two levels (ARM once the trip's TRIG has ended, DONE at the
+    next TRIG), two minimum gates switching at each firing. Bench eff at
+    ss_cold: 52.03% (VDDC 0.420 mW, VIN 1.865 mW, mean VOUT 796.2 mV,
+    434 firings a us against 441). Bench cmp_block at ff_hot: 50
+    comparisons 1 mV below with no TRIG and 55 TRIGs 1 mV above (rows
+    cmp_trig_missing and cmp_trig_above, at most 0): with the input held
+    within the shift below the trip, the comparison after each lone trip
+    decided "above" and the next was a lone trip again, so the comparator
+    fired every other comparison; and the fine trip ramp, which starts
+    1.5 mV below, stopped at such an "above" and read the trip 1.3 mV
+    low. The same would hold for any rule that acts on the comparison
+    after every lone trip, the hold-off among them. Not kept.
+88. **Note 85, attempt 3: the shift only in a run that follows two
+    "above"s.** Attempt 2's rule acted wherever a "below" followed an
+    "above"; at light load a trip follows 25 or so "above"s, at 1.5 mA and
+    1.71 V mostly one. A first form kept 2's ARM and DONE and set ARM only
+    after two "above"s (AA): 4 mV fell to 2.5 mV at ss_1v89, since ARM,
+    set once the trip's TRIG has ended, cut the slice only about 0.1 ns
+    before the next CK rise, and bench eff at ss_cold read 51.99% (VDDC
+    0.408 mW; TQB's two gates switch at every firing). Kept: HOLDB =
+    NAND(BELOW, AA), AA "the last two decisions were above", set and
+    cleared at each SAB from A1 (BELOW low, latched once the SAB has
+    ended), so that the slice is cut from the trip's decision until the
+    next "above", and nothing switches at a firing. The comparator bench
+    at ss_1v89: 4.0 mV after "above, above, below", none after "below,
+    above, below" or in a run entered from one "above". Bench eff at
+    ss_cold: 52.08% (VDDC 0.408 mW, VIN 1.883 mW, mean VOUT 797.4 mV, 441
+    firings a us; 52.09% without the shift the same day).

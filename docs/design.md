@@ -172,7 +172,18 @@ about 7.4 ns, an estimate.
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
-firing is well inside it (below). The stretch of 4 ns at typical is out of
+firing is well inside it (below). It holds because a light-load event
+fires one unit: the comparison after a trip that follows two "above"s
+needs VOUT 4.0 mV lower (section "Comparator"), so a drift of 0.9 mV a
+comparison at 0.2 mA fires no second unit before the first one's packet
+arrives. Without the shift a late trip at light load fired a pair one CK
+period apart, VOUT peaked two packets up (822 to 832 mV at ss_1v89) and
+the step after it first fired 11.69 ns later (bench reg_pair, design note
+85). A step that lands just before that comparison and lowers VOUT by
+less than 4 mV lets it decide "above", and the firing then comes from
+the packet's peak, within the same bound: bench reg's step k = 0 (0.05 ns
+after the event's last firing) reads 5.76 ns at ss_1v89 against 1.68 ns
+without the shift, where that comparison fired. The stretch of 4 ns at typical is out of
 reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 3.1 ns there.
 
@@ -302,8 +313,8 @@ for an EN edge at CLK falling (not simulated).
 
 ## Comparator (spice/cmp.sp)
 
-A StrongARM with an LVT input pair (14 / 0.35 um, two fingers: at 0.80 V of
-common mode a standard nfet sits at its threshold), precharged while CK is
+A StrongARM with an LVT input pair (14 / 0.35 um a side, 13 um in two
+fingers and a 1 um slice, below; at 0.80 V of common mode a standard nfet sits at its threshold), precharged while CK is
 low and evaluating while it is high. INP = VREF (0.80 V behind 500 ohm onto
 2 pF: the pair's kickback lands there), INN = VOUT (on 456 pF).
 
@@ -336,6 +347,28 @@ OA's and OB's precharge is 1 um and the TRIG latch's clear is sized up
 (XMTA1 3 um, XMTB3 1 um) so that TRIG falls sooner. CK to TRIG at 1 mV of
 overdrive is then 0.287 ns at ff_hot (row cmp_delay_ff, at most 0.3 ns) and
 0.458 ns at ss_cold (bench cmp_block, 2026-12-20).
+
+Threshold shift after a light-load trip. A "below" that follows an
+"above" fires a unit whose packet reaches VOUT only after the next CK rise.
+At light load that next comparison sees VOUT lower still (0.9 mV a
+comparison at 0.2 mA) and, when the trip's decision came late, fired a
+second unit: VOUT then peaked two packets above VREF and a load step after
+the pair waited past 8 ns (design notes 85 to 88). So from the decision of
+a trip that follows two or more "above"s until the next "above", the INP
+side loses the last 1 um of its 14 um (a slice on the tail through a
+switch, XM1S and XMS1; the INN side's slice sits behind a switch that is
+always on): "below" then needs VOUT 4.0 mV lower at ss_1v89 (0.5 mV
+steps, a bench of the comparator alone, decisions after "above, above,
+below" against after "above"s). A 2 mA step (VOUT falls about 9 mV a
+comparison) still fires the next comparison; a light-load drift does not.
+A trip after a single "above" (1.5 mA at 1.71 V, where the efficiency row
+is thin) keeps the plain trip, and so does a steady input near the trip
+(benches cmp_block and cmp_offset). At 1.71 V and 2 mA every comparison
+finds VOUT about 13 mV below VREF, so a run under the shift still fires at
+every comparison. The switch's gate is HOLDB = NAND(BELOW, AA): A1 sets
+once BELOW is low and an "above"'s SAB has ended, and AA ("the last two
+decisions were above") sets at an SAB with A1 high and clears at an SAB
+with A1 low; only SAB's three minimum gates switch at every "above".
 
 Offset (Pelgrom): nfet_01v8_lvt's Vth mismatch is 5.46 mV um / sqrt(W L);
 the pair at W L = 4.9 um2 gives 1.41 x 5.46 / 2.21 = 3.5 mV against a design
@@ -1296,6 +1329,7 @@ supplies the models, corner, temperature, seed and cells.
 | bench | what it runs and prints |
 |---|---|
 | reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA from the burst start above (130 ns); firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; the chosen period is the longest that follows another, starts at the fifth firing or later and ends with a whole event. Twelve steps to 2 mA, each a run of its own from the start, the times found in the bench's own light-load run. Eight at the packet's peak (first firing latest): the last firing of the event that ends the period plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), printed as stepK. Four just before the next natural trip (undershoot largest, R4-6): the CK edge whose comparison fired the event that ends the period (tnat: the last CK rise before the last TRIG rise before that firing) less 2 ns, plus 0.05 + j x 0.5 ns (j = 0..3): the comparison before saw VOUT above the trip, the step lands after it, and the firing waits for tnat; printed as tripJ. Bench reg takes the even k and j and goes on, from its last step (j = 2), 150 ns into the 2 mA steady state; bench reg_b takes the odd k and j with VIN and VDDC on one rail, so that the two run side by side and each spreads its steps over both CK periods. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the bench's six steps of the mean VOUT over the light-load period (vout_light_mv, from the light-load run) less the lowest VOUT in the 40 ns after the step (a step's lowest point may be a 2 mA ripple trough late in the 40 ns: low_at_ns, printed); first_fire_ns, the worst over the six steps from the step (50% of its 100 ps edge) to the first firing; each step's delay_ns (from the last firing, or from tnat), first_fire_ns, undershoot_mv and low_at_ns beside the worst; trip_ck_to_trig_ns and trip_trig_to_fire_ns of the natural trip; the load current |
+| reg_pair | the reg rig at 0.2 mA from the same start, time step at most 25 ps, stopping every 100 ns to look for a pair (an event of exactly two TRIG rises less than 3 ns apart, the third event or later, whole 4 ns before the data's end); the light run ends at the first pair or at 1000 ns. Two steps to 2 mA, each a run of its own from the start, their 50% points 1.6 and 2.6 ns after the pair's second TRIG; with no pair, after the lone trip in the first 500 ns whose TRIG came latest after its CK edge (the trip nearest a tie). Prints light_run_ns, light_events, pairs_found, stepped_after_pair (1 or 0), pair_gap_ns or fallback_ck_to_trig_ns, step_ref_trig_ns, ref_ck_to_trig_ns; for each step (step16, step26) pair_kept (the same TRIGs up to the reference, within 20 ps), vout_peak_mv, vout_step_mv, to_vout_800_ns, to_trig_ns, to_ph_ns and first_fire_ns (to the end of the first unit's dead time); first_fire_ns, the worse of the two (row first_fire_pair at ss_1v89 and ff_hot), and pair_kept, the lower |
 | eff | 1.5 mA steady; efficiency_pct, load power over the mean power at VIN and VDDC over 100 firings (the 20th to the 120th, one phase of the ripple at each end); p_vin_mw, p_vddc_mw, p_out_mw, vout_mean_mv, firings_per_us, the load current |
 | startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv (the highest VOUT up to 200 ns after VOUT first passes 0.78 V: the start-up's overshoot and six or more firing periods after it; the run ends there), cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
