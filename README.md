@@ -96,6 +96,23 @@ and its plots.
 | unit: DRC (KLayout deck and Magic), LVS; wells and rings tied (signoff/unit.toml) | zero errors; match; 0 untied | | | layout | met |
 | start-up block: DRC, LVS, trip (signoff/startup.toml) | zero errors; match; 400 to 600 mV | | | extracted start-up block | met |
 
+Since that run the comparator shifts its trip by 4 mV from a trip that
+follows two "above"s until the next "above" (docs/design.md, "Comparator";
+design notes 85 to 88), and the row first_fire_pair holds the first firing
+after a step placed just after a light-load pair of firings (bench
+reg_pair, at ss_1v89 and ff_hot). Without the shift that step first fired
+11.69 ns later at ss_1v89 (limit 8 ns). With it, single-bench runs
+(`signoff sim`, 2026-12-21, on the commit that added it): reg_pair at
+ss_1v89 6.57 ns (no pair in 1000 ns at 0.2 mA; the bench stepped after the
+trip nearest a tie); reg at ss_1v89 first firing 6.74 ns, undershoot
+28.9 mV, ripple 29.5 mVpp, mean VOUT 802.4 mV; reg_b at ss_1v89 6.99 ns
+and 27.1 mV; eff at ss_cold 52.08% (52.09% without the shift); cmp_block
+every row met at ff_hot (CK to TRIG at 1 mV 0.278 ns) and ss_cold
+(0.455 ns); tie at ss_cold 0 bad toggles, 35 of the rarer decision; the
+flow's pulse width slack -0.132 ns (TRIG's low time 0.576 ns). The table above is the run before
+it; what else was and was not run on it is in `signoff/pending`
+(cmp-shift-runs).
+
 Planted faults caught in the same run: the comparator's tail drawn long
 (row cmp_delay_ff), the start-up mirror drawn narrow in the schematic and
 the layout (row startup_trip), the plain-Johnson feedback (the logic

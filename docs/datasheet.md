@@ -207,6 +207,17 @@ next natural trip. The worst of both benches is in the table below.
 After the step, firings come at about 0.6 of the comparisons. Each packet's
 peak is followed by the load's slope down to VREF.
 
+A step can also land just after a light-load event that fired two units
+one clock period apart (a late decision at the trip, before its packet
+reached VOUT): VOUT then sits two packets above VREF. The comparator holds
+its trip 4 mV lower for the comparisons that follow a light-load trip
+(after two or more decisions "above"), so that a light-load drift fires
+one unit an event. Bench reg_pair (row first_fire_pair, at most 8 ns, at
+ss_1v89 and ff_hot) steps 1.6 and 2.6 ns after such a pair, or, when
+1000 ns at 0.2 mA hold none, after the trip nearest a tie: 6.57 ns at
+ss_1v89 (`signoff sim`, 2026-12-21, no pair found). Without the shift the
+same bench found a pair and read 11.69 ns.
+
 ![Start-up from 0 V at 1 mA at tt: VOUT, RUN and EN](startup.png)
 
 Start-up from 0 V at 1 mA at tt, on the whole regulator (extracted unit,

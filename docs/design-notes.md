@@ -793,7 +793,9 @@ E5. **The operating point at full supply could take either state of the
 
 85. **First firing after a light-load pair: 11.69 ns at ss_1v89** (bench
     reg_pair, `signoff sim signoff/dogtrot.toml reg_pair --corner ss_1v89`
-    on commit fc7b58d, 2026-12-21; row first_fire_pair, at most 8 ns).
+    on the circuit of 4cbcd12, 2026-12-21, the bench as first written with
+    its light run up to 1200 ns, which fc7b58d bounds at 1000 ns; row
+    first_fire_pair, at most 8 ns).
     At 0.2 mA VOUT falls about 0.9 mV a comparison and most trips fire one
     unit. When a trip's comparison has almost no overdrive its decision
     comes late, the packet has not reached VOUT by the next CK rise, and
@@ -805,8 +807,7 @@ E5. **The operating point at full supply could take either state of the
     after the event that ends their longest light-load period of 130 ns,
     at ss_1v89 one firing, and at a 200 ps step cap (84). Bench reg_pair
     runs 0.2 mA at a 25 ps cap until the first pair (at most 1000 ns) and
-    steps 1.6 and 2.6 ns after its second TRIG. On the circuit of fc7b58d
-    the run found a pair at 794.9 and 796.9 ns (16 events), and the step
+    steps 1.6 and 2.6 ns after its second TRIG. The run found a pair at 794.9 and 796.9 ns (16 events), and the step
     1.6 ns after it: VOUT 822.2 mV at the step, back at 0.80 V 8.61 ns
     later, first TRIG at 10.38 ns, first PH edge at 11.03 ns, first firing
     11.69 ns. The run was stopped by the bench's 45 minute time-out

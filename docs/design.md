@@ -159,16 +159,15 @@ ss_cold,ss_1v89` on commit a9cfbb2).
 The sum is a bound (its first term is, below). At the slow corner at
 1.89 V the logic is slower (TRIG to PH 0.58 ns at ss_1v89 on the routed
 block, bench il_block; the comparator 0.46 ns at ss_cold) while the packet
-is as large. Measured on the routed interleaver, the extracted unit and the
-other blocks schematic: first firing at most 7.12 ns over the eight peak
-steps and the two trip steps at ss_1v89 (benches reg and reg_b, `signoff
-sim` on commit 1266ea3, 2026-12-20), 0.88 ns inside the limit; the grid's
-figures are in docs/corners.md. Two of the peak steps at ss_1v89 (k = 0
-and 1, 0.05 and 0.3 ns after the event's last firing) read 1.68 and 5.39
-ns: with the step's load the very next comparison found VOUT below, so they
-did not sample the latest phase; from the other six (first firing = 7.67 ns
-less the step's delay) the latest phase, just after 0.3 ns, would read
-about 7.4 ns, an estimate.
+is as large. Measured on the routed interleaver, the extracted unit and
+start-up block and the other blocks schematic, with the comparator's shift
+(`signoff sim` of benches reg and reg_b at ss_1v89, 2026-12-21, on the
+commit that added it): first firing at most 6.99 ns over the eight peak
+steps and the four trip steps, 1.01 ns inside the limit (peak steps k = 0
+to 7: 5.76, 5.51, 5.28, 6.99, 6.74, 6.50, 6.25, 6.00 ns; trip steps 3.67,
+3.17, 2.67, 2.20 ns); the grid's figures, from before the shift, are in
+docs/corners.md. Bench reg_pair, the step after a light-load pair or the
+trip nearest a tie: 6.57 ns at ss_1v89.
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
@@ -334,9 +333,9 @@ latch and driver add 0.48 ns. The pulse is CK's high time plus about 0.6 ns
 less the decision time (1.34 ns at tt), and still about 0.6 ns for a
 decision that comes just before CK falls: full width or absent. A "below"
 also ends only once OA (OB) has precharged after CK falls, which at ss_cold
-sets the pulse's end: TRIG is high 1.42 ns and low 0.58 ns at 40 mV of
-overdrive, its narrowest pulse 1.08 ns (bench cmp_block with the routed
-interleaver, 2026-12-20; the flow's pulse width check, section "Interleaver
+sets the pulse's end: TRIG is high 1.42 ns and low 0.576 ns at 40 mV of
+overdrive, its narrowest pulse 1.10 ns (bench cmp_block with the routed
+interleaver, 2026-12-21; the flow's pulse width check, section "Interleaver
 flow", and design notes 66 and 69).
 
 TRIG's driver goes straight to the interleaver's 23 flop clock pins, with no
@@ -507,7 +506,7 @@ width check. The flow's own `make lvs` fails as installed and is not run.
 | synthesis | the RTL through Yosys' built-in slang frontend (SYNTH_HDL_FRONTEND = slang), the platform's tt Liberty; ABC_CLOCK_PERIOD_IN_PS = 800 | against the SDC's 2 ns ABC met the feedback at tt with small, slow gates (two or4_4 in series, 1.99 ns at the slow corner); 0.8 ns makes it map for speed |
 | clock tree | none: flow/pre_cts.tcl (PRE_CTS_TCL) takes the clock away for the CTS step, so TritonCTS finds no clock net (CTS-0083, a warning) and builds nothing; post_cts.tcl reads the SDC again | TRIG goes straight from the comparator's driver to the 23 flops' clock pins: the stock tree (two clkbuf_8 levels) added 0.28 ns at tt to every first firing |
 | port buffers | none: DONT_BUFFER_PORTS = 1 | the stock flow puts a buffer on every port before global placement (clkdlybuf4s15_1 here, 0.12 ns and more on each PH and on TRIG) |
-| clock | TRIG, 2.0 ns (500 MHz), waveform {0 1.42}: its low time 0.58 ns | at most one TRIG per CK period; the low time is TRIG's shortest at ss_cold (below) |
+| clock | TRIG, 2.0 ns (500 MHz), waveform {0 1.424}: its low time 0.576 ns | at most one TRIG per CK period; the low time is TRIG's shortest at ss_cold (below) |
 | uncertainty | 0.08 ns setup, 0.05 ns hold | setup: TRIG's edge spread, CK to TRIG at 1 mV against 40 mV of overdrive (0.075 ns at ss_cold, 0.051 ns at ff_hot, bench cmp_block's set-up; a launch by a late decision and a capture by an early one shorten the period by it); hold compares an edge with itself |
 | TRIG's edges | set_input_transition 0.11 ns rising, 0.17 ns falling | the comparator's 8 um / 2 um driver into the routed block at ss_cold (10 to 90%); a driving cell would add its own rise and fall delays and move the low time |
 | RUN | driven as by inv_2; input delay 0.4 / 0.0 ns; set_max_delay 2.0 -ignore_clock_latency from RUN; no hold (removal) check from RUN | RUN is asynchronous: its fall clears the two-stage synchroniser and the PH flops at once, its rise is taken up by the synchroniser, whose release of the other flops (sync[1] to RESET_B) is timed as an ordinary recovery and removal path |
@@ -532,14 +531,16 @@ driver's 21 fF input; RUN 600 um to the eight drivers and the interleaver,
 Run: `make routed` (flow/run.sh, the flow bench's `make flow`, then the
 SPICE writer) on the interleaver with PH from a gate on each stage,
 2026-12-21, 92 s in the flow on one core; two runs gave the same routed
-netlist (fingerprint c4b14140858ca05a).
+netlist (fingerprint c4b14140858ca05a). The pulse width figure is from
+`make flow` with TRIG's low time at 0.576 ns (flow/constraint.sdc,
+2026-12-21, the same netlist).
 
 | figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row |
 |---|---|---|---|
 | routing DRC plus antenna violations | 0 | | at most 0: met |
 | worst setup slack (ns) | +0.150 | +1.203 | at least 0: met |
 | worst hold slack (ns) | +0.127 | +0.069 | at least 0: met |
-| worst minimum pulse width slack (ns) | -0.128 (TRIG low 0.58 ns against 0.71 ns at a 0.17 ns fall) | +0.238 | flow_min_pulse, at least 0: **not met** |
+| worst minimum pulse width slack (ns) | -0.132 (TRIG low 0.576 ns against 0.71 ns at a 0.17 ns fall) | +0.234 | flow_min_pulse, at least 0: **not met** |
 | TRIG to PH, port to port (ns) | 1.04 to 1.61 | 0.36 to 0.80 | |
 
 The routed block is 41 cells: 13 dfrtp_1 and 28 other cells, 9 of them
@@ -556,7 +557,7 @@ efficiency row, design note 73.)
 TRIG's low time fails the slow Liberty: a "below" ends only once OA (OB)
 has precharged after CK falls (SBL falls, then TQB rises, then TRIG falls),
 so TRIG is high for 1.71 ns of the 2 ns period at ss_cold and 40 mV of
-overdrive, and low 0.58 ns before the next early decision (bench
+overdrive, and low 0.576 ns before the next early decision (bench
 cmp_block's set-up). The flops ask 0.46 ns at the slow Liberty's lowest
 slew, 0.71 ns at TRIG's 0.17 ns fall; at the kit's ss_n40C_1v76 Liberty,
 nearer ss_cold, they ask 0.40 ns. The fix is in the comparator (a "below"
@@ -590,13 +591,13 @@ synthesised netlist of the first release read 0.48 and 0.32 ns into 15 fF
 of wire: the routed block's PH flops are dfrtp_1 (the resizer kept them)
 into 49 fF, against dfrtp_2 into 36 fF.
 
-The comparator with the routed block as its load (bench cmp_block, this
-branch 2026-12-20, schematic comparator and clock tree, routed
-interleaver): CK to TRIG at 1 mV 0.458 ns at ss_cold and 0.287 ns at
-ff_hot (rows cmp_delay_ss, at most 0.6, and cmp_delay_ff, at most 0.3:
-met), at 40 mV 0.384 and 0.258 ns; TRIG's shortest low time 0.580 and
-0.770 ns, its narrowest pulse 1.083 and 1.174 ns; no runt, no missing or
-extra TRIG.
+The comparator with the routed block as its load (bench cmp_block,
+`signoff sim` 2026-12-21 on the comparator with its shift, schematic
+comparator and clock tree, routed interleaver): CK to TRIG at 1 mV
+0.455 ns at ss_cold and 0.278 ns at ff_hot (rows cmp_delay_ss, at most
+0.6, and cmp_delay_ff, at most 0.3: met), at 40 mV 0.381 and 0.250 ns;
+TRIG's shortest low time 0.576 and 0.771 ns, its narrowest pulse 1.098 and
+1.175 ns; no runt, no missing or extra TRIG.
 
 At a tie (bench tie at ss_cold, this branch 2026-12-20: clock tree,
 comparator, routed interleaver, eight drivers' PH inputs with 26 fF each;
@@ -801,7 +802,9 @@ Each unit is its flying cap Cu behind its output resistance (Rout_A in
 phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
 the load current; between events this nine-node RC network is linear and is
 solved exactly in its modes. At each CK rising edge the comparator reads
-VOUT against VREF plus its offset; below, it sends a TRIG, and the next
+VOUT against VREF plus its offset (the transistors' 4 mV shift in a run
+that follows a light-load trip, section "Comparator", is left out: bench
+model was not run on it); below, it sends a TRIG, and the next
 unit of the ring fires after the comparator's delay and the TRIG-to-gate
 delay (interleaver and driver, taken apart for a toggle into phase A and
 into phase B). It follows the interleaver's reset: every unit starts in
