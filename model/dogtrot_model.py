@@ -29,8 +29,9 @@ peaks, and so the ripple, are the larger for it.
 Events:
 
   CK rising edge, every Tck = 2 ns: the comparator reads v against
-      VREF + offset; below, it sends a TRIG. The first SYNC TRIGs after
-      release go to the interleaver's synchroniser; each one after toggles
+      VREF + offset, less HOLD_SHIFT in a run of "below"s that follows two
+      "above"s (held until the next "above"); below, it sends a TRIG. The
+      first SYNC TRIGs after release go to the interleaver's synchroniser; each one after toggles
       the next stage of the ring (after reset stage 0), and its unit fires
       tcmp + ttg later: CK to TRIG, then TRIG through the interleaver and
       the driver to the switches of the new phase (ttg apart for a toggle
@@ -72,6 +73,9 @@ TCK0 = 0.5e-9       # first CK rising edge: the rig's CLK at 0.30 ns and
 SYNC = 2            # TRIGs that release the interleaver's stages after RUN
                     # rises (rtl/interleaver.sv: the third toggles)
 N_UNITS = 8
+# the comparator's trip shift in a run of "below"s that follows two "above"s
+# (spice/cmp.sp: 4.0 mV at ss_1v89 on a bench of the comparator alone)
+HOLD_SHIFT = 4.0e-3
 CDOM = 200e-12      # the domain's own capacitance (benches/rig.sp)
 NEEDS = ("vin_v", "cu_pf", "rout_a_ohm", "rout_b_ohm", "bp_a_fraction",
          "bp_b_fraction", "offset_mv", "cmp_delay_ns", "trig_to_gate_a_ns",
@@ -164,6 +168,7 @@ class Model:
         spans_a, opened = [], {}                      # phase A spans: unit -> (t, cap)
         tck = TCK0
         tstep = np.inf if step is None else step[0]
+        last_below, aa = False, False                # the comparator's history
         while True:
             tnext = min(tck, pending[0][0] if pending else np.inf, tstep)
             if tnext > t_end:
@@ -185,7 +190,12 @@ class Model:
                 net = self.network(phases)
                 fires.append((t, v, phases[k], self.cu * (x[1 + k] - w)))
             else:                                       # CK rising edge
-                if x[0] < trip:
+                below = x[0] < trip - (HOLD_SHIFT if last_below and aa else 0.0)
+                if not below:       # an "above": were the last two above?
+                    aa, last_below = not last_below, False
+                else:
+                    last_below = True
+                if below:
                     if sync > 0:                        # a synchroniser TRIG
                         sync -= 1
                     elif held[nxt]:                     # an odd unit's release

@@ -103,13 +103,18 @@ after a step placed just after a light-load pair of firings (bench
 reg_pair, at ss_1v89 and ff_hot). Without the shift that step first fired
 11.69 ns later at ss_1v89 (limit 8 ns). With it, single-bench runs
 (`signoff sim`, 2026-12-21, on the commit that added it): reg_pair at
-ss_1v89 6.57 ns (no pair in 1000 ns at 0.2 mA; the bench stepped after the
-trip nearest a tie); reg at ss_1v89 first firing 6.74 ns, undershoot
+ss_1v89 6.57 ns and at ff_hot 6.47 ns (no pair in 1000 ns at 0.2 mA; the
+bench stepped after the trip nearest a tie); reg at ss_1v89 first firing 6.74 ns, undershoot
 28.9 mV, ripple 29.5 mVpp, mean VOUT 802.4 mV; reg_b at ss_1v89 6.99 ns
 and 27.1 mV; eff at ss_cold 52.08% (52.09% without the shift); cmp_block
 every row met at ff_hot (CK to TRIG at 1 mV 0.278 ns) and ss_cold
-(0.455 ns); tie at ss_cold 0 bad toggles, 35 of the rarer decision; the
-flow's pulse width slack -0.132 ns (TRIG's low time 0.576 ns). The table above is the run before
+(0.455 ns); tie at ss_cold 0 bad toggles, 35 of the rarer decision; reg
+at ss_cold mean VOUT 786.9 mV at 2 mA; the flow's pulse width slack
+-0.132 ns (TRIG's low time 0.576 ns). The model, with the shift added,
+agrees at tt (3.74%, 2.83%, 1.22 points) and ss_1v89 (0.37%, 8.61%, 1.85
+points) but **misses** row
+model_efficiency at ff_hot: 4.82 points against at most 3 (0.70 before the
+shift), in `signoff/pending`. The table above is the run before
 it; what else was and was not run on it is in `signoff/pending`
 (cmp-shift-runs).
 

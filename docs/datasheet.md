@@ -215,7 +215,7 @@ its trip 4 mV lower for the comparisons that follow a light-load trip
 one unit an event. Bench reg_pair (row first_fire_pair, at most 8 ns, at
 ss_1v89 and ff_hot) steps 1.6 and 2.6 ns after such a pair, or, when
 1000 ns at 0.2 mA hold none, after the trip nearest a tie: 6.57 ns at
-ss_1v89 (`signoff sim`, 2026-12-21, no pair found). Without the shift the
+ss_1v89 and 6.47 ns at ff_hot (`signoff sim`, 2026-12-21, no pair found). Without the shift the
 same bench found a pair and read 11.69 ns.
 
 ![Start-up from 0 V at 1 mA at tt: VOUT, RUN and EN](startup.png)

@@ -864,4 +864,22 @@ E5. **The operating point at full supply could take either state of the
     at ss_1v89: 4.0 mV after "above, above, below", none after "below,
     above, below" or in a run entered from one "above". Bench eff at
     ss_cold: 52.08% (VDDC 0.408 mW, VIN 1.883 mW, mean VOUT 797.4 mV, 441
-    firings a us; 52.09% without the shift the same day).
+    firings a us; 52.09% without the shift the same day). Row
+    first_fire_pair met: 6.57 ns at ss_1v89 and 6.47 ns at ff_hot, each
+    light run holding no pair in 1000 ns (18 events), so each stepped
+    after its trip nearest a tie (CK to TRIG 0.447 and 0.322 ns). Benches
+    reg and reg_b at ss_1v89: first firing at most 6.99 ns (5.76 ns at
+    k = 0, where the comparison after the trip now decides "above"),
+    undershoot at most 28.9 mV, ripple 29.5 mVpp; reg at ss_cold: mean
+    VOUT 786.9 mV at 2 mA, ripple 4.9 mVpp; cmp_block met every row at
+    ff_hot and ss_cold, tie at ss_cold (0 bad toggles); the flow's pulse
+    width slack -0.132 ns at TRIG's 0.576 ns low time (-0.128 before).
+    All `signoff sim`, 2026-12-21, on 42015e5. Bench model without the
+    shift in the model: at ss_1v89 ripple within 6.24%, firing rate
+    7.17%, efficiency 2.96 points (rows at most 20%, 10%, 3 points); at
+    ff_hot 47.6%, 3.0% and 6.81 points (the transistors 19.3 mVpp and
+    67.2% at 2 mA, the model 28.4 mVpp and 60.3%). With the shift in the
+    model (4 mV, the same at every corner): tt 3.74%, 2.83%, 1.22 points;
+    ss_1v89 0.37%, 8.61%, 1.85 points; ff_hot 8.83%, 3.03%, 4.82 points (the model's mean VOUT
+    793.4 mV against the transistors' 799.1 mV): row model_efficiency
+    missed at ff_hot (signoff/pending).

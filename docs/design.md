@@ -167,7 +167,7 @@ steps and the four trip steps, 1.01 ns inside the limit (peak steps k = 0
 to 7: 5.76, 5.51, 5.28, 6.99, 6.74, 6.50, 6.25, 6.00 ns; trip steps 3.67,
 3.17, 2.67, 2.20 ns); the grid's figures, from before the shift, are in
 docs/corners.md. Bench reg_pair, the step after a light-load pair or the
-trip nearest a tie: 6.57 ns at ss_1v89.
+trip nearest a tie: 6.57 ns at ss_1v89, 6.47 ns at ff_hot.
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
@@ -802,9 +802,9 @@ Each unit is its flying cap Cu behind its output resistance (Rout_A in
 phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
 the load current; between events this nine-node RC network is linear and is
 solved exactly in its modes. At each CK rising edge the comparator reads
-VOUT against VREF plus its offset (the transistors' 4 mV shift in a run
-that follows a light-load trip, section "Comparator", is left out: bench
-model was not run on it); below, it sends a TRIG, and the next
+VOUT against VREF plus its offset, less 4 mV in a run of "below"s that
+follows two "above"s (HOLD_SHIFT: the comparator's shift, section
+"Comparator", as measured at ss_1v89, the same at every corner); below, it sends a TRIG, and the next
 unit of the ring fires after the comparator's delay and the TRIG-to-gate
 delay (interleaver and driver, taken apart for a toggle into phase A and
 into phase B). It follows the interleaver's reset: every unit starts in
