@@ -109,7 +109,9 @@ bench stepped after the trip nearest a tie); reg at ss_1v89 first firing 6.74 ns
 and 27.1 mV; eff at ss_cold 52.08% (52.09% without the shift); cmp_block
 every row met at ff_hot (CK to TRIG at 1 mV 0.278 ns) and ss_cold
 (0.455 ns); tie at ss_cold 0 bad toggles, 35 of the rarer decision; reg
-at ss_cold mean VOUT 786.9 mV at 2 mA; the flow's pulse width slack
+at ss_cold mean VOUT 786.9 mV at 2 mA; reg at tt first firing 5.51 ns,
+ripple 22.6 mVpp, and at ff_hot 6.76 ns, 19.2 mVpp; eff at ff_hot 58.26%;
+idle at tt 0.177 mW; the flow's pulse width slack
 -0.132 ns (TRIG's low time 0.576 ns). The model, with the shift added,
 agrees at tt (3.74%, 2.83%, 1.22 points) and ss_1v89 (0.37%, 8.61%, 1.85
 points) but **misses** row

@@ -882,4 +882,6 @@ E5. **The operating point at full supply could take either state of the
     model (4 mV, the same at every corner): tt 3.74%, 2.83%, 1.22 points;
     ss_1v89 0.37%, 8.61%, 1.85 points; ff_hot 8.83%, 3.03%, 4.82 points (the model's mean VOUT
     793.4 mV against the transistors' 799.1 mV): row model_efficiency
-    missed at ff_hot (signoff/pending).
+    missed at ff_hot (signoff/pending). Also met on 42015e5: reg at tt
+    (first firing 5.51 ns, ripple 22.6 mVpp) and ff_hot (6.76 ns,
+    19.2 mVpp), eff at ff_hot 58.26%, idle at tt 0.177 mW.
