@@ -159,20 +159,30 @@ ss_cold,ss_1v89` on commit a9cfbb2).
 The sum is a bound (its first term is, below). At the slow corner at
 1.89 V the logic is slower (TRIG to PH 0.58 ns at ss_1v89 on the routed
 block, bench il_block; the comparator 0.46 ns at ss_cold) while the packet
-is as large. Measured on the routed interleaver, the extracted unit and the
-other blocks schematic: first firing at most 7.12 ns over the eight peak
-steps and the two trip steps at ss_1v89 (benches reg and reg_b, `signoff
-sim` on commit 1266ea3, 2026-12-20), 0.88 ns inside the limit; the grid's
-figures are in docs/corners.md. Two of the peak steps at ss_1v89 (k = 0
-and 1, 0.05 and 0.3 ns after the event's last firing) read 1.68 and 5.39
-ns: with the step's load the very next comparison found VOUT below, so they
-did not sample the latest phase; from the other six (first firing = 7.67 ns
-less the step's delay) the latest phase, just after 0.3 ns, would read
-about 7.4 ns, an estimate.
+is as large. Measured on the routed interleaver, the extracted unit and
+start-up block and the other blocks schematic, with the comparator's shift
+(`signoff sim` of benches reg and reg_b at ss_1v89, 2026-12-21, on the
+commit that added it): first firing at most 6.99 ns over the eight peak
+steps and the four trip steps, 1.01 ns inside the limit (peak steps k = 0
+to 7: 5.76, 5.51, 5.28, 6.99, 6.74, 6.50, 6.25, 6.00 ns; trip steps 3.67,
+3.17, 2.67, 2.20 ns); the grid's figures, from before the shift, are in
+docs/corners.md. Bench reg_pair, the step after a light-load pair or the
+trip nearest a tie: 6.57 ns at ss_1v89, 6.47 ns at ff_hot.
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
-firing is well inside it (below). The stretch of 4 ns at typical is out of
+firing is well inside it (below). It holds because a light-load event
+fires one unit: the comparison after a trip that follows two "above"s
+needs VOUT 4.0 mV lower (section "Comparator"), so a drift of 0.9 mV a
+comparison at 0.2 mA fires no second unit before the first one's packet
+arrives. Without the shift a late trip at light load fired a pair one CK
+period apart, VOUT peaked two packets up (822 to 832 mV at ss_1v89) and
+the step after it first fired 11.69 ns later (bench reg_pair, design note
+85). A step that lands just before that comparison and lowers VOUT by
+less than 4 mV lets it decide "above", and the firing then comes from
+the packet's peak, within the same bound: bench reg's step k = 0 (0.05 ns
+after the event's last firing) reads 5.76 ns at ss_1v89 against 1.68 ns
+without the shift, where that comparison fired. The stretch of 4 ns at typical is out of
 reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 3.1 ns there.
 
@@ -310,8 +320,8 @@ for an EN edge at CLK falling (not simulated).
 
 ## Comparator (spice/cmp.sp)
 
-A StrongARM with an LVT input pair (14 / 0.35 um, two fingers: at 0.80 V of
-common mode a standard nfet sits at its threshold), precharged while CK is
+A StrongARM with an LVT input pair (14 / 0.35 um a side, 13 um in two
+fingers and a 1 um slice, below; at 0.80 V of common mode a standard nfet sits at its threshold), precharged while CK is
 low and evaluating while it is high. INP = VREF (0.80 V behind 500 ohm onto
 2 pF: the pair's kickback lands there), INN = VOUT (on 456 pF).
 
@@ -331,9 +341,9 @@ latch and driver add 0.48 ns. The pulse is CK's high time plus about 0.6 ns
 less the decision time (1.34 ns at tt), and still about 0.6 ns for a
 decision that comes just before CK falls: full width or absent. A "below"
 also ends only once OA (OB) has precharged after CK falls, which at ss_cold
-sets the pulse's end: TRIG is high 1.42 ns and low 0.58 ns at 40 mV of
-overdrive, its narrowest pulse 1.08 ns (bench cmp_block with the routed
-interleaver, 2026-12-20; the flow's pulse width check, section "Interleaver
+sets the pulse's end: TRIG is high 1.42 ns and low 0.576 ns at 40 mV of
+overdrive, its narrowest pulse 1.10 ns (bench cmp_block with the routed
+interleaver, 2026-12-21; the flow's pulse width check, section "Interleaver
 flow", and design notes 66 and 69).
 
 TRIG's driver goes straight to the interleaver's 23 flop clock pins, with no
@@ -344,6 +354,28 @@ OA's and OB's precharge is 1 um and the TRIG latch's clear is sized up
 (XMTA1 3 um, XMTB3 1 um) so that TRIG falls sooner. CK to TRIG at 1 mV of
 overdrive is then 0.287 ns at ff_hot (row cmp_delay_ff, at most 0.3 ns) and
 0.458 ns at ss_cold (bench cmp_block, 2026-12-20).
+
+Threshold shift after a light-load trip. A "below" that follows an
+"above" fires a unit whose packet reaches VOUT only after the next CK rise.
+At light load that next comparison sees VOUT lower still (0.9 mV a
+comparison at 0.2 mA) and, when the trip's decision came late, fired a
+second unit: VOUT then peaked two packets above VREF and a load step after
+the pair waited past 8 ns (design notes 85 to 88). So from the decision of
+a trip that follows two or more "above"s until the next "above", the INP
+side loses the last 1 um of its 14 um (a slice on the tail through a
+switch, XM1S and XMS1; the INN side's slice sits behind a switch that is
+always on): "below" then needs VOUT 4.0 mV lower at ss_1v89 (0.5 mV
+steps, a bench of the comparator alone, decisions after "above, above,
+below" against after "above"s). A 2 mA step (VOUT falls about 9 mV a
+comparison) still fires the next comparison; a light-load drift does not.
+A trip after a single "above" (1.5 mA at 1.71 V, where the efficiency row
+is thin) keeps the plain trip, and so does a steady input near the trip
+(benches cmp_block and cmp_offset). At 1.71 V and 2 mA every comparison
+finds VOUT about 13 mV below VREF, so a run under the shift still fires at
+every comparison. The switch's gate is HOLDB = NAND(BELOW, AA): A1 sets
+once BELOW is low and an "above"'s SAB has ended, and AA ("the last two
+decisions were above") sets at an SAB with A1 high and clears at an SAB
+with A1 low; only SAB's three minimum gates switch at every "above".
 
 Offset (Pelgrom): nfet_01v8_lvt's Vth mismatch is 5.46 mV um / sqrt(W L);
 the pair at W L = 4.9 um2 gives 1.41 x 5.46 / 2.21 = 3.5 mV against a design
@@ -482,7 +514,7 @@ width check. The flow's own `make lvs` fails as installed and is not run.
 | synthesis | the RTL through Yosys' built-in slang frontend (SYNTH_HDL_FRONTEND = slang), the platform's tt Liberty; ABC_CLOCK_PERIOD_IN_PS = 800 | against the SDC's 2 ns ABC met the feedback at tt with small, slow gates (two or4_4 in series, 1.99 ns at the slow corner); 0.8 ns makes it map for speed |
 | clock tree | none: flow/pre_cts.tcl (PRE_CTS_TCL) takes the clock away for the CTS step, so TritonCTS finds no clock net (CTS-0083, a warning) and builds nothing; post_cts.tcl reads the SDC again | TRIG goes straight from the comparator's driver to the 23 flops' clock pins: the stock tree (two clkbuf_8 levels) added 0.28 ns at tt to every first firing |
 | port buffers | none: DONT_BUFFER_PORTS = 1 | the stock flow puts a buffer on every port before global placement (clkdlybuf4s15_1 here, 0.12 ns and more on each PH and on TRIG) |
-| clock | TRIG, 2.0 ns (500 MHz), waveform {0 1.42}: its low time 0.58 ns | at most one TRIG per CK period; the low time is TRIG's shortest at ss_cold (below) |
+| clock | TRIG, 2.0 ns (500 MHz), waveform {0 1.424}: its low time 0.576 ns | at most one TRIG per CK period; the low time is TRIG's shortest at ss_cold (below) |
 | uncertainty | 0.08 ns setup, 0.05 ns hold | setup: TRIG's edge spread, CK to TRIG at 1 mV against 40 mV of overdrive (0.075 ns at ss_cold, 0.051 ns at ff_hot, bench cmp_block's set-up; a launch by a late decision and a capture by an early one shorten the period by it); hold compares an edge with itself |
 | TRIG's edges | set_input_transition 0.11 ns rising, 0.17 ns falling | the comparator's 8 um / 2 um driver into the routed block at ss_cold (10 to 90%); a driving cell would add its own rise and fall delays and move the low time |
 | RUN | driven as by inv_2; input delay 0.4 / 0.0 ns; set_max_delay 2.0 -ignore_clock_latency from RUN; no hold (removal) check from RUN | RUN is asynchronous: its fall clears the two-stage synchroniser and the PH flops at once, its rise is taken up by the synchroniser, whose release of the other flops (sync[1] to RESET_B) is timed as an ordinary recovery and removal path |
@@ -507,14 +539,16 @@ driver's 21 fF input; RUN 600 um to the eight drivers and the interleaver,
 Run: `make routed` (flow/run.sh, the flow bench's `make flow`, then the
 SPICE writer) on the interleaver with PH from a gate on each stage,
 2026-12-21, 92 s in the flow on one core; two runs gave the same routed
-netlist (fingerprint c4b14140858ca05a).
+netlist (fingerprint c4b14140858ca05a). The pulse width figure is from
+`make flow` with TRIG's low time at 0.576 ns (flow/constraint.sdc,
+2026-12-21, the same netlist).
 
 | figure | slow (ss_100C_1v60, RC max) | fast (ff_n40C_1v95, RC min) | row |
 |---|---|---|---|
 | routing DRC plus antenna violations | 0 | | at most 0: met |
 | worst setup slack (ns) | +0.150 | +1.203 | at least 0: met |
 | worst hold slack (ns) | +0.127 | +0.069 | at least 0: met |
-| worst minimum pulse width slack (ns) | -0.128 (TRIG low 0.58 ns against 0.71 ns at a 0.17 ns fall) | +0.238 | flow_min_pulse, at least 0: **not met** |
+| worst minimum pulse width slack (ns) | -0.132 (TRIG low 0.576 ns against 0.71 ns at a 0.17 ns fall) | +0.234 | flow_min_pulse, at least 0: **not met** |
 | TRIG to PH, port to port (ns) | 1.04 to 1.61 | 0.36 to 0.80 | |
 
 The routed block is 41 cells: 13 dfrtp_1 and 28 other cells, 9 of them
@@ -531,7 +565,7 @@ efficiency row, design note 73.)
 TRIG's low time fails the slow Liberty: a "below" ends only once OA (OB)
 has precharged after CK falls (SBL falls, then TQB rises, then TRIG falls),
 so TRIG is high for 1.71 ns of the 2 ns period at ss_cold and 40 mV of
-overdrive, and low 0.58 ns before the next early decision (bench
+overdrive, and low 0.576 ns before the next early decision (bench
 cmp_block's set-up). The flops ask 0.46 ns at the slow Liberty's lowest
 slew, 0.71 ns at TRIG's 0.17 ns fall; at the kit's ss_n40C_1v76 Liberty,
 nearer ss_cold, they ask 0.40 ns. The fix is in the comparator (a "below"
@@ -565,13 +599,13 @@ synthesised netlist of the first release read 0.48 and 0.32 ns into 15 fF
 of wire: the routed block's PH flops are dfrtp_1 (the resizer kept them)
 into 49 fF, against dfrtp_2 into 36 fF.
 
-The comparator with the routed block as its load (bench cmp_block, this
-branch 2026-12-20, schematic comparator and clock tree, routed
-interleaver): CK to TRIG at 1 mV 0.458 ns at ss_cold and 0.287 ns at
-ff_hot (rows cmp_delay_ss, at most 0.6, and cmp_delay_ff, at most 0.3:
-met), at 40 mV 0.384 and 0.258 ns; TRIG's shortest low time 0.580 and
-0.770 ns, its narrowest pulse 1.083 and 1.174 ns; no runt, no missing or
-extra TRIG.
+The comparator with the routed block as its load (bench cmp_block,
+`signoff sim` 2026-12-21 on the comparator with its shift, schematic
+comparator and clock tree, routed interleaver): CK to TRIG at 1 mV
+0.455 ns at ss_cold and 0.278 ns at ff_hot (rows cmp_delay_ss, at most
+0.6, and cmp_delay_ff, at most 0.3: met), at 40 mV 0.381 and 0.250 ns;
+TRIG's shortest low time 0.576 and 0.771 ns, its narrowest pulse 1.098 and
+1.175 ns; no runt, no missing or extra TRIG.
 
 At a tie (bench tie at ss_cold, this branch 2026-12-20: clock tree,
 comparator, routed interleaver, eight drivers' PH inputs with 26 fF each;
@@ -792,7 +826,9 @@ Each unit is its flying cap Cu behind its output resistance (Rout_A in
 phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
 the load current; between events this nine-node RC network is linear and is
 solved exactly in its modes. At each CK rising edge the comparator reads
-VOUT against VREF plus its offset; below, it sends a TRIG, and the next
+VOUT against VREF plus its offset, less 4 mV in a run of "below"s that
+follows two "above"s (HOLD_SHIFT: the comparator's shift, section
+"Comparator", as measured at ss_1v89, the same at every corner); below, it sends a TRIG, and the next
 unit of the ring fires after the comparator's delay and the TRIG-to-gate
 delay (interleaver and driver, taken apart for a toggle into phase A and
 into phase B). It follows the interleaver's reset: every unit starts in
@@ -1320,7 +1356,8 @@ supplies the models, corner, temperature, seed and cells.
 | bench | what it runs and prints |
 |---|---|
 | reg, reg_b | one body, benches/reg_steps.sp. 0.2 mA from the burst start above (130 ns); firings less than two CK cycles apart count as one event, and a gap between events in which VOUT rises above VREF is a light-load period; the chosen period is the longest that follows another, starts at the fifth firing or later and ends with a whole event. Twelve steps to 2 mA, each a run of its own from the start, the times found in the bench's own light-load run. Eight at the packet's peak (first firing latest): the last firing of the event that ends the period plus 0.05 + k x 0.25 ns (k = 0..7, one CK period), printed as stepK. Four just before the next natural trip (undershoot largest, R4-6): the CK edge whose comparison fired the event that ends the period (tnat: the last CK rise before the last TRIG rise before that firing) less 2 ns, plus 0.05 + j x 0.5 ns (j = 0..3): the comparison before saw VOUT above the trip, the step lands after it, and the firing waits for tnat; printed as tripJ. Bench reg takes the even k and j and goes on, from its last step (j = 2), 150 ns into the 2 mA steady state; bench reg_b takes the odd k and j with VIN and VDDC on one rail, so that the two run side by side and each spreads its steps over both CK periods. The locked rows first_fire and undershoot hold reg's worst, the project rows first_fire_odd and undershoot_odd reg_b's, to the same limits. ripple_mvpp and vout_mean_mv over the last 100 ns; undershoot_mv, the worst over the bench's six steps of the mean VOUT over the light-load period (vout_light_mv, from the light-load run) less the lowest VOUT in the 40 ns after the step (a step's lowest point may be a 2 mA ripple trough late in the 40 ns: low_at_ns, printed); first_fire_ns, the worst over the six steps from the step (50% of its 100 ps edge) to the first firing; each step's delay_ns (from the last firing, or from tnat), first_fire_ns, undershoot_mv and low_at_ns beside the worst; trip_ck_to_trig_ns and trip_trig_to_fire_ns of the natural trip; the load current |
-| eff | 1.5 mA steady (a 533 ohm load, sized at the corner), 20 ps step cap; efficiency_pct over 8 whole turns of the ring (PH0 rising to PH0 rising, 128 firings, every unit in the same state at both ends) from PH0's first rise after 150 ns: the energy into the load plus the change of the energy on VOUT's 456 pF between the window's ends (1/2 C V^2 at each end), over the energy at VIN and VDDC; turns, window_ns, p_vin_mw, p_vddc_mw, p_out_mw, e_vout_pj, vout_mean_mv, firings_per_us, the load current. Deck parameter ilc adds a current load for a check by hand (ilc = 1.5m with ibase = 1n) |
+| reg_pair | the reg rig at 0.2 mA from the same start, time step at most 25 ps, stopping every 100 ns to look for a pair (an event of exactly two TRIG rises less than 3 ns apart, the third event or later, whole 4 ns before the data's end); the light run ends at the first pair or at 1000 ns. Two steps to 2 mA, each a run of its own from the start, their 50% points 1.6 and 2.6 ns after the pair's second TRIG; with no pair, after the lone trip in the first 500 ns whose TRIG came latest after its CK edge (the trip nearest a tie). Prints light_run_ns, light_events, pairs_found, stepped_after_pair (1 or 0), pair_gap_ns or fallback_ck_to_trig_ns, step_ref_trig_ns, ref_ck_to_trig_ns; for each step (step16, step26) pair_kept (the same TRIGs up to the reference, within 20 ps), vout_peak_mv, vout_step_mv, to_vout_800_ns, to_trig_ns, to_ph_ns and first_fire_ns (to the end of the first unit's dead time); first_fire_ns, the worse of the two (row first_fire_pair at ss_1v89 and ff_hot), and pair_kept, the lower |
+| eff | 1.5 mA steady (a 533 ohm load, sized at the corner), 20 ps step cap; efficiency_pct over whole turns of the ring (PH0 rising to PH0 rising, 16 firings a turn, every unit in the same state at both ends; 8 turns at 1.71 V, 4 at 1.80 V, 2 at 1.89 V, an even number, so that the window is 220 to 280 ns long) from PH0's first rise after 150 ns: the energy into the load plus the change of the energy on VOUT's 456 pF between the window's ends (1/2 C V^2 at each end), over the energy at VIN and VDDC; turns, window_ns, p_vin_mw, p_vddc_mw, p_out_mw, e_vout_pj, vout_mean_mv, firings_per_us, the load current. Deck parameter ilc adds a current load for a check by hand (ilc = 1.5m with ibase = 1n) |
 | startup | EN rises with VOUT and every flying cap at 0 V, 1 mA load: startup_ns (EN 50% to VOUT first at 0.78 V), vout_release_mv (VOUT when RUN rises), vout_peak_mv (the highest VOUT up to 200 ns after VOUT first passes 0.78 V: the start-up's overshoot and six or more firing periods after it; the run ends there), cb_min_mv, the load current |
 | idle | no load: ctrl_power_mw, the mean VDDC power over 100 CK cycles after 100 ns, from a transient (not an operating point); i_vin_idle_ua, vout_idle_mv |
 | unit_eff | one unit alone: VIN from {vdd} behind 1 ohm onto 1 nF, VOUT held at 0.80 V behind 1 ohm onto 200 pF, PH a 31.25 MHz square wave with 100 ps edges through a kit inverter, RUN high: efficiency_pct, power into VOUT over power from VIN (gate drive included), over four PH periods after six |
