@@ -299,7 +299,10 @@ mismatch samples there (`signoff sim`, 2026-12-21).
 
 Every row of the specification and every row of the project, with its limit,
 its typical figure and its worst figure. The netlist column says what was
-simulated for that row.
+simulated for that row. Benches reg and reg_b cap the time step at 200 ps,
+which reads the ripple at 2 mA at tt low: the ripple row's tt figure below
+comes from that cap, and the same deck at a 25 ps cap read 24.89 mVpp
+against 21.55 in the CI run of af7a69b (docs/design-notes.md, 84).
 
 <!-- datasheet-table: begin -->
 
@@ -429,16 +432,41 @@ The drawn layout (signoff's DRC and LVS):
 
 Open items are listed in signoff/pending, and these affect you:
 
-- The regulator's benches simulate the interleaver as synthesised, without
-  the clock tree and port buffers of its routed layout. The routed block's
-  TRIG to PH is 0.78 to 0.97 ns at tt (one run by hand), against 0.32 to
-  0.48 ns without them. First firing at ss_1v89 (7.15 ns against 8 ns) would
-  lose most of its margin to that difference.
+- **Efficiency fails at 1.71 V and 100 C.** At 0.80 V and 1.5 mA it is
+  EFF_FF% with fast transistors (corner ff_1v71_100c) and EFF_SS% with slow
+  ones (row efficiency_ss_hot), against 52% (RUN_REF). At 1.71 V each
+  firing moves only Cu x 0.11 V, so the units fire about 440 times a
+  microsecond, and the driver's and the controller's energy a firing are
+  the largest losses. Three attempts at the unit's sizes did not reach
+  52% there (docs/design-notes.md, 89 to 92).
+- **The model's efficiency and ripple against the transistors.** At
+  ff_hot the model's efficiency at 2 mA is MODEL_EFF_FF points from the
+  transistors' (row model_efficiency, at most 3), and at ff_1v71_100c its
+  ripple at 2 mA is MODEL_RIP_FF% from theirs (row model_agreement, at most
+  20%; the ripple there is about 4 mVpp). Curves from the model at those
+  corners carry that error.
+- **Pairs of firings at light load on a real chip.** The comparator shifts
+  its trip by 4 mV (at ss_1v89) for the comparisons that follow a trip
+  after two "above"s, so that a late decision at light load fires no
+  second unit (row first_fire_pair). ngspice adds no noise to a transient:
+  the shift's margin over the comparator's noise (an estimate of 0.55 to
+  0.72 mV rms from .noise) is not simulated.
+- The routed interleaver's minimum pulse width slack is -0.132 ns at the
+  kit's slow Liberty (ss, 1.60 V, 100 C): TRIG's low time of 0.576 ns at
+  ss_cold against the flops' 0.71 ns there. On transistors every TRIG is
+  taken at every corner run (bench tie).
+- The comparator and the clock tree are simulated as schematics with
+  estimated wire loads; their drawings missed their rows.
+- Benches reg and reg_b cap ngspice's time step at 200 ps, which can decide
+  a comparison near the trip wrongly: at tt it reads the ripple at 2 mA low
+  (24.89 mVpp at a 25 ps cap against 21.55 at 200 ps on the deck of the CI
+  run of af7a69b; docs/design-notes.md, 84). Bench reg_pair runs at 25 ps
+  and bench eff at 20 ps.
 - S3's on-resistance is 53.2 ohm at ss, 1.71 V, 100 C, against the project's
   50 ohm budget (42.6 ohm at ss_cold, extracted unit). The whole regulator
   met every row at that point on the schematic.
-- The grid of the full range (docs/corners.md, `make corners` on 5c9226a,
-  2026-12-20) ran on the extracted unit and met every row at all 16 points;
-  its worst first firing is 7.34 ns (fs, 1.89 V, 0 C), which the routed
-  interleaver's longer TRIG to PH (above) would also bring close to 8 ns.
-- CI takes 39 minutes on 8 cores against its 30-minute aim.
+- The grid of the full range (docs/corners.md, `make corners` on dcc8a7f,
+  2026-12-21) met every row at all 16 points, but on an earlier circuit:
+  the unit before its redraw and trim, the start-up block's schematic and
+  the comparator without its shift. It has not been run on this circuit.
+- CI takes CI_MIN minutes on 8 cores against its 30-minute aim.
