@@ -42,6 +42,11 @@ Cinn inn 0 456p
 * ---- the block
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
+* the trip shift's history latch starts clear (AA low: no two "above"s
+* yet), so that a ramp rising through a run of "below"s meets the plain
+* trip in every run and sample: its state at the operating point is
+* otherwise either (spice/cmp.sp, "threshold shift")
+.ic v(xc.aa)=0
 
 * ---- real loads: the interleaver as built (the routed block, its 22 flop
 * clock pins and its TRIG route) behind the floorplan's 6 fF of route, held

@@ -133,7 +133,7 @@ set gm_s = "$&noise_gm_ms"
 * ---- decade, each device's part kept (the last argument); noise1 holds
 * ---- the densities, noise2 the totals
 noise v(out) vnh dec 20 $&flo $nbw_s 1
-set devs = ( xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8_lvt xm4.msky130_fd_pr__nfet_01v8_lvt xmt.msky130_fd_pr__nfet_01v8 xmpx.msky130_fd_pr__pfet_01v8 xmpy.msky130_fd_pr__pfet_01v8 )
+set devs = ( xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm1s.msky130_fd_pr__nfet_01v8_lvt xm2s.msky130_fd_pr__nfet_01v8_lvt xms1.msky130_fd_pr__nfet_01v8 xms2.msky130_fd_pr__nfet_01v8 xm3.msky130_fd_pr__nfet_01v8_lvt xm4.msky130_fd_pr__nfet_01v8_lvt xmt.msky130_fd_pr__nfet_01v8 xmpx.msky130_fd_pr__pfet_01v8 xmpy.msky130_fd_pr__pfet_01v8 )
 setplot noise1
 * each device's density finite and not negative at every frequency
 let nf = length(frequency)

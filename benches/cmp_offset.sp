@@ -34,6 +34,11 @@ Cinn inn 0 456p
 * ---- the block
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
+* the trip shift's history latch starts clear (AA low: no two "above"s
+* yet), so that a ramp rising through a run of "below"s meets the plain
+* trip in every run and sample: its state at the operating point is
+* otherwise either (spice/cmp.sp, "threshold shift")
+.ic v(xc.aa)=0
 
 * ---- real loads: ten interleaver flop clock pins, one inverter on BELOW
 Xff0 trig vld vld 0 0 vld vld q0 sky130_fd_sc_hd__dfrtp_1

@@ -40,6 +40,11 @@ Cinn inn 0 456p
 * ---- the blocks, wired as in spice/dogtrot.sp with its wire estimates
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
+* the trip shift's history latch starts clear (AA low: no two "above"s
+* yet), so that a ramp rising through a run of "below"s meets the plain
+* trip in every run and sample: its state at the operating point is
+* otherwise either (spice/cmp.sp, "threshold shift")
+.ic v(xc.aa)=0
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
 Cw_trig trig 0 6f
 * the floorplan's 26 fF of wire and 21 fF of the unit's PH pin on each PH
