@@ -33,6 +33,7 @@ STARTUP = "extracted start-up block"
 SOURCE = {
     "reg": EXTRACTED,
     "reg_b": EXTRACTED,
+    "reg_pair": EXTRACTED,
     "eff": EXTRACTED,
     "startup": EXTRACTED,
     "startup_vin": EXTRACTED,
@@ -198,7 +199,9 @@ def read_report(path):
 # ---- figures ---------------------------------------------------------------
 
 def corner_of(where):
-    m = re.match(r"([A-Za-z0-9_]+)(,| sample |$)", where)
+    # a corner, and the row's conditions (at = {...}) where it has any:
+    # "ss_cold temp=100"
+    m = re.match(r"([A-Za-z0-9_]+(?: \w+=[\w.]+)*)(,| sample |$)", where)
     if not m:
         raise DatasheetError(f"cannot read a corner from {where!r}")
     return m.group(1)

@@ -48,87 +48,56 @@ cause and fix, in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`.ci/run`: `signoff run`
 on signoff/dogtrot.toml, signoff/startup.toml and signoff/unit.toml) on a
-clean clone of commit af7a69b with an empty HOME, 2026-12-21, 63 minutes on
+clean clone of commit 0f98c65 with an empty HOME, 2026-12-21, 53 minutes on
 8 cores, exit 0. **SIGNOFF PASS** on signoff/unit.toml and
-signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 70 of its 71
-rows met, and the one that is not, the routed interleaver's minimum pulse
-width (-0.128 ns at the kit's slow Liberty), stands in `signoff/pending`
-with its three attempts. So the regulator is not signed off.
-
-**Efficiency fails at 1.71 V.** Since that run, bench eff takes its power
-over whole turns of the ring and runs at the range's two hot 1.71 V points
-too (project corner ff_1v71_100c, row efficiency_ss_hot), and the unit's
-driver and S1, S4 were trimmed for the energy a firing (commit 05c3ae9).
-On that circuit (`signoff sim`, 2026-12-21) the efficiency at 0.80 V and
-1.5 mA is 49.85% at ff, 1.71 V, 100 C and 51.97% at ss, 1.71 V, 100 C,
-against the 52% row: both missed and in `signoff/pending`, with three
-attempts (docs/design-notes.md, 90 to 93). At ss_cold it is 52.54%. The
-rows marked 05c3ae9 below are from these runs; the others are af7a69b's.
+signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 67 of its
+73 rows met. The six that are not stand in `signoff/pending`, so the
+regulator is not signed off:
+- **efficiency fails at 1.71 V and 100 C**: 49.74% with fast transistors
+  (corner ff_1v71_100c) and 51.83% with slow ones (row efficiency_ss_hot),
+  against 52%, after three attempts at the unit's sizes;
+- the model's rows at 2 mA: ripple 28.7% (tt), 34.1% (ff_hot) and 22.0%
+  (ff_1v71_100c) from the transistors' against 20%, firings 10.8% against
+  10% and efficiency 6.6 points against 3 (ss_1v89);
+- the routed interleaver's minimum pulse width, -0.132 ns at the kit's slow
+  Liberty, with its three attempts.
 
 What is drawn: the unit (driver and 2:1 cell, `layout/unit.py`, placed by
-the script alone, 149.86 x 162.51 um, with a p+ ring around its MIM array)
-and the start-up block (`layout/startup.py`, 277.1 x 53.9 um). Each passes
-DRC in the kit's KLayout deck and in Magic and matches its schematic in LVS,
-and every bench that instantiates it simulates its **extracted** netlist
-(Magic, capacitance only). The comparator and the clock tree are
-**schematic** (SPICE with junction areas and estimated wire loads): their
-first drawings missed their rows (signoff/pending). The interleaver is the
-routed block from the kit's stock OpenROAD flow, simulated as routed. The
-logic rows come from Icarus, the flow rows from OpenROAD, and the model rows
-from the numpy model against the transistors. Corners: tt (1.80 V, 27 C),
-ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff, 1.89 V, 100 C, res
-and cap high) and the project's ss_1v89 (ss, 1.89 V, 100 C, res and cap
-high). The datasheet, `docs/datasheet.md`, has every row with its figures
-and its plots.
+the script alone, with a p+ ring around its MIM array) and the start-up
+block (`layout/startup.py`, 277.1 x 53.9 um). Each passes DRC in the kit's
+KLayout deck and in Magic and matches its schematic in LVS, and every bench
+that instantiates it simulates its **extracted** netlist (Magic,
+capacitance only). The comparator and the clock tree are **schematic**
+(SPICE with junction areas and estimated wire loads): their first drawings
+missed their rows (signoff/pending). The interleaver is the routed block
+from the kit's stock OpenROAD flow, simulated as routed. Corners: tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap low), ff_hot (ff,
+1.89 V, 100 C, res and cap high) and the project's ss_1v89 (ss, 1.89 V,
+100 C, res and cap high) and ff_1v71_100c (ff, 1.71 V, 100 C, res and cap
+low). The datasheet, `docs/datasheet.md`, has every row with its figures.
 
 | row | limit | tt | worst (corner) | netlist | state |
 |---|---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 21.6 | 35.9 (ss_1v89) | extracted unit and start-up block | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 23.0; 21.2 | 29.8; 28.3 (ss_cold) | extracted unit and start-up block | met |
-| first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 5.50; 5.26 | 7.24; 6.99 (ss_1v89) | extracted unit and start-up block | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC (05c3ae9) | at least 52% | not run | 49.85 (ff_1v71_100c); 51.97 (ss, 1.71 V, 100 C); 52.54 (ss_cold) | extracted unit and start-up block | **missed** at 1.71 V, 100 C (pending) |
+| ripple at 2 mA | at most 60 mVpp | 22.6 (read at a 200 ps step cap, which reads it low at tt: 24.89 at 25 ps on the deck of af7a69b) | 29.0 (ss_1v89) | extracted unit and start-up block | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 23.9; 22.0 | 30.6; 28.9 (ss_cold) | extracted unit and start-up block | met |
+| first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 4.98; 5.24 | 6.78 (ff_hot); 7.03 (ff_hot) | extracted unit and start-up block | met |
+| first firing, step 1.6 and 2.6 ns after a light-load pair (project row, 25 ps step cap) | at most 8 ns | (1.89 V corners) | 6.62 (ss_1v89) | extracted unit and start-up block | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 59.0 | 49.74 (ff_1v71_100c); 51.83 (ss, 1.71 V, 100 C); 52.25 (ss_cold) | extracted unit and start-up block | **missed** at 1.71 V, 100 C (pending) |
 | start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 99.4 | 132 (ss_cold) | extracted unit and start-up block | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.05 | (tt only) | schematic | met |
-| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.173 | (tt only) | schematic blocks, routed interleaver | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 798.6 | 786.9 (ss_cold) | extracted unit and start-up block | met |
-| model against transistors: ripple; firing rate; efficiency at 2 mA | at most 20%; 10%; 3 points | 2.3; 0.06; 0.23 | 17.2 (ss_cold); 2.9; 1.57 (ss_1v89) | model and transistors | met |
-| efficiency, stretch | at least 66% | 59.5 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
-| first firing, stretch | at most 4 ns | 5.50 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
-| interleaver bench failures (RTL and gates); reset test, unknown outputs | 0; 0 | 0; 0 | | Icarus | met |
-| routed interleaver: routing DRC and antenna violations | 0 | 0 | | OpenROAD | met |
-| routed interleaver: worst setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | +0.150 / +0.069 | | OpenROAD | met |
-| routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.128 | | OpenROAD | **missed** (pending) |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.28 | (tt only) | schematic | met |
+| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.177 | (tt only) | schematic blocks, routed interleaver | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 796.9 | 786.7 (ss_cold) | extracted unit and start-up block | met |
+| model against transistors at 2 mA: ripple; firing rate; efficiency | at most 20%; 10%; 3 points | 28.7; 8.87; 2.99 | 34.1 (ff_hot); 10.8; 6.61 (ss_1v89) | model and transistors | **missed** (pending) |
+| efficiency, stretch | at least 66% | 59.0 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
+| first firing, stretch | at most 4 ns | 4.98 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
+| routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.132 | | OpenROAD | **missed** (pending) |
 | EN low, VOUT held at 0.80 V: VIN and VDDC current (project row) | at most 5 uA | 1.39 | (tt only) | extracted unit and start-up block | met |
-| highest VOUT after EN falls, no load; 2 mA (project rows) | at most 880 mV | 805; 823 | 818 (ff_hot); 827 (ss_1v89) | extracted unit and start-up block | met |
-| dead times A to B, B to A (project rows; 30 mismatch samples) (05c3ae9) | 100 to 400 ps | 226.3; 232.2 | 180.7 (ff_hot); 387.6 (ss_cold); samples at least 169.7 (ff_hot) | extracted unit | met |
-| comparator input noise, an estimate from .noise (project row) | at most 1000 uV rms | 547 | 715 (ff_hot) | schematic | met |
-| unit alone at 31.25 MHz, VOUT held at 0.80 V (signoff/unit.toml) (05c3ae9) | at least 52% | 71.0 | 63.3 (ss_cold) | extracted unit | met |
 | unit: DRC (KLayout deck and Magic), LVS; wells and rings tied (signoff/unit.toml) | zero errors; match; 0 untied | | | layout | met |
 | start-up block: DRC, LVS, trip (signoff/startup.toml) | zero errors; match; 400 to 600 mV | | | extracted start-up block | met |
 
-Since that run the comparator shifts its trip by 4 mV from a trip that
-follows two "above"s until the next "above" (docs/design.md, "Comparator";
-design notes 85 to 88), and the row first_fire_pair holds the first firing
-after a step placed just after a light-load pair of firings (bench
-reg_pair, at ss_1v89 and ff_hot). Without the shift that step first fired
-11.69 ns later at ss_1v89 (limit 8 ns). With it, single-bench runs
-(`signoff sim`, 2026-12-21, on the commit that added it): reg_pair at
-ss_1v89 6.57 ns and at ff_hot 6.47 ns (no pair in 1000 ns at 0.2 mA; the
-bench stepped after the trip nearest a tie); reg at ss_1v89 first firing 6.74 ns, undershoot
-28.9 mV, ripple 29.5 mVpp, mean VOUT 802.4 mV; reg_b at ss_1v89 6.99 ns
-and 27.1 mV; eff at ss_cold 52.08% (52.09% without the shift); cmp_block
-every row met at ff_hot (CK to TRIG at 1 mV 0.278 ns) and ss_cold
-(0.455 ns); tie at ss_cold 0 bad toggles, 35 of the rarer decision; reg
-at ss_cold mean VOUT 786.9 mV at 2 mA; reg at tt first firing 5.51 ns,
-ripple 22.6 mVpp, and at ff_hot 6.76 ns, 19.2 mVpp; eff at ff_hot 58.26%;
-idle at tt 0.177 mW; the flow's pulse width slack
--0.132 ns (TRIG's low time 0.576 ns). The model, with the shift added,
-agrees at tt (3.74%, 2.83%, 1.22 points) and ss_1v89 (0.37%, 8.61%, 1.85
-points) but **misses** row
-model_efficiency at ff_hot: 4.82 points against at most 3 (0.70 before the
-shift), in `signoff/pending`. The table above is the run before
-it; what else was and was not run on it is in `signoff/pending`
-(cmp-shift-runs).
+The other rows (logic bench, routing, setup and hold slack, dead times,
+EN events, start-up variants, comparator delay and noise) are met in the
+same run; the datasheet lists each.
 
 Planted faults caught in the same run: the comparator's tail drawn long
 (row cmp_delay_ff), the start-up mirror drawn narrow in the schematic and

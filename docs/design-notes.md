@@ -970,3 +970,28 @@ E5. **The operating point at full supply could take either state of the
     (about 4% of the output's). Attempts 1 to 3 leave the interleaver's
     TRIG and its pulse width slack (-0.128 ns) as they were: none touches
     the comparator, the clock tree or the interleaver.
+93. **The comparator's benches met the shift's history latch in either
+    state.** The clean-clone CI run of 610eded (2026-12-21, 48 minutes,
+    exit 2) found: bench cmp_offset with no flip in its fine ramp in 8 of
+    30 samples at tt and 9 of 60 at the extremes; cmp_block the same at
+    tt; cmp_noise quitting at every corner; the fault cmp_tail_long's
+    patch not applying; and the model's comparator run reading an offset
+    of -6.2 mV and a negative VDDC energy a firing at ff_hot. Cause: the
+    trip ramps rise through a run of "below"s, and the shift's history
+    latch (AA, spice/cmp.sp) comes out of the operating point in either
+    state, so a coarse ramp and the fine one after it could meet the trip
+    with and without the 4 mV shift; cmp_noise's check that the listed
+    devices' noise adds up to the whole left out the input slices and
+    their switches; the patch's context was the comparator before the
+    slices. Fix: the three ramp decks (benches cmp_offset and cmp_block,
+    model/deck_cmp.sp) start AA clear with an .ic, so that every ramp
+    meets the plain trip, the trip of a lone light-load trip; cmp_noise
+    lists XM1S, XM2S, XMS1 and XMS2; the patch is made on the comparator
+    as it is. `signoff sim` at tt, 2026-12-21: offset_sigma 4.28 mV over
+    30 samples, every cmp_block row met, cmp_noise 551 uV rms. The same
+    run found the model's rows missed at several corners (signoff/pending,
+    the model's rows): the comparator's shift and the unit's trim of this
+    round changed the transistors' firing pattern at 2 mA (at tt 0.614
+    firings a comparison against the model's 0.560, and 23.5 against
+    16.8 mVpp of ripple, with the fixed trip ramp), which the model does
+    not follow yet.

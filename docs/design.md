@@ -679,7 +679,7 @@ final 7/16 um, the sensing inverters G1S, G1D 2.8/1.4 um and G2S 2.8/0.7
 um. Each stage at 0.7 of its width saves at most 0.026 pJ a toggle; every
 stage at 0.8, beyond these, would save 0.13 pJ but takes the B-to-A dead
 time to 413 ps at ss_cold and slows PH to the first switch
-(docs/design-notes.md, 91 to 93).
+(docs/design-notes.md, 90 to 92).
 
 ## 2:1 cell (spice/sc_cell.sp)
 

@@ -76,4 +76,4 @@ the other blocks schematic and the interleaver as the flow routes it.
 | case | test or run | state |
 |---|---|---|
 | slow transistors hot at 1.71 V; fast transistors hot at 1.71 V; slow and cold at 1.89 V; each CI transistor corner against the opposite passive corner; tt against both | `make crossings`: benches cmp_block, unit, startup_block, cmp_offset (nominal) and unit_eff at eight crossings; `make corners` for the whole regulator at the 16 points; docs/corners.md | every row met but one: S3's on-resistance 53.2 ohm at ss, 1.71 V, 100 C against the project's 50 ohm (S2 47.3 ohm), listed in signoff/pending (ron-s3-hot); the whole regulator meets every row at that point |
-| efficiency at 1.71 V and 100 C, whole regulator | bench eff over whole turns of the ring at ff_1v71_100c and ss, 100 C (rows efficiency, efficiency_ss_hot) | missed after three attempts: 49.85% and 51.97% against 52% (05c3ae9; docs/design-notes.md, 90 to 93); pending |
+| efficiency at 1.71 V and 100 C, whole regulator | bench eff over whole turns of the ring at ff_1v71_100c and ss, 100 C (rows efficiency, efficiency_ss_hot) | missed after three attempts: 49.85% and 51.97% against 52% (05c3ae9; docs/design-notes.md, 89 to 92); pending |
