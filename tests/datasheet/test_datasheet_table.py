@@ -80,6 +80,18 @@ class Worst(Run):
         self.assertEqual(dt.worst_of(row, [("a", 770.0), ("b", 820.0)]), ("a", 770.0))
 
 
+class Corners(unittest.TestCase):
+    def test_corner_and_its_conditions(self):
+        self.assertEqual(dt.corner_of("ss_1v89"), "ss_1v89")
+        self.assertEqual(dt.corner_of("tt, sigma of 30 samples"), "tt")
+        self.assertEqual(dt.corner_of("ff_hot sample 3"), "ff_hot")
+        self.assertEqual(dt.corner_of("ss_cold temp=100"), "ss_cold temp=100")
+
+    def test_unreadable_fails(self):
+        with self.assertRaises(dt.DatasheetError):
+            dt.corner_of("")
+
+
 class Cells(Run):
     def test_netlist_from_the_bench(self):
         r = self.rows()
