@@ -134,6 +134,10 @@ def main():
         ("bp_b_fraction", p["bp_b_fraction"]),
         ("trig_to_gate_a_ns", p["trig_to_gate_a_ns"]),
         ("trig_to_gate_b_ns", p["trig_to_gate_b_ns"]),
+        ("ck_tree_ns", p["ck_tree_ns"]),
+        ("hold_shift_mv", p["hold_shift_mv"]),
+        ("lag_a_ns", p["lag_a_ns"]),
+        ("lag_b_ns", p["lag_b_ns"]),
         ("trig_to_ph_ns", p["trig_to_ph_ns"]),
         ("tdrv_ns", p["tdrv_ns"]),
         ("egate_pj", p["egate_pj"]),
@@ -163,7 +167,7 @@ def main():
         ("window_tran_ns", (tb - ta) * 1e9),
         ("ripple_model_1us_mvpp", ms["ripple_mvpp"]),
         ("load_error_pct", s["load_error_pct"]),
-    ]
+    ] + [(k, p[k]) for k in dogtrot_model.NEEDS if k.startswith("trig_to_gate_u")]
     for name, value in figures:
         if value != value:
             print("model bench: %s is not a number" % name, file=sys.stderr)

@@ -4,7 +4,10 @@ Model deck: comparator trip
 * with no unit: each PH carries its 15 fF of wire and 21 fF for the unit's
 * PH pin (the driver's NAND, spice/gdrv.sp). Short by design: a coarse and a
 * fine ramp for the trip, then 9 comparisons above it with RUN high (no
-* TRIG), for the VDDC power that does not scale with firings.
+* TRIG), for the VDDC power that does not scale with firings, then the trip
+* in a run of "below"s that follows two "above"s (spice/cmp.sp, "threshold
+* shift"): the shift there differs by corner, from under 1.5 mV at ss_cold
+* to 5.7 mV at ff_hot.
 
 .include spice/clktree.sp
 .include spice/cmp.sp
@@ -131,5 +134,36 @@ let tc2 = tc1 + 8*tper
 meas tran idd avg i(vdd) from=$&tc1 to=$&tc2
 let p_vddc_static_mw = -idd*vsup*1000
 echo "p_vddc_static_mw = $&p_vddc_static_mw"
+
+* ---- 4. the shifted trip: 20 mV above the trip for four comparisons (two
+* ---- "above"s or more), 8 mV below it from 10.4 ns (a "below", after
+* ---- which the shift holds), then up to 3 mV above it over 44
+* ---- comparisons (0.25 mV each) from 11.5 ns, RUN low; the first "above"
+* ---- after 12 ns comes at the trip less the shift
+let vh0 = $vtrip_s + 20e-3
+let vh1 = $vtrip_s - 8e-3
+let vh2 = $vtrip_s + 3e-3
+alterparam vpre = $&vh0
+alterparam tpre = 9.4n
+alterparam vst = $&vh1
+alterparam ven = $&vh2
+alterparam tr0 = 11.5n
+alterparam tramp = 88n
+alterparam trun = 1
+reset
+tran 50p 101n 0 200p
+let tfh = -1
+meas tran tfh when v(below)=$&vh fall=1 from=12n
+if tfh < 0
+  echo "cmp: no flip in the shifted trip's ramp"
+  quit 1
+end
+meas tran tck2 when v(ck)=$&vh rise=1 from=10n
+let kf2 = floor((tfh - tck2)/tper)
+let tckf2 = tck2 + kf2*tper
+let dd = v(inn) - 0.8
+meas tran vhold find dd at=$&tckf2
+let hold_shift_mv = ($vtrip_s - vhold)*1000
+echo "hold_shift_mv = $&hold_shift_mv"
 .endc
 .end

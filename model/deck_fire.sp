@@ -7,11 +7,14 @@ Model deck: comparator to firing
 * TRIG and each stage toggles at every eighth. RUN rises at 6 ns and the
 * first toggle comes on the fourth TRIG (11.6 ns at tt). In the ring's
 * first turn after reset only the even units fire (into phase A); the odd
-* units' stages toggle with no PH edge. 46 ns hold the second turn whole
-* (its TRIGs from 27.6 ns at tt, each unit's toggle: the even into B, the
-* odd into A), which model/params.py times. The waveforms go to
-* fire.txt, where model/params.py times CK to TRIG, TRIG to PH and TRIG to
-* the firing, and takes the VDDC power with a firing every CK period.
+* units' stages toggle with no PH edge. 64 ns hold the second turn and the
+* third whole (the second's TRIGs from 27.6 ns at tt, each unit's toggle the
+* even into B and the odd into A; the third's the even into A and the odd
+* into B), so that model/params.py times every stage into each phase: the
+* routed interleaver's stages differ by up to 0.3 ns from TRIG to the
+* firing. The waveforms go to fire.txt, where model/params.py times CK to
+* TRIG, TRIG to PH and TRIG to the firing, takes the clock tree's delay
+* from CLK to CK, and takes the VDDC power with a firing every CK period.
 
 .include spice/clktree.sp
 .include spice/cmp.sp
@@ -82,7 +85,7 @@ set wr_vecnames
 save v(ck) v(trig) v(vin) v(vddc) i(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xu0.g1) v(xu1.g1) v(xu2.g1) v(xu3.g1) v(xu4.g1) v(xu5.g1) v(xu6.g1) v(xu7.g1)
 + v(xu0.g4) v(xu1.g4) v(xu2.g4) v(xu3.g4) v(xu4.g4) v(xu5.g4) v(xu6.g4) v(xu7.g4)
-tran 20p 46n 0 100p
+tran 20p 64n 0 100p
 wrdata fire.txt v(ck) v(trig) v(vin) v(vddc) i(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xu0.g1) v(xu1.g1) v(xu2.g1) v(xu3.g1) v(xu4.g1) v(xu5.g1) v(xu6.g1) v(xu7.g1)
 + v(xu0.g4) v(xu1.g4) v(xu2.g4) v(xu3.g4) v(xu4.g4) v(xu5.g4) v(xu6.g4) v(xu7.g4)

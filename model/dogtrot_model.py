@@ -28,21 +28,28 @@ peaks, and so the ripple, are the larger for it.
 
 Events:
 
-  CK rising edge, every Tck = 2 ns: the comparator reads v against
-      VREF + offset, less HOLD_SHIFT in a run of "below"s that follows two
+  CK rising edge, every Tck = 2 ns from the rig's CLK edge (0.30 ns) plus
+      the clock tree's delay: the comparator reads v against VREF +
+      offset, less the shift in a run of "below"s that follows two
       "above"s (held until the next "above"); below, it sends a TRIG. The
-      first SYNC TRIGs after release go to the interleaver's synchroniser; each one after toggles
-      the next stage of the ring (after reset stage 0), and its unit fires
-      tcmp + ttg later: CK to TRIG, then TRIG through the interleaver and
-      the driver to the switches of the new phase (ttg apart for a toggle
-      into phase A and into B). From reset every unit sits in phase B; an
-      odd unit stays there through its stage's first toggle (that TRIG
-      fires nothing) and enters phase A at its second, so the ring's first
-      turn fires the four even units into A
+      first SYNC TRIGs after release go to the interleaver's
+      synchroniser; each one after toggles the next stage k of the ring
+      (after reset stage 0), and its unit fires tcmp + ttg_k later: CK to
+      TRIG, then TRIG through stage k of the interleaver and unit k's
+      driver to the switches of the new phase (each stage's own, into
+      phase A and into B: the routed stages differ by up to 0.3 ns). From
+      reset every unit sits in phase B; an odd unit stays there through
+      its stage's first toggle (that TRIG fires nothing) and enters phase
+      A at its second, so the ring's first turn fires the four even units
+      into A
   firing: the cap keeps its charge as the terminals it faces change,
       w_k <- VIN - w_k - bp v
       so a settled unit moves q = Cu (VIN - 2 v) - bp Cu v into VOUT (bp:
-      the plates' parasitics, bottom plate into A, top plate into B)
+      the plates' parasitics, bottom plate into A, top plate into B). The
+      switches take a few hundred ps to turn on, so the packet runs behind
+      the exponential through Rout that starts at the firing: the network
+      takes the new phase lag later (the packet's centroid less Rout Cu,
+      from the unit's run), the firing itself stays at its instant
   load step: I changes
 
 Power over a window T holding N firings:
@@ -68,19 +75,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 TCK = 2e-9          # CK period (500 MHz)
-TCK0 = 0.5e-9       # first CK rising edge: the rig's CLK at 0.30 ns and
-                    # about 0.18 ns of clock tree (model/deck_fire.sp, tt)
+CLK0 = 0.30e-9      # the rig's first CLK mid-edge (benches/rig.sp: from
+                    # 0.25 ns, 100 ps rise); CK follows by the clock tree's
+                    # delay (ck_tree_ns, model/deck_fire.sp)
 SYNC = 2            # TRIGs that release the interleaver's stages after RUN
                     # rises (rtl/interleaver.sv: the third toggles)
 N_UNITS = 8
-# the comparator's trip shift in a run of "below"s that follows two "above"s
-# (spice/cmp.sp: 4.0 mV at ss_1v89 on a bench of the comparator alone)
-HOLD_SHIFT = 4.0e-3
 CDOM = 200e-12      # the domain's own capacitance (benches/rig.sp)
-NEEDS = ("vin_v", "cu_pf", "rout_a_ohm", "rout_b_ohm", "bp_a_fraction",
-         "bp_b_fraction", "offset_mv", "cmp_delay_ns", "trig_to_gate_a_ns",
-         "trig_to_gate_b_ns", "qin_ratio", "egate_pj", "p_vddc_static_mw",
-         "e_vddc_fire_pj", "i_vin_static_ua")
+NEEDS = (("vin_v", "cu_pf", "rout_a_ohm", "rout_b_ohm", "bp_a_fraction",
+          "bp_b_fraction", "lag_a_ns", "lag_b_ns", "offset_mv", "hold_shift_mv",
+          "cmp_delay_ns", "ck_tree_ns", "qin_ratio", "egate_pj", "p_vddc_static_mw",
+          "e_vddc_fire_pj", "i_vin_static_ua")
+         + tuple("trig_to_gate_u%d%s_ns" % (k, ph) for k in range(N_UNITS) for ph in "ab"))
 
 
 class Network:
@@ -139,10 +145,14 @@ class Model:
         self.cu = p["cu_pf"] * 1e-12
         self.r = {1: p["rout_a_ohm"], 0: p["rout_b_ohm"]}          # by phase (A = 1)
         self.bp = {1: p["bp_a_fraction"], 0: p["bp_b_fraction"]}   # by new phase
+        self.lag = {1: p["lag_a_ns"] * 1e-9, 0: p["lag_b_ns"] * 1e-9}
         cmp = p["cmp_delay_ns"]
-        self.delay = {1: (cmp + p["trig_to_gate_a_ns"]) * 1e-9,
-                      0: (cmp + p["trig_to_gate_b_ns"]) * 1e-9}
+        # CK to the firing, by stage and new phase (A = 1)
+        self.delay = {(k, ph): (cmp + p["trig_to_gate_u%d%s_ns" % (k, "ba"[ph])]) * 1e-9
+                      for k in range(N_UNITS) for ph in (0, 1)}
+        self.tck0 = CLK0 + p["ck_tree_ns"] * 1e-9
         self.offset = p["offset_mv"] * 1e-3
+        self.shift = p["hold_shift_mv"] * 1e-3
         self.nets = {}
 
     def network(self, phases):
@@ -166,7 +176,7 @@ class Model:
         rec = [(t, x, i_now, net)]
         fires, pending = [], []                      # pending: (time, unit)
         spans_a, opened = [], {}                      # phase A spans: unit -> (t, cap)
-        tck = TCK0
+        tck = self.tck0
         tstep = np.inf if step is None else step[0]
         last_below, aa = False, False                # the comparator's history
         while True:
@@ -188,22 +198,22 @@ class Model:
                 if phases[k] == 1:      # phase A starts: the cap just after
                     opened[k] = (t, x[1 + k])
                 net = self.network(phases)
-                fires.append((t, v, phases[k], self.cu * (x[1 + k] - w)))
+                fires.append((t - self.lag[phases[k]], v, phases[k],
+                              self.cu * (x[1 + k] - w)))
             else:                                       # CK rising edge
-                below = x[0] < trip - (HOLD_SHIFT if last_below and aa else 0.0)
+                below = x[0] < trip - (self.shift if last_below and aa else 0.0)
                 if not below:       # an "above": were the last two above?
                     aa, last_below = not last_below, False
                 else:
                     last_below = True
-                if below:
                     if sync > 0:                        # a synchroniser TRIG
                         sync -= 1
                     elif held[nxt]:                     # an odd unit's release
                         held[nxt] = False
                         nxt = (nxt + 1) % N_UNITS
-                    else:
-                        into = 1 - phases[nxt]
-                        pending.append((t + self.delay[into], nxt))
+                    else:                               # the packet starts lag
+                        into = 1 - phases[nxt]          # after the firing
+                        pending.append((t + self.delay[(nxt, into)] + self.lag[into], nxt))
                         pending.sort()
                         nxt = (nxt + 1) % N_UNITS
                 tck += TCK

@@ -144,17 +144,28 @@ def fit_unit(u):
       qin_ratio             VIN's charge a cycle (S1's) over the packet of
                             phase A
       egate_pj              driver energy a toggle
+      lag_a_ns, lag_b_ns    the packet's lag behind an exponential through
+                            Rout from the firing: the time from the firing
+                            to half its charge (half_a_ns, half_b_ns) less
+                            Rout Cu ln 2, the exponential's own (the
+                            switches turn on over a few hundred ps)
     and, for the record, rout_ohm and bp_fraction: the two phases' mean."""
     vin, vout = u["unit_vin_v"], u["unit_vout_v"]
     cu = u["cu_pf"]
     ideal = cu * (vin - 2 * vout)
-    bad = [k for k in ("cu_pf", "qa_pc", "qb_pc", "rout_a_ohm", "rout_b_ohm")
+    bad = [k for k in ("cu_pf", "qa_pc", "qb_pc", "rout_a_ohm", "rout_b_ohm",
+                       "half_a_ns", "half_b_ns")
            if not u[k] > 0]
     if bad or not ideal > 0:
         raise MeasureError("unit figures out of range: %s, ideal packet %g pC"
                            % (", ".join("%s %g" % (k, u[k]) for k in bad) or "-", ideal))
     bp_a = (ideal - u["qa_pc"]) / (cu * vout)
     bp_b = (ideal - u["qb_pc"]) / (cu * vout)
+    lag = {ph: u["half_%s_ns" % ph] - u["rout_%s_ohm" % ph] * cu * 1e-3 * np.log(2)
+           for ph in "ab"}
+    if not all(-0.5 < x < 1.0 for x in lag.values()):
+        raise MeasureError("packet lag out of range: %.3g ns into A, %.3g ns into B"
+                           % (lag["a"], lag["b"]))
     return {
         "cu_pf": cu,
         "rout_a_ohm": u["rout_a_ohm"],
@@ -165,57 +176,78 @@ def fit_unit(u):
         "bp_fraction": (bp_a + bp_b) / 2,
         "qin_ratio": u["qs1_pc"] / u["qa_pc"],
         "egate_pj": u["egate_pj"],
+        "lag_a_ns": lag["a"],
+        "lag_b_ns": lag["b"],
     }
 
 
-def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw):
+def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw, clk_mid=1.05e-9):
     """The controller's timing and power from the firing run
     (model/deck_fire.sp), in which every comparison sends a TRIG. Each TRIG
     from the one that first toggles a PH into phase B (the ring's ninth
     toggle: in its first turn after reset the odd units' stages toggle with
     no PH edge, their units held in phase B), and at least 2 ns before the
-    record ends, is timed from the CK edge before it, to the next PH edge
-    (any of the eight) and to the next firing, for all and apart for
-    toggles into phase A (PH rising) and into B. ph: the PH waveforms; fire:
+    record ends, is timed from the CK edge before it. Each firing of a unit
+    (its indicator rising through 0.5) goes with that unit's last PH edge
+    before it (rising: a toggle into phase A) and that edge with the last
+    TRIG before it, so that a stage slower than one CK period is still
+    timed from its own TRIG; the firings of the timed TRIGs give TRIG to PH
+    and TRIG to the firing for each of the eight stages and each direction
+    (the ring's second and third turns after reset hold all sixteen), and
+    their means for all and into A and into B. ph: the PH waveforms; fire:
     the units' firing indicators (1 in phase A or B, 0 in a dead time);
-    idd: VDDC's source current (negative out of the source). The VDDC power
-    with a firing every CK period is averaged over whole periods from the CK
-    edge of the first timed TRIG; less the static power, a period's worth
-    is the energy a firing."""
+    idd: VDDC's source current (negative out of the source). CK's edges
+    less the deck's CLK mid-edge (clk_mid, then every 2 ns) give the clock
+    tree's delay. The VDDC power with a firing every CK period is averaged
+    over whole periods from the CK edge of the first timed TRIG; less the
+    static power, a period's worth is the energy a firing."""
     h = vdd / 2
     tck = crossings(t, ck, h)
-    ttr = crossings(t, trig, h)
-    up = np.concatenate([crossings(t, p, h) for p in ph])      # into phase A
-    down = np.concatenate([crossings(t, p, h, False) for p in ph])
-    phe = np.concatenate((up, down))
-    tfi = np.concatenate([crossings(t, f, 0.5) for f in fire])
+    trig_all = crossings(t, trig, h)
+    ups = [crossings(t, p, h) for p in ph]                      # into phase A
+    downs = [crossings(t, p, h, False) for p in ph]
+    up, down = np.concatenate(ups), np.concatenate(downs)
     if up.size == 0 or down.size == 0:
         raise MeasureError("PH edges missing in the firing run: %d into A, %d into B"
                            % (up.size, down.size))
-    ttr = ttr[(ttr > down.min() - 1.5e-9) & (ttr < t[-1] - 2e-9)]
-    if ttr.size < 4:
-        raise MeasureError("%d TRIG pulses timed, at least 4 needed" % ttr.size)
+    ttr = trig_all[(trig_all > down.min() - 1.5e-9) & (trig_all < t[-1] - 2e-9)]
+    if ttr.size < 4 or tck.size == 0:
+        raise MeasureError("%d TRIG pulses and %d CK edges timed, at least 4 and 1 needed"
+                           % (ttr.size, tck.size))
     ck_of = np.array([tck[tck < t0][-1] if np.any(tck < t0) else np.nan for t0 in ttr])
     if not np.all(np.isfinite(ck_of)):
         raise MeasureError("a TRIG with no CK edge before it")
     cmp_delay = ttr - ck_of
-    ph_delay = follow(ttr, phe, 2e-9)
-    fire_delay = follow(ttr, tfi, 2e-9)
-    # the direction of each TRIG's toggle: its next PH edge rising (into A)
-    first_up = [np.min(up[up > t0], initial=np.inf) for t0 in ttr]
-    first_down = [np.min(down[down > t0], initial=np.inf) for t0 in ttr]
-    into_a = np.array(first_up) < np.array(first_down)
-    if into_a.all() or not into_a.any():
-        raise MeasureError("the timed toggles all go one way")
+    tree = (tck - clk_mid) % 2e-9
+    # each unit's firings, each from its own PH edge and that edge's TRIG
+    gate, edge = {}, []
+    for k, f in enumerate(fire):
+        for tf in crossings(t, f, 0.5):
+            lu = np.max(ups[k][ups[k] < tf], initial=-np.inf)
+            ld = np.max(downs[k][downs[k] < tf], initial=-np.inf)
+            te = max(lu, ld)
+            before = trig_all[trig_all < te]
+            if before.size == 0 or not ttr[0] <= before[-1] <= ttr[-1]:
+                continue                      # a TRIG that is not timed
+            gate.setdefault((k, lu > ld), []).append(tf - before[-1])
+            edge.append(te - before[-1])
+    missing = ["%d%s" % (k, "ab"[1 - a]) for k in range(len(fire)) for a in (True, False)
+               if (k, a) not in gate]
+    if missing:
+        raise MeasureError("no timed firing of stage and direction %s" % ", ".join(missing))
     n = ttr.size - 1
     p_fire_mw = -mean(t, idd, ck_of[0], ck_of[0] + n * 2e-9) * vdd * 1e3
-    return {
+    out = {
         "cmp_delay_ns": float(np.mean(cmp_delay)) * 1e9,
-        "trig_to_ph_ns": float(np.mean(ph_delay)) * 1e9,
-        "trig_to_gate_ns": float(np.mean(fire_delay)) * 1e9,
-        "trig_to_gate_a_ns": float(np.mean(fire_delay[into_a])) * 1e9,
-        "trig_to_gate_b_ns": float(np.mean(fire_delay[~into_a])) * 1e9,
+        "ck_tree_ns": float(np.median(tree)) * 1e9,
+        "trig_to_ph_ns": float(np.mean(edge)) * 1e9,
+        "trig_to_gate_ns": float(np.mean([x for v in gate.values() for x in v])) * 1e9,
+        "trig_to_gate_a_ns": float(np.mean([x for (k, a), v in gate.items() if a for x in v])) * 1e9,
+        "trig_to_gate_b_ns": float(np.mean([x for (k, a), v in gate.items() if not a for x in v])) * 1e9,
         "p_vddc_fire_mw": p_fire_mw,
         "e_vddc_fire_pj": (p_fire_mw - p_static_mw) * 2.0,  # mW x 2 ns = pJ
-        "firings_timed": int(ttr.size),
+        "firings_timed": int(sum(len(v) for v in gate.values())),
     }
+    for (k, a), v in gate.items():
+        out["trig_to_gate_u%d%s_ns" % (k, "a" if a else "b")] = float(np.mean(v)) * 1e9
+    return out

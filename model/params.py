@@ -4,15 +4,19 @@
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and fits the model's parameters:
 
   benches/unit.sp        one unit at 31.25 MHz, VOUT held at 0.80 V:
-                         cu_pf, rout_ohm, bp_fraction (and each for a
-                         toggle into phase A and into B), qin_ratio,
-                         egate_pj (tdrv_ns kept beside them)
+                         cu_pf, rout_ohm, bp_fraction, lag_ns (the
+                         packet's lag; each for a toggle into phase A
+                         and into B), qin_ratio, egate_pj (tdrv_ns kept
+                         beside them)
   model/deck_cmp.sp      comparator and clock tree: offset_mv (the trip,
-                         INN - VREF), p_vddc_static_mw (no TRIG)
+                         INN - VREF), p_vddc_static_mw (no TRIG),
+                         hold_shift_mv (the trip's shift in a run of
+                         "below"s after two "above"s)
   model/deck_fire.sp     comparator, interleaver and eight units, a TRIG every
                          comparison: cmp_delay_ns (CK to TRIG),
-                         trig_to_gate_ns (TRIG to the firing; and into
-                         A and into B),
+                         ck_tree_ns (CLK to CK), trig_to_gate_ukX_ns
+                         (TRIG to the firing for each stage k into
+                         phase X, a or b; and their means),
                          e_vddc_fire_pj (VDDC energy a firing)
   model/deck_static.sp   the start-up block, RUN high: i_vin_static_ua
 
@@ -38,9 +42,35 @@ UNIT_EXTRA = [
     'echo "qa_pc = $&qa_pc"',
     "let qb_pc = qb*1e12",
     'echo "qb_pc = $&qb_pc"',
+    # the time each packet takes to deliver half its charge after its
+    # firing (G1 through half VIN into phase A, G4 into B: the firing
+    # indicator's 0.5), the packet counted over its phase from 0.3 ns
+    # before the firing; the switches' turn-on puts it behind the
+    # exponential's Rout Cu ln 2 (measure.fit_unit)
+    "let vhu = vinavg/2",
+    "meas tran tfa when v(xu.g1)=$&vhu fall=1 td=199n",
+    "meas tran tfb when v(xu.g4)=$&vhu rise=1 td=215n",
+    "let tfa0 = tfa - 0.3n",
+    "let tfb0 = tfb - 0.3n",
+    "let qcum = integ(iout)",
+    "meas tran qa0 find qcum at=$&tfa0",
+    "meas tran qa1 find qcum at=216n",
+    "meas tran qb0 find qcum at=$&tfb0",
+    "meas tran qb1 find qcum at=232n",
+    "let qah = (qa0 + qa1)/2",
+    "let qbh = (qb0 + qb1)/2",
+    "meas tran tha when qcum=$&qah cross=1 td=$&tfa0",
+    "meas tran thb when qcum=$&qbh cross=1 td=$&tfb0",
+    "let half_a_ns = (tha - tfa)*1e9",
+    "let half_b_ns = (thb - tfb)*1e9",
+    'echo "half_a_ns = $&half_a_ns"',
+    'echo "half_b_ns = $&half_b_ns"',
 ]
 UNIT_NEEDS = ("cu_pf", "rout_a_ohm", "rout_b_ohm", "q_pc", "egate_pj", "tdrv_ns",
-              "unit_vin_v", "unit_vout_v", "qs1_pc", "qa_pc", "qb_pc")
+              "unit_vin_v", "unit_vout_v", "qs1_pc", "qa_pc", "qb_pc",
+              "half_a_ns", "half_b_ns")
+# model/deck_fire.sp's CLK: from 1 ns, 100 ps rise (its mid-edge)
+FIRE_CLK_MID = 1.05e-9
 FIRE_COLUMNS = (["v(ck)", "v(trig)", "v(vin)", "i(vdd)"]
                 + ["v(ph%d)" % k for k in range(8)]
                 + ["v(xu%d.g1)" % k for k in range(8)]
@@ -72,7 +102,7 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
         workdir, needs=UNIT_NEEDS))
     c = timed("cmp", lambda: decks.run(
         "cmp", decks.compose("model/deck_cmp.sp", root, header, netlist),
-        workdir, needs=("trip_mv", "p_vddc_static_mw")))
+        workdir, needs=("trip_mv", "p_vddc_static_mw", "hold_shift_mv")))
     timed("fire", lambda: decks.run(
         "fire", decks.compose("model/deck_fire.sp", root, header, netlist,
                               params={"vtrip": c["trip_mv"] * 1e-3}), workdir))
@@ -81,7 +111,7 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
     fire = [1 - w["v(xu%d.g1)" % k] / vin + w["v(xu%d.g4)" % k] / vin for k in range(8)]
     f = measure.fit_firing(w["time"], w["v(ck)"], w["v(trig)"],
                            [w["v(ph%d)" % k] for k in range(8)], fire,
-                           w["i(vdd)"], vdd, c["p_vddc_static_mw"])
+                           w["i(vdd)"], vdd, c["p_vddc_static_mw"], FIRE_CLK_MID)
     s = timed("static", lambda: decks.run(
         "static", decks.compose("model/deck_static.sp", root, header, netlist),
         workdir, needs=("i_vin_static_ua",)))
@@ -90,7 +120,9 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
     p.update(measure.fit_unit(u))
     p.update({
         "offset_mv": c["trip_mv"],
+        "hold_shift_mv": c["hold_shift_mv"],
         "cmp_delay_ns": f["cmp_delay_ns"],
+        "ck_tree_ns": f["ck_tree_ns"],
         "trig_to_gate_ns": f["trig_to_gate_ns"],
         "trig_to_gate_a_ns": f["trig_to_gate_a_ns"],
         "trig_to_gate_b_ns": f["trig_to_gate_b_ns"],
@@ -102,6 +134,7 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
         "e_vddc_fire_pj": f["e_vddc_fire_pj"],
         "i_vin_static_ua": s["i_vin_static_ua"],
     })
+    p.update({k: v for k, v in f.items() if k.startswith("trig_to_gate_u")})
     return p
 
 

@@ -147,7 +147,7 @@ class ReadTable(unittest.TestCase):
 
 UNIT = {"unit_vin_v": 1.8, "unit_vout_v": 0.8, "cu_pf": 32.0, "q_pc": 6.0,
         "qa_pc": 5.9, "qb_pc": 6.3, "rout_a_ohm": 50.0, "rout_b_ohm": 70.0,
-        "qs1_pc": 6.4, "egate_pj": 1.5}
+        "qs1_pc": 6.4, "egate_pj": 1.5, "half_a_ns": 1.2, "half_b_ns": 1.6}
 
 
 class FitUnit(unittest.TestCase):
@@ -160,6 +160,10 @@ class FitUnit(unittest.TestCase):
         self.assertAlmostEqual(p["rout_ohm"], 60.0)
         self.assertEqual((p["rout_a_ohm"], p["rout_b_ohm"]), (50.0, 70.0))
         self.assertAlmostEqual(p["qin_ratio"], 6.4 / 5.9)       # S1 over phase A's packet
+        # half-charge times less Rout Cu ln 2: 50 ohm x 32 pF = 1.6 ns,
+        # 70 ohm x 32 pF = 2.24 ns
+        self.assertAlmostEqual(p["lag_a_ns"], 1.2 - 1.6 * np.log(2))
+        self.assertAlmostEqual(p["lag_b_ns"], 1.6 - 2.24 * np.log(2))
 
     def test_phases_not_swapped(self):
         u = dict(UNIT, qa_pc=6.3, qb_pc=5.9)
@@ -168,7 +172,8 @@ class FitUnit(unittest.TestCase):
         self.assertAlmostEqual(p["bp_b_fraction"], 0.5 / 25.6)
 
     def test_out_of_range_fails(self):
-        for k, v in [("cu_pf", 0.0), ("qa_pc", -1.0), ("rout_b_ohm", 0.0), ("unit_vout_v", 0.95)]:
+        for k, v in [("cu_pf", 0.0), ("qa_pc", -1.0), ("rout_b_ohm", 0.0), ("unit_vout_v", 0.95),
+                     ("half_a_ns", 0.0), ("half_b_ns", 4.0)]:
             with self.assertRaises(measure.MeasureError, msg=k):
                 measure.fit_unit(dict(UNIT, **{k: v}))
         with self.assertRaises(KeyError):
@@ -176,13 +181,14 @@ class FitUnit(unittest.TestCase):
 
 
 def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=28,
-               p_static=0.2e-3, p_fire=0.45e-3, vdd=1.8):
+               p_static=0.2e-3, p_fire=0.45e-3, vdd=1.8, extra=None):
     """Synthetic waveforms of model/deck_fire.sp: CK edges at 1 + 2k ns, a
     TRIG cmp after each from k = 2, each toggling unit (k - 2) mod 8 of the
     ring: every PH low from reset, an odd unit's first toggle held (no PH
     edge, no firing), PH edges 0.4 ns after each other TRIG, firings into A
-    and into B. The ring's first turn sends four TRIGs with no PH edge and
-    draws no firing power."""
+    and into B (extra: {(unit, into A): more delay} for stages of their own).
+    The ring's first turn sends four TRIGs with no PH edge and draws no
+    firing power."""
     dt = 1e-12
     t = np.arange(0, 2e-9 * (n + 2), dt)
     ck = np.where(((t - 1e-9) % 2e-9 < 1e-9) & (t > 1e-9), vdd, 0.0)
@@ -200,7 +206,7 @@ def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=28,
         tp = tt + 0.4e-9
         was = ph[k][int(round(tp / dt)) - 1]
         ph[k][t >= tp] = 0.0 if was else vdd
-        tf = tt + (into_a_delay if not was else into_b_delay)
+        tf = tt + (into_a_delay if not was else into_b_delay) + (extra or {}).get((k, not was), 0.0)
         fire[k][(t >= tf - 0.2e-9) & (t < tf)] = 0.0   # dead time, then on
         idd[(t >= tc) & (t < tc + 2e-9)] = -p_fire / vdd
     return t, ck, trig, ph, fire, idd
@@ -216,6 +222,19 @@ class FitFiring(unittest.TestCase):
         self.assertAlmostEqual(f["trig_to_gate_b_ns"], 0.8, delta=0.002)
         self.assertAlmostEqual(f["p_vddc_fire_mw"], 0.45, places=3)
         self.assertAlmostEqual(f["e_vddc_fire_pj"], 0.5, places=3)   # 0.25 mW x 2 ns
+
+    def test_each_stage_and_the_clock_tree(self):
+        # stage 6 0.3 ns slower into A, stage 3 1.5 ns into B (its firing
+        # after the next TRIG): each is timed from its own TRIG, the others
+        # keep theirs; every stage is timed both ways
+        t, ck, trig, ph, fire, idd = firing_run(extra={(6, True): 0.3e-9, (3, False): 1.5e-9})
+        f = measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2, clk_mid=0.8e-9)
+        for k in range(8):
+            a = 1.4 if k == 6 else 1.1
+            b = 2.3 if k == 3 else 0.8
+            self.assertAlmostEqual(f["trig_to_gate_u%da_ns" % k], a, delta=0.002, msg=k)
+            self.assertAlmostEqual(f["trig_to_gate_u%db_ns" % k], b, delta=0.002, msg=k)
+        self.assertAlmostEqual(f["ck_tree_ns"], 0.2, delta=0.002)   # CK at 1 + 2k ns
 
     def test_directions_not_swapped(self):
         t, ck, trig, ph, fire, idd = firing_run(into_a_delay=0.8e-9, into_b_delay=1.1e-9)

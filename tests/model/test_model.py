@@ -17,12 +17,16 @@ CASES = os.path.join(ROOT, "tests", "cases")
 # of its own, so that a swap fails a test.
 P = {"corner": "test", "vin_v": 1.8, "cu_pf": 32.0, "rout_a_ohm": 55.0,
      "rout_b_ohm": 70.0, "bp_a_fraction": 0.02, "bp_b_fraction": -0.01,
-     "offset_mv": 0.0, "cmp_delay_ns": 0.3, "trig_to_gate_a_ns": 1.1,
-     "trig_to_gate_b_ns": 0.9, "qin_ratio": 1.0, "egate_pj": 1.5,
+     "lag_a_ns": 0.0, "lag_b_ns": 0.0, "offset_mv": 0.0, "hold_shift_mv": 4.0,
+     "cmp_delay_ns": 0.3, "ck_tree_ns": 0.2, "qin_ratio": 1.0, "egate_pj": 1.5,
      "p_vddc_static_mw": 0.17, "e_vddc_fire_pj": 0.5, "i_vin_static_ua": 1.0}
+# every stage 1.1 ns from TRIG to a firing into phase A, 0.9 ns into B
+P.update({"trig_to_gate_u%da_ns" % k: 1.1 for k in range(8)})
+P.update({"trig_to_gate_u%db_ns" % k: 0.9 for k in range(8)})
 IDEAL = {"bp_a_fraction": 0.0, "bp_b_fraction": 0.0}    # no plate parasitics
 C_ALL = 456e-12
-T_FIRST = 0.5e-9 + dm.SYNC * 2e-9      # the first CK edge that toggles a stage
+# the first CK edge that toggles a stage: CLK at 0.30 ns, 0.2 ns of clock tree
+T_FIRST = 0.5e-9 + dm.SYNC * 2e-9
 
 
 class Network(unittest.TestCase):
@@ -95,6 +99,45 @@ class Firing(unittest.TestCase):
         na = np.cumsum(np.where(run.into_a, 1, -1))
         self.assertEqual(list(na[:4]), [1, 2, 3, 4])
         self.assertTrue(np.all(np.abs(na[4:] - 4) <= 1))
+
+
+    def test_each_stage_its_own_delay(self):
+        # stage 6 0.3 ns slower into A and 2.4 ns into B (past a CK period):
+        # only its own firings move, each by its own stage's delay
+        p = dict(P, trig_to_gate_u6a_ns=1.4, trig_to_gate_u6b_ns=2.4)
+        base = dm.Model(P).run(200e-9, 5e-3, v0=0.7)
+        slow = dm.Model(p).run(200e-9, 5e-3, v0=0.7)
+        # ring order from reset: 0, 2, 4, 6 into A, then 0 .. 7 each turn
+        order = [0, 2, 4, 6] + list(range(8)) * 2
+        for j, k in enumerate(order[:20]):
+            want = 0.0 if k != 6 else (0.3e-9 if base.into_a[j] else 1.5e-9)
+            self.assertAlmostEqual(np.sort(slow.tfire)[j] if k != 6 else
+                                   slow.tfire[np.argmin(np.abs(slow.tfire - base.tfire[j] - want))],
+                                   base.tfire[j] + want, delta=1e-15, msg=j)
+
+    def test_packet_lag(self):
+        # the firing keeps its instant; VOUT starts to rise lag later
+        p = dict(P, lag_a_ns=0.15)
+        run = dm.Model(p).run(200e-9, 0.0, v0=0.799)
+        self.assertEqual(run.tfire.size, 1)
+        t0 = T_FIRST + 1.4e-9
+        self.assertAlmostEqual(run.tfire[0], t0, delta=1e-15)
+        v = run.vout([t0 + 0.1e-9, t0 + 0.149e-9, t0 + 0.16e-9])
+        self.assertAlmostEqual(v[0], 0.799, delta=1e-12)
+        self.assertAlmostEqual(v[1], 0.799, delta=1e-12)
+        self.assertGreater(v[2] - 0.799, 1e-4)
+
+    def test_trip_shift_from_the_parameters(self):
+        # settled 0.5 mV above the trip under 0.2 mA: "above"s, then the
+        # first "below" (a synchroniser TRIG). With the shift the next reads
+        # "above" (VOUT under 1 mV below the trip), the one after "below"
+        # again at the plain trip (the second synchroniser TRIG), and the
+        # first firing comes a CK period later than with no shift
+        first = {}
+        for shift in (0.0, 4.0):
+            run = dm.Model(dict(P, hold_shift_mv=shift)).run(60e-9, 0.2e-3, v0=0.8005)
+            first[shift] = run.tfire[0]
+        self.assertAlmostEqual(first[4.0] - first[0.0], 2e-9, delta=1e-15)
 
 
 class PhaseParameters(unittest.TestCase):
