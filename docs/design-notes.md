@@ -995,3 +995,73 @@ E5. **The operating point at full supply could take either state of the
     firings a comparison against the model's 0.560, and 23.5 against
     16.8 mVpp of ripple, with the fixed trip ramp), which the model does
     not follow yet.
+
+## The model against the transistors at 2 mA (model/)
+
+94. **The model missed its ripple row after the comparator's shift and the
+    unit's trim.** In the CI run of 0f98c65 (2026-12-21) bench model read
+    the ripple 28.7% off at tt, 34.1% at ff_hot and 22.0% at ff_1v71_100c,
+    the firing rate 10.8% and the efficiency 6.61 points off at ss_1v89.
+    Cause, found by driving the model with the transistors' own firing
+    instants (each firing of the transistor run, in ring order, through the
+    model's network; an analysis outside the project on the runs of
+    bench model, 2026-12-22): with the transistors' firings the model's
+    ripple is within 4% at every corner (23.73 against 23.53 mVpp at tt,
+    3.91 against 4.07 at ff_1v71_100c), so the packets were right and the
+    firing instants wrong. Four of the model's timing terms were not the
+    circuit's: (a) one TRIG-to-firing delay a direction, where the routed
+    interleaver's stages differ by up to 0.3 ns (stage 6's PH rises 0.2 ns
+    late; at full rate, ff_1v71_100c and ss_cold, the firing pattern
+    repeats every 16 firings with it); the mean into A also took a stage
+    slower than one CK period (2.15 ns at ss_cold) from the wrong TRIG;
+    (b) CK at a fixed 0.5 ns, where the clock tree's delay is 0.156 ns at
+    ff_hot and 0.225 at ss_cold; (c) the trip shift at a constant 4.0 mV
+    from ss_1v89, where it is 3.8 mV at tt, 5.1 at ff_hot and -2.9 at
+    ss_cold; (d) a packet that starts at the firing, where the switches
+    turn on over a few hundred ps and the packet runs 0.06 to 0.23 ns
+    behind the exponential. Bench model's transistor run itself caps the
+    step at 200 ps, and at a near tie that decides: at ff_hot the same
+    deck run alone with a 20 ps cap reads 18.72 against 29.85 mVpp in the
+    same window (signoff/pending, reg-step-cap).
+95. **Attempt 1 (not kept): each stage's delay, CK from the clock tree, the
+    shift measured at the corner, a lag from the packet's centroid.**
+    model/deck_fire.sp runs the ring's third turn (64 ns) so that every
+    stage is timed both ways, and measure.fit_firing times each firing from
+    its own PH edge's TRIG; the clock tree's delay comes from the same run;
+    model/deck_cmp.sp gains a run for the shifted trip (a ramp from 10 mV
+    under the trip, 0.25 mV a comparison); the lag was the packet's
+    centroid after the firing less Rout Cu (benches/unit.sp). `signoff sim
+    ... model --corner C` on the working tree, 2026-12-22: ripple 20.7% at
+    tt, 35.7% at ff_hot, 5.5% at ss_1v89, 1.2% at ss_cold, 7.1% at
+    ff_1v71_100c; firing rate at most 8.8% (tt); efficiency 3.24 points at
+    tt, at most 0.25 elsewhere. The centroid weighs the packet's tail,
+    where the 2 to 5 ns fit of Rout does not hold, and read the lag
+    negative at ss_1v89 (-0.015 and -0.036 ns); the shift's ramp found no
+    flip at ss_cold, whose shift is negative.
+96. **Attempt 2 (kept): the lag from the packet's half-charge time, the
+    shift's ramp up to 3 mV over the trip.** The lag is the time from the
+    firing to half the packet's charge less Rout Cu ln 2: 0.13 and 0.14 ns
+    at tt, 0.06 to 0.23 ns at every corner. The shift's ramp runs from 8 mV
+    under the trip to 3 mV over it. Bench model on bb4372f (`signoff sim
+    signoff/dogtrot.toml model --corner C`, 2026-12-22): ripple 7.9% at tt,
+    35.3% at ff_hot, 6.0% at ss_1v89, 0.9% at ss_cold, 5.2% at
+    ff_1v71_100c; firing rate 8.8% at tt, 3.1% at ff_hot, under 0.03%
+    elsewhere; efficiency 3.23 points at tt, 0.21 at ff_hot, 0.20 at
+    ss_1v89. Against the transistor deck run alone with a 20 ps cap the
+    model reads at tt 9.4%, 5.9% and 1.49 points, at ff_hot 3.1%, 3.1% and
+    0.25 points. Still missed in the bench: ripple at ff_hot and efficiency
+    at tt (2.99 before), both in windows of 19 and 13 firings whose
+    transistor side turns on a near tie (entry 94).
+97. **Attempt 3 (not kept): the comparator's aperture and its slower
+    decision near a tie.** A ramp through the trip at 7.5 and -15 mV/ns
+    across CK's edge (a deck outside the project, tt and ff_hot) put the
+    comparator's sampling about 58 ps after CK's mid-edge; CK to TRIG grows
+    from 0.319 ns at 4 mV of overdrive to 0.348 ns at 0.1 mV at tt
+    (model/deck_fire.sp at vod 0.1 to 8 mV). Both in the model, on
+    bb4372f's parameters (outside signoff): ripple 21.0% at tt and 35.6% at
+    ff_hot, efficiency 3.20 points at tt; neither row gained, and the 20 ps
+    transistor run already follows the model's decision rule within
+    0.2 mV without them, so neither was kept. Nor was a start-up release in
+    the model: the start-up block alone comes out of its operating point
+    with RUN high at ff_hot, so its release time cannot be taken from a
+    block run.
