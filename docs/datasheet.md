@@ -272,15 +272,15 @@ parameters taken from block runs of bench model):
 
 ![Efficiency against VOUT at 1.5 mA, model at tt](model_efficiency.png)
 
-At 0.80 V and 1.5 mA the model gives 59.5% at tt, against 59.73% from the
-transistors (bench eff, `signoff sim signoff/dogtrot.toml eff --corner tt`,
-2026-12-21, commit 3c2e834, extracted unit): the model reads 0.2 points low
-there. At 2 mA its efficiency is within 0.23 (tt), 0.01 (ss_cold), 0.70
-(ff_hot) and 1.57 points (ss_1v89) of the transistors' over the same
-firings, and its ripple within 2.3%, 17.2%, 6.3% and 17.0% (rows
-model_efficiency, at most 3 points, and model_agreement, at most 20%;
-bench model, `signoff sim`, 2026-12-21, on the redrawn unit and the drawn
-start-up block).
+At 2 mA the model's ripple is within 7.9% (tt), 0.9% (ss_cold), 6.0%
+(ss_1v89) and 5.2% (ff_1v71_100c) of the transistors' over the same
+firings, its firings a CK within 8.8% and its efficiency within 0.21
+points except at tt (rows model_agreement, at most 20%, model_fire_rate,
+at most 10%, and model_efficiency, at most 3 points; bench model,
+`signoff sim`, 2026-12-22, commit bb4372f). It misses two of them in that
+bench: the ripple at ff_hot, 35.3%, and the efficiency at tt, 3.23 points;
+against the same transistor run with ngspice's step capped at 20 ps instead
+of 200 ps those read 3.1% and 1.49 points (Known limits).
 
 ![Ripple against load, model at tt](model_ripple.png)
 
@@ -432,18 +432,22 @@ Open items are listed in signoff/pending, and these affect you:
   microsecond, and the driver's and the controller's energy a firing are
   the largest losses. Three attempts at the unit's sizes did not reach
   52% there (docs/design-notes.md, 89 to 92).
-- **The model's efficiency and ripple against the transistors.** At
-  2 mA the model's ripple is 28.7% from the transistors' at tt, 34.1% at
-  ff_hot and 22.0% at ff_1v71_100c (row model_agreement, at most 20%), its
-  firings a comparison 10.8% and its efficiency 6.6 points from theirs at
-  ss_1v89 (rows model_fire_rate and model_efficiency, at most 10% and 3
-  points), in the CI run of 0f98c65. The transistors fire more often than the
-  model where the loop regulates (1.80 and 1.89 V). Curves from the model
-  carry that error.
+- **The model's ripple at ff_hot and efficiency at tt.** At 2 mA the
+  model's ripple is 35.3% from the transistors' at ff_hot (row
+  model_agreement, at most 20%) and its efficiency 3.23 points from theirs
+  at tt (row model_efficiency, at most 3 points), bench model in
+  `signoff sim` on commit bb4372f, 2026-12-22; every other corner holds.
+  Both windows are short (13 and 19 firings), and the transistor run caps
+  ngspice's step at 200 ps: at ff_hot one near tie in its window went the
+  other way from the same run at a 20 ps cap, which reads 18.72 against
+  29.85 mVpp and is 3.1% from the model. The model's curves follow the
+  transistors' decision rule and packets; their figures are the model's.
 - **Pairs of firings at light load on a real chip.** The comparator shifts
-  its trip by 4 mV (at ss_1v89) for the comparisons that follow a trip
-  after two "above"s, so that a late decision at light load fires no
-  second unit (row first_fire_pair). ngspice adds no noise to a transient:
+  its trip by 3.8 mV (tt, ss_1v89) to 5.1 mV (ff_hot) for the comparisons
+  that follow a trip after two "above"s, so that a late decision at light
+  load fires no second unit (row first_fire_pair, at ss_1v89 and ff_hot).
+  At ss_cold the shift is reversed: the trip rises 2.9 mV there, and light
+  load at ss_cold was not run for pairs. ngspice adds no noise to a transient:
   the shift's margin over the comparator's noise (an estimate of 0.55 to
   0.72 mV rms from .noise) is not simulated.
 - The routed interleaver's minimum pulse width slack is -0.132 ns at the

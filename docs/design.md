@@ -366,7 +366,10 @@ side loses the last 1 um of its 14 um (a slice on the tail through a
 switch, XM1S and XMS1; the INN side's slice sits behind a switch that is
 always on): "below" then needs VOUT 4.0 mV lower at ss_1v89 (0.5 mV
 steps, a bench of the comparator alone, decisions after "above, above,
-below" against after "above"s). A 2 mA step (VOUT falls about 9 mV a
+below" against after "above"s). The shift differs by corner: 3.8 mV at tt
+and ss_1v89, 5.1 mV at ff_hot and ff_1v71_100c (the model's ramp, section
+"Model"), and at ss_cold it is reversed, the trip 2.9 mV higher in the run
+(signoff/pending, cmp-shift-ss-cold). A 2 mA step (VOUT falls about 9 mV a
 comparison) still fires the next comparison; a light-load drift does not.
 A trip after a single "above" (1.5 mA at 1.71 V, where the efficiency row
 is thin) keeps the plain trip, and so does a steady input near the trip
@@ -825,121 +828,89 @@ its 880 mV bound. The supply-good level at ff_hot (0.99 V) is below the
 Each unit is its flying cap Cu behind its output resistance (Rout_A in
 phase A, Rout_B in phase B) onto VOUT, and VOUT is the domain's 200 pF with
 the load current; between events this nine-node RC network is linear and is
-solved exactly in its modes. At each CK rising edge the comparator reads
-VOUT against VREF plus its offset, less 4 mV in a run of "below"s that
-follows two "above"s (HOLD_SHIFT: the comparator's shift, section
-"Comparator", as measured at ss_1v89, the same at every corner); below, it sends a TRIG, and the next
-unit of the ring fires after the comparator's delay and the TRIG-to-gate
-delay (interleaver and driver, taken apart for a toggle into phase A and
-into phase B). It follows the interleaver's reset: every unit starts in
-phase B, the first two TRIGs go to the synchroniser, and in the ring's
-first turn a TRIG that toggles an odd unit's stage fires nothing (the odd
-units enter phase A at their stage's second toggle). A firing
-keeps the cap's charge while the plates it faces change, less the plates'
-parasitic charge (the bottom-plate fraction, into A; the top plate's, into
-B). Power: S1's charge from VIN, the gate energy per toggle, the
-controller's static VDDC power and its energy per firing, and the static
-VIN current.
+solved exactly in its modes. CK rises every 2 ns from the rig's CLK edge
+plus the clock tree's delay. At each CK rising edge the comparator reads
+VOUT against VREF plus its offset, less its trip shift in a run of
+"below"s that follows two "above"s (section "Comparator"; the shift as
+measured at the corner); below, it sends a TRIG, and the next unit of the
+ring fires after the comparator's delay and its own stage's TRIG-to-firing
+delay, into phase A or into phase B (the routed interleaver's stages differ
+by up to 0.3 ns: stage 6's PH rises 0.2 ns after the others'). It follows
+the interleaver's reset: every unit starts in phase B, the first two TRIGs
+go to the synchroniser, and in the ring's first turn a TRIG that toggles an
+odd unit's stage fires nothing (the odd units enter phase A at their
+stage's second toggle). A firing keeps the cap's charge while the plates it
+faces change, less the plates' parasitic charge (the bottom-plate fraction,
+into A; the top plate's, into B); the network takes the new phase a lag
+after the firing, since the switches turn on over a few hundred ps and the
+packet runs behind an exponential through Rout from the firing. Power: S1's
+charge from VIN, the gate energy per toggle, the controller's static VDDC
+power and its energy per firing, and the static VIN current.
 
 Its parameters come from block runs at the same corner, made by the model's
 command bench (model/bench.py, bench `model`) through `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`: the unit alone (extracted) for Cu, Rout_A and Rout_B,
-the plate fractions, the gate energy and S1's charge ratio
-(model/params.py, benches/unit.sp's set-up); the clock tree and comparator
-for the delay at 4 mV overdrive (about the first "below" at 2 mA) and the
-offset (model/deck_cmp.sp); the controller firing eight extracted units for
-the TRIG-to-gate delays and the VDDC energy, timed over the ring's second
-turn, where every TRIG toggles a PH (model/deck_fire.sp, 46 ns); the
-start-up block's static current (model/deck_static.sp). The same bench then
-runs the whole regulator at 2 mA for 160 ns (model/deck_steady.sp) and the
-model at 2 mA, both from the benches' initial state (VOUT and every cap at
-0.79 V, every unit in phase B), and compares them over equal windows
-(R4-13): the transistors' from their first firing after 90 ns to their
-last, the model's over as many of its own firings, from the one nearest
-the transistors' first that goes the same way (into A or into B). Over
-those windows it prints ripple_error_pct (row model_agreement, locked, at
-most 20%), fire_rate_error_pct (firings per CK, so the windows' lengths
-compared; row model_fire_rate, at most 10%) and efficiency_diff_points
-(the transistors' efficiency from the power at the VIN and VDDC pins and
-into the load, the model's from its power terms, each side's power over
-its own window, firing to firing; row model_efficiency, at most 3 points),
-with both sides'
-figures and every parameter, and for the
-record the model's ripple over 1 us after 1 us of settling (before R4-13
-the ripple row compared that against the transistors' 70 ns). Benches share no results; the bench fails
+the plate fractions, the gate energy, S1's charge ratio and the packet's
+lag into each phase (the time from the firing to half the packet's charge,
+less Rout Cu ln 2) (model/params.py, benches/unit.sp's set-up); the clock
+tree and comparator for the offset, the VDDC static power and the trip in a
+run of "below"s after two "above"s (model/deck_cmp.sp); the controller
+firing eight extracted units for the comparator's delay at 4 mV overdrive
+(about the first "below" at 2 mA), the clock tree's delay, each stage's
+TRIG-to-firing delay into A and into B, each firing timed from its own PH
+edge's TRIG over the ring's second and third turns, and the VDDC energy a
+firing (model/deck_fire.sp, 64 ns); the start-up block's static current
+(model/deck_static.sp). The same bench then runs the whole regulator at
+2 mA for 160 ns (model/deck_steady.sp) and the model at 2 mA, both from
+the benches' initial state (VOUT and every cap at 0.79 V, every unit in
+phase B), and compares them over equal windows (R4-13): the transistors'
+from their first firing after 90 ns to their last, the model's over as
+many of its own firings, from the one nearest the transistors' first that
+goes the same way (into A or into B). Over those windows it prints
+ripple_error_pct (row model_agreement, locked, at most 20%),
+fire_rate_error_pct (firings per CK, so the windows' lengths compared; row
+model_fire_rate, at most 10%) and efficiency_diff_points (the transistors'
+efficiency from the power at the VIN and VDDC pins and into the load, the
+model's from its power terms, each side's power over its own window,
+firing to firing; row model_efficiency, at most 3 points), with both sides'
+figures and every parameter, and for the record the model's ripple over
+1 us after 1 us of settling. Benches share no results; the bench fails
 when a run fails or a figure is missing. `make model LOAD=2m [CORNER=tt]`
 runs the bench at the corner and then the model at the load.
 
-The power windows were once widened to the quiet gaps around the events
-that hold their first and last firings (at 1.89 V firings come in pairs 2 ns
-apart, and with VIN's charge booked at the end of each phase A an edge on a
-pair cut a packet); at tt on the redrawn unit, where firings come 2 to 4 ns
-apart, that chained back 15 ns into the settling and read the transistors'
-efficiency 8 points low, so each side's power is now taken firing to
-firing, and the model's VIN charge is taken over the power window itself: in phase A
-a unit's cap sits in series between VIN and VOUT, so VIN's charge through
-it is Cu times the fall of the cap's voltage over the part of each phase A
-that lies inside the window (`Run.q_vin`); a phase A cut by a window's
-edge counts only in part. The transistors' firing direction is read from
-the units in phase A, those whose S1 (a PMOS from VIN) is on, G1 low. On the tree with the unit redrawn and the start-up block drawn, each
-side's power firing to firing, the transistors' window from their first
-firing after 90 ns (`signoff sim signoff/dogtrot.toml model --corner C`,
-2026-12-21; extracted unit and start-up block, comparator and clock tree
-schematic, routed interleaver):
+Each side's power is taken firing to firing, and the model's VIN charge
+over the power window itself: in phase A a unit's cap sits in series
+between VIN and VOUT, so VIN's charge through it is Cu times the fall of
+the cap's voltage over the part of each phase A that lies inside the window
+(`Run.q_vin`); a phase A cut by a window's edge counts only in part. The
+transistors' firing direction is read from the units in phase A, those
+whose S1 (a PMOS from VIN) is on, G1 low.
 
-| corner | tt | ss_cold | ff_hot | ss_1v89 |
-|---|---|---|---|---|
-| efficiency at 2 mA, model, % | 60.41 | 54.72 | 66.26 | 62.13 |
-| efficiency at 2 mA, transistors, % | 60.18 | 54.73 | 65.56 | 63.69 |
-| efficiency_diff_points (row model_efficiency, at most 3) | 0.23 | 0.01 | 0.70 | 1.57 |
-| ripple at 2 mA, model / transistors, mVpp | 22.40 / 21.90 | 4.18 / 5.05 | 27.30 / 29.14 | 30.33 / 36.55 |
-| ripple_error_pct (row model_agreement, at most 20) | 2.29 | 17.24 | 6.30 | 17.01 |
-| fire_rate_error_pct (row model_fire_rate, at most 10) | 0.06 | 0.08 | 0.06 | 2.91 |
+Bench model on commit bb4372f (`signoff sim signoff/dogtrot.toml model
+--corner C`, 2026-12-22; extracted unit and start-up block, comparator and
+clock tree schematic, routed interleaver):
 
-The first release's figures, before the windows were equalised:
+| corner | tt | ss_cold | ff_hot | ss_1v89 | ff_1v71_100c |
+|---|---|---|---|---|---|
+| ripple at 2 mA, model / transistors, mVpp | 25.38 / 23.53 | 4.62 / 4.58 | 19.31 / 29.85 | 30.24 / 28.54 | 4.28 / 4.07 |
+| ripple_error_pct (row model_agreement, at most 20) | 7.90 | 0.92 | **35.3** | 5.97 | 5.21 |
+| fire_rate_error_pct (row model_fire_rate, at most 10) | 8.82 | 0.006 | 3.11 | 0.011 | 0.021 |
+| efficiency_diff_points (row model_efficiency, at most 3) | **3.23** | 0.085 | 0.21 | 0.20 | 0.009 |
+| trip shift, mV | 3.83 | -2.92 | 5.09 | 3.83 | 5.09 |
+| packet lag into A / into B, ns | 0.129 / 0.137 | 0.230 / 0.185 | 0.081 / 0.061 | 0.075 / 0.078 | 0.195 / 0.112 |
 
-| corner | tt | ss_cold | ff_hot | ss_1v89 |
-|---|---|---|---|---|
-| ripple at 2 mA, model, mVpp | 19.81 | 4.03 | 28.26 | 30.55 |
-| ripple at 2 mA, transistors, mVpp | 19.35 | 4.36 | 27.11 | 28.11 |
-| ripple_error_pct (row model_agreement, at most 20) | 2.4 | 7.7 | 4.2 | 8.7 |
-
-(`signoff sim signoff/dogtrot.toml model --corner C`, 2026-12-20, about 4
-minutes a corner on one core; ff_hot and ss_1v89 in a scratch configuration
-with the same command, before a change to the power terms only. At tt the
-model's first firing after the 0.2 to 2 mA step is 5.09 ns against the
-transistors' 5.02, its undershoot 19.3 mV against 19.3.) The model's
-efficiency at 0.80 V and 1.5 mA was 61.0% at tt against 60.4% from bench eff
-(`signoff sim signoff/dogtrot.toml eff --corner tt`, 2026-12-20); with VIN's
-charge over the window (below) and on the final circuit it is 59.5% against
-59.73% (bench eff at tt, 2026-12-21, commit 3c2e834).
-
-Equal windows (R4-13), at tt (`signoff sim signoff/dogtrot.toml model
---corner tt` on this branch, 2026-12-20; extracted unit, other blocks
-schematic): over 20 firings, the transistors' from their 14th firing
-(66.0 ns), the model's from its 13th, the first into A on both sides
-(70.0 ns): ripple 18.89 mVpp against 19.27 (ripple_error_pct 1.94),
-firings per CK 0.571 against 0.606 (fire_rate_error_pct 5.72), efficiency
-60.64% against 59.59% (efficiency_diff_points 1.06), mean VOUT 798.7 mV on
-both. The firing rate over 20 firings is quantised by the CK period: one
-period in the window's 33 is 3%, so row model_fire_rate (10%) resolves
-about three periods. The same run with both windows counted from the same
-index (the model's first firing then into B, the transistors' into A) read
-0.006% and 2.20 points: the window's start moves the rate by a CK period.
-Not run at the other corners on this branch. The comparator-tail fault
-(tests/faults/cmp_tail_long.patch, R4-16) through this bench at tt, on a
-scratch copy of this branch: the model's cmp_delay_ns moves from 0.358 to
-0.484 ns (the transistors' ripple from 19.27 to 24.31 mVpp); the model
-follows it, and its rows stay met (ripple_error_pct 7.33,
-fire_rate_error_pct 2.92, efficiency_diff_points 0.91): the fault is caught
-by row cmp_delay_ff, not by the model's rows.
-
-A single exponential (one packet into 456 pF, one delay for both phases)
-read the ripple 87% low at ss_cold and 19.6% low at ff_hot: a packet lands
-on the 200 pF first and spreads into the other units' caps only through
-their own Rout (Rout Cu is about 2 ns, as long as the transfer), and toggles
-into A and into B differ (at ss_cold TRIG to firing is 1.60 ns into A and
-1.33 ns into B, so at full rate the firings alternate 1.7 and 2.3 ns apart).
+The two misses are in the bench's transistor run, which caps ngspice's
+step at 200 ps: its windows hold 19 firings at tt and 13 at ff_hot, and at
+ff_hot one near tie there went the other way from the same deck run alone
+with a 20 ps cap (2026-12-22, bb4372f's netlists), whose window reads 18.72
+mVpp, 3.1% from the model; at tt that run reads 0.595 firings per CK
+against the 200 ps run's 0.614, and an efficiency 1.49 points from the
+model's. The 20 ps run follows the model's decision rule (VOUT at CK
+against the trip and its shift) at every comparison of its window. Both
+rows stay open (signoff/pending); bench model's transistor run was left as
+it is. At ss_cold the comparator's trip shift is negative: in a run of
+"below"s after two "above"s its trip rises by 2.9 mV (signoff/pending,
+cmp-shift-ss-cold).
 
 Records too long for CI, from the model at tt (`make model-plots`,
 model/plots.py): efficiency against VOUT from 0.70 to 0.85 V at 1.5 mA, with
