@@ -18,11 +18,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dogtrot_model as dm  # noqa: E402
 import measure  # noqa: E402
 
-# bench eff on transistors at tt (extracted unit, other blocks schematic),
-# 1.5 mA: `signoff sim signoff/dogtrot.toml eff --corner tt -j 1`,
-# 2026-12-21, on commit 3c2e834 (the circuit whose model parameters the
-# plots of that day take)
-EFF_TT = {"efficiency_pct": 59.73, "vout_mean_mv": 800.04}
+# bench eff on transistors at tt (extracted unit and start-up block, other
+# blocks schematic), 1.5 mA: the CI run of 7cca1b2 (make test on a clean
+# clone, 2026-12-22; the circuit whose model parameters the plots take)
+EFF_TT = {"efficiency_pct": 59.01, "vout_mean_mv": 800.36}
 
 SOURCE = "model/plots.py (make model-plots): dogtrot's event-driven model, parameters from bench model at %s"
 
