@@ -144,6 +144,7 @@ def main():
         ("qin_ratio", p["qin_ratio"]),
         ("p_vddc_static_mw", p["p_vddc_static_mw"]),
         ("e_vddc_fire_pj", p["e_vddc_fire_pj"]),
+        ("e_vddc_transition_pj", p["e_vddc_transition_pj"]),
         ("i_vin_static_ua", p["i_vin_static_ua"]),
         ("vout_mean_model_mv", mean_model),
         ("vout_mean_tran_mv", mean_tran),

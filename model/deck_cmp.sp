@@ -4,7 +4,11 @@ Model deck: comparator trip
 * with no unit: each PH carries its 15 fF of wire and 21 fF for the unit's
 * PH pin (the driver's NAND, spice/gdrv.sp). Short by design: a coarse and a
 * fine ramp for the trip, then 9 comparisons above it with RUN high (no
-* TRIG), for the VDDC power that does not scale with firings, then the trip
+* TRIG), for the VDDC power that does not scale with firings, the same
+* below it (a TRIG each) and alternating about it, for the VDDC energy of
+* a decision that differs from the one before (BELOW, the shift's history
+* latches and its switch toggle; a run of equal decisions leaves them be),
+* then the trip
 * in a run of "below"s that follows two "above"s (spice/cmp.sp, "threshold
 * shift"): the shift there differs by corner, from under 1.5 mV at ss_cold
 * to 5.7 mV at ff_hot.
@@ -31,12 +35,18 @@ Vrun runs 0 PWL(0 0 {trun} 0 {trun+0.1n} {vdd})
 Rrun runs run 1k
 Cw_run run 0 60f
 
-* ---- inputs: VREF as in the rig, INN from a source onto 456 pF
+* ---- inputs: VREF as in the rig, INN from a source onto 456 pF; valt
+* ---- adds a square wave of +-valt that changes 1 ns before each CK edge
+* ---- (0: none), + at the first edge, so that the decisions alternate
+.param valt=0
 Vref refs 0 0.8
 Rref refs inp 500
 Cref inp 0 2p
-Vinn inns 0 PWL(0 {0.8+vpre} {tpre} {0.8+vpre} {tpre+1n} {0.8+vst} {tr0} {0.8+vst}
+Vinn inns inalt PWL(0 {0.8+vpre} {tpre} {0.8+vpre} {tpre+1n} {0.8+vst} {tr0} {0.8+vst}
 + {tr0+tramp} {0.8+ven})
+* (a smooth square wave: no breakpoints, so that with valt 0 the runs
+* above take the time steps they take without it)
+Balt inalt 0 V=valt*tanh(20*sin(2*3.14159265*(time-0.2e-9)/4e-9))
 Rinn inns inn 1
 Cinn inn 0 456p
 
@@ -134,6 +144,46 @@ let tc2 = tc1 + 8*tper
 meas tran idd avg i(vdd) from=$&tc1 to=$&tc2
 let p_vddc_static_mw = -idd*vsup*1000
 echo "p_vddc_static_mw = $&p_vddc_static_mw"
+
+* ---- 3b. 4 mV below the trip, RUN high: a TRIG at every comparison, each
+* ---- toggling a stage; the VDDC power over the same 8 periods
+let vb4 = $vtrip_s - 4e-3
+alterparam vpre = $&vb4
+alterparam vst = $&vb4
+alterparam ven = $&vb4
+reset
+tran 20p 28n 0 100p
+meas tran tc1 when v(ck)=$&vh rise=1 from=10n
+let tc2 = tc1 + 8*tper
+meas tran idd avg i(vdd) from=$&tc1 to=$&tc2
+let p_vddc_below_mw = -idd*vsup*1000
+echo "p_vddc_below_mw = $&p_vddc_below_mw"
+
+* ---- 3c. 4 mV below and above the trip in turn, RUN high: the VDDC power
+* ---- over the same 8 periods, with the count of TRIGs in them (4)
+alterparam vpre = $vtrip_s
+alterparam vst = $vtrip_s
+alterparam ven = $vtrip_s
+alterparam valt = 4m
+reset
+tran 20p 28n 0 100p
+meas tran tc1 when v(ck)=$&vh rise=1 from=10n
+let tc2 = tc1 + 8*tper
+meas tran idd avg i(vdd) from=$&tc1 to=$&tc2
+let p_vddc_alternate_mw = -idd*vsup*1000
+echo "p_vddc_alternate_mw = $&p_vddc_alternate_mw"
+let tg = v(trig)
+let tm = time
+let ntr = 0
+let k = 1
+while k < length(tm)
+  if (tm[k] > tc1) & (tm[k] < tc2) & (tg[k-1] < vh) & (tg[k] >= vh)
+    let ntr = ntr + 1
+  end
+  let k = k + 1
+end
+echo "alternate_trigs = $&ntr"
+alterparam valt = 0
 
 * ---- 4. the shifted trip: 20 mV above the trip for four comparisons (two
 * ---- "above"s or more), 8 mV below it from 10.4 ns (a "below", after

@@ -59,8 +59,10 @@ Power over a window T holding N firings:
            window drove from VIN through their caps, Cu (w_k at the phase's
            start - w_k at its end); qin_ratio: S1's charge over it (the
            plates' parasitics)
-  P_VDDC = P_static + N E_fire / T               (comparator, clock tree,
-                                                   interleaver)
+  P_VDDC = P_static + N E_fire / T + N_t E_t / T (comparator, clock tree,
+                                                   interleaver; N_t: the
+           decisions in the window that differ from the one before, each
+           toggling BELOW and the shift's history latches)
   P_out  = I mean(v);  efficiency = P_out / (P_VIN + P_VDDC)
 """
 
@@ -85,7 +87,7 @@ CDOM = 200e-12      # the domain's own capacitance (benches/rig.sp)
 NEEDS = (("vin_v", "cu_pf", "rout_a_ohm", "rout_b_ohm", "bp_a_fraction",
           "bp_b_fraction", "lag_a_ns", "lag_b_ns", "offset_mv", "hold_shift_mv",
           "cmp_delay_ns", "ck_tree_ns", "qin_ratio", "egate_pj", "p_vddc_static_mw",
-          "e_vddc_fire_pj", "i_vin_static_ua")
+          "e_vddc_fire_pj", "e_vddc_transition_pj", "i_vin_static_ua")
          + tuple("trig_to_gate_u%d%s_ns" % (k, ph) for k in range(N_UNITS) for ph in "ab"))
 
 
@@ -175,6 +177,7 @@ class Model:
         net = self.network(phases)
         rec = [(t, x, i_now, net)]
         fires, pending = [], []                      # pending: (time, unit)
+        turns = []                                   # decisions unlike the last
         spans_a, opened = [], {}                      # phase A spans: unit -> (t, cap)
         tck = self.tck0
         tstep = np.inf if step is None else step[0]
@@ -202,6 +205,8 @@ class Model:
                               self.cu * (x[1 + k] - w)))
             else:                                       # CK rising edge
                 below = x[0] < trip - (self.shift if last_below and aa else 0.0)
+                if below != last_below:
+                    turns.append(t)
                 if not below:       # an "above": were the last two above?
                     aa, last_below = not last_below, False
                 else:
@@ -220,14 +225,15 @@ class Model:
             rec.append((t, x, i_now, net))
         spans_a += [(k, t0, c0, np.inf, np.nan) for k, (t0, c0) in opened.items()]
         return Run(self, rec, np.array(fires).reshape(-1, 4),
-                   np.array(spans_a).reshape(-1, 5), t_end)
+                   np.array(spans_a).reshape(-1, 5), t_end, np.array(turns))
 
 
 class Run:
     """The events of one run and VOUT between them."""
 
-    def __init__(self, model, rec, fires, spans_a, t_end):
+    def __init__(self, model, rec, fires, spans_a, t_end, turns=()):
         self.m = model
+        self.tturn = np.asarray(turns, float)       # decisions unlike the last
         self.t = np.array([r[0] for r in rec])       # event times
         self.x = np.array([r[1] for r in rec])       # the state after each
         # per event, v after it as sum_j a_j exp(-mu_j s) - I b_j phi(mu_j, s)
@@ -299,7 +305,9 @@ class Run:
         qin = p["qin_ratio"] * self.q_vin(ta, tb)
         p_vin = (m.vin * (qin / span + p["i_vin_static_ua"] * 1e-6)
                  + n * p["egate_pj"] * 1e-12 / span)
-        p_vddc = p["p_vddc_static_mw"] * 1e-3 + n * p["e_vddc_fire_pj"] * 1e-12 / span
+        n_turn = np.count_nonzero((self.tturn >= ta) & (self.tturn < tb))
+        p_vddc = (p["p_vddc_static_mw"] * 1e-3 + n * p["e_vddc_fire_pj"] * 1e-12 / span
+                  + n_turn * p["e_vddc_transition_pj"] * 1e-12 / span)
         t, v = self.wave(ta, tb)
         p_out = iload * measure.mean(t, v, ta, tb)
         return {"p_vin_mw": p_vin * 1e3, "p_vddc_mw": p_vddc * 1e3,

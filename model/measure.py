@@ -181,6 +181,21 @@ def fit_unit(u):
     }
 
 
+def fit_transition(p_static_mw, p_below_mw, p_alternate_mw, trigs, periods=8):
+    """The VDDC energy of a decision that differs from the one before
+    (model/deck_cmp.sp, RUN high): with the comparisons alternating, half of
+    them "below", the power over what all-"above" and all-"below" give in
+    the mean is a transition at every comparison, 2 ns each. Decisions that
+    did not alternate (a TRIG count other than half the periods) fail."""
+    if trigs != periods // 2:
+        raise MeasureError("alternating run: %d TRIGs in %d periods, %d expected"
+                           % (trigs, periods, periods // 2))
+    if not 0 <= p_static_mw < p_below_mw:
+        raise MeasureError("VDDC power out of range: %g mW above, %g mW below"
+                           % (p_static_mw, p_below_mw))
+    return (p_alternate_mw - (p_static_mw + p_below_mw) / 2) * 2.0   # mW x 2 ns = pJ
+
+
 def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw, clk_mid=1.05e-9):
     """The controller's timing and power from the firing run
     (model/deck_fire.sp), in which every comparison sends a TRIG. Each TRIG

@@ -10,6 +10,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and fits the model's parameters:
                          beside them)
   model/deck_cmp.sp      comparator and clock tree: offset_mv (the trip,
                          INN - VREF), p_vddc_static_mw (no TRIG),
+                         e_vddc_transition_pj (VDDC energy of a decision
+                         that differs from the one before),
                          hold_shift_mv (the trip's shift in a run of
                          "below"s after two "above"s)
   model/deck_fire.sp     comparator, interleaver and eight units, a TRIG every
@@ -102,7 +104,8 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
         workdir, needs=UNIT_NEEDS))
     c = timed("cmp", lambda: decks.run(
         "cmp", decks.compose("model/deck_cmp.sp", root, header, netlist),
-        workdir, needs=("trip_mv", "p_vddc_static_mw", "hold_shift_mv")))
+        workdir, needs=("trip_mv", "p_vddc_static_mw", "p_vddc_below_mw",
+                        "p_vddc_alternate_mw", "alternate_trigs", "hold_shift_mv")))
     timed("fire", lambda: decks.run(
         "fire", decks.compose("model/deck_fire.sp", root, header, netlist,
                               params={"vtrip": c["trip_mv"] * 1e-3}), workdir))
@@ -132,6 +135,9 @@ def block_params(root, header, netlist, workdir, vdd, corner, say=print):
         "p_vddc_static_mw": c["p_vddc_static_mw"],
         "p_vddc_fire_mw": f["p_vddc_fire_mw"],
         "e_vddc_fire_pj": f["e_vddc_fire_pj"],
+        "e_vddc_transition_pj": measure.fit_transition(
+            c["p_vddc_static_mw"], c["p_vddc_below_mw"], c["p_vddc_alternate_mw"],
+            int(round(c["alternate_trigs"]))),
         "i_vin_static_ua": s["i_vin_static_ua"],
     })
     p.update({k: v for k, v in f.items() if k.startswith("trig_to_gate_u")})

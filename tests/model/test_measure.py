@@ -180,6 +180,19 @@ class FitUnit(unittest.TestCase):
             measure.fit_unit({k: v for k, v in UNIT.items() if k != "qb_pc"})
 
 
+class FitTransition(unittest.TestCase):
+    def test_known_energy(self):
+        # 0.18 mW above, 0.50 below, 0.36 alternating: 0.02 mW over the
+        # mean at each 2 ns comparison, 0.04 pJ a transition
+        self.assertAlmostEqual(measure.fit_transition(0.18, 0.50, 0.36, 4), 0.04)
+
+    def test_not_alternating_or_out_of_range_fails(self):
+        for args in [(0.18, 0.50, 0.36, 8), (0.18, 0.50, 0.36, 0), (0.50, 0.18, 0.36, 4),
+                     (-0.1, 0.50, 0.36, 4)]:
+            with self.assertRaises(measure.MeasureError, msg=str(args)):
+                measure.fit_transition(*args)
+
+
 def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=28,
                p_static=0.2e-3, p_fire=0.45e-3, vdd=1.8, extra=None):
     """Synthetic waveforms of model/deck_fire.sp: CK edges at 1 + 2k ns, a

@@ -19,7 +19,8 @@ P = {"corner": "test", "vin_v": 1.8, "cu_pf": 32.0, "rout_a_ohm": 55.0,
      "rout_b_ohm": 70.0, "bp_a_fraction": 0.02, "bp_b_fraction": -0.01,
      "lag_a_ns": 0.0, "lag_b_ns": 0.0, "offset_mv": 0.0, "hold_shift_mv": 4.0,
      "cmp_delay_ns": 0.3, "ck_tree_ns": 0.2, "qin_ratio": 1.0, "egate_pj": 1.5,
-     "p_vddc_static_mw": 0.17, "e_vddc_fire_pj": 0.5, "i_vin_static_ua": 1.0}
+     "p_vddc_static_mw": 0.17, "e_vddc_fire_pj": 0.5, "e_vddc_transition_pj": 0.0,
+     "i_vin_static_ua": 1.0}
 # every stage 1.1 ns from TRIG to a firing into phase A, 0.9 ns into B
 P.update({"trig_to_gate_u%da_ns" % k: 1.1 for k in range(8)})
 P.update({"trig_to_gate_u%db_ns" % k: 0.9 for k in range(8)})
@@ -138,6 +139,19 @@ class Firing(unittest.TestCase):
             run = dm.Model(dict(P, hold_shift_mv=shift)).run(60e-9, 0.2e-3, v0=0.8005)
             first[shift] = run.tfire[0]
         self.assertAlmostEqual(first[4.0] - first[0.0], 2e-9, delta=1e-15)
+
+
+    def test_vddc_counts_each_turn_of_decision(self):
+        # the VDDC power gains one transition energy for each decision in the
+        # window that differs from the one before, and nothing else changes
+        run0 = dm.Model(P).run(1.2e-6, 1.5e-3)
+        run1 = dm.Model(dict(P, e_vddc_transition_pj=0.04)).run(1.2e-6, 1.5e-3)
+        ta, tb = 0.6e-6, 1.2e-6
+        n = np.count_nonzero((run1.tturn >= ta) & (run1.tturn < tb))
+        self.assertGreater(n, 10)
+        np.testing.assert_array_equal(run0.tfire, run1.tfire)
+        d = run1.power(ta, tb, 1.5e-3)["p_vddc_mw"] - run0.power(ta, tb, 1.5e-3)["p_vddc_mw"]
+        self.assertAlmostEqual(d, n * 0.04e-12 / (tb - ta) * 1e3, delta=1e-12)
 
 
 class PhaseParameters(unittest.TestCase):
