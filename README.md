@@ -56,10 +56,10 @@ regulator is not signed off:
 - **efficiency fails at 1.71 V and 100 C**: 49.74% with fast transistors
   (corner ff_1v71_100c) and 51.83% with slow ones (row efficiency_ss_hot),
   against 52%, after three attempts at the unit's sizes;
-- the model's rows at 2 mA: ripple 35.3% from the transistors' at ff_hot
-  against 20%, and efficiency 3.23 points at tt against 3, after three
-  attempts; both in short windows whose transistor run (200 ps step cap)
-  decides a near tie otherwise than the same run at 20 ps;
+- the model's ripple at 2 mA at ff_hot: 35.3% from the transistors'
+  against 20%, after four attempts, in a short window whose transistor run
+  (200 ps step cap) decides a near tie otherwise than the same run at
+  20 ps (3.1% there);
 - the routed interleaver's minimum pulse width, -0.132 ns at the kit's slow
   Liberty, with its three attempts.
 

@@ -272,17 +272,17 @@ parameters taken from block runs of bench model):
 
 ![Efficiency against VOUT at 1.5 mA, model at tt](model_efficiency.png)
 
-At 0.80 V and 1.5 mA the model gives 60.0% at tt, against 59.01% from the
+At 0.80 V and 1.5 mA the model gives 59.5% at tt, against 59.01% from the
 transistors (bench eff in the CI run of 7cca1b2, 2026-12-22): the model
-reads 1.0 point high there. At 2 mA its ripple is within 7.9% (tt), 0.9% (ss_cold), 6.0%
-(ss_1v89) and 5.2% (ff_1v71_100c) of the transistors' over the same
-firings, its firings a CK within 8.8% and its efficiency within 0.21
-points except at tt (rows model_agreement, at most 20%, model_fire_rate,
-at most 10%, and model_efficiency, at most 3 points; bench model,
-`signoff sim`, 2026-12-22, commit bb4372f). It misses two of them in that
-bench: the ripple at ff_hot, 35.3%, and the efficiency at tt, 3.23 points;
-against the same transistor run with ngspice's step capped at 20 ps instead
-of 200 ps those read 3.1% and 1.49 points (Known limits).
+reads 0.5 points high there. At 2 mA its ripple is within 7.9% (tt), 0.9%
+(ss_cold), 6.0% (ss_1v89) and 5.2% (ff_1v71_100c) of the transistors' over
+the same firings, its firings a CK within 8.8% and its efficiency within
+2.89 points at every corner (rows model_agreement, at most 20%,
+model_fire_rate, at most 10%, and model_efficiency, at most 3 points;
+bench model, `signoff sim`, 2026-12-22, commit 8350753). It misses the
+ripple row at ff_hot, 35.3%; against the same transistor run with
+ngspice's step capped at 20 ps instead of 200 ps it reads 3.1% there
+(Known limits).
 
 ![Ripple against load, model at tt](model_ripple.png)
 
@@ -434,16 +434,15 @@ Open items are listed in signoff/pending, and these affect you:
   microsecond, and the driver's and the controller's energy a firing are
   the largest losses. Three attempts at the unit's sizes did not reach
   52% there (docs/design-notes.md, 89 to 92).
-- **The model's ripple at ff_hot and efficiency at tt.** At 2 mA the
-  model's ripple is 35.3% from the transistors' at ff_hot (row
-  model_agreement, at most 20%) and its efficiency 3.23 points from theirs
-  at tt (row model_efficiency, at most 3 points), bench model in
-  `signoff sim` on commit bb4372f, 2026-12-22; every other corner holds.
-  Both windows are short (13 and 19 firings), and the transistor run caps
-  ngspice's step at 200 ps: at ff_hot one near tie in its window went the
-  other way from the same run at a 20 ps cap, which reads 18.72 against
-  29.85 mVpp and is 3.1% from the model. The model's curves follow the
-  transistors' decision rule and packets; their figures are the model's.
+- **The model's ripple at ff_hot.** At 2 mA the model's ripple is 35.3%
+  from the transistors' at ff_hot (row model_agreement, at most 20%),
+  bench model in `signoff sim` on commit 8350753, 2026-12-22; every other
+  corner holds, and so do the model's firing-rate and efficiency rows.
+  The window is short (13 firings), and the transistor run caps ngspice's
+  step at 200 ps: one near tie in its window went the other way from the
+  same run at a 20 ps cap, which reads 18.72 against 29.85 mVpp and is
+  3.1% from the model. The model's curves follow the transistors' decision
+  rule and packets; their figures are the model's.
 - **Pairs of firings at light load on a real chip.** The comparator shifts
   its trip by 3.8 mV (tt, ss_1v89) to 5.1 mV (ff_hot) for the comparisons
   that follow a trip after two "above"s, so that a late decision at light

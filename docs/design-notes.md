@@ -1065,3 +1065,22 @@ E5. **The operating point at full supply could take either state of the
     the model: the start-up block alone comes out of its operating point
     with RUN high at ff_hot, so its release time cannot be taken from a
     block run.
+98. **Attempt 4 (kept): the VDDC energy of a decision unlike the one
+    before.** The model's VDDC power at tt and 1.5 mA was 0.321 mW against
+    bench eff's 0.342 (CI run of 7cca1b2), 6% low, and 5% low at ss_1v89:
+    the firing run behind the energy a firing sends a TRIG at every
+    comparison, so BELOW and the trip shift's history latches (A1, AA,
+    HOLDB, spice/cmp.sp) never toggle there, while in the regulator they
+    toggle at every change of decision. model/deck_cmp.sp now also runs the
+    comparator all "below" and "below" and "above" in turn with RUN high
+    (the input's square wave a smooth B-source, so that its other runs keep
+    their time steps and figures); over the mean of all "above" and all
+    "below", the alternating run's power is a transition at every 2 ns:
+    0.062 pJ at tt, 0.025 at ss_cold to 0.086 at ss_1v89. The model counts
+    the decisions in a window that differ from the one before. At tt and
+    1.5 mA its VDDC power is 0.336 mW and its efficiency 59.5% against
+    59.01% (`make model-plots`). Bench model on 8350753 (`signoff sim`,
+    2026-12-22): efficiency 2.89 points at tt (3.23 before), 0.48 at
+    ff_hot, 0.59 at ss_1v89, 0.09 at ss_cold, 0.01 at ff_1v71_100c, now
+    met at every corner; ripple and firing rate as in entry 96, the ripple
+    at ff_hot still 35.3%.

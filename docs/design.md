@@ -845,7 +845,9 @@ into A; the top plate's, into B); the network takes the new phase a lag
 after the firing, since the switches turn on over a few hundred ps and the
 packet runs behind an exponential through Rout from the firing. Power: S1's
 charge from VIN, the gate energy per toggle, the controller's static VDDC
-power and its energy per firing, and the static VIN current.
+power, its energy per firing and its energy for each decision unlike the
+one before (BELOW and the shift's history latches toggle), and the static
+VIN current.
 
 Its parameters come from block runs at the same corner, made by the model's
 command bench (model/bench.py, bench `model`) through `$SIGNOFF_HEADER` and
@@ -853,8 +855,10 @@ command bench (model/bench.py, bench `model`) through `$SIGNOFF_HEADER` and
 the plate fractions, the gate energy, S1's charge ratio and the packet's
 lag into each phase (the time from the firing to half the packet's charge,
 less Rout Cu ln 2) (model/params.py, benches/unit.sp's set-up); the clock
-tree and comparator for the offset, the VDDC static power and the trip in a
-run of "below"s after two "above"s (model/deck_cmp.sp); the controller
+tree and comparator for the offset, the VDDC static power, the VDDC energy
+of a changed decision (all "below" and "below" and "above" in turn, against
+all "above") and the trip in a run of "below"s after two "above"s
+(model/deck_cmp.sp); the controller
 firing eight extracted units for the comparator's delay at 4 mV overdrive
 (about the first "below" at 2 mA), the clock tree's delay, each stage's
 TRIG-to-firing delay into A and into B, each firing timed from its own PH
@@ -886,7 +890,7 @@ the cap's voltage over the part of each phase A that lies inside the window
 transistors' firing direction is read from the units in phase A, those
 whose S1 (a PMOS from VIN) is on, G1 low.
 
-Bench model on commit bb4372f (`signoff sim signoff/dogtrot.toml model
+Bench model on commit 8350753 (`signoff sim signoff/dogtrot.toml model
 --corner C`, 2026-12-22; extracted unit and start-up block, comparator and
 clock tree schematic, routed interleaver):
 
@@ -895,20 +899,21 @@ clock tree schematic, routed interleaver):
 | ripple at 2 mA, model / transistors, mVpp | 25.38 / 23.53 | 4.62 / 4.58 | 19.31 / 29.85 | 30.24 / 28.54 | 4.28 / 4.07 |
 | ripple_error_pct (row model_agreement, at most 20) | 7.90 | 0.92 | **35.3** | 5.97 | 5.21 |
 | fire_rate_error_pct (row model_fire_rate, at most 10) | 8.82 | 0.006 | 3.11 | 0.011 | 0.021 |
-| efficiency_diff_points (row model_efficiency, at most 3) | **3.23** | 0.085 | 0.21 | 0.20 | 0.009 |
+| efficiency_diff_points (row model_efficiency, at most 3) | 2.89 | 0.085 | 0.48 | 0.59 | 0.009 |
+| VDDC energy of a changed decision, pJ | 0.062 | 0.025 | 0.065 | 0.086 | 0.048 |
 | trip shift, mV | 3.83 | -2.92 | 5.09 | 3.83 | 5.09 |
 | packet lag into A / into B, ns | 0.129 / 0.137 | 0.230 / 0.185 | 0.081 / 0.061 | 0.075 / 0.078 | 0.195 / 0.112 |
 
-The two misses are in the bench's transistor run, which caps ngspice's
-step at 200 ps: its windows hold 19 firings at tt and 13 at ff_hot, and at
-ff_hot one near tie there went the other way from the same deck run alone
-with a 20 ps cap (2026-12-22, bb4372f's netlists), whose window reads 18.72
-mVpp, 3.1% from the model; at tt that run reads 0.595 firings per CK
-against the 200 ps run's 0.614, and an efficiency 1.49 points from the
-model's. The 20 ps run follows the model's decision rule (VOUT at CK
-against the trip and its shift) at every comparison of its window. Both
-rows stay open (signoff/pending); bench model's transistor run was left as
-it is. At ss_cold the comparator's trip shift is negative: in a run of
+The miss is in the bench's transistor run, which caps ngspice's step at
+200 ps: its window at ff_hot holds 13 firings, and one near tie there went
+the other way from the same deck run alone with a 20 ps cap (2026-12-22,
+bb4372f's netlists), whose window reads 18.72 mVpp, 3.1% from the model.
+The 20 ps run follows the model's decision rule (VOUT at CK against the
+trip and its shift) at every comparison of its window. The row stays open
+(signoff/pending); bench model's transistor run was left as it is. At tt
+the windows hold 19 firings, 0.614 a CK on the transistors (0.595 in the
+20 ps run) against the model's 0.560, where both settle at about 0.58 over
+longer runs; the efficiency over a window moves with its firing count. At ss_cold the comparator's trip shift is negative: in a run of
 "below"s after two "above"s its trip rises by 2.9 mV (signoff/pending,
 cmp-shift-ss-cold).
 
