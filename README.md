@@ -48,10 +48,10 @@ cause and fix, in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`.ci/run`: `signoff run`
 on signoff/dogtrot.toml, signoff/startup.toml and signoff/unit.toml) on a
-clean clone of commit 7cca1b2 with an empty HOME, 2026-12-22, 72 minutes on
+clean clone of commit af52151 with an empty HOME, 2026-12-22, 72 minutes on
 8 cores, exit 0. **SIGNOFF PASS** on signoff/unit.toml and
-signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 68 of its
-73 rows met. The five that are not stand in `signoff/pending`, so the
+signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 69 of its
+73 rows met. The four that are not stand in `signoff/pending`, so the
 regulator is not signed off:
 - **efficiency fails at 1.71 V and 100 C**: 49.74% with fast transistors
   (corner ff_1v71_100c) and 51.83% with slow ones (row efficiency_ss_hot),
@@ -88,7 +88,7 @@ low). The datasheet, `docs/datasheet.md`, has every row with its figures.
 | comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.28 | (tt only) | schematic | met |
 | comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.177 | (tt only) | schematic blocks, routed interleaver | met |
 | mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 796.9 | 786.7 (ss_cold) | extracted unit and start-up block | met |
-| model against transistors at 2 mA: ripple; firing rate; efficiency | at most 20%; 10%; 3 points | 7.90; 8.82; 3.23 | 35.3 (ff_hot); 8.82 (tt); 3.23 (tt) | model and transistors | ripple at ff_hot and efficiency at tt **missed** (pending); firing rate met |
+| model against transistors at 2 mA: ripple; firing rate; efficiency | at most 20%; 10%; 3 points | 7.90; 8.82; 2.89 | 35.3 (ff_hot); 8.82 (tt); 2.89 (tt) | model and transistors | ripple at ff_hot **missed** (pending); firing rate and efficiency met |
 | efficiency, stretch | at least 66% | 59.0 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
 | first firing, stretch | at most 4 ns | 4.98 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
 | routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.132 | | OpenROAD | **missed** (pending) |
