@@ -48,8 +48,9 @@ Events:
       the plates' parasitics, bottom plate into A, top plate into B). The
       switches take a few hundred ps to turn on, so the packet runs behind
       the exponential through Rout that starts at the firing: the network
-      takes the new phase lag later (the packet's centroid less Rout Cu,
-      from the unit's run), the firing itself stays at its instant
+      takes the new phase lag later (the packet's time to half its charge
+      less Rout Cu ln 2, from the unit's run), the firing itself stays at
+      its instant
   load step: I changes
 
 Power over a window T holding N firings:
