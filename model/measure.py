@@ -47,19 +47,6 @@ def crossings(t, x, level, rising=True):
     return t[k] + (level - a[k]) * (t[k + 1] - t[k]) / (b[k] - a[k])
 
 
-def follow(first, second, within):
-    """For each time in first, the delay to the earliest time in second
-    after it and less than within later; a time with none fails."""
-    second = np.sort(np.asarray(second, float))
-    out = []
-    for t0 in first:
-        later = second[second > t0]
-        if later.size == 0 or later[0] - t0 >= within:
-            raise MeasureError("no edge within %.3g s after %.4g s" % (within, t0))
-        out.append(later[0] - t0)
-    return np.array(out)
-
-
 def firing_window(tfire, t0, t1=np.inf):
     """The first and last firing in [t0, t1]: a window of whole firing
     periods. Fewer than three firings there fail."""
@@ -196,7 +183,7 @@ def fit_transition(p_static_mw, p_below_mw, p_alternate_mw, trigs, periods=8):
     return (p_alternate_mw - (p_static_mw + p_below_mw) / 2) * 2.0   # mW x 2 ns = pJ
 
 
-def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw, clk_mid=1.05e-9):
+def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw, clk_mid):
     """The controller's timing and power from the firing run
     (model/deck_fire.sp), in which every comparison sends a TRIG. Each TRIG
     from the one that first toggles a PH into phase B (the ring's ninth
@@ -252,17 +239,20 @@ def fit_firing(t, ck, trig, ph, fire, idd, vdd, p_static_mw, clk_mid=1.05e-9):
         raise MeasureError("no timed firing of stage and direction %s" % ", ".join(missing))
     n = ttr.size - 1
     p_fire_mw = -mean(t, idd, ck_of[0], ck_of[0] + n * 2e-9) * vdd * 1e3
+    def ns(x):
+        return float(np.mean(x)) * 1e9
+    into = {a: [x for (k, b), v in gate.items() if b == a for x in v] for a in (True, False)}
     out = {
-        "cmp_delay_ns": float(np.mean(cmp_delay)) * 1e9,
+        "cmp_delay_ns": ns(cmp_delay),
         "ck_tree_ns": float(np.median(tree)) * 1e9,
-        "trig_to_ph_ns": float(np.mean(edge)) * 1e9,
-        "trig_to_gate_ns": float(np.mean([x for v in gate.values() for x in v])) * 1e9,
-        "trig_to_gate_a_ns": float(np.mean([x for (k, a), v in gate.items() if a for x in v])) * 1e9,
-        "trig_to_gate_b_ns": float(np.mean([x for (k, a), v in gate.items() if not a for x in v])) * 1e9,
+        "trig_to_ph_ns": ns(edge),
+        "trig_to_gate_ns": ns(into[True] + into[False]),
+        "trig_to_gate_a_ns": ns(into[True]),
+        "trig_to_gate_b_ns": ns(into[False]),
         "p_vddc_fire_mw": p_fire_mw,
         "e_vddc_fire_pj": (p_fire_mw - p_static_mw) * 2.0,  # mW x 2 ns = pJ
-        "firings_timed": int(sum(len(v) for v in gate.values())),
+        "firings_timed": len(into[True]) + len(into[False]),
     }
-    for (k, a), v in gate.items():
-        out["trig_to_gate_u%d%s_ns" % (k, "a" if a else "b")] = float(np.mean(v)) * 1e9
+    out.update({"trig_to_gate_u%d%s_ns" % (k, "a" if a else "b"): ns(v)
+                for (k, a), v in gate.items()})
     return out

@@ -30,18 +30,6 @@ class Crossings(unittest.TestCase):
         np.testing.assert_allclose(measure.crossings(t, x, 1.5), [7.5])
 
 
-class Follow(unittest.TestCase):
-    def test_delay_to_the_next_edge(self):
-        d = measure.follow([1.0, 5.0], [1.3, 2.0, 5.7], within=1.0)
-        np.testing.assert_allclose(d, [0.3, 0.7])
-
-    def test_missing_edge_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.follow([1.0, 5.0], [1.3], within=1.0)
-        with self.assertRaises(measure.MeasureError):
-            measure.follow([1.0], [2.5], within=1.0)
-
-
 class Window(unittest.TestCase):
     def test_first_and_last_firing_inside(self):
         tf = [5.0, 1.0, 7.0, 3.0, 9.0]
@@ -228,7 +216,7 @@ def firing_run(into_a_delay=1.1e-9, into_b_delay=0.8e-9, cmp=0.3e-9, n=28,
 class FitFiring(unittest.TestCase):
     def test_delays_by_direction_and_energy(self):
         t, ck, trig, ph, fire, idd = firing_run()
-        f = measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2)
+        f = measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2, 0.8e-9)
         self.assertAlmostEqual(f["cmp_delay_ns"], 0.3, delta=0.002)
         self.assertAlmostEqual(f["trig_to_ph_ns"], 0.4, delta=0.002)
         self.assertAlmostEqual(f["trig_to_gate_a_ns"], 1.1, delta=0.002)
@@ -251,7 +239,7 @@ class FitFiring(unittest.TestCase):
 
     def test_directions_not_swapped(self):
         t, ck, trig, ph, fire, idd = firing_run(into_a_delay=0.8e-9, into_b_delay=1.1e-9)
-        f = measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2)
+        f = measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2, 0.8e-9)
         self.assertAlmostEqual(f["trig_to_gate_a_ns"], 0.8, delta=0.002)
         self.assertAlmostEqual(f["trig_to_gate_b_ns"], 1.1, delta=0.002)
 
@@ -259,13 +247,13 @@ class FitFiring(unittest.TestCase):
         t, ck, trig, ph, fire, idd = firing_run()
         fire[3][:] = 1.0                      # unit 3 never fires
         with self.assertRaises(measure.MeasureError):
-            measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2)
+            measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2, 0.8e-9)
 
     def test_no_toggle_fails(self):
         t, ck, trig, ph, fire, idd = firing_run()
         ph = [np.full_like(t, 0.0) for _ in range(8)]
         with self.assertRaises(measure.MeasureError):
-            measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2)
+            measure.fit_firing(t, ck, trig, ph, fire, idd, 1.8, 0.2, 0.8e-9)
 
 
 if __name__ == "__main__":
