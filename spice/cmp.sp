@@ -107,35 +107,49 @@ XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * that comparison sees VOUT lower still (0.9 mV a comparison at 0.2 mA) and
 * fired a second unit, two packets above VREF (docs/design-notes.md, 85 to
 * 88). From that trip's decision until the next "above", HOLDB cuts a 1 um
-* slice of the INP side's 14 um input device off the tail: "below" needs
-* VOUT 4.0 mV lower (ss_1v89), which a 2 mA step's 9 mV a comparison gives
-* and a light-load drift does not. A trip after a single "above" (1.5 mA
-* at 1.71 V) and a steady input keep the plain trip.
-*   A1  sets once BELOW is low and an "above"'s SAB has ended; clears
-*       while BELOW is high
-*   AA  ("the last two decisions were above") sets at an SAB with A1 high,
-*       clears at an SAB with A1 low
+* slice of the INP side's 14 um input device off the tail, so that "below"
+* needs VOUT some mV lower (docs/design.md, "Comparator"): a 2 mA step's
+* 9 mV a comparison gives that and a light-load drift does not. A trip
+* after a single "above" (1.5 mA at 1.71 V) and a steady input keep the
+* plain trip.
+*   A1  "the decision before this one was above": a latch, open while SAB
+*       is low (A1 = not BELOW), shut through an "above"'s SAB pulse
+*   AA  "the last two decisions were above": a latch, open while SAB is
+*       high (AA = A1), so each "above" loads it with A1 as held
 *   HOLDB = NAND(BELOW, AA): low from a trip after two "above"s to the
 *       next "above"
-* A1's set needs SAB low and AA's SAB high, so one SAB cannot both arm and
-* set. Three minimum gates on SAB switch at each "above"; the rest only at
-* a trip and the "above" after it. Sets are ratioed: two minimum devices in
-* series against 0.42 / 0.5 to 0.42 / 2 keepers.
-XMP1 A1 SAB A1M VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 set: SAB low; minimum (SAB's load)
-XMP2 A1M BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 set: BELOW low
-XMP3 A1 BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 clear while BELOW is high
-XMP4 A1 A1B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak keeper high
-XMP5 A1 A1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weaker keeper low: the series PMOS set wins
-XMP6 A1B A1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ inverter, minimum
-XMP7 A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ inverter, minimum
-XMQ1 AAB A1 AAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA set: A1 high
-XMQ2 AAN SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA set: SAB; minimum (SAB's load)
-XMQ3 AA A1B ACN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA clear: A1 low
-XMQ4 ACN SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AA clear: SAB; minimum (SAB's load)
-XMQ5 AA AAB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper, weak high: a set wins 4 to 1
-XMQ6 AA AAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper low
-XMQ7 AAB AA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper, weak high
-XMQ8 AAB AA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ cross-coupled keeper low
+* Both latches are clocked inverters with clocked keepers: no device fights
+* another, so they set at every corner (ratioed sets, two minimum devices
+* against a long keeper, stalled half-way with slow transistors cold). The
+* clocked device of each stack sits at its output, and the one that SAB
+* itself drives shuts each latch's only change of the moment (A1 rising as
+* SAB falls cannot reach AAB; BELOW falling as SAB rises cannot raise A1).
+* All minimum: SAB carries six gates and switches only at an "above"; the
+* rest switch only at a trip and at the "above" after it.
+XMS1P SABB SAB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ SAB inverter, minimum
+XMS1N SABB SAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ SAB inverter, minimum
+* A1 latch: clocked inverter from BELOW (open while SAB is low)
+XMA1 A1PM BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ data PMOS at the rail
+XMA2 A1 SAB A1PM VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clock PMOS at the output: SAB shuts A1's rise at once
+XMA3 A1 SABB A1NM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clock NMOS at the output
+XMA4 A1NM BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ data NMOS at the rail
+XMA5 A1B A1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 inverter, minimum
+XMA6 A1B A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 inverter, minimum
+XMA7 A1KP A1B VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ A1 keeper (while SAB is high), data PMOS
+XMA8 A1 SABB A1KP VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper clock PMOS
+XMA9 A1 SAB A1KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper clock NMOS: SAB falling drops the hold at once
+XMA10 A1KN A1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper data NMOS
+* AA latch: clocked inverter from A1 onto AAB (open while SAB is high)
+XMB1 AAPM A1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ data PMOS at the rail
+XMB2 AAB SABB AAPM VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clock PMOS at the output
+XMB3 AAB SAB AANM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clock NMOS at the output: SAB falling shuts AAB's fall at once
+XMB4 AANM A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ data NMOS at the rail
+XMB5 AA AAB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AAB inverter, minimum
+XMB6 AA AAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AAB inverter, minimum
+XMB7 AAKP AA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ AAB keeper (while SAB is low), data PMOS
+XMB8 AAB SAB AAKP VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper clock PMOS
+XMB9 AAB SABB AAKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper clock NMOS
+XMB10 AAKN AA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper data NMOS
 XMN1 HOLDB BELOW VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 PMOS
 XMN2 HOLDB AA VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 PMOS
 XMN3 HOLDB BELOW HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NAND2 series NMOS
