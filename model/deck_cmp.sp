@@ -8,10 +8,8 @@ Model deck: comparator trip
 * below it (a TRIG each) and alternating about it, for the VDDC energy of
 * a decision that differs from the one before (BELOW, the shift's history
 * latches and its switch toggle; a run of equal decisions leaves them be),
-* then the trip
-* in a run of "below"s that follows two "above"s (spice/cmp.sp, "threshold
-* shift"): the shift there differs by corner, from under 1.5 mV at ss_cold
-* to 5.7 mV at ff_hot.
+* then the trip in a run of "below"s that follows two "above"s
+* (spice/cmp.sp, "threshold shift"), whose shift differs by corner.
 
 .include spice/clktree.sp
 .include spice/cmp.sp

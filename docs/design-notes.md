@@ -1084,3 +1084,34 @@ E5. **The operating point at full supply could take either state of the
     ff_hot, 0.59 at ss_1v89, 0.09 at ss_cold, 0.01 at ff_1v71_100c, now
     met at every corner; ripple and firing rate as in entry 96, the ripple
     at ff_hot still 35.3%.
+99. **First firing after a light-load pair: 11.65 ns at slow transistors,
+    1.89 V, 0 C** (bench reg_pair, row first_fire_pair_cold: ss_1v89 run
+    at 0 C, at most 8 ns; `signoff sim signoff/dogtrot.toml reg_pair
+    --corner ss_1v89 --at temp=0` on 6d77821's circuit, 2026-12-22). The
+    light run found a pair after 15 events (TRIGs 1.97 ns apart, the
+    second 0.372 ns after its CK); VOUT was 833.4 mV at the step, and the
+    first firing came 11.65 ns after the step 1.6 ns after the pair and
+    10.68 ns after the one 2.6 ns after it. Row first_fire_pair runs at
+    ss_1v89 (100 C) and ff_hot, where the shift held. Cause: the shift's
+    history latches set by ratio. A1 rose through two minimum PMOS in
+    series against a 0.42 / 2 um NMOS keeper, AA through two minimum NMOS
+    against 0.42 / 0.5 um PMOS. With slow transistors cold A1 stalled at
+    0.81 V (1.89 V) and 0.60 V (1.71 V), under its inverter's threshold,
+    so AA never set and HOLDB stayed high: no shift (the model's shifted
+    ramp, printed each CK, a deck outside the project). A bench of
+    episodes (benches/cmp_shift.sp: two firings, four "above"s, a trip,
+    a test comparison; its first form, which began at the operating
+    point's A1 and so found the shift at every corner, was changed to
+    clear the latches first) read 0.19 mV at ss, 1.89 V, 0 C, 0.50 mV at
+    ss_cold and 3.95 mV at tt on that circuit. The "reversed" shift of
+    -2.9 mV that the model's ramp read at ss_cold was no shift and a plain
+    trip read 2.75 mV under the coarse ramp's: the fine ramp met an
+    "above" at its second comparison after 10 ns. Fix (first attempt,
+    kept): both latches as clocked inverters with clocked keepers, SAB
+    and an inverter on it as their clock, the clocked device of each
+    stack at its output; nothing ratioed. Bench cmp_shift at the twelve
+    crossings of tt, ss and ff with 1.71 and 1.89 V, 0 and 100 C: 3.07 mV
+    (ss, 1.89 V, 0 C) to 5.36 mV (ff, 1.89 V, 100 C) (`signoff sim` on
+    cdac182, 2026-12-22); the model's ramp at ss_cold then reads a plain
+    trip of -0.22 mV and a shift of 2.83 mV. Bench reg_pair at ss, 1.89 V,
+    0 C on cdac182: no pair in 1000 ns (18 events).

@@ -357,28 +357,52 @@ overdrive is then 0.287 ns at ff_hot (row cmp_delay_ff, at most 0.3 ns) and
 
 Threshold shift after a light-load trip. A "below" that follows an
 "above" fires a unit whose packet reaches VOUT only after the next CK rise.
-At light load that next comparison sees VOUT lower still (0.9 mV a
-comparison at 0.2 mA) and, when the trip's decision came late, fired a
-second unit: VOUT then peaked two packets above VREF and a load step after
-the pair waited past 8 ns (design notes 85 to 88). So from the decision of
-a trip that follows two or more "above"s until the next "above", the INP
-side loses the last 1 um of its 14 um (a slice on the tail through a
-switch, XM1S and XMS1; the INN side's slice sits behind a switch that is
-always on): "below" then needs VOUT 4.0 mV lower at ss_1v89 (0.5 mV
-steps, a bench of the comparator alone, decisions after "above, above,
-below" against after "above"s). The shift differs by corner: 3.8 mV at tt
-and ss_1v89, 5.1 mV at ff_hot and ff_1v71_100c (the model's ramp, section
-"Model"), and at ss_cold it is reversed, the trip 2.9 mV higher in the run
-(signoff/pending, cmp-shift-ss-cold). A 2 mA step (VOUT falls about 9 mV a
-comparison) still fires the next comparison; a light-load drift does not.
-A trip after a single "above" (1.5 mA at 1.71 V, where the efficiency row
-is thin) keeps the plain trip, and so does a steady input near the trip
-(benches cmp_block and cmp_offset). At 1.71 V and 2 mA every comparison
-finds VOUT about 13 mV below VREF, so a run under the shift still fires at
-every comparison. The switch's gate is HOLDB = NAND(BELOW, AA): A1 sets
-once BELOW is low and an "above"'s SAB has ended, and AA ("the last two
-decisions were above") sets at an SAB with A1 high and clears at an SAB
-with A1 low; only SAB's three minimum gates switch at every "above".
+At light load that next comparison sees VOUT lower still (0.2 mA takes
+0.88 mV a comparison off VOUT's 456 pF) and, when the trip's decision came
+late, fired a second unit: VOUT then peaked two packets above VREF and a
+load step after the pair waited past 8 ns (design notes 85 to 88 and 99).
+So from the decision of a trip that follows two or more "above"s until the
+next "above", the INP side loses the last 1 um of its 14 um (a slice on
+the tail through a switch, XM1S and XMS1; the INN side's slice sits behind
+a switch that is always on): "below" then needs VOUT 3.07 to 5.36 mV lower
+over the range (bench cmp_shift, below). The comparison after a late
+light-load trip finds VOUT at most two drifts, 1.76 mV, under the trip,
+so it decides "above"; a 2 mA step (VOUT falls about 8.8 mV a comparison)
+still fires the next comparison. A trip after a single "above" (1.5 mA at
+1.71 V, where the efficiency row is thin) keeps the plain trip, and so
+does a steady input near the trip (benches cmp_block and cmp_offset). At
+1.71 V and 2 mA every comparison finds VOUT about 13 mV below VREF, so a
+run under the shift still fires at every comparison.
+
+The switch's gate is HOLDB = NAND(BELOW, AA). A1 ("the decision before
+this one was above") is a latch open while SAB is low, A1 = not BELOW,
+shut through an "above"'s SAB pulse; AA ("the last two decisions were
+above") is a latch open while SAB is high, which each "above" loads with
+A1 as held. Both are clocked inverters with clocked keepers, all minimum
+devices, clocked by SAB and one inverter on it: no device fights another,
+so they set at every corner. Each stack's clocked device sits at its
+output, and SAB's own device shuts the one change under way at each edge
+(BELOW falling as SAB rises cannot raise A1; A1 rising as SAB falls cannot
+reach AAB). SAB's six gates and the inverter switch at every "above", the
+rest only at a trip and at the "above" after it.
+
+Bench cmp_shift measures the shift as the regulator meets it. Each run is
+an episode from the operating point: two comparisons 20 mV below the trip
+(which clear the history latches), four 20 mV above, then two test
+comparisons from a stiff source onto the 456 pF. A bisection of ten runs
+finds the plain trip (the level at which the seventh comparison turns
+"below"), and a second finds the eighth's, with the seventh 2 mV under the
+plain trip (a light-load trip); the shift is their difference. Rows
+cmp_shift_1v71 and cmp_shift_1v89 ask at least 2 mV (twice the light-load
+drift) and at most 8 mV (under a 2 mA step's fall in a comparison) at tt,
+ss and ff, each at 1.71 and 1.89 V, 0 and 100 C. `signoff sim` of bench
+cmp_shift on commit cdac182 (2026-12-22), shift in mV:
+
+| transistors | 1.71 V, 0 C | 1.71 V, 100 C | 1.89 V, 0 C | 1.89 V, 100 C |
+|---|---|---|---|---|
+| tt | 3.54 | 4.77 | 3.98 | 4.71 |
+| ss | 3.22 | 4.13 | 3.07 | 4.10 |
+| ff | 4.00 | 4.92 | 4.56 | 5.36 |
 
 Offset (Pelgrom): nfet_01v8_lvt's Vth mismatch is 5.46 mV um / sqrt(W L);
 the pair at W L = 4.9 um2 gives 1.41 x 5.46 / 2.21 = 3.5 mV against a design
