@@ -42,11 +42,15 @@ set tss_s = "$&tss"
 echo "iload_ma = $&iload_ma"
 echo "load_error_pct = $&load_error_pct"
 
-* 2. 2 mA from the release
+* 2. 2 mA from the release. The step is capped at 20 ps, as in bench eff:
+* at 200 ps ngspice crosses CK's rise and the comparator's decision in a
+* few steps, and a near tie in the window can go the wrong way (at tt the
+* window's ripple read 18.08 mVpp at 200 ps against 22.20 at 20 ps;
+* docs/design-notes.md, 100)
 save v(vout) v(vin) v(vddc) i(vilb) i(vavin) i(vavddc)
 save v(xdut.xu0.g1) v(xdut.xu1.g1) v(xdut.xu2.g1) v(xdut.xu3.g1) v(xdut.xu4.g1) v(xdut.xu5.g1) v(xdut.xu6.g1) v(xdut.xu7.g1)
 save v(xdut.xu0.g4) v(xdut.xu1.g4) v(xdut.xu2.g4) v(xdut.xu3.g4) v(xdut.xu4.g4) v(xdut.xu5.g4) v(xdut.xu6.g4) v(xdut.xu7.g4)
-tran 20p $tss_s 0 200p
+tran 20p $tss_s 0 20p
 let sg1 = v(xdut.xu0.g1) + v(xdut.xu1.g1) + v(xdut.xu2.g1) + v(xdut.xu3.g1) + v(xdut.xu4.g1) + v(xdut.xu5.g1) + v(xdut.xu6.g1) + v(xdut.xu7.g1)
 let sg4 = v(xdut.xu0.g4) + v(xdut.xu1.g4) + v(xdut.xu2.g4) + v(xdut.xu3.g4) + v(xdut.xu4.g4) + v(xdut.xu5.g4) + v(xdut.xu6.g4) + v(xdut.xu7.g4)
 let f = 8 - sg1 / v(vin) + sg4 / v(vin)

@@ -218,14 +218,14 @@ peak is followed by the load's slope down to VREF.
 
 A step can also land just after a light-load event that fired two units
 one clock period apart (a late decision at the trip, before its packet
-reached VOUT): VOUT then sits two packets above VREF. The comparator holds
-its trip 4 mV lower for the comparisons that follow a light-load trip
-(after two or more decisions "above"), so that a light-load drift fires
-one unit an event. Bench reg_pair (row first_fire_pair, at most 8 ns, at
-ss_1v89 and ff_hot) steps 1.6 and 2.6 ns after such a pair, or, when
-1000 ns at 0.2 mA hold none, after the trip nearest a tie: 6.57 ns at
-ss_1v89 and 6.47 ns at ff_hot (`signoff sim`, 2026-12-21, no pair found). Without the shift the
-same bench found a pair and read 11.69 ns.
+reached VOUT): VOUT would then sit two packets above VREF. The comparator
+holds its trip 3.1 to 5.4 mV lower, over the supply, temperature and
+transistor range, for the comparisons that follow a light-load trip (after
+two or more decisions "above"), so that a light-load drift fires one unit
+an event. Bench reg_pair steps 1.6 and 2.6 ns after such a pair, or, when
+1000 ns at 0.2 mA hold none, after the trip nearest a tie (row
+first_fire_pair at ss_1v89 and ff_hot, row first_fire_pair_cold at slow
+transistors, 1.89 V, 0 C; at most 8 ns): PAIR_FIGURES
 
 ![Start-up from 0 V at 1 mA at tt: VOUT, RUN and EN](startup.png)
 
@@ -444,13 +444,15 @@ Open items are listed in signoff/pending, and these affect you:
   3.1% from the model. The model's curves follow the transistors' decision
   rule and packets; their figures are the model's.
 - **Pairs of firings at light load on a real chip.** The comparator shifts
-  its trip by 3.8 mV (tt, ss_1v89) to 5.1 mV (ff_hot) for the comparisons
-  that follow a trip after two "above"s, so that a late decision at light
-  load fires no second unit (row first_fire_pair, at ss_1v89 and ff_hot).
-  At ss_cold the shift is reversed: the trip rises 2.9 mV there, and light
-  load at ss_cold was not run for pairs. ngspice adds no noise to a transient:
-  the shift's margin over the comparator's noise (an estimate of 0.55 to
-  0.72 mV rms from .noise) is not simulated.
+  its trip by 3.07 mV (slow transistors, 1.89 V, 0 C) to 5.36 mV (fast,
+  1.89 V, 100 C) for the comparisons that follow a trip after two
+  "above"s (bench cmp_shift at tt, ss and ff, 1.71 and 1.89 V, 0 and
+  100 C, SHIFT_RUN), so that a late decision at light load fires no
+  second unit: that comparison finds VOUT at most 1.76 mV (two drifts of
+  0.2 mA) under the trip. ngspice adds no noise to a transient: the
+  smallest margin, 1.31 mV, is about two sigmas of the comparator's noise
+  (an estimate of 0.55 to 0.72 mV rms from .noise), and pairs under
+  noise are not simulated.
 - The routed interleaver's minimum pulse width slack is -0.132 ns at the
   kit's slow Liberty (ss, 1.60 V, 100 C): TRIG's low time of 0.576 ns at
   ss_cold against the flops' 0.71 ns there. On transistors every TRIG is

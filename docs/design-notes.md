@@ -1115,3 +1115,19 @@ E5. **The operating point at full supply could take either state of the
     cdac182, 2026-12-22); the model's ramp at ss_cold then reads a plain
     trip of -0.22 mV and a shift of 2.83 mV. Bench reg_pair at ss, 1.89 V,
     0 C on cdac182: no pair in 1000 ns (18 events).
+100. **The model's ripple row missed at tt after note 99: 25.6%** (bench
+    model, `signoff sim signoff/dogtrot.toml model --corner tt` on
+    69efc7b, 2026-12-22; at most 20%, 7.9% before). The transistor run's
+    window read 18.08 mVpp against the model's 22.71 (23.53 before). The
+    same deck, run alone with ngspice's step capped at 20 ps instead of
+    200 ps, read 22.20 mVpp at tt and 18.82 at ff_hot, 2.3% and 2.6% from
+    the model: at 200 ps a near tie in the 19-firing window had gone the
+    other way, as at ff_hot before (entry 94, signoff/pending reg-step-cap).
+    Fix (kept): model/deck_steady.sp caps the step at 20 ps, as bench eff
+    does; the transistor run takes about 140 s a corner run alone against
+    about 90. Bench model on the fix (`signoff sim`, 2026-12-22): ripple
+    2.28% at tt, 1.94% at ss_cold, 2.57% at ff_hot, 5.69% at ss_1v89,
+    3.76% at ff_1v71_100c; firing rate within 3.1% and efficiency within
+    0.72 points at every corner. Row model_agreement is met at every
+    corner, ff_hot included (35.3% there before, four attempts in entries
+    94 to 98).
