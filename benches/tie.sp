@@ -42,6 +42,11 @@ Cinn inn 0 456p
 * ---- the blocks
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
+* AA low at the start, as after the regulator's first "above": the ramps
+* rise through runs of "below"s to the plain trip, which the shift after
+* two "above"s would otherwise lower at an operating point holding AA high
+* (spice/cmp.sp, "threshold shift")
+.ic v(xc.aa)=0
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
 Cw_trig trig 0 6f
 * ---- each PH: one driver's input and its wire (as in spice/dogtrot.sp)

@@ -57,6 +57,11 @@ Cinn inn 0 456p
 * ---- the blocks
 Xct vddc 0 clk en ck clktree
 Xc vddc 0 inp inn ck trig below cmp
+* AA low at the start (no two "above"s yet, as after the regulator's first
+* "above"): every comparison then decides vod under the plain trip, not
+* under the trip less its shift, which the operating point may otherwise
+* hold (spice/cmp.sp, "threshold shift")
+.ic v(xc.aa)=0
 Xil vddc 0 trig run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 interleaver
 Cw_trig trig 0 6f
 Xu0 vin vout 0 ph0 run unit

@@ -119,11 +119,10 @@ XMTN TRIG TQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 *   HOLDB = NAND(BELOW, AA): low from a trip after two "above"s to the
 *       next "above"
 * Both latches are clocked inverters with clocked keepers: no device fights
-* another, so they set at every corner (ratioed sets, two minimum devices
-* against a long keeper, stalled half-way with slow transistors cold). The
-* clocked device of each stack sits at its output, and the one that SAB
-* itself drives shuts each latch's only change of the moment (A1 rising as
-* SAB falls cannot reach AAB; BELOW falling as SAB rises cannot raise A1).
+* another, so they set at every corner (bench cmp_shift). The clocked
+* device of each stack sits at its output, and the one that SAB itself
+* drives shuts each latch's only change of the moment (A1 rising as SAB
+* falls cannot reach AAB; BELOW falling as SAB rises cannot raise A1).
 * All minimum: SAB carries six gates and switches only at an "above"; the
 * rest switch only at a trip and at the "above" after it.
 XMS1P SABB SAB VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ SAB inverter, minimum
