@@ -1131,3 +1131,17 @@ E5. **The operating point at full supply could take either state of the
     0.72 points at every corner. Row model_agreement is met at every
     corner, ff_hot included (35.3% there before, four attempts in entries
     94 to 98).
+101. **Bench tie failed at ss_cold after note 99: no flip in its 1 uV
+    ramp** (the CI run of bfeb89e, 2026-12-22). The bench starts from the
+    operating point, which at ss_cold now held AA high: the latches set
+    there since note 99, where the ratioed ones never did. Its ramps rise
+    through runs of "below"s, so the shift lowered the trip by about
+    3 mV for the whole of the ramp of +-40 uV. The regulator leaves
+    this state at its first "above" (AA then takes A1, low after the
+    "below"s of start-up). Fix: bench tie and the model's firing run
+    start with AA low (.ic), as benches cmp_block and cmp_offset and the
+    model's comparator run already did; the firing run's operating point
+    held AA high at ss_1v89 as well. Bench model on the fix (`signoff
+    sim`, 2026-12-22): every row met, the ripple 14.8% at tt against
+    2.3% before, from stage delays that moved by up to 18 ps (the model's
+    19-firing window, like the transistors', turns on near ties).
