@@ -19,9 +19,9 @@ import dogtrot_model as dm  # noqa: E402
 import measure  # noqa: E402
 
 # bench eff on transistors at tt (extracted unit and start-up block, other
-# blocks schematic), 1.5 mA: the CI run of 7cca1b2 (make test on a clean
+# blocks schematic), 1.5 mA: the CI run of ec696d3 (make test on a clean
 # clone, 2026-12-22; the circuit whose model parameters the plots take)
-EFF_TT = {"efficiency_pct": 59.01, "vout_mean_mv": 800.36}
+EFF_TT = {"efficiency_pct": 59.15, "vout_mean_mv": 800.36}
 
 SOURCE = "model/plots.py (make model-plots): dogtrot's event-driven model, parameters from bench model at %s"
 

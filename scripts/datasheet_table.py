@@ -45,6 +45,7 @@ SOURCE = {
     "unit": "extracted unit",
     "model": "model against transistors (" + EXTRACTED + ")",
     "cmp_block": "schematic",
+    "cmp_shift": "schematic (comparator, clock tree), routed interleaver",
     "cmp_offset": "schematic",
     "cmp_noise": "schematic",
     "tie": "schematic (comparator, clock tree, drivers), routed interleaver",

@@ -48,18 +48,14 @@ cause and fix, in `docs/design-notes.md`.
 
 All figures below are from one run: `make test` (`.ci/run`: `signoff run`
 on signoff/dogtrot.toml, signoff/startup.toml and signoff/unit.toml) on a
-clean clone of commit af52151 with an empty HOME, 2026-12-22, 72 minutes on
+clean clone of commit ec696d3 with an empty HOME, 2026-12-22, 59 minutes on
 8 cores, exit 0. **SIGNOFF PASS** on signoff/unit.toml and
-signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 69 of its
-73 rows met. The four that are not stand in `signoff/pending`, so the
+signoff/startup.toml; **SIGNOFF OPEN** on signoff/dogtrot.toml: 73 of its
+76 rows met. The three that are not stand in `signoff/pending`, so the
 regulator is not signed off:
-- **efficiency fails at 1.71 V and 100 C**: 49.74% with fast transistors
-  (corner ff_1v71_100c) and 51.83% with slow ones (row efficiency_ss_hot),
+- **efficiency fails at 1.71 V and 100 C**: 49.73% with fast transistors
+  (corner ff_1v71_100c) and 51.86% with slow ones (row efficiency_ss_hot),
   against 52%, after three attempts at the unit's sizes;
-- the model's ripple at 2 mA at ff_hot: 35.3% from the transistors'
-  against 20%, after four attempts, in a short window whose transistor run
-  (200 ps step cap) decides a near tie otherwise than the same run at
-  20 ps (3.1% there);
 - the routed interleaver's minimum pulse width, -0.132 ns at the kit's slow
   Liberty, with its three attempts.
 
@@ -79,17 +75,17 @@ low). The datasheet, `docs/datasheet.md`, has every row with its figures.
 
 | row | limit | tt | worst (corner) | netlist | state |
 |---|---|---|---|---|---|
-| ripple at 2 mA | at most 60 mVpp | 22.6 (read at a 200 ps step cap, which reads it low at tt: 24.89 at 25 ps on the deck of af7a69b) | 29.0 (ss_1v89) | extracted unit and start-up block | met |
-| undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 23.9; 22.0 | 30.6; 28.9 (ss_cold) | extracted unit and start-up block | met |
-| first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 4.98; 5.24 | 6.78 (ff_hot); 7.03 (ff_hot) | extracted unit and start-up block | met |
-| first firing, step 1.6 and 2.6 ns after a light-load pair (project row, 25 ps step cap) | at most 8 ns | (1.89 V corners) | 6.62 (ss_1v89) | extracted unit and start-up block | met |
-| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 59.0 | 49.74 (ff_1v71_100c); 51.83 (ss, 1.71 V, 100 C); 52.25 (ss_cold) | extracted unit and start-up block | **missed** at 1.71 V, 100 C (pending) |
+| ripple at 2 mA | at most 60 mVpp | 22.2 (read at a 200 ps step cap, which can decide a near tie wrongly: 24.89 at 25 ps on the deck of af7a69b) | 29.1 (ss_1v89) | extracted unit and start-up block | met |
+| undershoot, 0.2 to 2 mA step, 100 ps edge (reg's steps; reg_b's, project row) | at most 120 mV | 24.0; 22.0 | 29.4; 27.6 (ss_1v89) | extracted unit and start-up block | met |
+| first unit firing after that step (reg's steps; reg_b's, project row) | at most 8 ns | 4.98; 5.23 | 6.79 (ff_hot); 6.54 (ff_hot) | extracted unit and start-up block | met |
+| first firing, step 1.6 and 2.6 ns after a light-load pair (project rows, 25 ps step cap; ss_1v89 and ff_hot, and ss_1v89 at 0 C) | at most 8 ns | (1.89 V corners) | 6.60 (ss_1v89); 6.67 (ss, 1.89 V, 0 C) | extracted unit and start-up block | met |
+| efficiency at 0.80 V and 1.5 mA, all power from VIN and VDDC | at least 52% | 59.2 | 49.73 (ff_1v71_100c); 51.86 (ss, 1.71 V, 100 C); 52.30 (ss_cold) | extracted unit and start-up block | **missed** at 1.71 V, 100 C (pending) |
 | start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 99.4 | 132 (ss_cold) | extracted unit and start-up block | met |
-| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.28 | (tt only) | schematic | met |
-| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.177 | (tt only) | schematic blocks, routed interleaver | met |
-| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 796.9 | 786.7 (ss_cold) | extracted unit and start-up block | met |
-| model against transistors at 2 mA: ripple; firing rate; efficiency | at most 20%; 10%; 3 points | 7.90; 8.82; 2.89 | 35.3 (ff_hot); 8.82 (tt); 2.89 (tt) | model and transistors | ripple at ff_hot **missed** (pending); firing rate and efficiency met |
-| efficiency, stretch | at least 66% | 59.0 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
+| comparator offset sigma, 30 fixed-seed mismatch samples | at most 8 mV | 4.29 | (tt only) | schematic | met |
+| comparator, clock tree and interleaver power, no load | at most 0.6 mW | 0.183 | (tt only) | schematic blocks, routed interleaver | met |
+| mean VOUT at 2 mA (main function), every corner | 760 to 840 mV | 797.2 | 786.7 (ss_cold) | extracted unit and start-up block | met |
+| model against transistors at 2 mA: ripple; firing rate; efficiency | at most 20%; 10%; 3 points | 14.8; 2.95; 0.01 | 14.8 (tt); 3.09 (ff_hot); 0.75 (ss_1v89) | model and transistors | met |
+| efficiency, stretch | at least 66% | 59.2 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
 | first firing, stretch | at most 4 ns | 4.98 | (tt only) | extracted unit and start-up block | missed (stretch, gates nothing) |
 | routed interleaver: minimum pulse width slack of TRIG | at least 0 ns | -0.132 | | OpenROAD | **missed** (pending) |
 | EN low, VOUT held at 0.80 V: VIN and VDDC current (project row) | at most 5 uA | 1.39 | (tt only) | extracted unit and start-up block | met |
@@ -97,7 +93,7 @@ low). The datasheet, `docs/datasheet.md`, has every row with its figures.
 | start-up block: DRC, LVS, trip (signoff/startup.toml) | zero errors; match; 400 to 600 mV | | | extracted start-up block | met |
 
 The other rows (logic bench, routing, setup and hold slack, dead times,
-EN events, start-up variants, comparator delay and noise) are met in the
+EN events, start-up variants, comparator delay, trip shift and noise) are met in the
 same run; the datasheet lists each.
 
 Planted faults caught in the same run: the comparator's tail drawn long

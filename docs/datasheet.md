@@ -34,7 +34,7 @@ of each block.
 | pin | direction | range | what it needs |
 |---|---|---|---|
 | VIN | power in | 1.71 to 1.89 V | The power stage's supply: the eight units and the start-up block. It takes about 1.1 mA on average at 1.5 mA out at 1.71 V (1.86 to 1.94 mW at ss_cold, at ss and 100 C and at ff and 100 C; bench eff, `signoff sim` on 05c3ae9, 2026-12-21). It delivers that current as packets of 6.4 pC at tt, up to 10.4 pC at 1.89 V, each in a few nanoseconds. With no load it draws 1.3 uA (tt, bench idle). |
-| VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.17 mW with no load (tt, bench idle) and 0.40 to 0.45 mW at 1.5 mA at 1.71 V (ss_cold, ss and 100 C, ff and 100 C; bench eff, `signoff sim` on 05c3ae9, 2026-12-21): the comparator's decision, TRIG and the interleaver cost about 0.6 pJ a firing, and the units fire about 440 times a microsecond there. |
+| VDDC | power in | 1.71 to 1.89 V, the same rail as VIN | The comparator, the clock tree and the interleaver, and nothing else. It takes 0.18 mW with no load (tt, bench idle in the CI run of ec696d3) and 0.40 to 0.45 mW at 1.5 mA at 1.71 V (ss_cold, ss and 100 C, ff and 100 C; bench eff, `signoff sim` on 05c3ae9, 2026-12-21): the comparator's decision, TRIG and the interleaver cost about 0.6 pJ a firing, and the units fire about 440 times a microsecond there. |
 | VSS | ground | 0 V | The return of both supplies and of the load. The units' bottom plates swing about 0.1 to 0.2 V below it for a moment at the start of each phase B. |
 | VOUT | power out | 0.80 V; 760 to 840 mV mean at 2 mA | The domain: its own 200 pF and a load of 0 to 2 mA; at ff_hot at least the IP's own leakage into VOUT (see No load). The IP adds 256 pF of flying capacitance (8 Cu), so VOUT has 456 pF in total. |
 | VREF | analog in | 0.80 V | The level that VOUT is held at. Give it a source of at most 500 ohm with at least 2 pF at the pin. It draws no DC current, but the comparator kicks charge back into it every 2 ns: 7.1 to 10.4 mVpp on the pin through 500 ohm and 2 pF (bench cmp_block). |
@@ -166,7 +166,7 @@ when VOUT reaches a device threshold, 0.44 to 0.57 V over the corners (0.42
 to 0.58 V over mismatch). A latch then sets RUN. RUN turns off the precharge
 and releases the interleaver, and the units step to phase A one a
 trigger. VOUT reaches 0.78 V 99.4 ns after EN at 1 mA at tt and at most
-132 ns (ss_cold) (row startup, bench startup in the CI run of 0f98c65). It overshoots to no more than about 827 mV,
+132 ns (ss_cold) (row startup, bench startup in the CI run of ec696d3). It overshoots to no more than about 827 mV,
 against the project's bound of 880 mV. The supply-good gate holds the
 precharge off until VIN is high enough for the detector to read correctly:
 1.0 to 1.5 V of VIN, depending on the corner. So with EN tied to VIN, a
@@ -179,20 +179,21 @@ EN rising again with VOUT below the trip, which starts the IP up again.
 
 **No load.** The loop can only add charge to VOUT; it cannot take any
 away. With no load at tt, only leakage takes charge away, so VOUT rests
-above VREF, near the top of its last packet: 806 mV on average in bench
-idle at tt. At ff_hot the IP's own leakage pushes about 7.9 uA into VOUT
+above VREF, near the top of its last packet: 814 mV on average in bench
+idle at tt (the CI run of ec696d3). At ff_hot the IP's own leakage pushes about 7.9 uA into VOUT
 (bench enlow), so with a smaller load VOUT rises above VREF and keeps
 rising. The controller still
-makes a decision every 2 ns, so VDDC still takes 0.17 mW (row ctrl_power),
+makes a decision every 2 ns, so VDDC still takes 0.18 mW (row ctrl_power,
+the CI run of ec696d3),
 and VIN takes 1.3 uA, most of it the supply-good stage. If something outside
 lifts VOUT above VREF, VOUT stays there until the load pulls it down. The
 load-step rows start from 0.2 mA; a step from no load is not a row.
 
 **Efficiency.** The efficiency counts all power from both pins. It fails
-the 52% row at 1.71 V and 100 C: at 0.80 V and 1.5 mA it is 49.74% with
-fast transistors and 51.83% with slow ones, 52.25% at ss_cold, 59.01% at
-tt, 58.03% at ff_hot and 61.69% at ss_1v89 (bench eff over whole turns of
-the ring, a 533 ohm load, in the CI run of 0f98c65). It is lowest at 1.71 V.
+the 52% row at 1.71 V and 100 C: at 0.80 V and 1.5 mA it is 49.73% with
+fast transistors and 51.86% with slow ones, 52.30% at ss_cold, 59.15% at
+tt, 58.14% at ff_hot and 61.74% at ss_1v89 (bench eff over whole turns of
+the ring, a 533 ohm load, in the CI run of ec696d3). It is lowest at 1.71 V.
 There each firing moves only a small packet, Cu x 0.11 V, so the units
 fire about 440 times a microsecond at 1.5 mA. The driver's switching
 energy (1.2 to 1.4 pJ a firing) and the controller's (about 0.6 pJ a
@@ -225,7 +226,9 @@ two or more decisions "above"), so that a light-load drift fires one unit
 an event. Bench reg_pair steps 1.6 and 2.6 ns after such a pair, or, when
 1000 ns at 0.2 mA hold none, after the trip nearest a tie (row
 first_fire_pair at ss_1v89 and ff_hot, row first_fire_pair_cold at slow
-transistors, 1.89 V, 0 C; at most 8 ns): PAIR_FIGURES
+transistors, 1.89 V, 0 C; at most 8 ns): 6.60 ns at ss_1v89, 6.31 ns at
+ff_hot and 6.67 ns at slow transistors, 1.89 V, 0 C, each light run
+holding no pair (the CI run of ec696d3).
 
 ![Start-up from 0 V at 1 mA at tt: VOUT, RUN and EN](startup.png)
 
@@ -272,17 +275,16 @@ parameters taken from block runs of bench model):
 
 ![Efficiency against VOUT at 1.5 mA, model at tt](model_efficiency.png)
 
-At 0.80 V and 1.5 mA the model gives 59.5% at tt, against 59.01% from the
-transistors (bench eff in the CI run of 7cca1b2, 2026-12-22): the model
-reads 0.5 points high there. At 2 mA its ripple is within 7.9% (tt), 0.9%
-(ss_cold), 6.0% (ss_1v89) and 5.2% (ff_1v71_100c) of the transistors' over
-the same firings, its firings a CK within 8.8% and its efficiency within
-2.89 points at every corner (rows model_agreement, at most 20%,
-model_fire_rate, at most 10%, and model_efficiency, at most 3 points;
-bench model, `signoff sim`, 2026-12-22, commit 8350753). It misses the
-ripple row at ff_hot, 35.3%; against the same transistor run with
-ngspice's step capped at 20 ps instead of 200 ps it reads 3.1% there
-(Known limits).
+At 0.80 V and 1.5 mA the model gives 59.3% at tt, against 59.15% from the
+transistors (bench eff in the CI run of ec696d3, 2026-12-22): the model
+reads 0.2 points high there. At 2 mA its ripple is within 14.8% (tt), 2.0%
+(ss_cold), 2.6% (ff_hot), 5.7% (ss_1v89) and 3.7% (ff_1v71_100c) of the
+transistors' over the same firings, its firings a CK within 3.1% and its
+efficiency within 0.75 points at every corner (rows model_agreement, at
+most 20%, model_fire_rate, at most 10%, and model_efficiency, at most 3
+points; bench model in the CI run of ec696d3). The windows are short (12
+to 19 firings at tt and at 1.89 V), and a near tie inside one moves the
+ripple of either side by some mVpp.
 
 ![Ripple against load, model at tt](model_ripple.png)
 
@@ -299,7 +301,7 @@ against 21.55 in the CI run of af7a69b (docs/design-notes.md, 84).
 
 <!-- datasheet-table: begin -->
 
-This part is generated by `scripts/datasheet_table.py` from signoff's result files of one run: make test on a clean clone of af52151 with an empty HOME, 2026-12-22, 72 minutes on 8 cores, exit 0. For each configuration it reads `build/signoff/NAME/spec/values.csv` (every figure), `spec/table.md` (the rows, their limits and states; its worst figures must agree) and `report.json` (verdict, DRC, LVS, open items). Do not edit it by hand: run `make datasheet-table RUN="..."` after the run.
+This part is generated by `scripts/datasheet_table.py` from signoff's result files of one run: make test on a clean clone of ec696d3 (empty HOME, 8 cores), 2026-12-22. For each configuration it reads `build/signoff/NAME/spec/values.csv` (every figure), `spec/table.md` (the rows, their limits and states; its worst figures must agree) and `report.json` (verdict, DRC, LVS, open items). Do not edit it by hand: run `make datasheet-table RUN="..."` after the run.
 
 tt is the typical corner's figure; worst is the figure nearest its limit over every corner and mismatch sample that the row is run at, with where it was measured. The netlist column says what was simulated: every bench that instantiates the unit simulates its extracted netlist (Magic, capacitance only), the other analog blocks their schematic.
 
@@ -309,14 +311,14 @@ Binding rows of the specification:
 
 | row | limit | tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|
-| `ripple`: Output ripple, peak to peak, at 2 mA | at most 60 mV | 22.55 | 29.03 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
-| `undershoot`: Undershoot below the pre-step mean, 0.2 to 2 mA step with a 100 ps edge | at most 120 mV | 23.94 | 30.56 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
-| `first_fire`: First unit firing after that step, worst over the step's phase against the last firing and the clock | at most 8 ns | 4.978 | 6.784 (ff_hot) | extracted unit and start-up block, other blocks schematic | met |
-| `efficiency`: Efficiency at Vout 0.80 V and 1.5 mA, all power drawn from Vin | at least 52 % | 59.01 | 49.74 (ff_1v71_100c) | extracted unit and start-up block, other blocks schematic | missed |
+| `ripple`: Output ripple, peak to peak, at 2 mA | at most 60 mV | 22.21 | 29.05 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `undershoot`: Undershoot below the pre-step mean, 0.2 to 2 mA step with a 100 ps edge | at most 120 mV | 23.95 | 29.43 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `first_fire`: First unit firing after that step, worst over the step's phase against the last firing and the clock | at most 8 ns | 4.977 | 6.787 (ff_hot) | extracted unit and start-up block, other blocks schematic | met |
+| `efficiency`: Efficiency at Vout 0.80 V and 1.5 mA, all power drawn from Vin | at least 52 % | 59.15 | 49.73 (ff_1v71_100c) | extracted unit and start-up block, other blocks schematic | missed |
 | `startup`: Start-up from 0 V to 0.78 V at 1 mA | at most 500 ns | 99.36 | 132 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
-| `offset_sigma`: Comparator offset sigma, untrimmed, fixed-seed mismatch run (schematic) | at most 8 mV | 4.283 (sigma of 30 samples) | (tt only) | schematic | met |
-| `ctrl_power`: Comparator, clock tree and interleaver power with no load | at most 0.6 mW | 0.1772 | (tt only) | extracted unit and start-up block, other blocks schematic | met |
-| `model_agreement`: Model ripple at 2 mA against the transistors, \|model - transistors\| / transistors | at most 20 % | 7.9 | 35.34 (ff_hot) | model against transistors (extracted unit and start-up block, other blocks schematic) | missed |
+| `offset_sigma`: Comparator offset sigma, untrimmed, fixed-seed mismatch run (schematic) | at most 8 mV | 4.295 (sigma of 30 samples) | (tt only) | schematic | met |
+| `ctrl_power`: Comparator, clock tree and interleaver power with no load | at most 0.6 mW | 0.1828 | (tt only) | extracted unit and start-up block, other blocks schematic | met |
+| `model_agreement`: Model ripple at 2 mA against the transistors, \|model - transistors\| / transistors | at most 20 % | 14.78 | 14.78 (tt) | model against transistors (extracted unit and start-up block, other blocks schematic) | met |
 | `logic_bench`: Self-checking bench of the interleaver against its model: failures | at most 0 (count) | 0 | (no corner applies) | Icarus | met |
 | `logic_reset`: Reset test in Icarus: outputs unknown after reset | at most 0 (count) | 0 | (no corner applies) | Icarus | met |
 | `flow_violations`: Routed interleaver: DRC and antenna violations | at most 0 (count) | 0 | (no corner applies) | routed layout (OpenROAD) | met |
@@ -327,36 +329,37 @@ Main function of the specification:
 
 | row | limit | tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|
-| `regulation_tt`: Mean output at 2 mA, typical corner alone (main function) | at least 760, at most 840 mV | 796.9 | (tt only) | extracted unit and start-up block, other blocks schematic | met |
-| `regulation`: Mean output at 2 mA, every corner (main function) | at least 760, at most 840 mV | 796.9 | 786.7 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
+| `regulation_tt`: Mean output at 2 mA, typical corner alone (main function) | at least 760, at most 840 mV | 797.2 | (tt only) | extracted unit and start-up block, other blocks schematic | met |
+| `regulation`: Mean output at 2 mA, every corner (main function) | at least 760, at most 840 mV | 797.2 | 786.7 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
 
 Stretch rows of the specification (printed, gate nothing):
 
 | row | limit | tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|
-| `efficiency_stretch`: Efficiency at Vout 0.80 V and 1.5 mA, at typical (stretch) | at least 66 % | 59.01 | (tt only) | extracted unit and start-up block, other blocks schematic | missed (stretch, gates nothing) |
-| `first_fire_stretch`: First unit firing after the load step, at typical (stretch) | at most 4 ns | 4.978 | (tt only) | extracted unit and start-up block, other blocks schematic | missed (stretch, gates nothing) |
+| `efficiency_stretch`: Efficiency at Vout 0.80 V and 1.5 mA, at typical (stretch) | at least 66 % | 59.15 | (tt only) | extracted unit and start-up block, other blocks schematic | missed (stretch, gates nothing) |
+| `first_fire_stretch`: First unit firing after the load step, at typical (stretch) | at most 4 ns | 4.977 | (tt only) | extracted unit and start-up block, other blocks schematic | missed (stretch, gates nothing) |
 
 The project's own rows:
 
 | row | limit | tt | worst (where) | netlist | state |
 |---|---|---|---|---|---|
-| `first_fire_pair`: First unit firing after the 0.2 to 2 mA step placed 1.6 and 2.6 ns after the second TRIG of a light-load pair (two firings one comparison apart), worst of the two; with no pair in 1000 ns at 0.2 mA, after the lone trip of the first 500 ns latest after its CK edge | at most 8 ns | not run at tt | 6.616 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `first_fire_pair`: First unit firing after the 0.2 to 2 mA step placed 1.6 and 2.6 ns after the second TRIG of a light-load pair (two firings one comparison apart), worst of the two; with no pair in 1000 ns at 0.2 mA, after the lone trip of the first 500 ns latest after its CK edge | at most 8 ns | not run at tt | 6.598 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `first_fire_pair_cold`: First unit firing after the 0.2 to 2 mA step that follows a light-load pair, as row first_fire_pair, at slow transistors, 1.89 V, 0 C, high passives | at most 8 ns | not run at tt | 6.672 (ss_1v89 temp=0) | extracted unit and start-up block, other blocks schematic | met |
 | `flow_min_pulse`: Worst minimum pulse width slack of TRIG's low time and narrowest pulse at the interleaver's clock pins, slow and fast Liberty corners, 5% derate | at least 0 ns | -0.132 | (no corner applies) | routed layout (OpenROAD) | missed |
-| `model_fire_rate`: Model firings per CK at 2 mA against the transistors over the same firings, \|model - transistors\| / transistors | at most 10 % | 8.822 | 8.822 (tt) | model against transistors (extracted unit and start-up block, other blocks schematic) | met |
-| `model_efficiency`: Model efficiency at 2 mA against the transistors' (power at the VIN and VDDC pins and into the load) over the same firings, \|model - transistors\| | at most 3 points | 2.888 | 2.888 (tt) | model against transistors (extracted unit and start-up block, other blocks schematic) | met |
-| `efficiency_ss_hot`: Efficiency at Vout 0.80 V and 1.5 mA, all power drawn from Vin, at slow transistors, 1.71 V, 100 C, low passives | at least 52 % | not run at tt | 51.83 (ss_cold temp=100) | extracted unit and start-up block, other blocks schematic | missed |
-| `first_fire_odd`: First unit firing after the 0.2 to 2 mA step, worst of bench reg_b's six steps (at the packet's peak k = 1, 3, 5, 7; before the natural trip j = 1, 3), VIN and VDDC on one rail | at most 8 ns | 5.242 | 7.032 (ff_hot) | extracted unit and start-up block, other blocks schematic | met |
-| `undershoot_odd`: Undershoot below the pre-step mean, 0.2 to 2 mA step, worst of bench reg_b's six steps, VIN and VDDC on one rail | at most 120 mV | 22.04 | 28.86 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
+| `model_fire_rate`: Model firings per CK at 2 mA against the transistors over the same firings, \|model - transistors\| / transistors | at most 10 % | 2.954 | 3.093 (ff_hot) | model against transistors (extracted unit and start-up block, other blocks schematic) | met |
+| `model_efficiency`: Model efficiency at 2 mA against the transistors' (power at the VIN and VDDC pins and into the load) over the same firings, \|model - transistors\| | at most 3 points | 0.009382 | 0.7519 (ss_1v89) | model against transistors (extracted unit and start-up block, other blocks schematic) | met |
+| `efficiency_ss_hot`: Efficiency at Vout 0.80 V and 1.5 mA, all power drawn from Vin, at slow transistors, 1.71 V, 100 C, low passives | at least 52 % | not run at tt | 51.86 (ss_cold temp=100) | extracted unit and start-up block, other blocks schematic | missed |
+| `first_fire_odd`: First unit firing after the 0.2 to 2 mA step, worst of bench reg_b's six steps (at the packet's peak k = 1, 3, 5, 7; before the natural trip j = 1, 3), VIN and VDDC on one rail | at most 8 ns | 5.235 | 6.541 (ff_hot) | extracted unit and start-up block, other blocks schematic | met |
+| `undershoot_odd`: Undershoot below the pre-step mean, 0.2 to 2 mA step, worst of bench reg_b's six steps, VIN and VDDC on one rail | at most 120 mV | 22.01 | 27.59 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `reg_b_load`: Load at 0.80 V against the named 2 mA in bench reg_b, after sizing at the corner (DR-7) | at most 1 % | 0.02929 | 0.1651 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `tie_toggles`: Comparisons with INN within 10 uV of the trip whose PH edges differ from their TRIG pulses (0 or 2+ toggles for a TRIG), or with 2+ TRIG pulses | at most 0 (count) | not run at tt | 0 (ss_cold) | schematic (comparator, clock tree, drivers), routed interleaver | met |
-| `tie_decisions`: The tie run's rarer outcome (below or above) of its 300 comparisons: the run sat at the trip | at least 10 (count) | not run at tt | 48 (ss_cold) | schematic (comparator, clock tree, drivers), routed interleaver | met |
+| `tie_decisions`: The tie run's rarer outcome (below or above) of its 300 comparisons: the run sat at the trip | at least 10 (count) | not run at tt | 36 (ss_cold) | schematic (comparator, clock tree, drivers), routed interleaver | met |
 | `startup_vin`: VIN and VDDC from 0 in 1 us, EN on VIN, 1 mA: ramp start to VOUT at 0.78 V; VIN reaches 1.71 V at 905 ns or later, so 1400 ns is within 500 ns of it at every corner | at most 1400 ns | 982.4 | 1113 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
 | `startup_vin_peak`: Highest VOUT during start-up under the 1 us supply ramp, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 812.1 | 812.1 (tt) | extracted unit and start-up block, other blocks schematic | met |
 | `startup_0ma`: Start-up from 0 V to 0.78 V at no load (1 uA), EN rising over 50 ns | at most 500 ns | 92.32 | 118.9 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
 | `startup_2ma`: Start-up from 0 V to 0.78 V at 2 mA, EN rising over 50 ns | at most 500 ns | 108.9 | 162.8 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
 | `startup_peak_0ma`: Highest VOUT during start-up at no load, EN rising over 50 ns, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 815.4 | 815.4 (tt) | extracted unit and start-up block, other blocks schematic | met |
-| `startup_peak_2ma`: Highest VOUT during start-up at 2 mA, EN rising over 50 ns, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 808.4 | 808.4 (tt) | extracted unit and start-up block, other blocks schematic | met |
+| `startup_peak_2ma`: Highest VOUT during start-up at 2 mA, EN rising over 50 ns, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 808.7 | 808.7 (tt) | extracted unit and start-up block, other blocks schematic | met |
 | `reg_load`: Load at 0.80 V against the named 2 mA, after sizing at the corner (DR-7) | at most 1 % | 0.02929 | 0.1651 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `eff_load`: Load at 0.80 V against the named 1.5 mA, after sizing at the corner (DR-7) | at most 1 % | 0.01679 | 0.1182 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `startup_load`: Load at 0.80 V against the named 1 mA, after sizing at the corner (DR-7) | at most 1 % | 0.003768 | 0.04588 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
@@ -379,26 +382,28 @@ The project's own rows:
 | `enlow_current`: EN low after the IP has run, no load, VOUT held at 0.80 V by a source behind 100 ohm onto the domain's 200 pF, CLK running: VIN and VDDC current together | at most 5 uA | 1.392 | (tt only) | extracted unit and start-up block, other blocks schematic | met |
 | `enlow_run_held`: EN low after the IP has run: RUN stays high and CK stays low (the units hold their phases) | at least 1 (flag) | 1 | 1 (every corner) | extracted unit and start-up block, other blocks schematic | met |
 | `enfall_peak_0ma`: Highest VOUT from EN falling at no load (four points of a firing period) to 200 ns after EN rises again 100 ns later | at most 880 mV | 805.3 | 816.9 (ff_hot) | extracted unit and start-up block, other blocks schematic | met |
-| `enfall_peak_2ma`: Highest VOUT from EN falling at 2 mA (four points of a firing period) to 200 ns after EN rises again 100 ns later | at most 880 mV | 820.7 | 829 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `enfall_peak_2ma`: Highest VOUT from EN falling at 2 mA (four points of a firing period) to 200 ns after EN rises again 100 ns later | at most 880 mV | 820.7 | 828.9 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `enfall_reenable_0ma`: No load, EN rising again 100 ns after it fell (VOUT near 0.80 V): EN to VOUT at 0.78 V, 0 when held there | at most 500 ns | 0 | 0 (every corner) | extracted unit and start-up block, other blocks schematic | met |
-| `enfall_reenable_2ma`: 2 mA, EN rising again 100 ns after it fell (VOUT has sagged below the trip): EN to VOUT at 0.78 V | at most 500 ns | 12.64 | 64.14 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
-| `startup_peak`: Highest VOUT during start-up at 1 mA, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 812.1 | 833.5 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
+| `enfall_reenable_2ma`: 2 mA, EN rising again 100 ns after it fell (VOUT has sagged below the trip): EN to VOUT at 0.78 V | at most 500 ns | 13.7 | 64.13 (ss_cold) | extracted unit and start-up block, other blocks schematic | met |
+| `startup_peak`: Highest VOUT during start-up at 1 mA, to 200 ns after VOUT first reaches 0.78 V | at most 880 mV | 815.1 | 825.8 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
 | `first_fire_ss_1v89`: First unit firing after the 0.2 to 2 mA step at slow transistors, 1.89 V, most flying capacitance (second review, case 1) | at most 8 ns | not run at tt | 6.769 (ss_1v89) | extracted unit and start-up block, other blocks schematic | met |
-| `cmp_delay_ff`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ff_hot) | at most 0.3 ns | not run at tt | 0.2777 (ff_hot) | schematic | met |
-| `cmp_delay_ss`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ss_cold) | at most 0.6 ns | not run at tt | 0.4554 (ss_cold) | schematic | met |
+| `cmp_delay_ff`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ff_hot) | at most 0.3 ns | not run at tt | 0.2775 (ff_hot) | schematic | met |
+| `cmp_delay_ss`: CK rising to TRIG rising at 1 mV overdrive, worst of 100 comparisons (budget at ss_cold) | at most 0.6 ns | not run at tt | 0.4553 (ss_cold) | schematic | met |
 | `cmp_trig_missing`: Comparisons 1 mV below that gave no TRIG | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
 | `cmp_trig_above`: TRIG pulses from comparisons 1 mV above | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
 | `cmp_runts`: TRIG pulses narrower than full width or short of 90% of VDDC, near a tie (1 uV) included | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
 | `ck_runts`: CK pulses narrower than 400 ps while EN toggles at several phases of CLK | at most 0 (count) | 0 | 0 (every corner) | schematic | met |
+| `cmp_shift_1v71`: Trip shift of the comparison that follows a trip after four "above"s: plain trip less the trip of that comparison, at 1.71 V, 0 and 100 C | at least 2, at most 8 mV | not run at tt | 3.216 (ss_cold temp=0 vdd=1.71) | schematic (comparator, clock tree), routed interleaver | met |
+| `cmp_shift_1v89`: Trip shift of the comparison that follows a trip after four "above"s: plain trip less the trip of that comparison, at 1.89 V, 0 and 100 C | at least 2, at most 8 mV | not run at tt | 3.065 (ss_cold temp=0 vdd=1.89) | schematic (comparator, clock tree), routed interleaver | met |
 | `startup_trip_mismatch`: VOUT at which the start-up detector trips, every one of 30 mismatch samples | at least 400, at most 600 mV | 529.2 (worst of 30 samples) | 582.4 (ss_cold sample 3) | extracted start-up block | met |
 | `startup_ramp_1us`: VOUT when RUN rises, VIN from 0 in 1 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 607.8 | 535.9 (ff_hot) | extracted start-up block | met |
 | `startup_ramp_10us`: VOUT when RUN rises, VIN from 0 in 10 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 578.6 | 491.3 (ff_hot) | extracted start-up block | met |
 | `startup_ramp_100us`: VOUT when RUN rises, VIN from 0 in 100 us with EN on VIN, 456 pF and 1 mA on VOUT | at least 400 mV | 565.9 | 468 (ff_hot) | extracted start-up block | met |
 | `startup_ramp_rose`: RUN rose and stayed high on each of the three VIN ramps | at least 1 (flag) | 1 | 1 (every corner) | extracted start-up block | met |
-| `offset_sigma_corners`: Comparator offset sigma, untrimmed, fixed-seed mismatch run, at the slow and fast corners | at most 8 mV | not run at tt | 4.361 (ff_hot, sigma of 30 samples) | schematic | met |
+| `offset_sigma_corners`: Comparator offset sigma, untrimmed, fixed-seed mismatch run, at the slow and fast corners | at most 8 mV | not run at tt | 4.346 (ff_hot, sigma of 30 samples) | schematic | met |
 | `dead_ab_mismatch`: Dead time, phase A to B, every one of 30 mismatch samples | at least 100 ps | not run at tt | 179 (ff_hot sample 21) | extracted unit | met |
 | `dead_ba_mismatch`: Dead time, phase B to A, every one of 30 mismatch samples | at least 100 ps | not run at tt | 169.7 (ff_hot sample 12) | extracted unit | met |
-| `cmp_noise_estimate`: Comparator input-referred noise, rms: an estimate from .noise, the evaluation phase frozen at a tie and integrated over 1 / (2 t_int) (design budget 1 mV) | at most 1000 uV | 551.3 | 718.1 (ff_hot) | schematic | met |
+| `cmp_noise_estimate`: Comparator input-referred noise, rms: an estimate from .noise, the evaluation phase frozen at a tie and integrated over 1 / (2 t_int) (design budget 1 mV) | at most 1000 uV | 520.1 | 721.1 (ff_hot) | schematic | met |
 
 #### signoff/unit.toml: SIGNOFF PASS
 
@@ -428,26 +433,18 @@ The drawn layout (signoff's DRC and LVS):
 Open items are listed in signoff/pending, and these affect you:
 
 - **Efficiency fails at 1.71 V and 100 C.** At 0.80 V and 1.5 mA it is
-  49.74% with fast transistors (corner ff_1v71_100c) and 51.83% with slow
-  ones (row efficiency_ss_hot), against 52% (row efficiency, bench eff in the CI run of 0f98c65; 52.25% at ss_cold). At 1.71 V each
+  49.73% with fast transistors (corner ff_1v71_100c) and 51.86% with slow
+  ones (row efficiency_ss_hot), against 52% (row efficiency, bench eff in
+  the CI run of ec696d3; 52.30% at ss_cold). At 1.71 V each
   firing moves only Cu x 0.11 V, so the units fire about 440 times a
   microsecond, and the driver's and the controller's energy a firing are
   the largest losses. Three attempts at the unit's sizes did not reach
   52% there (docs/design-notes.md, 89 to 92).
-- **The model's ripple at ff_hot.** At 2 mA the model's ripple is 35.3%
-  from the transistors' at ff_hot (row model_agreement, at most 20%),
-  bench model in `signoff sim` on commit 8350753, 2026-12-22; every other
-  corner holds, and so do the model's firing-rate and efficiency rows.
-  The window is short (13 firings), and the transistor run caps ngspice's
-  step at 200 ps: one near tie in its window went the other way from the
-  same run at a 20 ps cap, which reads 18.72 against 29.85 mVpp and is
-  3.1% from the model. The model's curves follow the transistors' decision
-  rule and packets; their figures are the model's.
 - **Pairs of firings at light load on a real chip.** The comparator shifts
   its trip by 3.07 mV (slow transistors, 1.89 V, 0 C) to 5.36 mV (fast,
   1.89 V, 100 C) for the comparisons that follow a trip after two
   "above"s (bench cmp_shift at tt, ss and ff, 1.71 and 1.89 V, 0 and
-  100 C, SHIFT_RUN), so that a late decision at light load fires no
+  100 C, the CI run of ec696d3), so that a late decision at light load fires no
   second unit: that comparison finds VOUT at most 1.76 mV (two drifts of
   0.2 mA) under the trip. ngspice adds no noise to a transient: the
   smallest margin, 1.31 mV, is about two sigmas of the comparator's noise
@@ -471,4 +468,4 @@ Open items are listed in signoff/pending, and these affect you:
   2026-12-21) met every row at all 16 points, but on an earlier circuit:
   the unit before its redraw and trim, the start-up block's schematic and
   the comparator without its shift. It has not been run on this circuit.
-- CI takes 53 minutes on 8 cores (the CI run of 0f98c65) against its 30-minute aim.
+- CI takes 59 minutes on 8 cores (the CI run of ec696d3) against its 30-minute aim.

@@ -1098,7 +1098,8 @@ E5. **The operating point at full supply could take either state of the
     against 0.42 / 0.5 um PMOS. With slow transistors cold A1 stalled at
     0.81 V (1.89 V) and 0.60 V (1.71 V), under its inverter's threshold,
     so AA never set and HOLDB stayed high: no shift (the model's shifted
-    ramp, printed each CK, a deck outside the project). A bench of
+    ramp printed at each CK, a copy of model/deck_cmp.sp outside the
+    project). A bench of
     episodes (benches/cmp_shift.sp: two firings, four "above"s, a trip,
     a test comparison; its first form, which began at the operating
     point's A1 and so found the shift at every corner, was changed to
@@ -1114,7 +1115,10 @@ E5. **The operating point at full supply could take either state of the
     (ss, 1.89 V, 0 C) to 5.36 mV (ff, 1.89 V, 100 C) (`signoff sim` on
     cdac182, 2026-12-22); the model's ramp at ss_cold then reads a plain
     trip of -0.22 mV and a shift of 2.83 mV. Bench reg_pair at ss, 1.89 V,
-    0 C on cdac182: no pair in 1000 ns (18 events).
+    0 C on cdac182: no pair in 1000 ns (18 events), first firing 6.67 ns
+    after the step that follows the trip nearest a tie. Bench eff on
+    cdac182 (`signoff sim`): 49.73% at ff_1v71_100c and 51.86% at ss,
+    1.71 V, 100 C, against 49.74% and 51.83% before.
 100. **The model's ripple row missed at tt after note 99: 25.6%** (bench
     model, `signoff sim signoff/dogtrot.toml model --corner tt` on
     69efc7b, 2026-12-22; at most 20%, 7.9% before). The transistor run's

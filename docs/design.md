@@ -160,29 +160,30 @@ The sum is a bound (its first term is, below). At the slow corner at
 1.89 V the logic is slower (TRIG to PH 0.58 ns at ss_1v89 on the routed
 block, bench il_block; the comparator 0.46 ns at ss_cold) while the packet
 is as large. Measured on the routed interleaver, the extracted unit and
-start-up block and the other blocks schematic, with the comparator's shift
-(`signoff sim` of benches reg and reg_b at ss_1v89, 2026-12-21, on the
-commit that added it): first firing at most 6.99 ns over the eight peak
-steps and the four trip steps, 1.01 ns inside the limit (peak steps k = 0
-to 7: 5.76, 5.51, 5.28, 6.99, 6.74, 6.50, 6.25, 6.00 ns; trip steps 3.67,
-3.17, 2.67, 2.20 ns); the grid's figures, from before the shift, are in
-docs/corners.md. Bench reg_pair, the step after a light-load pair or the
-trip nearest a tie: 6.57 ns at ss_1v89, 6.47 ns at ff_hot.
+start-up block and the other blocks schematic (benches reg and reg_b at
+ss_1v89 in the CI run of ec696d3): first firing at most 6.77 ns over the
+eight peak steps and the four trip steps, 1.23 ns inside the limit (peak
+steps k = 0 to 7: 5.79, 5.54, 5.29, 5.06, 6.77, 6.52, 6.28, 6.03 ns; trip
+steps 3.64, 3.14, 2.64, 2.16 ns); the grid's figures, from an earlier
+circuit, are in docs/corners.md. Bench reg_pair, the step after a
+light-load pair or the trip nearest a tie: 6.60 ns at ss_1v89, 6.31 ns at
+ff_hot and 6.67 ns at ss, 1.89 V, 0 C (the same run).
 
 The first term is a bound: the packet's peak sits about half a packet
 (q / 456 pF / 2) above VREF, not a whole packet, so the measured first
 firing is well inside it (below). It holds because a light-load event
 fires one unit: the comparison after a trip that follows two "above"s
-needs VOUT 4.0 mV lower (section "Comparator"), so a drift of 0.9 mV a
-comparison at 0.2 mA fires no second unit before the first one's packet
-arrives. Without the shift a late trip at light load fired a pair one CK
-period apart, VOUT peaked two packets up (822 to 832 mV at ss_1v89) and
-the step after it first fired 11.69 ns later (bench reg_pair, design note
-85). A step that lands just before that comparison and lowers VOUT by
-less than 4 mV lets it decide "above", and the firing then comes from
-the packet's peak, within the same bound: bench reg's step k = 0 (0.05 ns
-after the event's last firing) reads 5.76 ns at ss_1v89 against 1.68 ns
-without the shift, where that comparison fired. The stretch of 4 ns at typical is out of
+needs VOUT 3.1 to 5.4 mV lower over the range (section "Comparator"), so
+a drift of 0.88 mV a comparison at 0.2 mA fires no second unit before the
+first one's packet arrives. Without the shift a late trip at light load
+fires a pair one CK period apart, VOUT peaks two packets up (822 to 833 mV
+at 1.89 V) and a step after it first fires 10.7 to 11.7 ns later (bench
+reg_pair, design notes 85 and 99). A step that lands just before that
+comparison and lowers VOUT by less than the shift lets it decide "above",
+and the firing then comes from the packet's peak, within the same bound:
+bench reg's step k = 0 (0.05 ns after the event's last firing) reads
+5.79 ns at ss_1v89 (the CI run of ec696d3), where without the shift that
+comparison fired (design note 88). The stretch of 4 ns at typical is out of
 reach at the worst step phase: the CK wait and the fall alone take 2.0 +
 3.1 ns there.
 
@@ -206,7 +207,7 @@ current source in place of the resistor (deck parameter ilc, run once by
 hand at ff_1v71_100c): 49.91%, against 49.85% with the resistor. The efficiency misses its row at both
 hot 1.71 V points (signoff/pending). At 1.71 V the losses are, a firing:
 the driver's gate energy (1.2 to 1.4 pJ from VIN; its split by stage is in
-"Gate driver" below), VDDC's energy above its no-load 0.17 mW (about 0.6
+"Gate driver" below), VDDC's energy above its no-load 0.18 mW (about 0.6
 pJ: the comparator's decision and TRIG on every "below", the interleaver
 on every firing), and the bottom plate's charge (about 4% of the output's
 charge); the off switches' leakage hot is small beside them (the whole
@@ -396,7 +397,7 @@ plain trip (a light-load trip); the shift is their difference. Rows
 cmp_shift_1v71 and cmp_shift_1v89 ask at least 2 mV (twice the light-load
 drift) and at most 8 mV (under a 2 mA step's fall in a comparison) at tt,
 ss and ff, each at 1.71 and 1.89 V, 0 and 100 C. `signoff sim` of bench
-cmp_shift on commit cdac182 (2026-12-22), shift in mV:
+cmp_shift in the CI run of ec696d3 (2026-12-22), shift in mV:
 
 | transistors | 1.71 V, 0 C | 1.71 V, 100 C | 1.89 V, 0 C | 1.89 V, 100 C |
 |---|---|---|---|---|
@@ -889,7 +890,8 @@ TRIG-to-firing delay into A and into B, each firing timed from its own PH
 edge's TRIG over the ring's second and third turns, and the VDDC energy a
 firing (model/deck_fire.sp, 64 ns); the start-up block's static current
 (model/deck_static.sp). The same bench then runs the whole regulator at
-2 mA for 160 ns (model/deck_steady.sp) and the model at 2 mA, both from
+2 mA for 160 ns (model/deck_steady.sp, ngspice's step capped at 20 ps, as
+in bench eff: at 200 ps a near tie in the window can go the wrong way) and the model at 2 mA, both from
 the benches' initial state (VOUT and every cap at 0.79 V, every unit in
 phase B), and compares them over equal windows (R4-13): the transistors'
 from their first firing after 90 ns to their last, the model's over as
@@ -914,32 +916,29 @@ the cap's voltage over the part of each phase A that lies inside the window
 transistors' firing direction is read from the units in phase A, those
 whose S1 (a PMOS from VIN) is on, G1 low.
 
-Bench model on commit 8350753 (`signoff sim signoff/dogtrot.toml model
---corner C`, 2026-12-22; extracted unit and start-up block, comparator and
-clock tree schematic, routed interleaver):
+Bench model in the CI run of ec696d3 (2026-12-22; extracted unit and
+start-up block, comparator and clock tree schematic, routed interleaver):
 
 | corner | tt | ss_cold | ff_hot | ss_1v89 | ff_1v71_100c |
 |---|---|---|---|---|---|
-| ripple at 2 mA, model / transistors, mVpp | 25.38 / 23.53 | 4.62 / 4.58 | 19.31 / 29.85 | 30.24 / 28.54 | 4.28 / 4.07 |
-| ripple_error_pct (row model_agreement, at most 20) | 7.90 | 0.92 | **35.3** | 5.97 | 5.21 |
-| fire_rate_error_pct (row model_fire_rate, at most 10) | 8.82 | 0.006 | 3.11 | 0.011 | 0.021 |
-| efficiency_diff_points (row model_efficiency, at most 3) | 2.89 | 0.085 | 0.48 | 0.59 | 0.009 |
-| VDDC energy of a changed decision, pJ | 0.062 | 0.025 | 0.065 | 0.086 | 0.048 |
-| trip shift, mV | 3.83 | -2.92 | 5.09 | 3.83 | 5.09 |
+| ripple at 2 mA, model / transistors, mVpp | 25.48 / 22.20 | 4.58 / 4.68 | 19.30 / 18.82 | 30.24 / 28.60 | 4.27 / 4.12 |
+| firings in the window | 19 | 34 | 12 | 13 | 33 |
+| ripple_error_pct (row model_agreement, at most 20) | 14.78 | 2.00 | 2.58 | 5.72 | 3.74 |
+| fire_rate_error_pct (row model_fire_rate, at most 10) | 2.95 | 0.028 | 3.09 | 0.018 | 0.023 |
+| efficiency_diff_points (row model_efficiency, at most 3) | 0.009 | 0.091 | 0.43 | 0.75 | 0.096 |
+| VDDC energy of a changed decision, pJ | 0.038 | 0.030 | 0.039 | 0.068 | 0.031 |
+| trip shift, mV | 4.08 | 2.83 | 6.09 | 3.83 | 5.09 |
 | packet lag into A / into B, ns | 0.129 / 0.137 | 0.230 / 0.185 | 0.081 / 0.061 | 0.075 / 0.078 | 0.195 / 0.112 |
 
-The miss is in the bench's transistor run, which caps ngspice's step at
-200 ps: its window at ff_hot holds 13 firings, and one near tie there went
-the other way from the same deck run alone with a 20 ps cap (2026-12-22,
-bb4372f's netlists), whose window reads 18.72 mVpp, 3.1% from the model.
-The 20 ps run follows the model's decision rule (VOUT at CK against the
-trip and its shift) at every comparison of its window. The row stays open
-(signoff/pending); bench model's transistor run was left as it is. At tt
-the windows hold 19 firings, 0.614 a CK on the transistors (0.595 in the
-20 ps run) against the model's 0.560, where both settle at about 0.58 over
-longer runs; the efficiency over a window moves with its firing count. At ss_cold the comparator's trip shift is negative: in a run of
-"below"s after two "above"s its trip rises by 2.9 mV (signoff/pending,
-cmp-shift-ss-cold).
+Every row is met at every corner. The windows are short (12 to 19
+firings at the 1.89 V corners and at tt), and a near tie in a window
+moves its ripple on either side: the model's ripple at tt moved from 22.71
+to 25.48 mVpp when its stage delays moved by up to 18 ps (design note
+101), and the transistors' from 22.20 to 18.08 mVpp at a 200 ps step cap
+(design note 100). The model's trip shift is its comparator run's ramp
+through a run of "below"s after the trip; it differs by up to 0.7 mV from
+bench cmp_shift's, which takes the first comparison after the trip
+(section "Comparator").
 
 Records too long for CI, from the model at tt (`make model-plots`,
 model/plots.py): efficiency against VOUT from 0.70 to 0.85 V at 1.5 mA, with

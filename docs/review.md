@@ -70,7 +70,8 @@ the other blocks schematic and the interleaver as the flow routes it.
 | R4-16 | the comparator-tail fault claimed to move the model's comparator delay with no run showing it | the fault applied once and run through bench model at tt | shown: the model's comparator delay 0.358 -> 0.484 ns and the transistors' ripple 19.27 -> 24.31 mVpp; the model follows (its rows stay met), and the fault is caught by row cmp_delay_ff (scratch copy, 2026-12-20) |
 | R4-17 | a fifth of the unit empty, the IP's area stated nowhere, no tap ring round the MIM array | compacted unit with a tap ring, the area in the datasheet | fixed: the driver beside the switch row, a p+ ring on VSS round the array; the unit 149.86 x 162.51 um, 24354 um2 (unit.area_um2), in docs/datasheet.md |
 | R4-18 | after a light-load pair of firings, a step first fired 11.69 ns later (ss_1v89) | bench reg_pair, row first_fire_pair; comparator shift after a light-load trip | fixed: 6.57 ns at ss_1v89, 6.47 ns at ff_hot (design notes 85 to 88) |
-| R4-19 | the model missed its ripple row (28.7% at tt) | per-stage delays, measured clock tree, shift, packet lag, VDDC per changed decision | in part: every model row met except ripple at ff_hot, 35.3%, pending (design notes 94 to 98) |
+| R4-19 | the model missed its ripple row (28.7% at tt) | per-stage delays, measured clock tree, shift, packet lag, VDDC per changed decision; the transistor run's step capped at 20 ps | fixed: every model row met at every corner, ripple within 14.8%, the CI run of ec696d3 (design notes 94 to 98, 100, 101) |
+| R4-20 | step after a light-load pair fired 10.7 ns late at ss, 1.89 V, 0 C: ratioed history latches stalled cold | clocked latches; bench cmp_shift at twelve crossings; row first_fire_pair_cold | fixed: shift 3.07 to 5.36 mV, 6.67 ns (design note 99) |
 
 ## Crossed corners
 
