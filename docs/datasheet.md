@@ -468,4 +468,4 @@ Open items are listed in signoff/pending, and these affect you:
   2026-12-21) met every row at all 16 points, but on an earlier circuit:
   the unit before its redraw and trim, the start-up block's schematic and
   the comparator without its shift. It has not been run on this circuit.
-- CI takes 59 minutes on 8 cores (the CI run of ec696d3) against its 30-minute aim.
+- CI takes 59 to 68 minutes on 8 cores (the CI runs of ec696d3 and 4ad439e) against its 30-minute aim.
